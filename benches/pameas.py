@@ -1,0 +1,630 @@
+#!/usr/bin/env python3
+import argparse
+import itertools
+import math
+import os
+import sys
+from collections import namedtuple
+from pathlib import Path
+
+import numpy as np
+
+# CONSTANTS
+LOAD_OHM = 50.0
+MIN_STEPS_PER_CYCLE = 16         # coarser simulator output is refused
+TIME_TOL = 1e-15                 # seconds
+SETTLE_CYCLES = 10
+SETTLE_SHIFT = 30e-9
+SETTLE_LIMIT_DB = 0.05
+WAKE_BAND_DB = 1.0
+PD_START = 5e-9
+PD_GUARD = 1e-9
+PD_MIN_SPAN = 5e-9
+HARMONIC_FLOOR_DBC = -300.0
+STAB_LOOP_FLOOR = 1e-30
+STAB_K_DEGENERATE = 1e6
+RING_BASE = 2e-9
+RING_FIRST = (0.0, 5e-9)
+RING_LEFT = (20e-9, 25e-9)
+RING_MIN_FIRST = 1e-3
+IDLE_SPAN = 5e-9
+
+STANDARD_COLUMNS = ("time", "v(rfout)", "v(vsup)", "i(vsup)", "i(vpin)")
+RING_COLUMNS = ("time", "v(vsup)", "i(vsup)", "i(vpin)")
+S_COLUMNS = ("S_1_1", "S_2_1", "S_1_2", "S_2_2")
+
+DEVICE_KINDS = ("lv", "hv")
+TERMINALS = ("d", "g", "s", "b")
+STRESS_PAIRS = {
+    "lv": {"lv_max_v": list(itertools.combinations(TERMINALS, 2))},
+    "hv": {"hv_ds_max_v": [("d", "s")],
+           "hv_g_max_v": [("g", "d"), ("g", "s"), ("g", "b")]},
+}
+STRESS_FIGURES = ("lv_max_v", "hv_ds_max_v", "hv_g_max_v")
+
+Device = namedtuple("Device", "name kind terminals line")
+Peak = namedtuple("Peak", "volts device pair time source")
+
+
+class MeasureError(Exception):
+    pass
+
+
+class Trace(dict):
+    def __init__(self, columns, source):
+        super().__init__(columns)
+        self.source = source
+
+
+def ns(seconds):
+    return f"{seconds * 1e9:.3f} ns"
+
+
+# READING
+class Table:
+    def __init__(self, path, columns, lines):
+        self.path = Path(path)
+        self.columns = columns
+        self.lines = lines
+
+    def column(self, name):
+        if name not in self.columns:
+            known = " ".join(self.columns)
+            raise MeasureError(f"{self.path.name} has no column {name} (columns: {known})")
+        return self.columns[name]
+
+    def real(self, name):
+        values = self.column(name)
+        if np.iscomplexobj(values):
+            raise MeasureError(f"{self.path.name}: column {name} is complex, expected real")
+        return values
+
+    def complex(self, name):
+        values = self.column(name)
+        if not np.iscomplexobj(values):
+            raise MeasureError(f"{self.path.name}: column {name} needs real and imaginary columns")
+        return values
+
+
+def is_number(text):
+    try:
+        float(text)
+    except ValueError:
+        return False
+    return True
+
+
+def read_table(path):
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error.strerror}") from None
+    except UnicodeDecodeError:
+        raise MeasureError(f"{path} is not a text file") from None
+
+    records = [(number, line.split()) for number, line in enumerate(text.splitlines(), 1)
+               if line.strip()]
+    if not records:
+        raise MeasureError(f"{path.name} is empty")
+    names = records[0][1]
+    if all(is_number(name) for name in names):
+        raise MeasureError(f"{path.name} has no header line (wrdata needs wr_vecnames)")
+    if len(records) == 1:
+        raise MeasureError(f"{path.name} has a header but no data rows")
+
+    rows = []
+    lines = []
+    for number, fields in records[1:]:
+        if len(fields) != len(names):
+            raise MeasureError(f"{path.name} line {number}: {len(fields)} fields, "
+                               f"header has {len(names)}")
+        row = []
+        for name, field in zip(names, fields):
+            try:
+                value = float(field)
+            except ValueError:
+                raise MeasureError(f"{path.name} line {number}: '{field}' in column {name} "
+                                   f"is not a number") from None
+            if not math.isfinite(value):
+                raise MeasureError(f"{path.name} line {number}: column {name} is {field}")
+            row.append(value)
+        rows.append(row)
+        lines.append(number)
+
+    data = np.array(rows)
+    return Table(path, group_columns(path, names, data), lines)
+
+
+def group_columns(path, names, data):
+    # A complex vector is written as two adjacent columns of the same name.
+    columns = {}
+    index = 0
+    while index < len(names):
+        name = names[index]
+        if name in columns:
+            raise MeasureError(f"{path.name}: column {name} appears more than once")
+        width = 1
+        while index + width < len(names) and names[index + width] == name:
+            width += 1
+        if width == 1:
+            columns[name] = data[:, index]
+        elif width == 2:
+            columns[name] = data[:, index] + 1j * data[:, index + 1]
+        else:
+            raise MeasureError(f"{path.name}: column {name} appears {width} times in a row")
+        index += width
+    return columns
+
+
+def load_transient(path, required):
+    table = read_table(path)
+    time = table.real("time")
+    for name in required:
+        table.real(name)
+
+    steps = np.diff(time)
+    back = np.flatnonzero(steps < 0)
+    if back.size:
+        index = back[0] + 1
+        raise MeasureError(f"{table.path.name} line {table.lines[index]}: time goes back "
+                           f"from {time[index - 1]:e} to {time[index]:e}")
+
+    # ngspice repeats time points at breakpoints
+    keep = np.concatenate(([True], steps > 0))
+    if np.count_nonzero(keep) < 2:
+        raise MeasureError(f"{table.path.name} holds fewer than two time points")
+    return Trace({name: values[keep] for name, values in table.columns.items()
+                  if not np.iscomplexobj(values)}, table.path.name)
+
+
+# WINDOWS
+def check_span(time, start, stop, source=""):
+    if start < time[0] - TIME_TOL or stop > time[-1] + TIME_TOL or stop <= start:
+        where = f" in {source}" if source else ""
+        raise MeasureError(f"window {ns(start)} to {ns(stop)} is outside the run{where}, "
+                           f"which covers {ns(time[0])} to {ns(time[-1])}")
+
+
+def window_points(time, values, start, stop):
+    inside = (time > start) & (time < stop)
+    edges = np.interp([start, stop], time, values)
+    points = np.concatenate(([start], time[inside], [stop]))
+    samples = np.concatenate(([edges[0]], values[inside], [edges[1]]))
+    return points, samples
+
+
+def window_mean(time, values, start, stop, source=""):
+    check_span(time, start, stop, source)
+    points, samples = window_points(time, values, start, stop)
+    return float(np.trapezoid(samples, points) / (stop - start))
+
+
+def window_peak(time, values, start, stop, source=""):
+    check_span(time, start, stop, source)
+    points, samples = window_points(time, values, start, stop)
+    return float(np.max(np.abs(samples)))
+
+
+def harmonic_power(time, volts, stop, freq, cycles, order=1, load=LOAD_OHM, source=""):
+    period = 1.0 / freq
+    start = stop - cycles * period
+    check_span(time, start, stop, source)
+
+    steps = np.count_nonzero((time >= start - TIME_TOL) & (time <= stop + TIME_TOL)) - 1
+    if steps < MIN_STEPS_PER_CYCLE * cycles:
+        where = f" in {source}" if source else ""
+        raise MeasureError(f"only {steps} time steps in {cycles} carrier cycles ending at "
+                           f"{ns(stop)}{where}, need {MIN_STEPS_PER_CYCLE} a cycle")
+
+    # Trapezoid rule on the simulator's own points. Resampling a linear interpolation
+    # instead would low-pass the trace by about (2 pi f h)^2 / 12 for a step h.
+    points, samples = window_points(time, volts, start, stop)
+    phase = 2 * np.pi * order * freq * (points - start)
+    span = stop - start
+    cosine = 2 / span * np.trapezoid(samples * np.cos(phase), points)
+    sine = 2 / span * np.trapezoid(samples * np.sin(phase), points)
+    return (cosine ** 2 + sine ** 2) / (2 * load)
+
+
+def to_dbm(watts, what="power"):
+    if not watts > 0:
+        raise MeasureError(f"{what} is {watts:g} W, cannot express it in dBm")
+    return 10 * math.log10(watts / 1e-3)
+
+
+def to_dbc(harmonic, carrier):
+    if harmonic <= 0:
+        return HARMONIC_FLOOR_DBC
+    return max(10 * math.log10(harmonic / carrier), HARMONIC_FLOOR_DBC)
+
+
+# CARRIER MEASURES
+def settled_pout(trace, freq):
+    time = trace["time"]
+    volts = trace["v(rfout)"]
+    source = trace.source
+    stop = time[-1]
+
+    recent = harmonic_power(time, volts, stop, freq, SETTLE_CYCLES, source=source)
+    earlier = harmonic_power(time, volts, stop - SETTLE_SHIFT, freq, SETTLE_CYCLES,
+                             source=source)
+    recent_dbm = to_dbm(recent, f"Pout of the last {SETTLE_CYCLES} cycles in {source}")
+    earlier_dbm = to_dbm(earlier, f"Pout {ns(SETTLE_SHIFT)} before the end of {source}")
+    drift = recent_dbm - earlier_dbm
+    if abs(drift) > SETTLE_LIMIT_DB:
+        raise MeasureError(f"{source} not settled: Pout moved {drift:+.4f} dB between the "
+                           f"{SETTLE_CYCLES} cycles ending at {ns(stop - SETTLE_SHIFT)} and "
+                           f"those ending at {ns(stop)} (limit {SETTLE_LIMIT_DB} dB)")
+    return recent, drift
+
+
+def supply_power(trace, freq, cycles=SETTLE_CYCLES):
+    time = trace["time"]
+    stop = time[-1]
+    delivered = trace["v(vsup)"] * -trace["i(vsup)"]
+    watts = window_mean(time, delivered, stop - cycles / freq, stop, trace.source)
+    if not watts > 0:
+        raise MeasureError(f"{trace.source}: supply delivers {watts * 1e3:.4g} mW, "
+                           f"expected a positive DC power (check the i(vsup) sign)")
+    return watts
+
+
+def pae_percent(pout, pin, pdc):
+    return 100.0 * (pout - pin) / pdc
+
+
+def wake_time(trace, freq, release, final_dbm):
+    time = trace["time"]
+    volts = trace["v(rfout)"]
+    source = trace.source
+    period = 1.0 / freq
+    if release < time[0] - TIME_TOL:
+        raise MeasureError(f"release at {ns(release)} is before the run starts")
+
+    count = int(math.floor((time[-1] - release) / period + 1e-9))
+    if count < 1:
+        raise MeasureError(f"no whole carrier cycle between release at {ns(release)} "
+                           f"and the end of {source}")
+    stops = release + period * np.arange(1, count + 1)
+    with np.errstate(divide="ignore"):
+        levels = np.array([10 * np.log10(harmonic_power(time, volts, stop, freq, 1,
+                                                        source=source) / 1e-3)
+                           for stop in stops])
+
+    outside = np.flatnonzero(~(np.abs(levels - final_dbm) <= WAKE_BAND_DB))
+    first = 0 if outside.size == 0 else outside[-1] + 1
+    if first >= count:
+        raise MeasureError(f"the last one-cycle window of {source} is "
+                           f"{levels[-1] - final_dbm:+.3f} dB from the final Pout, outside "
+                           f"the {WAKE_BAND_DB} dB band")
+    return stops[first] - release
+
+
+def powerdown_current(trace, freq, release):
+    stop = release - PD_GUARD
+    span = stop - PD_START
+    if span < PD_MIN_SPAN:
+        raise MeasureError(f"power-down window {ns(PD_START)} to {ns(stop)} is shorter "
+                           f"than {ns(PD_MIN_SPAN)}")
+    cycles = int(math.floor(span * freq + 1e-9))
+    end = PD_START + cycles / freq
+    current = window_mean(trace["time"], trace["i(vpin)"], PD_START, end, trace.source)
+    return abs(current), end, cycles
+
+
+# STRESS
+def read_devices(path):
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error.strerror}") from None
+
+    devices = []
+    for number, line in enumerate(text.splitlines(), 1):
+        fields = line.split()
+        if not fields or fields[0].startswith("*"):
+            continue
+        if len(fields) != 6:
+            raise MeasureError(f"{path.name} line {number}: expected NAME KIND D G S B, "
+                               f"found {len(fields)} fields")
+        name, kind = fields[0], fields[1]
+        if kind not in DEVICE_KINDS:
+            raise MeasureError(f"{path.name} line {number}: unknown kind '{kind}' "
+                               f"(use {' or '.join(DEVICE_KINDS)})")
+        if any(device.name == name for device in devices):
+            raise MeasureError(f"{path.name} line {number}: device {name} listed twice")
+        devices.append(Device(name, kind, dict(zip(TERMINALS, fields[2:])), number))
+
+    for kind in DEVICE_KINDS:
+        if not any(device.kind == kind for device in devices):
+            raise MeasureError(f"{path.name} lists no {kind} device")
+    return devices
+
+
+def check_device_columns(devices, trace):
+    for device in devices:
+        for terminal, node in device.terminals.items():
+            if node != "0" and node not in trace:
+                raise MeasureError(f"{trace.source} has no column {node} "
+                                   f"(device {device.name} terminal {terminal}, "
+                                   f"line {device.line})")
+
+
+def stress_scan(devices, trace):
+    time = trace["time"]
+    ground = np.zeros_like(time)
+    worst = {}
+    for device in devices:
+        volts = {terminal: ground if node == "0" else trace[node]
+                 for terminal, node in device.terminals.items()}
+        for figure, pairs in STRESS_PAIRS[device.kind].items():
+            for first, second in pairs:
+                spread = np.abs(volts[first] - volts[second])
+                index = int(np.argmax(spread))
+                if figure not in worst or spread[index] > worst[figure].volts:
+                    worst[figure] = Peak(float(spread[index]), device.name,
+                                         f"{first}-{second}", float(time[index]),
+                                         trace.source)
+    return worst
+
+
+def drain_peak(trace, column):
+    values = trace[column]
+    index = int(np.argmax(values))
+    return Peak(float(values[index]), column, "", float(trace["time"][index]),
+                trace.source)
+
+
+# STABILITY
+def stability(s11, s21, s12, s22):
+    delta = s11 * s22 - s12 * s21
+    loop = np.abs(s12 * s21)
+    degenerate = loop < STAB_LOOP_FLOOR
+    numerator = 1 - np.abs(s11) ** 2 - np.abs(s22) ** 2 + np.abs(delta) ** 2
+    k = np.where(degenerate, STAB_K_DEGENERATE,
+                 numerator / (2 * np.where(degenerate, 1.0, loop)))
+    b1 = 1 + np.abs(s11) ** 2 - np.abs(s22) ** 2 - np.abs(delta) ** 2
+    return k, b1, degenerate
+
+
+# RING
+def ring_scan(time, nodes, kicks, source=""):
+    worst = None
+    for kick in kicks:
+        counted = 0
+        for name, volts in nodes.items():
+            rest = window_mean(time, volts, kick - RING_BASE, kick, source)
+            first = window_peak(time, volts - rest, kick + RING_FIRST[0],
+                                kick + RING_FIRST[1], source)
+            left = window_peak(time, volts - rest, kick + RING_LEFT[0],
+                               kick + RING_LEFT[1], source)
+            if first < RING_MIN_FIRST:
+                continue
+            counted += 1
+            ratio = left / first
+            if worst is None or ratio > worst[0]:
+                worst = (ratio, kick, name, first, left)
+        if counted == 0:
+            raise MeasureError(f"kick at {ns(kick)} moved no observed node by "
+                               f"{RING_MIN_FIRST * 1e3:g} mV or more")
+    return worst
+
+
+# BENCHES
+def frequency_tag(freq):
+    return f"{round(freq / 1e6):d}"
+
+
+def measure_func(args, folder):
+    trace = load_transient(folder / "func.dat", STANDARD_COLUMNS)
+    pout, drift = settled_pout(trace, args.freq)
+    pdc = supply_power(trace, args.freq)
+    pout_dbm = to_dbm(pout)
+    wake = wake_time(trace, args.freq, args.release, pout_dbm)
+    current, end, cycles = powerdown_current(trace, args.freq, args.release)
+
+    note(f"settle drift {drift:+.4f} dB")
+    note(f"power-down current over {ns(PD_START)} to {ns(end)} ({cycles} cycles)")
+    return [
+        ("pout_dbm", pout_dbm),
+        ("pdc_mw", pdc * 1e3),
+        ("pae_pct", pae_percent(pout, args.pin_mw * 1e-3, pdc)),
+        ("wake_ns", wake * 1e9),
+        ("pd_ua", current * 1e6),
+    ]
+
+
+def measure_pout(args, folder):
+    tags = [frequency_tag(freq) for freq in args.freqs]
+    if len(set(tags)) != len(tags):
+        raise MeasureError(f"frequencies {args.freqs} share a MHz tag")
+
+    rows = []
+    for freq, tag in zip(args.freqs, tags):
+        trace = load_transient(folder / f"pout_{tag}.dat", STANDARD_COLUMNS)
+        pout, drift = settled_pout(trace, freq)
+        pdc = supply_power(trace, freq)
+        stop = trace["time"][-1]
+        levels = [to_dbc(harmonic_power(trace["time"], trace["v(rfout)"], stop, freq,
+                                        SETTLE_CYCLES, order, source=trace.source), pout)
+                  for order in (2, 3)]
+        pae = pae_percent(pout, args.pin_mw * 1e-3, pdc)
+        rows.append((tag, to_dbm(pout), pae, levels))
+        note(f"{tag} MHz: pout {to_dbm(pout):.3f} dBm, pdc {pdc * 1e3:.3f} mW, "
+             f"pae {pae:.2f} %, h2 {levels[0]:.2f} dBc, h3 {levels[1]:.2f} dBc, "
+             f"settle drift {drift:+.4f} dB")
+
+    figures = [
+        ("pout_min_dbm", min(row[1] for row in rows)),
+        ("pout_max_dbm", max(row[1] for row in rows)),
+        ("pae_min_pct", min(row[2] for row in rows)),
+        ("harmonic_max_dbc", max(max(row[3]) for row in rows)),
+    ]
+    for tag, pout_dbm, pae, _ in rows:
+        figures.append((f"pout_{tag}_dbm", pout_dbm))
+        figures.append((f"pae_{tag}_pct", pae))
+    return figures
+
+
+def measure_pdc(args, folder):
+    trace = load_transient(folder / "pdc.dat", STANDARD_COLUMNS)
+    pout, drift = settled_pout(trace, args.freq)
+    pdc = supply_power(trace, args.freq)
+    note(f"settle drift {drift:+.4f} dB")
+    return [("pdc_mw", pdc * 1e3), ("pout_dbm", to_dbm(pout))]
+
+
+def measure_stress(args, folder):
+    devices = read_devices(args.devices)
+    worst = {}
+    for freq in args.freqs:
+        trace = load_transient(folder / f"stress_{frequency_tag(freq)}.dat",
+                               STANDARD_COLUMNS + (args.drain,))
+        check_device_columns(devices, trace)
+        settled_pout(trace, freq)
+        found = stress_scan(devices, trace)
+        found["drain_peak_v"] = drain_peak(trace, args.drain)
+        for figure, peak in found.items():
+            if figure not in worst or peak.volts > worst[figure].volts:
+                worst[figure] = peak
+
+    for figure in STRESS_FIGURES:
+        peak = worst[figure]
+        note(f"{figure}: {peak.volts:.4f} V on {peak.device} {peak.pair} "
+             f"at {ns(peak.time)} in {peak.source}")
+    peak = worst["drain_peak_v"]
+    note(f"drain_peak_v: {peak.volts:.4f} V on {peak.device} at {ns(peak.time)} "
+         f"in {peak.source}")
+    return [(figure, worst[figure].volts) for figure in STRESS_FIGURES + ("drain_peak_v",)]
+
+
+def measure_stab(args, folder):
+    table = read_table(folder / "stab.dat")
+    freq = table.real("frequency")
+    k, b1, degenerate = stability(*(table.complex(name) for name in S_COLUMNS))
+
+    if degenerate.any():
+        note(f"|S12 S21| below {STAB_LOOP_FLOOR:g} at {np.count_nonzero(degenerate)} points "
+             f"(first at {freq[degenerate][0]:.4e} Hz), K taken as {STAB_K_DEGENERATE:g} there")
+    note(f"k_min at {freq[np.argmin(k)]:.4e} Hz, b1_min at {freq[np.argmin(b1)]:.4e} Hz")
+    return [("k_min", float(np.min(k))), ("b1_min", float(np.min(b1)))]
+
+
+def measure_ring(args, folder):
+    trace = load_transient(folder / "ring.dat", RING_COLUMNS + tuple(args.observe))
+    time = trace["time"]
+    nodes = {name: trace[name] for name in args.observe}
+    ratio, kick, node, first, left = ring_scan(time, nodes, args.kicks, trace.source)
+
+    start = min(args.kicks)
+    idle = window_mean(time, -trace["i(vsup)"], start - IDLE_SPAN, start, trace.source)
+    note(f"worst ring: {node} after the kick at {ns(kick)}, first {first * 1e3:.3f} mV, "
+         f"left {left * 1e3:.3f} mV")
+    return [("ring_ratio", ratio), ("idle_ma", idle * 1e3)]
+
+
+MEASURES = {
+    "func": measure_func,
+    "pout": measure_pout,
+    "pdc": measure_pdc,
+    "stress": measure_stress,
+    "stab": measure_stab,
+    "ring": measure_ring,
+}
+
+
+# COMMAND LINE
+def note(text):
+    print(text, file=sys.stderr)
+
+
+def format_figure(name, value):
+    if not math.isfinite(value):
+        raise MeasureError(f"figure {name} is {value}")
+    text = np.format_float_positional(value, precision=6, unique=False, fractional=False,
+                                      trim="0")
+    return f"{name} = {text}"
+
+
+def positive_float(text):
+    try:
+        value = float(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"'{text}' is not a number") from None
+    if not (math.isfinite(value) and value > 0):
+        raise argparse.ArgumentTypeError(f"'{text}' must be a positive number")
+    return value
+
+
+def float_list(text):
+    return [positive_float(item) for item in text.split(",")]
+
+
+def name_list(text):
+    names = [item.strip() for item in text.split(",")]
+    if not all(names):
+        raise argparse.ArgumentTypeError(f"empty name in '{text}'")
+    return names
+
+
+def parse_args(argv):
+    parser = argparse.ArgumentParser(prog="pameas.py",
+                                     description="Measure a PA testbench run.")
+    parser.add_argument("--dir", help="run folder, overrides SIGNOFF_DIR")
+    shared = argparse.ArgumentParser(add_help=False)
+    shared.add_argument("--dir", default=argparse.SUPPRESS,
+                        help="run folder, overrides SIGNOFF_DIR")
+    benches = parser.add_subparsers(dest="bench", required=True)
+
+    func = benches.add_parser("func", parents=[shared], help="carrier after power-down release")
+    func.add_argument("--freq", type=positive_float, required=True)
+    func.add_argument("--release", type=positive_float, required=True)
+    func.add_argument("--pin-mw", type=positive_float, default=1.0)
+
+    pout = benches.add_parser("pout", parents=[shared], help="power and PAE across the band")
+    pout.add_argument("--freqs", type=float_list, required=True)
+    pout.add_argument("--pin-mw", type=positive_float, default=1.0)
+
+    pdc = benches.add_parser("pdc", parents=[shared], help="DC power")
+    pdc.add_argument("--freq", type=positive_float, required=True)
+
+    stress = benches.add_parser("stress", parents=[shared], help="device voltage stress")
+    stress.add_argument("--freqs", type=float_list, required=True)
+    stress.add_argument("--devices", type=Path, required=True)
+    stress.add_argument("--drain", required=True)
+
+    benches.add_parser("stab", parents=[shared], help="K and B1 from S-parameters")
+
+    ring = benches.add_parser("ring", parents=[shared], help="ringing after supply kicks")
+    ring.add_argument("--kicks", type=float_list, required=True)
+    ring.add_argument("--observe", type=name_list, required=True)
+
+    return parser.parse_args(argv)
+
+
+def run_folder(args):
+    folder = args.dir or os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise MeasureError("no run folder: set SIGNOFF_DIR or pass --dir")
+    folder = Path(folder)
+    if not folder.is_dir():
+        raise MeasureError(f"run folder {folder} does not exist")
+    return folder
+
+
+def main(argv=None):
+    args = parse_args(argv)
+    try:
+        folder = run_folder(args)
+        lines = [format_figure(name, value) for name, value in MEASURES[args.bench](args, folder)]
+    except MeasureError as error:
+        note(f"pameas {args.bench}: error: {error}")
+        return 1
+    print("\n".join(lines))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

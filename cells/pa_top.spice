@@ -1,0 +1,75 @@
+.subckt pa_top RFIN RFOUT VDD VSS PD IBIAS
+
+xcore VDD VSS PD IBIAS G3 DRV D G1 MID pa_core
+xcorewires D G1 MID DRV G3 VSS pa_core_wires
+xroute RFIN RFOUT D DRV VSS pa_route
+
+* INPUT MATCH
+* series 5 pF blocks the bias, 2.55 nH and 0.17 pF with the M3 gate raise 50 ohm to the
+* 125 ohm shunt
+xcin RFIN nin sky130_fd_pr__cap_mim_m3_1 w=49.9 l=49.9
+xlin nin G3 coil l=2.55n
+xcp G3 VSS sky130_fd_pr__cap_mim_m3_1 w=9.2 l=9.2
+
+* DRIVER TANK
+* 6.67 nH against Cc in series with the M1 gate, M4 drain and wiring
+xld DRV dfeed coil l=6.67n
+* own RC feed: 15 ohm and 40 pF keep the driver current out of the output stage supply
+xrd VDD dfeed VSS sky130_fd_pr__res_high_po w=40 l=0.5
+xcd1 dfeed VSS sky130_fd_pr__cap_mim_m3_1 w=99.9 l=99.9
+xcd2 dfeed VSS sky130_fd_pr__cap_mim_m3_1 w=99.9 l=99.9
+
+* DC FEED
+* 4.4 nH finite feed, resonating with the drain capacitance above the carrier
+xlf D VDD coil l=4.4n
+* 80 pF undamped at the foot of Lf, which is the die supply: 0.9 ohm at 2.44 GHz, 71 pF at the low MIM corner
+xcf1 VDD VSS sky130_fd_pr__cap_mim_m3_1 w=99.9 l=99.9
+xcf2 VDD VSS sky130_fd_pr__cap_mim_m3_1 w=99.9 l=99.9
+xcf3 VDD VSS sky130_fd_pr__cap_mim_m3_1 w=99.9 l=99.9
+xcf4 VDD VSS sky130_fd_pr__cap_mim_m3_1 w=99.9 l=99.9
+
+* LOAD NETWORK
+* series 1.57 nH and 3.49 pF, tuned below the carrier for a slightly inductive drain load
+xlx D nx coil l=1.57n
+xc0 nx nm sky130_fd_pr__cap_mim_m3_1 w=41.7 l=41.7
+* L-match: 0.81 pF and 2.0 nH raise 50 ohm to about 65 ohm
+xcm nm VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xlm nm RFOUT coil l=2.0n
+
+* SUPPLY DAMPING
+* 2.4 ohm and 200 pF across the die supply take the Q out of the bond-wire resonance
+* near 400 MHz. The carrier return never passes through this resistor.
+xrdamp1 VDD ndamp VSS sky130_fd_pr__res_high_po w=80 l=0.5
+xrdamp2 VDD ndamp VSS sky130_fd_pr__res_high_po w=80 l=0.5
+xrdamp3 VDD ndamp VSS sky130_fd_pr__res_high_po w=80 l=0.5
+xcdamp1 ndamp VSS sky130_fd_pr__cap_mim_m3_1 w=99.9 l=99.9
+xcdamp2 ndamp VSS sky130_fd_pr__cap_mim_m3_1 w=99.9 l=99.9
+xcdamp3 ndamp VSS sky130_fd_pr__cap_mim_m3_1 w=99.9 l=99.9
+xcdamp4 ndamp VSS sky130_fd_pr__cap_mim_m3_1 w=99.9 l=99.9
+xcdamp5 ndamp VSS sky130_fd_pr__cap_mim_m3_1 w=99.9 l=99.9
+xcdamp6 ndamp VSS sky130_fd_pr__cap_mim_m3_1 w=99.9 l=99.9
+xcdamp7 ndamp VSS sky130_fd_pr__cap_mim_m3_1 w=99.9 l=99.9
+xcdamp8 ndamp VSS sky130_fd_pr__cap_mim_m3_1 w=99.9 l=99.9
+xcdamp9 ndamp VSS sky130_fd_pr__cap_mim_m3_1 w=99.9 l=99.9
+xcdamp10 ndamp VSS sky130_fd_pr__cap_mim_m3_1 w=99.9 l=99.9
+
+.ends pa_top
+
+* ESTIMATED WIRE LOADS
+* Core nets, removed once pa_core is simulated from its layout. Wide M2/M3 straps of
+* 50 to 150 um at about 0.5 fF/um.
+.subckt pa_core_wires D G1 MID DRV G3 VSS
+cd D VSS 80f
+cg1 G1 VSS 40f
+cmid MID VSS 60f
+cdrv DRV VSS 20f
+cg3 G3 VSS 15f
+.ends pa_core_wires
+
+* Routing from the core to the coils and the pads, kept after the core is drawn
+.subckt pa_route RFIN RFOUT D DRV VSS
+crfin RFIN VSS 80f
+crfout RFOUT VSS 80f
+cd D VSS 50f
+cdrv DRV VSS 20f
+.ends pa_route

@@ -1,0 +1,645 @@
+import importlib.util
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+SCRIPT = ROOT / "benches" / "pameas.py"
+CASES = Path(__file__).resolve().parent / "cases"
+
+spec = importlib.util.spec_from_file_location("pameas", SCRIPT)
+pameas = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(pameas)
+
+CARRIER = 2.44e9
+BAND = (2.405e9, 2.44e9, 2.48e9)
+RELEASE = 20e-9
+FIGURE_LINE = re.compile(r"^([a-z0-9_]+) = (-?\d+\.\d+)$")
+
+
+# SIGNALS
+def uniform_time(stop, step=5e-12):
+    return np.linspace(0.0, stop, int(round(stop / step)) + 1)
+
+
+def ragged_time(stop, seed=7):
+    rng = np.random.default_rng(seed)
+    time = np.concatenate(([0.0], np.cumsum(rng.uniform(1e-12, 8e-12, int(stop / 1e-12)))))
+    time = time[time <= stop]
+    repeats = rng.choice(len(time), 25, replace=False)
+    return np.sort(np.concatenate((time, time[repeats])))
+
+
+def carrier(time, amplitude=1.0, freq=CARRIER, harmonics=(), start=0.0):
+    phase = 2 * np.pi * freq * (time - start)
+    volts = amplitude * np.sin(phase + 0.4)
+    for order, level in harmonics:
+        volts = volts + level * np.cos(order * phase + 1.1)
+    return np.where(time >= start, volts, 0.0)
+
+
+def standard_run(time, rfout, vsup=1.8, isup=-0.02, ipin=1e-5):
+    shape = np.shape(time)
+    return {
+        "time": time,
+        "v(rfout)": rfout,
+        "v(vsup)": np.broadcast_to(vsup, shape),
+        "i(vsup)": np.broadcast_to(isup, shape),
+        "i(vpin)": np.broadcast_to(ipin, shape),
+    }
+
+
+def pulse(time, center, height, width=0.2e-9):
+    return height * np.exp(-(((time - center) / width) ** 2))
+
+
+def write_dat(path, columns):
+    names = []
+    data = []
+    for name, values in columns.items():
+        values = np.asarray(values)
+        if np.iscomplexobj(values):
+            names += [name, name]
+            data += [values.real, values.imag]
+        else:
+            names.append(name)
+            data.append(values)
+    with open(path, "w") as handle:
+        handle.write(" " + " ".join(f"{name:<16}" for name in names) + "\n")
+        np.savetxt(handle, np.column_stack(data), fmt="%.10e")
+    return path
+
+
+# RUNNING
+def measure(capsys, *argv):
+    code = pameas.main([str(item) for item in argv])
+    captured = capsys.readouterr()
+    return code, captured.out, captured.err
+
+
+def parse_figures(out):
+    figures = {}
+    for line in out.splitlines():
+        match = FIGURE_LINE.match(line)
+        assert match, f"not a figure line: {line!r}"
+        figures[match[1]] = float(match[2])
+    return figures
+
+
+def expect_figures(capsys, *argv):
+    code, out, err = measure(capsys, *argv)
+    assert code == 0, err
+    return parse_figures(out), err
+
+
+def expect_failure(capsys, *argv):
+    code, out, err = measure(capsys, *argv)
+    assert code != 0
+    assert out == ""
+    assert "error" in err
+    return err
+
+
+def run_ngspice(deck, folder):
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
+    shutil.copy(CASES / deck, folder / deck)
+    result = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True,
+                            text=True, timeout=120)
+    assert result.returncode == 0, result.stdout + result.stderr
+
+
+def dbm_of_amplitude(amplitude):
+    return 10 * math.log10(amplitude ** 2 / (2 * 50) / 1e-3)
+
+
+# READING AND GARBLED INPUT
+GARBLED = [
+    ("empty.dat", "is empty"),
+    ("header_only.dat", "header but no data rows"),
+    ("no_header.dat", "no header line"),
+    ("non_numeric_row.dat", "line 3: 'abc' in column i(vpin) is not a number"),
+    ("nan_value.dat", "line 3: column v(rfout) is nan"),
+    ("inf_value.dat", "line 3: column v(vsup) is inf"),
+    ("decreasing_time.dat", "line 4: time goes back"),
+    ("short_row.dat", "line 3: 4 fields, header has 5"),
+    ("missing_column.dat", "has no column i(vpin)"),
+    ("too_short_run.dat", "outside the run"),
+]
+
+
+@pytest.mark.parametrize("case, message", GARBLED, ids=[case for case, _ in GARBLED])
+def test_garbled_func_file_is_refused(tmp_path, capsys, case, message):
+    shutil.copy(CASES / case, tmp_path / "func.dat")
+    err = expect_failure(capsys, "func", "--dir", tmp_path, "--freq", CARRIER,
+                         "--release", RELEASE)
+    assert message in err
+
+
+def test_missing_data_file_is_refused(tmp_path, capsys):
+    err = expect_failure(capsys, "pdc", "--dir", tmp_path, "--freq", CARRIER)
+    assert "cannot read" in err and "pdc.dat" in err
+
+
+def test_repeated_time_points_are_dropped(tmp_path):
+    time = np.array([0.0, 1e-12, 1e-12, 2e-12, 3e-12, 3e-12, 4e-12])
+    write_dat(tmp_path / "run.dat", standard_run(time, np.arange(7.0)))
+    trace = pameas.load_transient(tmp_path / "run.dat", pameas.STANDARD_COLUMNS)
+    assert np.all(np.diff(trace["time"]) > 0)
+    assert list(trace["v(rfout)"]) == [0.0, 1.0, 3.0, 4.0, 6.0]
+
+
+def test_adjacent_columns_of_one_name_read_as_complex(tmp_path):
+    values = np.array([1 + 2j, 3 - 4j])
+    write_dat(tmp_path / "s.dat", {"frequency": np.array([1e9, 2e9]), "S_1_1": values})
+    table = pameas.read_table(tmp_path / "s.dat")
+    assert np.array_equal(table.complex("S_1_1"), values)
+
+
+# RUN FOLDER AND OUTPUT FORMAT
+def pdc_run(folder, time=None, **supply):
+    time = uniform_time(40e-9) if time is None else time
+    write_dat(folder / "pdc.dat", standard_run(time, carrier(time), **supply))
+
+
+def test_run_folder_from_signoff_dir_and_dir_override(tmp_path, capsys, monkeypatch):
+    good = tmp_path / "good"
+    empty = tmp_path / "empty"
+    good.mkdir()
+    empty.mkdir()
+    pdc_run(good)
+
+    monkeypatch.setenv("SIGNOFF_DIR", str(good))
+    figures, _ = expect_figures(capsys, "pdc", "--freq", CARRIER)
+    assert figures["pdc_mw"] == pytest.approx(36.0, abs=0.01)
+
+    monkeypatch.setenv("SIGNOFF_DIR", str(empty))
+    expect_failure(capsys, "pdc", "--freq", CARRIER)
+    expect_figures(capsys, "pdc", "--dir", good, "--freq", CARRIER)
+    expect_figures(capsys, "--dir", good, "pdc", "--freq", CARRIER)
+
+
+def test_missing_run_folder_is_refused(capsys, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    err = expect_failure(capsys, "stab")
+    assert "SIGNOFF_DIR" in err
+
+
+def test_command_line_prints_figures_or_fails_with_empty_stdout(tmp_path):
+    pdc_run(tmp_path)
+    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
+    command = [sys.executable, str(SCRIPT), "pdc", "--freq", "2.44e9"]
+    good = subprocess.run(command, cwd=ROOT, env=environment, capture_output=True, text=True)
+    assert good.returncode == 0, good.stderr
+    assert set(parse_figures(good.stdout)) == {"pdc_mw", "pout_dbm"}
+
+    shutil.copy(CASES / "nan_value.dat", tmp_path / "pdc.dat")
+    bad = subprocess.run(command, cwd=ROOT, env=environment, capture_output=True, text=True)
+    assert bad.returncode != 0
+    assert bad.stdout == ""
+    assert "nan" in bad.stderr
+
+
+def test_figure_format_is_plain_float_and_refuses_non_finite():
+    assert pameas.format_figure("pout_dbm", 11.2340001) == "pout_dbm = 11.234"
+    assert pameas.format_figure("k_min", 1e6) == "k_min = 1000000.0"
+    assert pameas.format_figure("pd_ua", 1.5e-5) == "pd_ua = 0.000015"
+    with pytest.raises(pameas.MeasureError):
+        pameas.format_figure("pout_dbm", float("nan"))
+
+
+# HARMONIC POWER
+def test_one_volt_sine_is_10_dbm_on_uniform_grid():
+    time = uniform_time(10e-9)
+    for amplitude in (1.0, 2.0):
+        watts = pameas.harmonic_power(time, carrier(time, amplitude), time[-1], CARRIER, 10)
+        assert pameas.to_dbm(watts) == pytest.approx(dbm_of_amplitude(amplitude), abs=0.01)
+    assert dbm_of_amplitude(1.0) == pytest.approx(10.0, abs=1e-12)
+
+
+def test_one_volt_sine_is_10_dbm_on_ragged_grid_with_harmonics():
+    time = np.unique(ragged_time(10e-9))
+    volts = carrier(time, 1.0, harmonics=[(2, 0.3), (3, 0.2), (5, 0.1)])
+    watts = pameas.harmonic_power(time, volts, time[-1], CARRIER, 10)
+    assert pameas.to_dbm(watts) == pytest.approx(10.0, abs=0.01)
+
+
+def test_harmonic_levels_in_dbc_match_their_amplitudes():
+    time = uniform_time(10e-9)
+    volts = carrier(time, 1.0, harmonics=[(2, 0.1), (3, 0.03)])
+    fundamental = pameas.harmonic_power(time, volts, time[-1], CARRIER, 10)
+    second = pameas.harmonic_power(time, volts, time[-1], CARRIER, 10, order=2)
+    third = pameas.harmonic_power(time, volts, time[-1], CARRIER, 10, order=3)
+    assert pameas.to_dbc(second, fundamental) == pytest.approx(-20.0, abs=0.01)
+    assert pameas.to_dbc(third, fundamental) == pytest.approx(20 * math.log10(0.03), abs=0.01)
+
+
+def test_window_reaching_before_run_start_is_refused():
+    time = uniform_time(3e-9)
+    with pytest.raises(pameas.MeasureError, match="outside the run"):
+        pameas.harmonic_power(time, carrier(time), time[-1], CARRIER, 10)
+
+
+def test_coarse_time_steps_are_refused():
+    time = uniform_time(10e-9, step=50e-12)
+    with pytest.raises(pameas.MeasureError, match="time steps"):
+        pameas.harmonic_power(time, carrier(time), time[-1], CARRIER, 10)
+
+
+# SETTLE CHECK
+@pytest.mark.parametrize("growth, settled", [(0.005, True), (0.01, False)],
+                         ids=["half_percent_passes", "one_percent_fails"])
+def test_settle_check_on_envelope_still_moving(tmp_path, capsys, growth, settled):
+    time = uniform_time(40e-9)
+    envelope = 1.0 + growth * time / 30e-9
+    write_dat(tmp_path / "pdc.dat", standard_run(time, envelope * carrier(time)))
+    code, out, err = measure(capsys, "pdc", "--dir", tmp_path, "--freq", CARRIER)
+    if settled:
+        assert code == 0, err
+    else:
+        assert code != 0 and out == ""
+        moved = float(re.search(r"Pout moved ([-+][\d.]+) dB", err)[1])
+        assert moved == pytest.approx(20 * math.log10(1 + growth * 30 / 30), abs=0.005)
+
+
+# PDC
+def test_pdc_is_mean_of_instant_supply_power(tmp_path, capsys):
+    time = uniform_time(40e-9)
+    ripple = np.cos(2 * np.pi * CARRIER * time)
+    pdc_run(tmp_path, time, vsup=1.8 + 0.1 * ripple, isup=-(0.025 - 0.01 * ripple))
+    figures, _ = expect_figures(capsys, "pdc", "--dir", tmp_path, "--freq", CARRIER)
+    assert figures["pdc_mw"] == pytest.approx(45.0 - 0.5, abs=0.01)
+    assert figures["pout_dbm"] == pytest.approx(10.0, abs=0.01)
+
+
+def test_pdc_on_ragged_grid_with_repeated_breakpoints_and_harmonics(tmp_path, capsys):
+    time = ragged_time(40e-9)
+    assert np.any(np.diff(time) == 0)
+    rfout = carrier(time, harmonics=[(2, 0.2), (3, 0.1)])
+    write_dat(tmp_path / "pdc.dat", standard_run(time, rfout, isup=-0.03))
+    figures, _ = expect_figures(capsys, "pdc", "--dir", tmp_path, "--freq", CARRIER)
+    assert figures["pout_dbm"] == pytest.approx(10.0, abs=0.01)
+    assert figures["pdc_mw"] == pytest.approx(54.0, abs=0.01)
+
+
+def test_reversed_supply_current_is_refused(tmp_path, capsys):
+    pdc_run(tmp_path, isup=0.02)
+    err = expect_failure(capsys, "pdc", "--dir", tmp_path, "--freq", CARRIER)
+    assert "i(vsup) sign" in err
+
+
+# FUNC
+def func_run(folder, envelope=None, stop=60e-9):
+    time = uniform_time(stop)
+    rfout = carrier(time, start=RELEASE)
+    if envelope is not None:
+        rfout = rfout * envelope(time)
+    isup = np.where(time < RELEASE, -0.005, -0.02)
+    inside = (time >= 4.9e-9) & (time <= 19.05e-9)
+    ipin = np.where(inside, -12e-6, 3e-3)
+    write_dat(folder / "func.dat", standard_run(time, rfout, isup=isup, ipin=ipin))
+
+
+def test_func_known_pout_pdc_pae_wake_and_powerdown_current(tmp_path, capsys):
+    func_run(tmp_path)
+    figures, _ = expect_figures(capsys, "func", "--dir", tmp_path, "--freq", CARRIER,
+                                "--release", RELEASE)
+    assert figures["pout_dbm"] == pytest.approx(10.0, abs=0.01)
+    assert figures["pdc_mw"] == pytest.approx(36.0, abs=0.01)
+    assert figures["pae_pct"] == pytest.approx(100 * 9 / 36, abs=0.01)
+    assert figures["wake_ns"] == pytest.approx(1e9 / CARRIER, abs=1e-3)
+    assert figures["pd_ua"] == pytest.approx(12.0, abs=0.01)
+
+    figures, _ = expect_figures(capsys, "func", "--dir", tmp_path, "--freq", CARRIER,
+                                "--release", RELEASE, "--pin-mw", 2)
+    assert figures["pae_pct"] == pytest.approx(100 * 8 / 36, abs=0.01)
+
+
+def test_func_wake_time_of_exponential_envelope(tmp_path, capsys):
+    tau = 2e-9
+    func_run(tmp_path, lambda time: 1 - np.exp(-np.clip(time - RELEASE, 0, None) / tau),
+             stop=80e-9)
+    figures, _ = expect_figures(capsys, "func", "--dir", tmp_path, "--freq", CARRIER,
+                                "--release", RELEASE)
+    # The amplitude is within 1 dB from tau ln(1 / (1 - 10^(-1/20))) on. One-cycle windows
+    # judge it about half a cycle late and report whole cycles.
+    crossing = tau * math.log(1 / (1 - 10 ** (-1 / 20)))
+    assert crossing * 1e9 < figures["wake_ns"] <= (crossing + 1.25 / CARRIER) * 1e9
+    assert figures["wake_ns"] * 1e-9 * CARRIER == pytest.approx(12, abs=1e-3)
+
+
+def test_func_wake_refused_when_no_cycle_stays_within_1_db(tmp_path, capsys):
+    # Envelope switches every 5 cycles, so every 10-cycle Pout is steady but no cycle is near it.
+    def envelope(time):
+        return np.where(np.floor((time - RELEASE) * CARRIER / 5) % 2 == 0, 1.0, 0.3)
+
+    func_run(tmp_path, envelope)
+    err = expect_failure(capsys, "func", "--dir", tmp_path, "--freq", CARRIER,
+                         "--release", RELEASE)
+    assert "1.0 dB band" in err
+
+
+def test_func_powerdown_window_under_5_ns_is_refused(tmp_path, capsys):
+    func_run(tmp_path)
+    err = expect_failure(capsys, "func", "--dir", tmp_path, "--freq", CARRIER,
+                         "--release", 10.9e-9)
+    assert "shorter than" in err
+
+
+def test_func_end_to_end_from_ngspice_sine_deck(tmp_path, capsys):
+    run_ngspice("sine_func.cir", tmp_path)
+    figures, _ = expect_figures(capsys, "func", "--dir", tmp_path, "--freq", CARRIER,
+                                "--release", RELEASE)
+    assert figures["pout_dbm"] == pytest.approx(10.0, abs=0.01)
+    assert figures["pdc_mw"] == pytest.approx(36.018, abs=0.01)
+    assert figures["pae_pct"] == pytest.approx(100 * 9 / 36.018, abs=0.01)
+    assert figures["wake_ns"] == pytest.approx(1e9 / CARRIER, abs=1e-3)
+    assert figures["pd_ua"] == pytest.approx(10.0, abs=0.01)
+
+
+# POUT ACROSS THE BAND
+def band_runs(folder, amplitudes, pdc_mw, harmonics):
+    time = uniform_time(40e-9)
+    for freq, amplitude, power, levels in zip(BAND, amplitudes, pdc_mw, harmonics):
+        rfout = carrier(time, amplitude, freq, harmonics=levels)
+        run = standard_run(time, rfout, isup=-power * 1e-3 / 1.8)
+        write_dat(folder / f"pout_{pameas.frequency_tag(freq)}.dat", run)
+
+
+def pout_figures(capsys, folder):
+    figures, _ = expect_figures(capsys, "pout", "--dir", folder,
+                                "--freqs", "2.405e9,2.44e9,2.48e9")
+    return figures
+
+
+@pytest.mark.parametrize("amplitudes, pdc_mw", [
+    ((0.9, 1.0, 1.1), (20, 45, 30)),
+    ((1.1, 1.0, 0.9), (30, 20, 20)),
+], ids=["low_pout_first", "low_pout_last"])
+def test_pout_band_min_max_and_pae_min(tmp_path, capsys, amplitudes, pdc_mw):
+    band_runs(tmp_path, amplitudes, pdc_mw, [()] * 3)
+    figures = pout_figures(capsys, tmp_path)
+
+    pout_dbm = [dbm_of_amplitude(amplitude) for amplitude in amplitudes]
+    pae = [100 * (10 ** (level / 10) - 1) / power for level, power in zip(pout_dbm, pdc_mw)]
+    assert figures["pout_min_dbm"] == pytest.approx(min(pout_dbm), abs=0.01)
+    assert figures["pout_max_dbm"] == pytest.approx(max(pout_dbm), abs=0.01)
+    assert figures["pae_min_pct"] == pytest.approx(min(pae), abs=0.01)
+    for tag, level, efficiency in zip(("2405", "2440", "2480"), pout_dbm, pae):
+        assert figures[f"pout_{tag}_dbm"] == pytest.approx(level, abs=0.01)
+        assert figures[f"pae_{tag}_pct"] == pytest.approx(efficiency, abs=0.01)
+
+
+@pytest.mark.parametrize("harmonics, expected", [
+    ([[(2, 0.01), (3, 0.01)], [(2, 0.1), (3, 0.02)], [(2, 0.01), (3, 0.01)]], -20.0),
+    ([[(2, 0.01), (3, 0.01)], [(2, 0.02), (3, 0.01)], [(2, 0.02), (3, 0.08)]],
+     20 * math.log10(0.08)),
+], ids=["second_worse_mid_band", "third_worse_top_band"])
+def test_pout_harmonic_max_dbc(tmp_path, capsys, harmonics, expected):
+    band_runs(tmp_path, (1.0, 1.0, 1.0), (40, 40, 40), harmonics)
+    figures = pout_figures(capsys, tmp_path)
+    assert figures["harmonic_max_dbc"] == pytest.approx(expected, abs=0.05)
+
+
+def test_pout_missing_frequency_file_is_refused(tmp_path, capsys):
+    band_runs(tmp_path, (1.0, 1.0, 1.0), (40, 40, 40), [()] * 3)
+    (tmp_path / "pout_2480.dat").unlink()
+    err = expect_failure(capsys, "pout", "--dir", tmp_path, "--freqs", "2.405e9,2.44e9,2.48e9")
+    assert "pout_2480.dat" in err
+
+
+# STRESS
+STRESS_DEVICES = """\
+* test devices
+ma   lv  v(da)  v(ga)  v(sa)  0
+
+mb   lv  v(db)  v(gb)  0      v(bb)
+mc   lv  v(dc)  v(gc)  v(sc)  v(bc)
+mh   hv  v(dh)  v(gh)  v(sh)  v(bh)
+"""
+STRESS_NODES = ("v(da)", "v(ga)", "v(sa)", "v(db)", "v(gb)", "v(bb)", "v(dc)", "v(gc)",
+                "v(sc)", "v(bc)", "v(dh)", "v(gh)", "v(sh)", "v(bh)")
+
+
+def stress_runs(folder, pulses, envelope_growth=0.0):
+    time = uniform_time(40e-9)
+    for freq in (2.405e9, 2.48e9):
+        tag = pameas.frequency_tag(freq)
+        envelope = 1.0 + envelope_growth * time / 30e-9 if tag == "2480" else 1.0
+        columns = standard_run(time, envelope * carrier(time, freq=freq))
+        nodes = {name: np.zeros_like(time) for name in STRESS_NODES}
+        nodes["v(sh)"] += 0.5
+        nodes["v(gh)"] += 1.8
+        for file_tag, name, center, height in pulses:
+            if file_tag == tag:
+                nodes[name] = nodes[name] + pulse(time, center, height)
+        write_dat(folder / f"stress_{tag}.dat", {**columns, **nodes})
+    (folder / "test.devices").write_text(STRESS_DEVICES)
+
+
+def stress_command(folder, drain="v(dh)"):
+    return ("stress", "--dir", folder, "--freqs", "2.405e9,2.48e9",
+            "--devices", folder / "test.devices", "--drain", drain)
+
+
+HV_PULSES = [("2405", "v(dh)", 22e-9, 5.0), ("2480", "v(gh)", 26e-9, -4.8)]
+
+
+@pytest.mark.parametrize("pulses, device, file_name", [
+    ([("2405", "v(da)", 12e-9, 1.7), ("2480", "v(db)", 14e-9, 1.5)], "ma", "stress_2405.dat"),
+    ([("2405", "v(da)", 12e-9, 1.5), ("2480", "v(db)", 14e-9, 1.7)], "mb", "stress_2480.dat"),
+], ids=["worst_in_device_a_first_file", "worst_in_device_b_second_file"])
+def test_stress_lv_worst_device(tmp_path, capsys, pulses, device, file_name):
+    stress_runs(tmp_path, pulses + HV_PULSES)
+    figures, err = expect_figures(capsys, *stress_command(tmp_path))
+    assert figures["lv_max_v"] == pytest.approx(1.7, abs=1e-3)
+    lv_line = next(line for line in err.splitlines() if line.startswith("lv_max_v"))
+    assert f" {device} " in lv_line and file_name in lv_line
+
+
+def test_stress_negative_excursion_caught_by_magnitude(tmp_path, capsys):
+    # Drain of mb dips below its grounded source, bulk and gate: every difference is negative.
+    # The drain peak is the largest signed value, so the dip does not count there.
+    stress_runs(tmp_path, [("2405", "v(da)", 12e-9, 1.2), ("2480", "v(db)", 18e-9, -1.9),
+                           ("2480", "v(db)", 30e-9, 0.6)] + HV_PULSES)
+    figures, err = expect_figures(capsys, *stress_command(tmp_path, drain="v(db)"))
+    assert figures["lv_max_v"] == pytest.approx(1.9, abs=1e-3)
+    assert "on mb d-g at 18.000 ns in stress_2480.dat" in err
+    assert figures["drain_peak_v"] == pytest.approx(0.6, abs=1e-3)
+
+
+@pytest.mark.parametrize("pair", ["d-g", "d-s", "d-b", "g-s", "g-b", "s-b"])
+def test_stress_lv_checks_every_terminal_pair(tmp_path, capsys, pair):
+    # Opposite half swings on two terminals reach 1.8 V across that pair alone.
+    high, low = (f"v({terminal}c)" for terminal in pair.split("-"))
+    stress_runs(tmp_path, [("2480", high, 30e-9, 0.9), ("2480", low, 30e-9, -0.9)]
+                + HV_PULSES)
+    figures, err = expect_figures(capsys, *stress_command(tmp_path))
+    assert figures["lv_max_v"] == pytest.approx(1.8, abs=1e-3)
+    assert f"on mc {pair} at 30.000 ns" in err
+
+
+def test_stress_hv_figures_and_drain_peak(tmp_path, capsys):
+    stress_runs(tmp_path, [("2405", "v(da)", 12e-9, 1.2)] + HV_PULSES)
+    figures, err = expect_figures(capsys, *stress_command(tmp_path))
+    assert figures["hv_ds_max_v"] == pytest.approx(4.5, abs=1e-3)
+    assert figures["hv_g_max_v"] == pytest.approx(3.5, abs=1e-3)
+    assert figures["drain_peak_v"] == pytest.approx(5.0, abs=1e-3)
+    assert "hv_g_max_v: 3.5000 V on mh g-s at 26.000 ns in stress_2480.dat" in err
+    assert "hv_ds_max_v: 4.5000 V on mh d-s at 22.000 ns in stress_2405.dat" in err
+
+
+def test_stress_unsettled_file_is_refused(tmp_path, capsys):
+    stress_runs(tmp_path, HV_PULSES, envelope_growth=0.01)
+    err = expect_failure(capsys, *stress_command(tmp_path))
+    assert "stress_2480.dat not settled" in err
+
+
+@pytest.mark.parametrize("line, message", [
+    ("mx   mv  v(da)  v(ga)  v(sa)  0", "unknown kind 'mv'"),
+    ("mx   lv  v(da)  v(ga)  v(sa)", "found 5 fields"),
+    ("mx   lv  v(da)  v(nowhere)  v(sa)  0", "no column v(nowhere)"),
+], ids=["unknown_kind", "wrong_field_count", "column_not_in_data"])
+def test_stress_bad_devices_line_is_refused(tmp_path, capsys, line, message):
+    stress_runs(tmp_path, HV_PULSES)
+    (tmp_path / "test.devices").write_text(STRESS_DEVICES + line + "\n")
+    err = expect_failure(capsys, *stress_command(tmp_path))
+    assert message in err
+
+
+def test_stress_example_devices_file_parses():
+    devices = pameas.read_devices(CASES / "stress.devices")
+    assert [(device.name, device.kind) for device in devices] == [("xcs", "lv"), ("xcas", "hv")]
+    assert devices[1].terminals == {"d": "v(drn)", "g": "v(gcas)", "s": "v(mid)", "b": "0"}
+
+
+# STABILITY
+def pi_attenuator_s(z0=50.0):
+    shunt = 1 / 150.5
+    series = 1 / 37.35
+    admittance = np.array([[shunt + series, -series], [-series, shunt + series]])
+    identity = np.eye(2)
+    return (identity - z0 * admittance) @ np.linalg.inv(identity + z0 * admittance)
+
+
+def test_k_and_b1_of_6_db_pi_attenuator_from_s_matrix():
+    s = pi_attenuator_s()
+    assert 20 * math.log10(abs(s[1, 0])) == pytest.approx(-6.0, abs=0.01)
+    k, b1, degenerate = pameas.stability(*(np.array([s[row, column]]) for row, column in
+                                           ((0, 0), (1, 0), (0, 1), (1, 1))))
+    assert k[0] == pytest.approx(2.116, abs=1e-3)
+    assert b1[0] == pytest.approx(0.937, abs=1e-3)
+    assert not degenerate.any()
+
+
+def stab_file(folder, rows):
+    rows = np.array(rows, dtype=complex)
+    columns = {"frequency": (np.arange(len(rows)) + 1) * 1e9}
+    for index, name in enumerate(pameas.S_COLUMNS):
+        columns[name] = rows[:, index]
+    write_dat(folder / "stab.dat", columns)
+
+
+def matched_row(transmission, output_match=0.0):
+    return (0.0, transmission, transmission, output_match)
+
+
+@pytest.mark.parametrize("reverse", [False, True], ids=["k_worst_first_b1_worst_last",
+                                                       "b1_worst_first_k_worst_last"])
+def test_stab_k_and_b1_minima_at_either_end_of_sweep(tmp_path, capsys, reverse):
+    turn = np.exp(0.7j)
+    rows = [matched_row(0.5 * turn), matched_row(0.3), matched_row(0.25 * turn),
+            matched_row(0.3), matched_row(0.2, 0.9j)]
+    if reverse:
+        rows.reverse()
+    stab_file(tmp_path, rows)
+    figures, err = expect_figures(capsys, "stab", "--dir", tmp_path)
+    assert figures["k_min"] == pytest.approx((1 + 0.5 ** 4) / (2 * 0.5 ** 2), abs=1e-4)
+    assert figures["b1_min"] == pytest.approx(1 - 0.81 - 0.2 ** 4, abs=1e-4)
+    k_at, b1_at = ("5.0000e+09", "1.0000e+09") if reverse else ("1.0000e+09", "5.0000e+09")
+    assert f"k_min at {k_at} Hz, b1_min at {b1_at} Hz" in err
+
+
+def test_stab_zero_reverse_transmission_takes_k_as_1e6_with_note(tmp_path, capsys):
+    stab_file(tmp_path, [(0.1, 2.0, 0.0, 0.1)] * 3)
+    figures, err = expect_figures(capsys, "stab", "--dir", tmp_path)
+    assert figures["k_min"] == 1e6
+    assert figures["b1_min"] == pytest.approx(1 + 0.01 - 0.01 - 1e-4, abs=1e-6)
+    assert "K taken as 1e+06" in err
+
+
+def test_stab_real_only_s_column_is_refused(tmp_path, capsys):
+    write_dat(tmp_path / "stab.dat", {"frequency": np.array([1e9, 2e9]),
+                                      "S_1_1": np.zeros(2, dtype=complex),
+                                      "S_2_1": np.ones(2),
+                                      "S_1_2": np.ones(2, dtype=complex),
+                                      "S_2_2": np.zeros(2, dtype=complex)})
+    err = expect_failure(capsys, "stab", "--dir", tmp_path)
+    assert "S_2_1 needs real and imaginary columns" in err
+
+
+def test_stab_end_to_end_from_ngspice_attenuator_deck(tmp_path, capsys):
+    run_ngspice("attenuator_sp.cir", tmp_path)
+    figures, _ = expect_figures(capsys, "stab", "--dir", tmp_path)
+    assert figures["k_min"] == pytest.approx(2.116, abs=1e-3)
+    assert figures["b1_min"] == pytest.approx(0.937, abs=1e-3)
+
+
+# RING
+RING_FREQ = 1e9
+RING_KICKS = (10e-9, 50e-9, 90e-9)
+
+
+def ring_file(folder, taus):
+    time = uniform_time(120e-9, step=10e-12)
+    columns = {
+        "time": time,
+        "v(vsup)": np.full_like(time, 1.8),
+        "i(vsup)": np.where(time < RING_KICKS[0] + 0.1e-9, -3.5e-3, -4.2e-3),
+        "i(vpin)": np.full_like(time, 2e-6),
+    }
+    for node, node_taus in taus.items():
+        volts = np.full_like(time, 0.9)
+        for kick, tau in zip(RING_KICKS, node_taus):
+            if tau:
+                after = np.clip(time - kick, 0, None)
+                volts += np.where(time >= kick, 0.05 * np.exp(-after / tau)
+                                  * np.sin(2 * np.pi * RING_FREQ * after), 0.0)
+        columns[node] = volts
+    write_dat(folder / "ring.dat", columns)
+
+
+def ring_command(folder, kicks="10e-9,50e-9,90e-9"):
+    return ("ring", "--dir", folder, "--kicks", kicks, "--observe", "v(n1),v(n2),v(quiet)")
+
+
+@pytest.mark.parametrize("taus, worst", [
+    ({"v(n1)": (10e-9, 4e-9, 4e-9), "v(n2)": (4e-9, 6e-9, 4e-9), "v(quiet)": ()},
+     "v(n1) after the kick at 10.000 ns"),
+    ({"v(n1)": (4e-9, 4e-9, 6e-9), "v(n2)": (4e-9, 6e-9, 10e-9), "v(quiet)": ()},
+     "v(n2) after the kick at 90.000 ns"),
+], ids=["worst_first_kick_first_node", "worst_last_kick_second_node"])
+def test_ring_ratio_of_damped_sinusoid(tmp_path, capsys, taus, worst):
+    ring_file(tmp_path, taus)
+    figures, err = expect_figures(capsys, *ring_command(tmp_path, "50e-9,10e-9,90e-9"))
+    assert figures["ring_ratio"] == pytest.approx(math.exp(-20 / 10), rel=0.03)
+    assert figures["idle_ma"] == pytest.approx(3.5, abs=1e-3)
+    assert worst in err
+
+
+def test_ring_kick_reaching_no_node_is_refused(tmp_path, capsys):
+    ring_file(tmp_path, {"v(n1)": (4e-9, 0, 4e-9), "v(n2)": (4e-9, 0, 4e-9), "v(quiet)": ()})
+    err = expect_failure(capsys, *ring_command(tmp_path))
+    assert "kick at 50.000 ns moved no observed node" in err
+
+
+def test_ring_kick_too_close_to_run_end_is_refused(tmp_path, capsys):
+    ring_file(tmp_path, {"v(n1)": (10e-9, 4e-9, 4e-9), "v(n2)": (), "v(quiet)": ()})
+    err = expect_failure(capsys, *ring_command(tmp_path, "10e-9,50e-9,100e-9"))
+    assert "outside the run" in err
