@@ -10,8 +10,7 @@ rbond vdd_bond vdd 0.1
 lgnd vss gnd_bond 0.2n
 rgnd gnd_bond 0 0.05
 
-* REFERENCE AND LOAD
+* REFERENCE
 ibias vsup ibias 50u
-rload rfout 0 50
 
 xdut rfin rfout vdd vss pd ibias pa_top

@@ -4,10 +4,11 @@
 
 .param freq=2.44e9
 
-* CARRIER
+* CARRIER AND LOAD
 * 0 dBm available from 50 ohm
 vrf rf_open 0 sin(0 0.632 {freq})
 rsrc rf_open rfin 50
+rload rfout 0 50
 
 * POWER-DOWN
 * released at 20 ns, 200 ps edges behind 1 kohm

@@ -85,9 +85,10 @@ xpd2b vc2_stack vc4_off VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=80 l=0.5 nf=8 ad=
 
 * DRIVER CASCODE GATE VC4
 xsw4 vc4_top vc4_off vddf vddf sky130_fd_pr__pfet_01v8 w=10 l=0.2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* top 2.2 k and bottom 150 k: 0.983 of the filtered supply, 11 ns with 4 pF
-xr4t vc4_top VC4 VSS sky130_fd_pr__res_high_po w=1.41 l=8.33
-xr4b VC4 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=150
+* top 1.1 k and bottom 75 k: 0.983 of the filtered supply, 5.5 ns with 4 pF, so a kick
+* on VC4 has decayed below 10 % after 20 ns
+xr4t vc4_top VC4 VSS sky130_fd_pr__res_high_po w=1.41 l=3.57
+xr4b VC4 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=75
 * 4 pF: 16 ohm at 2.44 GHz
 xc4 VC4 VSS sky130_fd_pr__cap_mim_m3_1 w=44.6 l=44.6
 * 40 um: VC4 falls with about 1 ns, first on PD
@@ -99,8 +100,9 @@ xhd4 VC4 vc4_off VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=
 xswb switch_feed bias_off vddf vddf sky130_fd_pr__pfet_01v8 w=2 l=0.2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * 0.1 pF holds the switch drain when its gate falls, otherwise kicked 75 mV below ground
 xcsf switch_feed VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-* 22.5 k and the switch: 42 uA in the replica, 3 mA in M1
-xrsb switch_feed switch_bias VSS sky130_fd_pr__res_high_po w=0.35 l=21.6
+* 78 k and the switch: 12.5 uA in the replica, about 1.9 mA in M1 at 150 times its width.
+* A richer quiescent bias raises the small-signal gain until K falls below 1 at ff -40 C.
+xrsb switch_feed switch_bias VSS sky130_fd_pr__res_high_po w=0.35 l=76
 * one finger of M1
 xrep switch_bias switch_bias VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * 2 pF: carrier through Rg leaves about 25 mV here
@@ -117,8 +119,8 @@ xpsb switch_bias bias_off VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 nf=1 a
 * switch bias and Cc close to the final value. The feed is thick oxide because its gate
 * sits at the supply in PD while the bias node carries carrier.
 xbsp switch_boost_top boost_n vddf vddf sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
-* 1.95 k with the switch: 450 uA, the density of the replica with the clamp switch drop
-xrbs switch_boost_top switch_bias VSS sky130_fd_pr__res_high_po w=1.41 l=7.25
+* 6.6 k with the switch: 135 uA, the density of the replica with the clamp switch drop
+xrbs switch_boost_top switch_bias VSS sky130_fd_pr__res_high_po w=1.41 l=24.8
 * 12 fingers of the replica
 xbsr switch_bias switch_bias switch_clamp VSS sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06
 * 40 um: 10 mV of degeneration at 500 uA

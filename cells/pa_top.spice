@@ -12,8 +12,9 @@ xlin nin G3 coil l=2.55n
 xcp G3 VSS sky130_fd_pr__cap_mim_m3_1 w=9.2 l=9.2
 
 * DRIVER TANK
-* 6.67 nH against Cc in series with the M1 gate, M4 drain and wiring
-xld DRV dfeed coil l=6.67n
+* 5.8 nH against Cc in series with the M1 gate, M4 drain and wiring, tuned at ss 105 C
+* where the drive is shortest
+xld DRV dfeed coil l=5.8n
 * own RC feed: 15 ohm and 40 pF keep the driver current out of the output stage supply
 xrd VDD dfeed VSS sky130_fd_pr__res_high_po w=40 l=0.5
 xcd1 dfeed VSS sky130_fd_pr__cap_mim_m3_1 w=99.9 l=99.9
@@ -29,11 +30,11 @@ xcf3 VDD VSS sky130_fd_pr__cap_mim_m3_1 w=99.9 l=99.9
 xcf4 VDD VSS sky130_fd_pr__cap_mim_m3_1 w=99.9 l=99.9
 
 * LOAD NETWORK
-* series 1.57 nH and 3.49 pF, tuned below the carrier for a slightly inductive drain load
+* series 1.57 nH and 6 pF, resonant below the carrier, so the drain load is slightly inductive
 xlx D nx coil l=1.57n
-xc0 nx nm sky130_fd_pr__cap_mim_m3_1 w=41.7 l=41.7
-* L-match: 0.81 pF and 2.0 nH raise 50 ohm to about 65 ohm
-xcm nm VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xc0 nx nm sky130_fd_pr__cap_mim_m3_1 w=54.6 l=54.6
+* L-match: 0.68 pF and 2.0 nH raise 50 ohm to about 70 ohm at the drain
+xcm nm VSS sky130_fd_pr__cap_mim_m3_1 w=18.3 l=18.3
 xlm nm RFOUT coil l=2.0n
 
 * SUPPLY DAMPING

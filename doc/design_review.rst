@@ -1,0 +1,113 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reading and arithmetic, in three passes
+(normal operation, limits and mode changes, budgets), and a second reading of the plan and
+the specification added three more cases. Each row gives the failing case, its severity, the
+fix that is now in the circuit or the benches, and the test or run that covers it. Rows 12 to
+14 come from the second reading.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 38 30 20
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 1
+     - serious
+     - ff_hot, 1.9 V: with a 7.3 V drain peak and the cascode gate at 0.95 VDD, M2 gate to
+       drain reached 5.5 V, and M1 drain to gate left a 55 mV window.
+     - Cascode gates at 0.98 VDD from a switched divider. The drain peak is printed at both
+       band edges.
+     - stress bench: stress_lv, stress_hv_ds, stress_hv_g, drain_peak_v at ff_hot
+   * - 2
+     - serious
+     - ff_hot: the switch gate took its DC from the driver mirror, so its swing went to
+       -0.55 V and M1 gate to drain reached 2.15 V.
+     - The switch gate has its own replica bias (one finger of M1) reaching the gate through
+       800 ohm. The mirror feeds M3 only.
+     - stress_lv; idle_ma at tt
+   * - 3
+     - serious
+     - PD release: 50 uA charging about 14 pF took 170 to 215 ns, longer than the run, and
+       the carrier injected into the mirror node.
+     - Switch bias and driver bias on their own bypassed nodes, with a boost window after
+       release that charges them to their final level. func releases PD at 20 ns and runs
+       250 ns.
+     - func bench: carrier_tt, carrier, wake_ns
+   * - 4
+     - serious
+     - A matched Q = 10 input put 1.5 V or more on M3's gate, and the driver current followed
+       the input.
+     - 125 ohm poly shunt from M3's gate to the bypassed bias node, input matched to it.
+     - stress_lv (M3 is scanned); pdc
+   * - 5
+     - serious
+     - ff_hot, PD edges with the carrier: M1 gate to drain reached 2.65 V, and both cascode
+       gates falling together left M2 gate to drain at 6.1 V.
+     - PD acts in order: VC4 first, then the biases, then VC2 through about 10 ns. Release is
+       the reverse, with VC4 held until a delayed edge.
+     - stress bench, which releases, asserts and releases PD with the carrier present. The
+       open IBIAS case is not run yet and is listed as pending.
+   * - 6
+     - serious
+     - ff_hot: the Lf carrier current returned through a damped decoupling, putting 0.18 V of
+       ripple on the supply and 2.08 V across the PD inverter.
+     - 80 pF of undamped MIM at the foot of Lf, Ld on its own 15 ohm and 40 pF feed, the bias
+       block on an RC-filtered supply, and damping in a separate branch.
+     - stress_lv over every thin-oxide device; pout and pae
+   * - 7
+     - serious
+     - A loop from VDD through the driver tank, Cc, M1, M2 and Lf had a gain of about 3.5 near
+       2.7 GHz, which K and B1 between the ports cannot see.
+     - RC-fed driver supply, no resistor in the carrier return, damping branch across the die
+       supply.
+     - ring bench: ring_ratio at every corner
+   * - 8
+     - serious
+     - The planted fault with the divider taps exchanged moved M2 gate to drain by less than
+       its margin, so it escaped.
+     - Planted faults changed to: inverted PD on the cascode-gate pull-downs, M1 drawn at
+       L 0.5 um, a missing strap in the layout.
+     - fault inverted_cascode_pulldown (carrier_tt); the other two are pending
+   * - 9
+     - serious
+     - ss_hot, 1.7 V: the budget used the RFC switch loss and left out the Lf carrier loss, so
+       PAE had about 0.3 dB of margin.
+     - Loss budget redone in simulation, devices and load chosen at ss_hot (see row 13).
+     - pae and pout_1v7 at every corner
+   * - 10
+     - minor
+     - The RFC first-cut column overstated the first cut by about 3 dB.
+     - Corrected. The datasheet will quote the corrected first cut.
+     - datasheet (pending)
+   * - 11
+     - minor
+     - The settle test compared windows only 4.1 ns apart and passed with 0.21 dB to come.
+     - Every transient bench compares the last 10 cycles with the 10 cycles ending 30 ns
+       earlier and refuses a value that moved more than 0.05 dB.
+     - pameas settle check and its tests
+   * - 12
+     - serious
+     - PD grounded each cascode gate through its divider, so power-down drew about 20 times
+       the operating divider current, and no row read the supply current with PD high.
+     - A PD-controlled PMOS in series with the top of each divider, and an own row on the
+       supply current with PD high.
+     - func bench: pd_current at every corner
+   * - 13
+     - serious
+     - ss_hot, 1.7 V: M2 at 800 um under a 0.95 VDD gate saturates near 35 mA, below the
+       class-E peak current, so the linear switch loss was too optimistic.
+     - M2 widened to 1600 um and the drain load lowered to about 65 ohm, chosen in simulation
+       at ss_hot and 1.7 V.
+     - pout_1v7 and pae at ss_hot
+   * - 14
+     - serious
+     - Every bench held die VSS at 0 V, so feedback through the ground bond around both stages
+       was never simulated.
+     - Every bench returns the source, the load and the supply through 0.2 nH and 0.05 ohm of
+       ground bond.
+     - every bench (benches/board.inc); stab_k, stab_b1, ring_ratio

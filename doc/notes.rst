@@ -1,0 +1,50 @@
+Design notes
+============
+
+Failures met on the way, with their cause and fix. Figures are from ngspice runs of the
+schematic; the run is named with each.
+
+Class-E at 110 ohm delivered 9 dBm
+----------------------------------
+
+The first cut followed the finite-feed class-E equations at 110 ohm (Lf 5.3 nH, an 800 um M2,
+L-match 3.57 nH and 650 fF), driven by an ideal 1 V sine around 0.5 V. At tt and 1.8 V it gave
+9.2 dBm at 41 % drain efficiency, with a drain peak of 3.5 V instead of 3.65 VDD (exploration
+deck of the output stage, not committed).
+
+- Cause: the cascode's drain capacitance is far from linear. At 3 V it is 0.3 pF, but near
+  0.5 V, with M2 conducting, the capacitance of the node between M1 and M2 appears at the
+  drain and the total reaches 1.9 pF. The effective shunt capacitance is two to three times
+  the 406 fF that the equations allow at 110 ohm, and a 36 nH or 5.3 nH feed with Q = 10 adds
+  its own loss.
+- Fix: the load was chosen in simulation at ss 105 C and 1.7 V, where the rows bind, with the
+  device widths, Lf and the series network free. The optimum moved to about 65 ohm at the
+  drain, with M1 at 750 um and M2 at 1600 um. The L-match is kept, raising 50 ohm to about
+  65 ohm.
+
+The drain waveform of this design peaks at about 1.8 VDD, not 3.56 VDD, and the switch still
+turns on while the drain is near its peak, so the stage runs as a heavily loaded class-E
+rather than at its nominal zero-voltage switching point.
+
+Models binned on the total width
+--------------------------------
+
+Exploration decks run without ``ngbehavior=hsa`` binned devices with several fingers on
+their total width, so a 1600 um M2 found no model and M1 drew about 30 % more than 150
+single fingers would. signoff runs ngspice with that setting, so every exploration deck now
+takes the same ``.spiceinit``.
+
+VC4 recovered too slowly after a kick
+-------------------------------------
+
+The first ring run at tt gave ring_ratio = 0.159 against 0.1. The worst node was VC4 after
+its own kick. It did not ring: its divider (2.2 kohm top, 4 pF) recovers with an 11 ns time
+constant, so 16 % of the kick was left after 20 ns. The top resistor was halved to 1.1 kohm
+and the bottom to 75 kohm, and ring_ratio fell to 0.051 (signoff sim ring at tt).
+
+Quiescent current above budget
+------------------------------
+
+With M1 widened to 750 um, the replica (one 5 um finger fed 42 uA) set 6.3 mA in M1 and the
+whole IP drew 7.6 mA without drive (ring at tt). The replica feed was raised from 22.5 to
+39 kohm (25 uA), and the boost feed scaled with it, which gives 5.5 mA for the whole IP.

@@ -1,0 +1,35 @@
+#!/usr/bin/env bash
+# Measurement tests, then every sign-off configuration, then one closing count.
+set -u
+cd "$(dirname "$0")/.."
+mkdir -p build
+python=${PYTHON:-python3}
+passed=0
+failed=0
+
+# MEASUREMENT TESTS
+$python -m pytest -q -p no:cacheprovider tests | tee build/pytest.log
+tally=$(tail -n 1 build/pytest.log)
+count() { echo "$tally" | grep -oE "[0-9]+ $1" | grep -oE '[0-9]+' | head -n 1; }
+tests_passed=$(count passed); tests_failed=$(count failed); tests_errors=$(count error)
+tests_passed=${tests_passed:-0}
+if [ "$tests_passed" -eq 0 ]; then
+  echo "pytest ran no passing test"
+  failed=$((failed + 1))
+fi
+passed=$((passed + tests_passed))
+failed=$((failed + ${tests_failed:-0} + ${tests_errors:-0}))
+
+# SIGN-OFF
+for config in signoff/*.toml; do
+  case $config in *.limits.toml) continue ;; esac
+  if signoff run "$config"; then
+    passed=$((passed + 1))
+  else
+    echo "$config: signoff ended neither PASS nor OPEN"
+    failed=$((failed + 1))
+  fi
+done
+
+echo "$passed passed, $failed failed"
+[ "$failed" -eq 0 ]

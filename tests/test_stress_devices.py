@@ -1,0 +1,35 @@
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+GENERATOR = ROOT / "benches" / "stress_devices.py"
+
+
+def generate():
+    return subprocess.run([sys.executable, str(GENERATOR)], capture_output=True, text=True,
+                          check=True).stdout
+
+
+def test_committed_device_list_matches_the_cells():
+    assert (ROOT / "benches" / "stress.devices").read_text() == generate()
+
+
+def test_output_devices_have_their_oxide_and_terminals():
+    rows = {line.split()[0]: line.split()[1:] for line in generate().splitlines()
+            if not line.startswith("*")}
+    assert rows["xdut.xcore.xswitch.xm1"] == ["lv", "v(xdut.mid)", "v(xdut.g1)", "v(vss)", "v(vss)"]
+    assert rows["xdut.xcore.xswitch.xm2"] == ["hv", "v(xdut.d)", "v(xdut.xcore.vc2)",
+                                              "v(xdut.mid)", "v(vss)"]
+    assert rows["xdut.xcore.xdriver.xm4"][0] == "hv"
+    assert rows["xdut.xcore.xdriver.xm3"][0] == "lv"
+
+
+def test_every_mos_of_the_cells_is_listed():
+    count = 0
+    for path in (ROOT / "cells").glob("*.spice"):
+        for line in path.read_text().splitlines():
+            if line.startswith("x") and ("nfet" in line or "pfet" in line):
+                count += 1
+    listed = [line for line in generate().splitlines() if not line.startswith("*")]
+    assert len(listed) == count
