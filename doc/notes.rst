@@ -48,3 +48,23 @@ Quiescent current above budget
 With M1 widened to 750 um, the replica (one 5 um finger fed 42 uA) set 6.3 mA in M1 and the
 whole IP drew 7.6 mA without drive (ring at tt). The replica feed was raised from 22.5 to
 39 kohm (25 uA), and the boost feed scaled with it, which gives 5.5 mA for the whole IP.
+
+Unstable at ff -40 C through the ground bond
+--------------------------------------------
+
+Once every bench returned the source and the load through 0.2 nH of ground bond, the stab
+bench gave K = 0.49 and B1 = -0.065 near 2.3 GHz at ff_cold (signoff run of the schematic),
+with a quiescent small-signal gain of 25 dB. With the ground bond shorted, K was 60, so the
+loop closes through the shared ground inductance. The quiescent current of M1 was halved
+(replica feed 39 to 78 kohm, boost feed with it). K rose to 1.48 at ff_cold, and Pout at
+ss_hot and 1.7 V fell by 0.23 dB, to 10.7 dBm.
+
+The switch needs little quiescent bias, because the drive and not the bias sets its
+conduction.
+
+Harmonics far above the stretch row
+-----------------------------------
+
+The second harmonic is only 12.6 dB below the carrier at tt. The series network (1.57 nH and
+6 pF) and the L-match have a loaded Q near 1, and the Q = 10 coils make a higher Q cost
+output power. A second-harmonic trap has not been tried yet.

@@ -1,0 +1,72 @@
+#!/usr/bin/env python3
+"""Print the README results table from a signoff values.csv (rows by corner)."""
+import csv
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CORNERS = ("tt", "ss_hot", "ss_cold", "ff_hot", "ff_cold")
+
+
+def rows_of(config):
+    rows = []
+    for path in (ROOT / "signoff" / "pa.limits.toml", ROOT / config):
+        rows += tomllib.loads(path.read_text()).get("spec", [])
+    return rows
+
+
+def limit_text(row):
+    parts = []
+    if "min" in row:
+        parts.append(f">= {row['min']:g}")
+    if "max" in row:
+        parts.append(f"<= {row['max']:g}")
+    text = " and ".join(parts)
+    return text + (" (stretch)" if row.get("stretch") else "")
+
+
+def main(values_path, config="signoff/pa.toml"):
+    values = {}
+    with open(values_path, newline="") as handle:
+        for record in csv.DictReader(handle):
+            where = record["where"].split()
+            corner = where[0]
+            if "sample" in where:
+                index = where.index("sample")
+                del where[index:index + 2]
+            extra = " ".join(where[1:])
+            values.setdefault((record["row"], extra), {}).setdefault(corner, []).append(
+                float(record["value"]))
+    if not values:
+        raise SystemExit(f"{values_path} holds no figures")
+
+    print("| Row | Limit | Unit | " + " | ".join(CORNERS) + " |")
+    print("|---|---|---|" + "---|" * len(CORNERS))
+    for row in rows_of(config):
+        keys = sorted(key for key in values if key[0] == row["name"])
+        if not keys:
+            corners = row.get("corners", CORNERS)
+            print(f"| {row['name']} | {limit_text(row)} | {row.get('unit', '')} | "
+                  + " | ".join("not measured" if corner in corners else "" for corner in CORNERS)
+                  + " |")
+            continue
+        for key in keys:
+            cells = []
+            for corner in CORNERS:
+                figures = values[key].get(corner)
+                if not figures:
+                    cells.append("")
+                    continue
+                # several mismatch samples: the worst against the limit
+                worst = max(figures) if "max" in row else min(figures)
+                cells.append(f"{worst:.4g}")
+            name = row["name"] + (f" ({key[1]})" if key[1] else "")
+            print(f"| {name} | {limit_text(row)} | {row.get('unit', '')} | "
+                  + " | ".join(cells) + " |")
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 2:
+        raise SystemExit("usage: results_table.py build/signoff/pa/spec/values.csv")
+    main(sys.argv[1])
