@@ -18,9 +18,9 @@ deck of the output stage, not committed).
   the 406 fF that the equations allow at 110 ohm, and a 36 nH or 5.3 nH feed with Q = 10 adds
   its own loss.
 - Fix: the load was chosen in simulation at ss 105 C and 1.7 V, where the rows bind, with the
-  device widths, Lf and the series network free. The optimum moved to about 65 ohm at the
+  device widths, Lf and the series network free. The optimum moved to about 70 ohm at the
   drain, with M1 at 750 um and M2 at 1600 um. The L-match is kept, raising 50 ohm to about
-  65 ohm.
+  70 ohm.
 
 The drain waveform of this design peaks at about 1.8 VDD, not 3.56 VDD, and the switch still
 turns on while the drain is near its peak, so the stage runs as a heavily loaded class-E
