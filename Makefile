@@ -1,7 +1,6 @@
 PYTHON ?= python3
-CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: sim test unit signoff stress-devices clean
+.PHONY: sim test unit stress-devices clean
 
 # func bench at the typical corner
 sim:
@@ -13,9 +12,6 @@ test:
 
 unit:
 	$(PYTHON) -m pytest -q tests
-
-signoff:
-	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 # regenerate the device list that the stress bench scans
 stress-devices:

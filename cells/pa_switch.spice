@@ -1,7 +1,7 @@
 .subckt pa_switch D G1 MID VC2 VSS
 
 * THIN-OXIDE SWITCH
-* 750 um in 150 fingers of 5 um: 1.1 ohm at ss 105 C, 1 pF of gate for the driver tank
+* 750 um in 150 fingers of 5 um: 1.5 ohm at ss 105 C, 1 pF of gate for the driver tank
 xm1 MID G1 VSS VSS sky130_fd_pr__nfet_01v8 w=750 l=0.15 nf=150 ad=108.75 as=110.2 pd=793.5 ps=804.1
 
 * THICK-OXIDE COMMON GATE

@@ -5,15 +5,15 @@ xcorewires D G1 MID DRV G3 VSS pa_core_wires
 xroute RFIN RFOUT D DRV VSS pa_route
 
 * INPUT MATCH
-* series 5 pF blocks the bias, 2.55 nH and 0.17 pF with the M3 gate raise 50 ohm to the
-* 125 ohm shunt
+* series 5 pF blocks the bias, 2.55 nH and 0.17 pF with the M3 gate bring about 0.4 V of
+* carrier amplitude onto the 125 ohm shunt (ff 105 C)
 xcin RFIN nin sky130_fd_pr__cap_mim_m3_1 w=49.9 l=49.9
 xlin nin G3 coil l=2.55n
 xcp G3 VSS sky130_fd_pr__cap_mim_m3_1 w=9.2 l=9.2
 
 * DRIVER TANK
 * 5.8 nH against Cc in series with the M1 gate, M4 drain and wiring, tuned at ss 105 C
-* where the drive is shortest
+* where the drive is weakest
 xld DRV dfeed coil l=5.8n
 * own RC feed: 15 ohm and 40 pF keep the driver current out of the output stage supply
 xrd VDD dfeed VSS sky130_fd_pr__res_high_po w=40 l=0.5
@@ -21,9 +21,9 @@ xcd1 dfeed VSS sky130_fd_pr__cap_mim_m3_1 w=99.9 l=99.9
 xcd2 dfeed VSS sky130_fd_pr__cap_mim_m3_1 w=99.9 l=99.9
 
 * DC FEED
-* 4.4 nH finite feed, resonating with the drain capacitance above the carrier
+* 4.4 nH finite feed, chosen in simulation at ss 105 C and 1.7 V
 xlf D VDD coil l=4.4n
-* 80 pF undamped at the foot of Lf, which is the die supply: 0.9 ohm at 2.44 GHz, 71 pF at the low MIM corner
+* 80 pF undamped at the foot of Lf, which is the die supply: 0.8 ohm at 2.44 GHz, 71 pF at the low MIM corner
 xcf1 VDD VSS sky130_fd_pr__cap_mim_m3_1 w=99.9 l=99.9
 xcf2 VDD VSS sky130_fd_pr__cap_mim_m3_1 w=99.9 l=99.9
 xcf3 VDD VSS sky130_fd_pr__cap_mim_m3_1 w=99.9 l=99.9
@@ -33,7 +33,7 @@ xcf4 VDD VSS sky130_fd_pr__cap_mim_m3_1 w=99.9 l=99.9
 * series 1.57 nH and 6 pF, resonant below the carrier, so the drain load is slightly inductive
 xlx D nx coil l=1.57n
 xc0 nx nm sky130_fd_pr__cap_mim_m3_1 w=54.6 l=54.6
-* L-match: 0.68 pF and 2.0 nH raise 50 ohm to about 70 ohm at the drain
+* L-match: 0.68 pF and 2.0 nH raise 50 ohm to about 70 ohm at the drain, by hand calculation
 xcm nm VSS sky130_fd_pr__cap_mim_m3_1 w=18.3 l=18.3
 xlm nm RFOUT coil l=2.0n
 

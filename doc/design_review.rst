@@ -101,7 +101,8 @@ fix that is now in the circuit or the benches, and the test or run that covers i
      - serious
      - ss_hot, 1.7 V: M2 at 800 um under a 0.95 VDD gate saturates near 35 mA, below the
        class-E peak current, so the linear switch loss was too optimistic.
-     - A DC sweep at ss, 105 C, with the gate at 1.615 V and the source at 0.15 V confirmed it:
+     - A DC sweep of the device alone (exploration deck, not committed) at ss, 105 C,
+       with the gate at 1.615 V and the source at 0.15 V confirmed it:
        800 um carries 31 to 39 mA for a drain from 1 to 3 V. M2 was widened to 1600 um
        (63 mA at 0.85 V across it) and the drain load lowered to about 70 ohm, chosen in
        simulation at ss_hot and 1.7 V.

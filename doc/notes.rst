@@ -1,37 +1,48 @@
 Design notes
 ============
 
-Failures met on the way, with their cause and fix. Figures are from ngspice runs of the
-schematic; the run is named with each.
+Failures met on the way, with their cause and fix. Every figure comes from ngspice on the
+schematic, never from a model or an extracted layout, and the run is named with each.
 
 Class-E at 110 ohm delivered 9 dBm
 ----------------------------------
 
 The first cut followed the finite-feed class-E equations at 110 ohm (Lf 5.3 nH, an 800 um M2,
 L-match 3.57 nH and 650 fF), driven by an ideal 1 V sine around 0.5 V. At tt and 1.8 V it gave
-9.2 dBm at 41 % drain efficiency, with a drain peak of 3.5 V instead of 3.65 VDD (exploration
-deck of the output stage, not committed).
+9.2 dBm at 41 % drain efficiency, with a drain peak of 3.5 V instead of 3.65 VDD. This came
+from an exploration deck of the output stage alone with an ideal gate drive, not committed.
 
 - Cause: the cascode's drain capacitance is far from linear. At 3 V it is 0.3 pF, but near
   0.5 V, with M2 conducting, the capacitance of the node between M1 and M2 appears at the
   drain and the total reaches 1.9 pF. The effective shunt capacitance is two to three times
-  the 406 fF that the equations allow at 110 ohm, and a 36 nH or 5.3 nH feed with Q = 10 adds
+  the 406 fF that the equations allow at 110 ohm (ngspice AC runs of the switch pair at tt,
+  exploration deck), and a 36 nH or 5.3 nH feed with Q = 10 adds
   its own loss.
 - Fix: the load was chosen in simulation at ss 105 C and 1.7 V, where the rows bind, with the
   device widths, Lf and the series network free. The optimum moved to about 70 ohm at the
   drain, with M1 at 750 um and M2 at 1600 um. The L-match is kept, raising 50 ohm to about
   70 ohm.
 
-The drain waveform of this design peaks at about 1.8 VDD, not 3.56 VDD, and the switch still
-turns on while the drain is near its peak, so the stage runs as a heavily loaded class-E
-rather than at its nominal zero-voltage switching point.
+In the signoff run of the final circuits (stress bench, ff_hot, 2.405 GHz) the drain peaks at
+3.26 V, about 1.7 VDD, not 3.56 VDD. While the switch gate rises through 0.45 to 0.75 V the
+drain is still at 3.0 to 2.3 V, so the stage switches hard, well off the nominal zero-voltage
+switching point of class E.
+
+Driver tank tuned at the typical corner
+---------------------------------------
+
+Ld was first set to 6.67 nH at tt with ideal bias sources. At ss 105 C and 1.7 V the higher
+MIM and gate capacitances detuned the tank, and the whole circuit gave 10.47 dBm and 30.6 %
+PAE (exploration deck of the schematic at ss, not committed). Tuning Ld at that corner moved
+it to 5.8 nH and gave 11.12 dBm and 32.4 % in the same deck. C0 and Cm were retuned with it
+(6 pF and 0.68 pF), which changed little.
 
 Models binned on the total width
 --------------------------------
 
 Exploration decks run without ``ngbehavior=hsa`` binned devices with several fingers on
 their total width, so a 1600 um M2 found no model and M1 drew about 30 % more than 150
-single fingers would. signoff runs ngspice with that setting, so every exploration deck now
+single fingers would (block-check deck of the bias block, not committed). signoff runs ngspice with that setting, so every exploration deck now
 takes the same ``.spiceinit``.
 
 VC4 recovered too slowly after a kick
@@ -45,9 +56,10 @@ and the bottom to 75 kohm, and ring_ratio fell to 0.051 (signoff sim ring at tt)
 Quiescent current above budget
 ------------------------------
 
-With M1 widened to 750 um, the replica (one 5 um finger fed 42 uA) set 6.3 mA in M1 and the
-whole IP drew 7.6 mA without drive (ring at tt). The replica feed was raised from 22.5 to
-39 kohm (25 uA), and the boost feed scaled with it, which gives 5.5 mA for the whole IP.
+With M1 widened to 750 um, the replica (one 5 um finger fed 42 uA) would set about 6.3 mA in
+M1 by its width ratio, and the whole IP drew 7.6 mA without drive (signoff sim ring at tt). The replica feed was raised from 22.5 to
+39 kohm (25 uA), and the boost feed scaled with it, which gave 5.5 mA for the whole IP (same
+bench). The stability fix below lowered it again, to 3.8 mA.
 
 Unstable at ff -40 C through the ground bond
 --------------------------------------------
@@ -65,6 +77,7 @@ conduction.
 Harmonics far above the stretch row
 -----------------------------------
 
-The second harmonic is only 12.6 dB below the carrier at tt. The series network (1.57 nH and
+The larger of the second and third harmonics is only 12.6 dB below the carrier at tt (signoff
+run of the schematic). The series network (1.57 nH and
 6 pF) and the L-match have a loaded Q near 1, and the Q = 10 coils make a higher Q cost
 output power. A second-harmonic trap has not been tried yet.

@@ -9,6 +9,7 @@ failed=0
 
 # MEASUREMENT TESTS
 $python -m pytest -q -p no:cacheprovider tests | tee build/pytest.log
+pytest_status=${PIPESTATUS[0]}
 tally=$(tail -n 1 build/pytest.log)
 count() { echo "$tally" | grep -oE "[0-9]+ $1" | grep -oE '[0-9]+' | head -n 1; }
 tests_passed=$(count passed); tests_failed=$(count failed); tests_errors=$(count error)
@@ -19,6 +20,10 @@ if [ "$tests_passed" -eq 0 ]; then
 fi
 passed=$((passed + tests_passed))
 failed=$((failed + ${tests_failed:-0} + ${tests_errors:-0}))
+if [ "$pytest_status" -ne 0 ] && [ -z "${tests_failed}${tests_errors}" ]; then
+  echo "pytest exited with $pytest_status and counted no failure"
+  failed=$((failed + 1))
+fi
 
 # SIGN-OFF
 for config in signoff/*.toml; do
