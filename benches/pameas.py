@@ -31,6 +31,7 @@ IDLE_SPAN = 5e-9
 
 STANDARD_COLUMNS = ("time", "v(rfout)", "v(vsup)", "i(vsup)", "i(vpin)")
 RING_COLUMNS = ("time", "v(vsup)", "i(vsup)", "i(vpin)")
+CORE_COLUMNS = ("time", "i(vdrain)")
 S_COLUMNS = ("S_1_1", "S_2_1", "S_1_2", "S_2_2")
 
 DEVICE_KINDS = ("lv", "hv")
@@ -525,7 +526,19 @@ def measure_ring(args, folder):
     return [("ring_ratio", ratio), ("idle_ma", idle * 1e3)]
 
 
+def measure_core(args, folder):
+    trace = load_transient(folder / "core.dat", CORE_COLUMNS)
+    time = trace["time"]
+    stop = float(time[-1])
+    if stop - args.span < args.settle:
+        raise MeasureError(f"core.dat ends at {ns(stop)}, before the settled window "
+                           f"({ns(args.settle)} plus {ns(args.span)})")
+    drain = window_mean(time, trace["i(vdrain)"], stop - args.span, stop, trace.source)
+    return [("output_idle_ma", drain * 1e3)]
+
+
 MEASURES = {
+    "core": measure_core,
     "func": measure_func,
     "pout": measure_pout,
     "pdc": measure_pdc,
@@ -596,6 +609,10 @@ def parse_args(argv):
     stress.add_argument("--drain", required=True)
 
     benches.add_parser("stab", parents=[shared], help="K and B1 from S-parameters")
+
+    core = benches.add_parser("core", parents=[shared], help="quiescent output-stage current")
+    core.add_argument("--settle", type=positive_float, required=True)
+    core.add_argument("--span", type=positive_float, required=True)
 
     ring = benches.add_parser("ring", parents=[shared], help="ringing after supply kicks")
     ring.add_argument("--kicks", type=float_list, required=True)

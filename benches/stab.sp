@@ -13,7 +13,7 @@ rpd pd_open pd 1k
 
 .control
 set num_threads=1
-sp lin 91 1e9 10e9
+sp lin 901 1e9 10e9
 set wr_singlescale
 set wr_vecnames
 wrdata stab.dat S_1_1 S_2_1 S_1_2 S_2_2

@@ -1,9 +1,277 @@
-.include pa_switch.spice
-.include pa_driver.spice
-.include pa_bias.spice
-
 .subckt pa_core VDD VSS PD IBIAS G3 DRV D G1 MID
-xswitch D G1 MID VC2 VSS pa_switch
-xdriver G3 VB3 VC4 DRV VSS pa_driver
-xbias VDD VSS PD IBIAS DRV G1 VB3 VC2 VC4 pa_bias
+
+******** SWITCH PAIR ********
+
+* THIN-OXIDE SWITCH
+* 750 um in 150 fingers of 5 um: 1.5 ohm at ss 105 C, 1 pF of gate for the driver tank
+xm1 MID G1 VSS VSS sky130_fd_pr__nfet_01v8 w=750 l=0.15 nf=150 ad=108.75 as=110.2 pd=793.5 ps=804.1
+
+* THICK-OXIDE COMMON GATE
+* 1600 um in 160 fingers of 10 um: wide enough that M2 does not saturate under the
+* 50 mA peak at ss 105 C and 1.7 V, its drain capacitance is part of the shunt C
+xm2 D VC2 MID VSS sky130_fd_pr__nfet_g5v0d10v5 w=1600 l=0.5 nf=160 ad=232 as=234.9 pd=1646.4 ps=1667
+
+******** DRIVER PAIR ********
+
+* GATE SHUNT
+* 125 ohm to the bypassed bias node: holds the gate near 0.5 V amplitude from 0 dBm
+xrsh G3 VB3 VSS sky130_fd_pr__res_high_po w=5.73 l=0.92
+
+* COMMON SOURCE
+* 24 um in fingers of 2 um, the mirror diode's finger, class AB with 0.5 V of drive
+xm3 n3 G3 VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=12 ad=3.48 as=4.06 pd=27.48 ps=32.06
+
+* CASCODE
+* 110 um thick oxide: the drain rides about 1 V above the supply. At the current peaks M3
+* goes into triode (0.2 V across it at ff 105 C), which limits the swing on the switch gate.
+xm4 DRV VC4 n3 VSS sky130_fd_pr__nfet_g5v0d10v5 w=110 l=0.5 nf=22 ad=15.95 as=17.4 pd=116.4 ps=127
+
+******** BIAS AND POWER-DOWN ********
+
+* SUPPLY FILTER
+* 8 x 129 ohm = 16 ohm: small drop when VC2 charges on release
+xrf1 VDD vddf VSS sky130_fd_pr__res_high_po w=5.73 l=1
+xrf2 VDD vddf VSS sky130_fd_pr__res_high_po w=5.73 l=1
+xrf3 VDD vddf VSS sky130_fd_pr__res_high_po w=5.73 l=1
+xrf4 VDD vddf VSS sky130_fd_pr__res_high_po w=5.73 l=1
+xrf5 VDD vddf VSS sky130_fd_pr__res_high_po w=5.73 l=1
+xrf6 VDD vddf VSS sky130_fd_pr__res_high_po w=5.73 l=1
+xrf7 VDD vddf VSS sky130_fd_pr__res_high_po w=5.73 l=1
+xrf8 VDD vddf VSS sky130_fd_pr__res_high_po w=5.73 l=1
+* 32 units of 1.27 pF: 1.6 ohm at 2.44 GHz
+xcf1 vddf VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xcf2 vddf VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xcf3 vddf VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xcf4 vddf VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xcf5 vddf VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xcf6 vddf VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xcf7 vddf VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xcf8 vddf VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xcf9 vddf VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xcf10 vddf VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xcf11 vddf VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xcf12 vddf VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xcf13 vddf VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xcf14 vddf VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xcf15 vddf VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xcf16 vddf VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xcf17 vddf VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xcf18 vddf VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xcf19 vddf VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xcf20 vddf VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xcf21 vddf VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xcf22 vddf VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xcf23 vddf VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xcf24 vddf VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xcf25 vddf VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xcf26 vddf VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xcf27 vddf VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xcf28 vddf VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xcf29 vddf VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xcf30 vddf VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xcf31 vddf VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xcf32 vddf VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+
+* LOGIC SUPPLY
+* The thin-oxide logic runs from 0.95 of the filtered supply, so that no 1.8 V device holds
+* more than 1.81 V at VDD 1.9 V, in power-down too. 300 k draws 6 uA in power-down.
+xrl1 vddf vddl VSS sky130_fd_pr__res_high_po w=0.35 l=15
+xrl2 vddl logic_bleed1 VSS sky130_fd_pr__res_high_po w=0.35 l=47.5
+xrl3 logic_bleed1 logic_bleed2 VSS sky130_fd_pr__res_high_po w=0.35 l=47.5
+xrl4 logic_bleed2 logic_bleed3 VSS sky130_fd_pr__res_high_po w=0.35 l=47.5
+xrl5 logic_bleed3 logic_bleed4 VSS sky130_fd_pr__res_high_po w=0.35 l=47.5
+xrl6 logic_bleed4 logic_bleed5 VSS sky130_fd_pr__res_high_po w=0.35 l=47.5
+xrl7 logic_bleed5 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=47.5
+* 16 units, 20 pF: the release delays draw about 3 pC, a droop of 0.15 V
+xcl1 vddl VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xcl2 vddl VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xcl3 vddl VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xcl4 vddl VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xcl5 vddl VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xcl6 vddl VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xcl7 vddl VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xcl8 vddl VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xcl9 vddl VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xcl10 vddl VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xcl11 vddl VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xcl12 vddl VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xcl13 vddl VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xcl14 vddl VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xcl15 vddl VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xcl16 vddl VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+
+* PD BUFFER
+* The PD edge is slowed to about 2 ns. A 200 ps edge kicks the first inverter output about
+* 0.13 V beyond its rails through the gate-drain overlap.
+xrpd PD pd_slow VSS sky130_fd_pr__res_high_po w=0.35 l=19.1
+xcpd pd_slow VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+* long PMOS: PD high is 1.8 V against the logic supply
+xinp1 pdn pd_slow vddl vddl sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xinn1 pdn pd_slow VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* drives the VC2 switch and the cascode pull-downs
+xinp2 pdb pdn vddl vddl sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xinn2 pdb pdn VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* RELEASE DELAYS
+* After PD falls, the biases are released about 16 ns later and VC4 about 29 ns later. Each
+* ramp charges slowly through a resistor and is discharged within a few ns on PD.
+xdbp1 bias_charge pdb vddl vddl sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 27 k with 0.5 pF: 15 ns to the inverter threshold
+xrdb bias_charge bias_ramp VSS sky130_fd_pr__res_high_po w=0.35 l=26.1
+xcdb bias_ramp VSS sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
+* weak discharge: a fast falling ramp kicks the next inverter output below ground
+xdbn1 bias_ramp pdb VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* three inverters sharpen the edge, small first to limit the crossing current
+xdbp2 bias_late bias_ramp vddl vddl sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdbn2 bias_late bias_ramp VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xdbp3 bias_on bias_late vddl vddl sky130_fd_pr__pfet_01v8 w=4 l=0.2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdbn3 bias_on bias_late VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdbp4 bias_off bias_on vddl vddl sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xdbn4 bias_off bias_on VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+xdcp1 vc4_charge pdb vddl vddl sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 32 k with 1 pF: 28 ns to the inverter threshold
+xrdc vc4_charge vc4_ramp VSS sky130_fd_pr__res_high_po w=0.35 l=31
+xcdc vc4_ramp VSS sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xdcn1 vc4_ramp pdb VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xdcp2 vc4_late vc4_ramp vddl vddl sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdcn2 vc4_late vc4_ramp VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xdcp3 vc4_on vc4_late vddl vddl sky130_fd_pr__pfet_01v8 w=8 l=0.2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xdcn3 vc4_on vc4_late VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdcp4 vc4_off vc4_on vddl vddl sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdcn4 vc4_off vc4_on VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* BOOST WINDOW
+* boost_n is low between the two delays. The clamps are switched by vc4_off itself, one
+* gate earlier, so each window ends with a small rise rather than a fall of its bias node.
+xwp1 boost_n bias_on vddl vddl sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 16 um: the feeds stop one fast gate after the clamps
+xwp2 boost_n vc4_off vddl vddl sky130_fd_pr__pfet_01v8 w=16 l=0.2 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+* small, so the fast boost_n edge hardly kicks bias_on
+xwn1 boost_n bias_on boost_stack VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xwn2 boost_stack vc4_off VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* OUTPUT CASCODE GATE VC2
+* Thick oxide, because in power-down the whole filtered supply stands across it. 320 um
+* at 0.5 um: about 55 ohm of the 145 ohm top.
+xsw2 vc2_top pdb vddf vddf sky130_fd_pr__pfet_g5v0d10v5 w=320 l=0.5 nf=32 ad=46.4 as=49.3 pd=329.28 ps=349.86
+* top 85 ohm and bottom 8 k: 0.982 of the filtered supply, 5.5 ns with 36 pF
+xr2t vc2_top VC2 VSS sky130_fd_pr__res_high_po w=5.73 l=0.5
+xr2b VC2 VSS VSS sky130_fd_pr__res_high_po w=0.69 l=15.9
+* 28 units, 36 pF: the Cgd of M2 leaves under 45 mV of ripple amplitude, low MIM corner included
+xc2_1 VC2 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xc2_2 VC2 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xc2_3 VC2 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xc2_4 VC2 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xc2_5 VC2 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xc2_6 VC2 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xc2_7 VC2 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xc2_8 VC2 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xc2_9 VC2 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xc2_10 VC2 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xc2_11 VC2 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xc2_12 VC2 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xc2_13 VC2 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xc2_14 VC2 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xc2_15 VC2 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xc2_16 VC2 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xc2_17 VC2 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xc2_18 VC2 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xc2_19 VC2 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xc2_20 VC2 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xc2_21 VC2 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xc2_22 VC2 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xc2_23 VC2 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xc2_24 VC2 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xc2_25 VC2 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xc2_26 VC2 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xc2_27 VC2 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xc2_28 VC2 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+* 210 ohm in series with the pull-down: VC2 falls with about 10 ns
+xr2p VC2 vc2_pull VSS sky130_fd_pr__res_high_po w=5.73 l=2.4
+* On PD the pull-down waits for vc4_off, which rises a few ns after the biases fall. On
+* release pdb lets go at once. vc4_off drives the lower device so that the stack node only
+* kicks it upwards.
+xpd2a vc2_pull pdb vc2_stack VSS sky130_fd_pr__nfet_g5v0d10v5 w=80 l=0.5 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
+xpd2b vc2_stack vc4_off VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=80 l=0.5 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
+
+* DRIVER CASCODE GATE VC4
+* thick oxide for the same reason as the VC2 switch, about 400 ohm
+xsw4 vc4_top vc4_off vddf vddf sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+* top 1.1 k with the switch and bottom 75 k: 0.983 of the filtered supply, 5.5 ns with 4 pF, so a kick
+* on VC4 has decayed below 10 % after 20 ns
+xr4t vc4_top VC4 VSS sky130_fd_pr__res_high_po w=1.41 l=2.3
+xr4b VC4 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=75
+* 3 units, 3.8 pF: 17 ohm at 2.44 GHz
+xc4_1 VC4 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xc4_2 VC4 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xc4_3 VC4 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+* 40 um: VC4 falls with about 1 ns, first on PD
+xpd4 VC4 pdb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+* holds VC4 low until the delayed release
+xhd4 VC4 vc4_off VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* SWITCH GATE BIAS
+* thick oxide, about 1.6 k
+xswb switch_feed bias_off vddf vddf sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* 0.1 pF holds the switch drain when its gate falls, otherwise kicked 75 mV below ground
+xcsf switch_feed VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+* 6.4 k, the switch and the replica: 125 uA, ten times the current of one finger, so about 1.9 mA in M1
+* at 15 times the replica's width. A richer quiescent bias raises the small-signal gain
+* until K falls below 1 at ff -40 C.
+xrsb switch_feed switch_bias VSS sky130_fd_pr__res_high_po w=0.35 l=6.2
+* ten fingers of M1's finger, so that its threshold matches M1 to about 2 mV
+xrep switch_bias switch_bias VSS VSS sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48
+* 2 units, 2 pF: carrier through Rg leaves about 25 mV here
+xcsb1 switch_bias VSS sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3
+xcsb2 switch_bias VSS sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3
+* 800 ohm: G1 follows in 2 ns, inside the boost window at every corner
+xrg switch_bias G1 VSS sky130_fd_pr__res_high_po w=1.41 l=2.26
+* 2 units, 2 pF: carrier from the driver drain to the switch gate
+xcc1 G1 DRV sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3
+xcc2 G1 DRV sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3
+* thick oxide: the switch bias carries carrier through Rg, also in PD
+xpsb switch_bias bias_off VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* SWITCH BIAS BOOST
+* Between the two delays a replica 12 fingers wide, fed about 135 uA, brings the switch
+* bias and Cc close to the final value. The feed is thick oxide because its gate sits at
+* the logic supply in PD while the bias node carries carrier.
+xbsp switch_boost_top boost_n vddf vddf sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+* 6.6 k with the switch: 135 uA, the density of the replica with the clamp switch drop
+xrbs switch_boost_top switch_bias VSS sky130_fd_pr__res_high_po w=1.41 l=24.8
+* 12 fingers of M1's finger
+xbsr switch_bias switch_bias switch_clamp VSS sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06
+* 40 um: 10 mV of degeneration at 500 uA
+xbsw switch_clamp vc4_off VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+* The clamp source is pulled up after the window. Left floating, it charges slowly through
+* the clamp, which drags the bias down for tens of ns. bias_on falls together with the
+* biases on PD, so the clamp never holds the supply against a bias node at ground.
+xrsu switch_clamp bias_on VSS sky130_fd_pr__res_high_po w=0.35 l=49
+
+* DRIVER MIRROR
+* 2 um, one finger of M3: 50 uA sets about 0.75 mA in M3
+xdio IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 1 k: 75 times the bypass impedance at 2.44 GHz, and short enough for VB3 to settle
+xrb IBIAS VB3 VSS sky130_fd_pr__res_high_po w=0.69 l=1.0
+* 4 units, 5 pF: 13 ohm against the 125 ohm gate shunt
+xcb1 VB3 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xcb2 VB3 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xcb3 VB3 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xcb4 VB3 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xpdi IBIAS bias_off VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Thick oxide: VB3 carries about 50 mV of carrier from the gate shunt, also in PD.
+xpb3 VB3 bias_off VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* DRIVER BIAS BOOST
+* 50 uA alone takes about 100 ns to charge VB3. In the window a diode of 12 fingers of M3's
+* finger, fed about 12 times the reference, brings VB3 close to its final value.
+xbdp driver_boost_top boost_n vddf vddf sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+* 1.05 k with the switch: 600 uA at the diode voltage
+xrbd driver_boost_top VB3 VSS sky130_fd_pr__res_high_po w=1.41 l=3.35
+xbdr VB3 VB3 driver_boost VSS sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=12 ad=3.48 as=4.06 pd=27.48 ps=32.06
+* 40 um: 13 mV of degeneration at 600 uA
+xbdw driver_boost vc4_off VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+xrdu driver_boost bias_on VSS sky130_fd_pr__res_high_po w=0.35 l=49
+
 .ends pa_core

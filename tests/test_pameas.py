@@ -643,3 +643,33 @@ def test_ring_kick_too_close_to_run_end_is_refused(tmp_path, capsys):
     ring_file(tmp_path, {"v(n1)": (10e-9, 4e-9, 4e-9), "v(n2)": (), "v(quiet)": ()})
     err = expect_failure(capsys, *ring_command(tmp_path, "10e-9,50e-9,100e-9"))
     assert "outside the run" in err
+
+
+# CORE ALONE
+def core_file(folder, stop=200e-9, settled=2.4e-3):
+    time = uniform_time(stop, step=50e-12)
+    current = np.where(time < 20e-9, 1e-7, settled + 1.5e-3 * np.exp(-(time - 20e-9) / 10e-9))
+    write_dat(folder / "core.dat", {"time": time, "i(vdrain)": current})
+
+
+def core_command(folder):
+    return ("core", "--dir", folder, "--settle", "150e-9", "--span", "20e-9")
+
+
+def test_core_idle_current_of_settled_step(tmp_path, capsys):
+    core_file(tmp_path)
+    figures, _ = expect_figures(capsys, *core_command(tmp_path))
+    assert figures["output_idle_ma"] == pytest.approx(2.4, abs=0.01)
+
+
+def test_core_run_ending_before_the_window_is_refused(tmp_path, capsys):
+    core_file(tmp_path, stop=160e-9)
+    err = expect_failure(capsys, *core_command(tmp_path))
+    assert "before the settled window" in err
+
+
+def test_core_without_drain_current_is_refused(tmp_path, capsys):
+    time = uniform_time(200e-9, step=50e-12)
+    write_dat(tmp_path / "core.dat", {"time": time, "i(vsup)": np.full_like(time, -1e-3)})
+    err = expect_failure(capsys, *core_command(tmp_path))
+    assert "no column i(vdrain)" in err

@@ -18,11 +18,11 @@ def test_committed_device_list_matches_the_cells():
 def test_output_devices_have_their_oxide_and_terminals():
     rows = {line.split()[0]: line.split()[1:] for line in generate().splitlines()
             if not line.startswith("*")}
-    assert rows["xdut.xcore.xswitch.xm1"] == ["lv", "v(xdut.mid)", "v(xdut.g1)", "v(vss)", "v(vss)"]
-    assert rows["xdut.xcore.xswitch.xm2"] == ["hv", "v(xdut.d)", "v(xdut.xcore.vc2)",
+    assert rows["xdut.xcore.xm1"] == ["lv", "v(xdut.mid)", "v(xdut.g1)", "v(vss)", "v(vss)"]
+    assert rows["xdut.xcore.xm2"] == ["hv", "v(xdut.d)", "v(xdut.xcore.vc2)",
                                               "v(xdut.mid)", "v(vss)"]
-    assert rows["xdut.xcore.xdriver.xm4"][0] == "hv"
-    assert rows["xdut.xcore.xdriver.xm3"][0] == "lv"
+    assert rows["xdut.xcore.xm4"][0] == "hv"
+    assert rows["xdut.xcore.xm3"][0] == "lv"
 
 
 def test_every_mos_of_the_cells_is_listed():

@@ -1,0 +1,39 @@
+* pipcasc: quiescent output-stage current of pa_core alone
+.include ../cells/pa_core.spice
+
+* SUPPLY AND GROUND BONDS
+vsup vsup 0 {vdd}
+lbond vsup vdd_bond 1n
+rbond vdd_bond vdd 0.1
+lgnd vss gnd_bond 0.2n
+rgnd gnd_bond 0 0.05
+ibias vsup ibias 50u
+
+* LOADS
+* The feed and driver coils of the top level with their Q = 10 loss. vdrain reads the
+* output-stage current.
+vdrain vdd d_feed 0
+lfeed d_feed d_loss 4.4n
+rfeed d_loss d 0.67
+ldriver vdd drv_loss 5.8n
+rdriver drv_loss drv 0.89
+* input match seen from G3: series 5 pF to the 50 ohm source
+cin g3 rf_source 5p
+rsource rf_source 0 50
+
+xcore vdd vss pd ibias g3 drv d g1 mid pa_core
+
+* POWER-DOWN
+* released at 20 ns, 200 ps edges behind 1 kohm
+vpd pd_open 0 pulse(1.8 0 20n 200p 200p 1u 2u)
+rpd pd_open pd 1k
+
+.control
+set num_threads=1
+save i(vdrain)
+tran 10p 200n 0 20p
+set wr_singlescale
+set wr_vecnames
+wrdata core.dat i(vdrain)
+.endc
+.end
