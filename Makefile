@@ -1,6 +1,6 @@
 PYTHON ?= python3
 
-.PHONY: sim test unit layout stress-devices clean
+.PHONY: sim test unit layout extracted layout-picture stress-devices crossings clean
 
 # func bench at the typical corner
 sim:
@@ -16,8 +16,19 @@ layout:
 		|| { tail -n 20 magic.log; exit 1; }
 	test -f build/layout/pa_core.mag
 
+# signoff's extraction of the drawn core, with each device's fingers merged back into one
+# nf= instance, because finger by finger a transient runs about ten times longer
+extracted: layout
+	signoff extract signoff/pa_core.toml pa_core
+	mkdir -p build/merged
+	$(PYTHON) layout/merge_fingers.py build/extracted/pa_core.spice build/merged/pa_core.spice
+
+# picture of the drawn core for the documents, in the Python that has KLayout's module
+layout-picture: extracted
+	$(PYTHON_EXE) layout/plot_layout.py build/extracted/pa_core.gds doc/pa_core_layout.png
+
 # measurement tests, then every sign-off configuration, then one closing count
-test: layout
+test: extracted
 	PYTHON=$(PYTHON) bash tests/run_all.sh
 
 unit:
@@ -26,6 +37,26 @@ unit:
 # regenerate the device list that the stress bench scans
 stress-devices:
 	$(PYTHON) benches/stress_devices.py > benches/stress.devices
+
+# every bench of the crossing plan, three at once, then one table of the figures
+CROSSINGS = build/crossings
+CROSSINGS_SPEC = --config extra/crossings.toml --plan extra/crossings.plan
+
+# A changed cell in the middle of the runs would mix two circuits in one table, so the
+# cells are checked against their sums from the start.
+crossings:
+	rm -rf $(CROSSINGS)
+	mkdir -p $(CROSSINGS)
+	md5sum cells/*.spice > $(CROSSINGS)/cells.md5
+	$(PYTHON) extra/crossings_table.py $(CROSSINGS_SPEC) runs > $(CROSSINGS)/runs.txt
+	status=0; \
+	xargs -P3 -L1 sh -c 'mkdir -p $(CROSSINGS)/$$1 && signoff sim extra/crossings.toml $$0 --corner $$1 -j 1 --out $(CROSSINGS)/$$1/$$0 > $(CROSSINGS)/$$1/$$0.log 2>&1 || { echo "$$0 at $$1 failed, see $(CROSSINGS)/$$1/$$0.log"; exit 1; }' \
+		< $(CROSSINGS)/runs.txt || status=1; \
+	md5sum --check --quiet $(CROSSINGS)/cells.md5 || { echo "cells/ changed during the runs"; status=1; }; \
+	$(PYTHON) extra/crossings_table.py $(CROSSINGS_SPEC) table --rows signoff/pa.toml --logs $(CROSSINGS) \
+		> $(CROSSINGS)/table.md || status=1; \
+	cat $(CROSSINGS)/table.md; \
+	exit $$status
 
 clean:
 	rm -rf build

@@ -11,6 +11,8 @@ lgnd vss gnd_bond 0.2n
 rgnd gnd_bond 0 0.05
 
 * REFERENCE
-ibias vsup ibias 50u
+* signoff writes a corner's params after the deck, so a corner can set iref (0 leaves the pin open)
+.param iref=50u
+ibias vsup ibias {iref}
 
 xdut rfin rfout vdd vss pd ibias pa_top

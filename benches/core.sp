@@ -10,12 +10,17 @@ rgnd gnd_bond 0 0.05
 ibias vsup ibias 50u
 
 * LOADS
-* The feed and driver coils of the top level with their Q = 10 loss. vdrain reads the
-* output-stage current.
+* The feed coils of the top level with their Q = 10 loss, the drain loaded with about
+* 70 ohm at the carrier as the load network presents it, and the driver on its RC feed.
+* With both tanks unloaded the core oscillates. vdrain reads the output-stage current.
 vdrain vdd d_feed 0
 lfeed d_feed d_loss 4.4n
 rfeed d_loss d 0.67
-ldriver vdd drv_loss 5.8n
+cload d d_load 10p
+rload d_load 0 70
+rdfeed vdd dfeed 15
+cdfeed dfeed 0 40p
+ldriver dfeed drv_loss 5.8n
 rdriver drv_loss drv 0.89
 * input match seen from G3: series 5 pF to the 50 ohm source
 cin g3 rf_source 5p

@@ -18,8 +18,9 @@ xm2 D VC2 MID VSS sky130_fd_pr__nfet_g5v0d10v5 w=1600 l=0.5 nf=160 ad=232 as=234
 xrsh G3 VB3 VSS sky130_fd_pr__res_high_po w=5.73 l=0.92
 
 * COMMON SOURCE
-* 24 um in fingers of 2 um, the mirror diode's finger, class AB with 0.5 V of drive
-xm3 n3 G3 VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=12 ad=3.48 as=4.06 pd=27.48 ps=32.06
+* 36 um in 18 fingers of 2 um, the mirror diode's finger: about 0.9 mA quiescent, class AB
+* with 0.5 V of drive. Wider drives the switch harder at ss 105 C but lowers K at ff -40 C.
+xm3 n3 G3 VSS VSS sky130_fd_pr__nfet_01v8 w=36 l=0.15 nf=18 ad=5.22 as=5.8 pd=41.22 ps=45.8
 
 * CASCODE
 * 110 um thick oxide: the drain rides about 1 V above the supply. At the current peaks M3
@@ -155,8 +156,9 @@ xwn2 boost_stack vc4_off VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29
 * Thick oxide, because in power-down the whole filtered supply stands across it. 320 um
 * at 0.5 um: about 55 ohm of the 145 ohm top.
 xsw2 vc2_top pdb vddf vddf sky130_fd_pr__pfet_g5v0d10v5 w=320 l=0.5 nf=32 ad=46.4 as=49.3 pd=329.28 ps=349.86
-* top 85 ohm and bottom 8 k: 0.982 of the filtered supply, 5.5 ns with 36 pF
-xr2t vc2_top VC2 VSS sky130_fd_pr__res_high_po w=5.73 l=0.5
+* top 85 ohm and bottom 8 k: 0.982 of the filtered supply, 5.5 ns with 36 pF. The top is
+* 0.52 um long because the kit draws the body 0.16 um shorter than l, and it must keep 0.35 um.
+xr2t vc2_top VC2 VSS sky130_fd_pr__res_high_po w=5.73 l=0.52
 xr2b VC2 VSS VSS sky130_fd_pr__res_high_po w=0.69 l=15.9
 * 28 units, 36 pF: the Cgd of M2 leaves under 45 mV of ripple amplitude, low MIM corner included
 xc2_1 VC2 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
@@ -250,7 +252,8 @@ xbsw switch_clamp vc4_off VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 ad=5.
 xrsu switch_clamp bias_on VSS sky130_fd_pr__res_high_po w=0.35 l=49
 
 * DRIVER MIRROR
-* 2 um, one finger of M3: 50 uA sets about 0.75 mA in M3
+* One finger of M3, 2 um: its threshold matches M3 to about 9 mV (sigma), and M3 runs
+* 18 times the reference at the diode's current density.
 xdio IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * 1 k: 75 times the bypass impedance at 2.44 GHz, and short enough for VB3 to settle
 xrb IBIAS VB3 VSS sky130_fd_pr__res_high_po w=0.69 l=1.0

@@ -1,7 +1,6 @@
 .subckt pa_top RFIN RFOUT VDD VSS PD IBIAS
 
 xcore VDD VSS PD IBIAS G3 DRV D G1 MID pa_core
-xcorewires D G1 MID DRV VSS pa_core_wires
 xroute RFIN RFOUT D DRV G3 VSS pa_route
 
 * INPUT MATCH
@@ -56,17 +55,8 @@ xcdamp10 ndamp VSS sky130_fd_pr__cap_mim_m3_1 w=99.9 l=99.9
 
 .ends pa_top
 
-* ESTIMATED WIRE LOADS
-* Core nets, removed once pa_core is simulated from its layout. Wide M2/M3 straps of
-* 50 to 150 um at about 0.5 fF/um.
-.subckt pa_core_wires D G1 MID DRV VSS
-cd D VSS 80f
-cg1 G1 VSS 40f
-cmid MID VSS 60f
-cdrv DRV VSS 20f
-.ends pa_core_wires
-
-* Routing from the core to the coils and the pads, kept after the core is drawn
+* ROUTING
+* from the core to the coils and the pads, outside the drawn core
 .subckt pa_route RFIN RFOUT D DRV G3 VSS
 crfin RFIN VSS 80f
 crfout RFOUT VSS 80f

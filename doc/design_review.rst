@@ -114,3 +114,79 @@ fix that is now in the circuit or the benches, and the test or run that covers i
      - Every bench returns the source, the load and the supply through 0.2 nH and 0.05 ohm of
        ground bond.
      - every bench (benches/board.inc); stab_k, stab_b1, ring_ratio
+
+Drawn core and model
+--------------------
+
+A second review read the plan for the drawn core and the model against the landed first cut,
+with one operating point simulated (the replica, M1 and the mirror diode at ff, -40 C).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 38 30 20
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 15
+     - serious
+     - Simulated from its flat extraction, a net inside a sub-block of pa_core gets a new
+       name, and the stress bench probes 27 such nets, so the stress rows would get no
+       figure once the core is drawn.
+     - pa_core is one flat schematic with the switch pair, the driver pair and the bias as
+       sections, so every probed net has one name in the schematic and the extraction.
+     - stress bench at ff_hot on the extracted core (TBD); stress rows in CI
+   * - 16
+     - serious
+     - Once pa_core is drawn, a fault that patches only the schematic changes nothing that is
+       simulated.
+     - Each circuit fault patches cells/pa_core.spice and layout/pa_core.tcl alike and
+       rebuilds the layout and its extraction.
+     - faults check of signoff/pa.toml (inverted_cascode_pulldown); the M1 length fault
+       waits for the model and is pending
+   * - 17
+     - serious
+     - Extracted finger by finger, pa_core has about ten times the schematic's MOS
+       instances, and CI would grow past an hour.
+     - The extraction is simulated with each device's fingers merged back into one nf=
+       instance of the drawn total width (layout/merge_fingers.py, signoff's extracted
+       key), and one finger-by-finger func run at tt was timed (TBD).
+     - tests/test_merge_fingers.py; lvs of the merged netlist in signoff/pa.toml; CI wall
+       time in the README
+   * - 18
+     - serious
+     - The one-finger replica and the 1 um mirror diode move the quiescent currents of M1
+       and M3 by 14 to 17 % per sigma of mismatch, enough to take K below 1 at ff -40 C in
+       a 2 to 3 sigma draw.
+     - Replica of 10 fingers of M1's finger fed 10 times harder, mirror diode of one 2 um
+       finger of M3, M3 resized to 36 um (see the design notes).
+     - own rows stab_k_mismatch at ff_cold and idle_ma at tt, 8 fixed-seed samples each
+   * - 19
+     - serious
+     - The strap budget assumed 22 mA DC and 30 mA RMS, 15 to 25 % below the currents at
+       ff -40 C and 1.9 V.
+     - The M1 source, MID and M2 drain straps are sized from a transient at ff -40 C and
+       1.9 V by the PDK's electromigration rule.
+     - layout notes (doc/layout.rst); the transient in the design notes
+   * - 20
+     - minor
+     - A layout fault without a rebuild leaves the built layout unchanged, and a removed
+       strap with a parallel twin leaves the netlist unchanged.
+     - make test depends on make layout, and the layout fault removes the single MID strap
+       and rebuilds.
+     - fault missing_mid_strap in signoff/pa_core.toml, caught by lvs
+   * - 21
+     - minor
+     - The C-only extraction hides strap resistance, about 0.25 dB of pout_1v7 for a
+       narrow M2 drain bus.
+     - Strap resistances estimated from the drawn geometry and run once at ss_hot and
+       1.7 V (TBD).
+     - the recorded run in the design notes
+   * - 22
+     - minor
+     - The G3 wire load sat only among the core wire estimates, which leave pa_top once
+       the core is drawn.
+     - A 15 fF G3 route estimate in pa_route, as D and DRV have.
+     - pa_top, every bench

@@ -81,3 +81,88 @@ The larger of the second and third harmonics is only 12.6 dB below the carrier a
 run of the schematic). The series network (1.57 nH and
 6 pF) and the L-match have a loaded Q near 1, and the Q = 10 coils make a higher Q cost
 output power. A second-harmonic trap has not been tried yet.
+
+Thin-oxide logic held the whole supply
+--------------------------------------
+
+stress_lv came to 1.913 V at ff_hot against 1.95 V (signoff run of the schematic, first cut),
+on the second PD inverter at PD assertion. The PD logic ran from the 1.9 V filtered supply,
+so every thin-oxide logic device statically held nearly the full supply, on and in power-down,
+and the assertion edge added the rest.
+
+- Fix: the thin-oxide logic runs from its own supply at 0.95 of the filtered supply (15 kohm
+  over 285 kohm, bypassed with 20 pF), and the switches that see the full filtered supply (the
+  VC2 and VC4 top switches, the switch-bias feed and both boost feeds) became thick-oxide
+  pfets. stress_lv fell to 1.807 V at ff_hot (signoff sim stress at ff_hot, schematic). The
+  logic supply draws about 6 uA, which pd_current carries (5.80 uA at tt, signoff sim func at
+  tt, schematic).
+
+Mirror diode widened, M3 resized
+--------------------------------
+
+The mirror diode was widened from 1 um to 2 um, one finger of M3, so that its threshold
+matches M3 to about 9 mV. At the same 50 uA reference that halved M3's current density, and
+with M3 still at 24 um pout_1v7 fell to 9.93 dBm at ss_hot. M3 was then widened, which
+raises its current and its transconductance together, so K at ff -40 C falls as the switch
+is driven harder. Each width was run in a copy of the project that differed only in M3 (signoff sim pout at
+ss_hot and signoff sim stab at ff_cold, schematic, 8 mismatch samples):
+
+=========  ==================  ============  ======================
+M3         pout_1v7 at ss_hot  K at ff_cold  K, worst of 8 samples
+=========  ==================  ============  ======================
+24 um      9.93 dBm            2.56          2.19
+32 um      10.72 dBm           1.79          1.51
+36 um      10.92 dBm           1.53          1.28
+40 um      11.05 dBm           1.33          1.10
+48 um      11.22 dBm           1.02          0.82
+=========  ==================  ============  ======================
+
+We kept 36 um (18 fingers of 2 um), which leaves 0.92 dB on pout_1v7 and 0.28 on K in the
+worst sample.
+
+Strap currents
+--------------
+
+A transient of pa_top at ff, -40 C, 1.9 V and 2.44 GHz, with 0 V sources in series with the
+M1 source and the M2 drain (exploration deck, not committed, M3 still at 24 um), gave 27.4 mA DC, 40.4 mA RMS and
+101 mA peak in the M1 source, and 27.4 mA DC, 41.4 mA RMS and 79 mA peak in the M2 drain.
+MID carries the M1 drain current. The straps are sized from these figures in doc/layout.rst.
+
+Shorts between the PD logic nets
+--------------------------------
+
+lvs merged vddl, pdn, pdb and most delay nets into one. Cause: a single narrow finger takes
+its drain column on its left side, and a generated device with a guard ring reaches 0.265 um
+beyond the point where it is placed, so that column overlapped the gate column of the device
+before it. Fix: such devices are placed 2 um further right.
+
+Two devices in one generated cell
+---------------------------------
+
+lvs found xdbp3 with the fingers of xwp2 and an open gate. Cause: the kit names a generated
+cell by a 30-bit hash of its parameters, and xdbp3 (4 um, one finger, L 0.2) and xwp2 (8 um
+fingers, two, L 0.2) hashed alike, so the second device was drawn into the first one's cell.
+Fix: every device is generated with its instance name as an extra parameter, which gives it
+its own cell.
+
+Wide met2 too close to the gate bars (met2.3b, m2.3ab)
+------------------------------------------------------
+
+The drain and source bars of 10 um fingers are wider than 3 um and need 0.28 um to unrelated
+met2, but lay 0.21 to 0.24 um from the gate bars. Fix: the bars stay 0.15 um inside the
+finger, and the met2 gate bars grow away from the diffusion.
+
+N-diffusion too far from a tap (LU.2, Magic)
+--------------------------------------------
+
+The M1 and M2 rows first had no taps of their own, and the middle rows lay more than 15 um
+from the ring around the pair. Fix: every row has the generator's guard ring, and the pair
+is 52 um tall so that the rings of the thick rows fit at a 13 um pitch.
+
+High-po body shorter than 0.35 um (P+poly.1a, Magic)
+----------------------------------------------------
+
+xr2t (w 5.73, l 0.5) failed Magic's rule, which checks the body in both directions. The
+generator draws the body 0.16 um shorter than l, because each contact overlaps the drawn
+length by 0.08 um. The extraction still gave l 0.5 and the KLayout deck passed it. Fix: xr2t
+is 0.52 um long in the schematic and the layout, about 1 ohm more on its 85 ohm.

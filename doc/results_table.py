@@ -7,6 +7,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_hot", "ff_cold")
+SOURCES = {"extracted": "x", "schematic": "s"}
 
 
 def rows_of(config):
@@ -37,7 +38,7 @@ def main(values_path, config="signoff/pa.toml"):
                 del where[index:index + 2]
             extra = " ".join(where[1:])
             values.setdefault((record["row"], extra), {}).setdefault(corner, []).append(
-                float(record["value"]))
+                (float(record["value"]), SOURCES[record["netlist"]]))
     if not values:
         raise SystemExit(f"{values_path} holds no figures")
 
@@ -60,7 +61,7 @@ def main(values_path, config="signoff/pa.toml"):
                     continue
                 # several mismatch samples: the worst against the limit
                 worst = max(figures) if "max" in row else min(figures)
-                cells.append(f"{worst:.4g}")
+                cells.append(f"{worst[0]:.4g} {worst[1]}")
             name = row["name"] + (f" ({key[1]})" if key[1] else "")
             print(f"| {name} | {limit_text(row)} | {row.get('unit', '')} | "
                   + " | ".join(cells) + " |")

@@ -36,5 +36,13 @@ for config in signoff/*.toml; do
   fi
 done
 
+# OPEN ITEMS
+echo "Open items (signoff/pending):"
+if [ -s signoff/pending ]; then
+  cat signoff/pending
+else
+  echo "none"
+fi
+
 echo "$passed passed, $failed failed"
 [ "$failed" -eq 0 ]

@@ -1,0 +1,182 @@
+Layout of pa_core
+=================
+
+pa_core is drawn by ``layout/pa_core.tcl`` in Magic from the kit's device generators, and
+``make layout`` writes ``build/layout/pa_core.mag``. The generators draw the devices and
+contact every finger. The script paints every strap between fingers, devices and nets.
+The device sizes are in tables at the top of the script, one line per device, so a change
+of width or finger count in the schematic is a one-line edit there.
+
+The cell is 760.0 um wide and 330.7 um tall (251,450 um2 in the signoff figure).
+
+Floorplan
+---------
+
+All transistors and resistors stand in one row along the bottom edge. From left to right:
+
+- the PD logic (input inverters, both release delays and the boost window), furthest from
+  the switch pair
+- the high-po resistors, standing upright
+- the thick-oxide bias switches and pull-downs (xsw2, xpd2a, xpd2b, xsw4, xpd4, xhd4, the
+  boost feeds and the bias clamps)
+- the driver inside a ring of substrate taps: M4, Cc (xcc1, xcc2), then M3 with the mirror
+  diode xdio and the other 2 um and 5 um finger devices, the dummy xrepd and the replica xrep
+- the switch pair, whose drain strap D forms the right edge of the cell
+
+We keep thin and thick-oxide devices at least 5 um apart, so that the thick-oxide marker
+edge crosses no device. Every generated transistor and resistor has its own guard ring.
+The pfet rings are tied to the source bar, vddl for the thin pfets and vddf for the thick
+ones. VSS is the only net that taps the substrate.
+
+Above the row runs a channel of met4 tracks, one per net, 0.6 um wide at a 1.4 um pitch.
+Each terminal leaves its device on a met2 bar and rises on its own met3 column (0.44 um
+wide, 1 um pitch) to its track. The tracks pdb and pdn lie side by side, so the gate
+column of xpd2a or xpd4 can be moved from one to the other by a one-word change of the
+device table.
+
+Above the channel lies the MIM strip: vddl (xcl), the delay capacitors, vddf (xcf), the
+switch-feed and switch-bias units, VB3 (xcb), VC4 (xc4), and the VC2 bank (xc2) flush with
+the right edge above the switch pair. In each array the met3 bottoms are joined into one
+sheet, and the met4 tops are joined by 4 um bridges, unit to unit, to a met4 bar along the
+array. The bar and the sheet each have one met3 column to the channel. Cc has its bar on
+top, because it stands in the device row.
+
+Switch pair
+-----------
+
+M1 is drawn as 6 rows of 25 fingers of 5 um, and M2 as 4 rows of 40 fingers of 10 um.
+From left to right the pair contains the M1 source strap (VSS), the M1 gate strap (G1), the
+M1 rows, the MID strap, the M2 rows, the M2 gate strap (VC2) and the M2 drain strap (D).
+
+- In every row the source stripes carry via1 in the lower half of the finger and the drain
+  stripes in the upper half. Each half is collected by a met2 row strap, doubled by met3
+  with a via2 array over the whole row.
+- M1's source row straps run left into the M1 source strap. M1's drain row straps end at
+  the left edge of the MID strap, and M2's source row straps start at its right edge, so
+  MID passes through that one strap only.
+- The gate contact rows of each row are joined by met1 bars to a 1 um met1 gate strap at
+  the side of the rows. G1 and VC2 leave at the top on met3.
+- A ring of substrate taps surrounds the pair and is tied to the M1 source strap along its
+  bottom side.
+
+The replica xrep stands at the end of the driver row next to M1, with the same finger and
+orientation, and the dummy xrepd (two 5 um fingers, every terminal on VSS) beside it.
+signoff's lvs drops the dummy as a shorted device. It stays in the extracted netlist, off.
+
+Main straps
+-----------
+
+The via counts are taken from the GDS that signoff writes. The resistance assumes typical
+sheet resistances of 0.125 ohm/sq for met1 and met2, 0.047 ohm/sq for met3 and met4 and
+0.029 ohm/sq for met5. Each figure is the resistance from the fingers to the far end of
+the strap, with the current entering evenly along the fingers and along the strap (a third
+of the end-to-end resistance of each piece). Stripes, contacts and vias are left out.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Strap
+     - Layer and size
+     - Row straps
+     - Vias into the strap
+     - Estimated resistance
+   * - M1 source (VSS)
+     - met3, 10.0 um wide, 53.0 um long
+     - 6, met2 and met3 2.25 um wide over 12 um of fingers
+     - 546 via1, 900 via2 (about 1,170 mcon)
+     - 0.10 ohm (0.083 in the strap, 0.016 in the rows)
+   * - MID
+     - met3, 6.0 um wide, 51.0 um long
+     - 6 M1 drain rows (2.25 um) and 4 M2 source rows (4.75 um)
+     - 546 via1 and 900 via2 from M1, 1,120 via1 and 3,476 via2 from M2
+     - 0.040 ohm (0.006 across the strap, 0.013 in the M1 rows, 0.021 in the M2 rows)
+   * - M2 drain (D)
+     - met3, 10.0 um wide, 51.0 um long
+     - 4, met2 and met3 4.75 um wide over 31.6 um of fingers
+     - 1,176 via1, 3,476 via2 (about 2,400 mcon)
+     - 0.10 ohm (0.080 in the strap, 0.023 in the rows)
+
+If the level above takes VSS and D along the whole length of their straps instead of at
+one end, the strap part of the figure nearly vanishes and we are left with the rows.
+
+The extraction gives MID 549 fF of wiring capacitance (261 fF to D, 185 fF to VSS, 81 fF to
+VC2). Most of it lies between the finger stripes inside the generated rows. Dropping the
+met3 doubling of the M2 row straps saves only about 20 fF, so we keep it for the
+electromigration margin.
+
+Electromigration sizing
+-----------------------
+
+The currents come from a transient at ff, -40 C, 1.9 V and 2.44 GHz. The M1 source carries
+27.4 mA DC, 40.4 mA RMS and 101 mA peak. MID and the M2 drain (D) carry 27.4 mA DC, 41.4 mA
+RMS and 79 mA peak. The limits are those of the SKY130 technology LEF of the
+sky130_fd_sc_hd library, DCCURRENTDENSITY and ACCURRENTDENSITY, rated at a 90 C junction:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Layer
+     - Average (mA/um or mA per cut)
+     - RMS (mA/um)
+   * - met1, met2
+     - 2.8
+     - 6.1
+   * - met3, met4
+     - 6.8
+     - 14.9
+   * - met5
+     - 10.17
+     - 22.34
+   * - mcon, via1, via2, via3, via4
+     - 0.36, 0.29, 0.48, 0.48, 2.49
+     -
+
+The current per finger is small. It is the collecting straps and the via counts into them
+that are sized:
+
+- M1 source strap, met3 10 um: 6.8 x 10 = 68 mA average against 27.4 mA (2.5 times), and
+  14.9 x 10 = 149 mA RMS against 40.4 mA (3.7 times).
+- M2 drain strap, met3 10 um: 68 mA against 27.4 mA (2.5 times), and 149 mA RMS against
+  41.4 mA (3.6 times).
+- MID strap, met3 6 um: the current crosses the strap over its 51 um length, which allows
+  347 mA average. Along the strap flows only the mismatch between the M1 and M2 row
+  positions, at most one M2 row (6.9 mA average, 10.4 mA RMS), against 6.8 x 6 = 41 mA and
+  14.9 x 6 = 89 mA (5.9 and 8.6 times). Even the whole current along it would stay within
+  the limits (1.5 and 2.2 times). The strap is kept narrow because its capacitance is the
+  part of the drain capacitance that hurts most.
+- M1 row straps, met2 and met3 2.25 um each: 2.8 x 2.25 + 6.8 x 2.25 = 21.6 mA average
+  and 47 mA RMS, against one sixth of the current, 4.6 mA and 6.7 mA (4.7 and 7.0 times).
+- M2 row straps, met2 and met3 4.75 um each: 45.6 mA average and 100 mA RMS, against one
+  quarter of the current, 6.9 mA and 10.4 mA (6.7 and 9.6 times).
+- Vias of the M1 source: 546 via1 carry 546 x 0.29 = 158 mA and 900 via2 carry 432 mA,
+  against 27.4 mA (5.8 and 16 times). Per source stripe, 7 via1 carry 2.0 mA against
+  0.35 mA.
+- Vias of the M2 drain: 1,176 via1 carry 341 mA and 3,476 via2 carry 1,670 mA (12 and 61
+  times). MID has at least as many vias as the M1 source on each side.
+
+The level above must meet the straps with no less width, because the straps are rated at
+their full width.
+
+Ports
+-----
+
+Every port is labelled on metal in the top cell.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Place
+   * - VDD, PD, IBIAS, G3, DRV, G1
+     - met4
+     - the net's channel track
+   * - VSS
+     - met3
+     - M1 source strap, which also reaches the VSS track
+   * - MID
+     - met3
+     - MID strap
+   * - D
+     - met3
+     - M2 drain strap at the right edge
