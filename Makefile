@@ -44,7 +44,7 @@ CROSSINGS_SPEC = --config extra/crossings.toml --plan extra/crossings.plan
 
 # A changed cell in the middle of the runs would mix two circuits in one table, so the
 # cells are checked against their sums from the start.
-crossings:
+crossings: extracted
 	rm -rf $(CROSSINGS)
 	mkdir -p $(CROSSINGS)
 	md5sum cells/*.spice > $(CROSSINGS)/cells.md5

@@ -18,9 +18,10 @@ xm2 D VC2 MID VSS sky130_fd_pr__nfet_g5v0d10v5 w=1600 l=0.5 nf=160 ad=232 as=234
 xrsh G3 VB3 VSS sky130_fd_pr__res_high_po w=5.73 l=0.92
 
 * COMMON SOURCE
-* 36 um in 18 fingers of 2 um, the mirror diode's finger: about 0.9 mA quiescent, class AB
-* with 0.5 V of drive. Wider drives the switch harder at ss 105 C but lowers K at ff -40 C.
-xm3 n3 G3 VSS VSS sky130_fd_pr__nfet_01v8 w=36 l=0.15 nf=18 ad=5.22 as=5.8 pd=41.22 ps=45.8
+* 64 um in 32 fingers of 2 um, the mirror diode's finger, at about 0.53 mA quiescent. Wide
+* and lightly biased: the 0.5 V drive sets the switch drive at ss 105 C, and the low bias
+* keeps the small-signal gain, and so K at ff -40 C, down.
+xm3 n3 G3 VSS VSS sky130_fd_pr__nfet_01v8 w=64 l=0.15 nf=32 ad=9.28 as=9.86 pd=73.28 ps=77.86
 
 * CASCODE
 * 110 um thick oxide: the drain rides about 1 V above the supply. At the current peaks M3
@@ -252,9 +253,9 @@ xbsw switch_clamp vc4_off VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 ad=5.
 xrsu switch_clamp bias_on VSS sky130_fd_pr__res_high_po w=0.35 l=49
 
 * DRIVER MIRROR
-* One finger of M3, 2 um: its threshold matches M3 to about 9 mV (sigma), and M3 runs
-* 18 times the reference at the diode's current density.
-xdio IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Three fingers of M3's finger, 6 um: its threshold matches M3 to about 5 mV (sigma), and M3
+* runs 10.7 times the reference at the diode's current density.
+xdio IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=3 ad=1.16 as=1.16 pd=9.16 ps=9.16
 * 1 k: 75 times the bypass impedance at 2.44 GHz, and short enough for VB3 to settle
 xrb IBIAS VB3 VSS sky130_fd_pr__res_high_po w=0.69 l=1.0
 * 4 units, 5 pF: 13 ohm against the 125 ohm gate shunt
@@ -267,12 +268,13 @@ xpdi IBIAS bias_off VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0
 xpb3 VB3 bias_off VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * DRIVER BIAS BOOST
-* 50 uA alone takes about 100 ns to charge VB3. In the window a diode of 12 fingers of M3's
-* finger, fed about 12 times the reference, brings VB3 close to its final value.
+* 50 uA alone takes about 100 ns to charge VB3. In the window a diode of 36 fingers of M3's
+* finger, fed 12 times the reference at the mirror diode's density, brings VB3 close to its
+* final value.
 xbdp driver_boost_top boost_n vddf vddf sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 * 1.05 k with the switch: 600 uA at the diode voltage
 xrbd driver_boost_top VB3 VSS sky130_fd_pr__res_high_po w=1.41 l=3.35
-xbdr VB3 VB3 driver_boost VSS sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=12 ad=3.48 as=4.06 pd=27.48 ps=32.06
+xbdr VB3 VB3 driver_boost VSS sky130_fd_pr__nfet_01v8 w=72 l=0.15 nf=36 ad=10.44 as=11.02 pd=82.44 ps=87.02
 * 40 um: 13 mV of degeneration at 600 uA
 xbdw driver_boost vc4_off VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 xrdu driver_boost bias_on VSS sky130_fd_pr__res_high_po w=0.35 l=49

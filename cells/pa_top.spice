@@ -11,13 +11,21 @@ xlin nin G3 coil l=2.55n
 xcp G3 VSS sky130_fd_pr__cap_mim_m3_1 w=9.2 l=9.2
 
 * DRIVER TANK
-* 5.8 nH against Cc in series with the M1 gate, M4 drain and wiring, tuned at ss 105 C
-* where the drive is weakest
-xld DRV dfeed coil l=5.8n
+* 4.9 nH against Cc in series with the M1 gate, M4 drain and the extracted wiring, tuned at
+* ss 105 C where the drive is weakest
+xld DRV dfeed coil l=4.9n
 * own RC feed: 15 ohm and 40 pF keep the driver current out of the output stage supply
 xrd VDD dfeed VSS sky130_fd_pr__res_high_po w=40 l=0.5
 xcd1 dfeed VSS sky130_fd_pr__cap_mim_m3_1 w=99.9 l=99.9
 xcd2 dfeed VSS sky130_fd_pr__cap_mim_m3_1 w=99.9 l=99.9
+
+* STABILITY FEEDBACK
+* 3 k from the drain to the switch gate, DC-blocked. The drawn M2 couples D to MID with
+* about 0.26 pF, which with the gate-drain capacitance of M1 closes a positive loop through
+* the driver tank, and K fell below 1 at ff -40 C. The resistive path feeds back the
+* opposite phase.
+xrfb D nfb VSS sky130_fd_pr__res_high_po w=1.41 l=12.1
+xcfb nfb G1 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 
 * DC FEED
 * 4.4 nH finite feed, chosen in simulation at ss 105 C and 1.7 V

@@ -137,7 +137,8 @@ with one operating point simulated (the replica, M1 and the mirror diode at ff, 
        figure once the core is drawn.
      - pa_core is one flat schematic with the switch pair, the driver pair and the bias as
        sections, so every probed net has one name in the schematic and the extraction.
-     - stress bench at ff_hot on the extracted core (TBD); stress rows in CI
+     - stress bench at ff_hot on the extracted core (stress_lv 1.807 V, every probed net
+       found); stress rows in CI
    * - 16
      - serious
      - Once pa_core is drawn, a fault that patches only the schematic changes nothing that is
@@ -152,16 +153,17 @@ with one operating point simulated (the replica, M1 and the mirror diode at ff, 
        instances, and CI would grow past an hour.
      - The extraction is simulated with each device's fingers merged back into one nf=
        instance of the drawn total width (layout/merge_fingers.py, signoff's extracted
-       key), and one finger-by-finger func run at tt was timed (TBD).
-     - tests/test_merge_fingers.py; lvs of the merged netlist in signoff/pa.toml; CI wall
-       time in the README
+       key). One finger-by-finger func run at tt took 449 s against 64 s merged (design
+       notes).
+     - tests/test_merge_fingers.py; signoff's match of the merged netlist to the
+       schematic; CI wall time in the README
    * - 18
      - serious
      - The one-finger replica and the 1 um mirror diode move the quiescent currents of M1
        and M3 by 14 to 17 % per sigma of mismatch, enough to take K below 1 at ff -40 C in
        a 2 to 3 sigma draw.
-     - Replica of 10 fingers of M1's finger fed 10 times harder, mirror diode of one 2 um
-       finger of M3, M3 resized to 36 um (see the design notes).
+     - Replica of 10 fingers of M1's finger fed 10 times harder, a mirror diode of three of
+       M3's 2 um fingers, M3 resized to 64 um (see the design notes).
      - own rows stab_k_mismatch at ff_cold and idle_ma at tt, 8 fixed-seed samples each
    * - 19
      - serious
@@ -181,8 +183,8 @@ with one operating point simulated (the replica, M1 and the mirror diode at ff, 
      - minor
      - The C-only extraction hides strap resistance, about 0.25 dB of pout_1v7 for a
        narrow M2 drain bus.
-     - Strap resistances estimated from the drawn geometry and run once at ss_hot and
-       1.7 V (TBD).
+     - Strap resistances estimated from the drawn geometry (0.10, 0.04 and 0.10 ohm) and
+       run once at ss_hot and 1.7 V, a loss of 0.04 dB.
      - the recorded run in the design notes
    * - 22
      - minor

@@ -7,7 +7,7 @@ contact every finger. The script paints every strap between fingers, devices and
 The device sizes are in tables at the top of the script, one line per device, so a change
 of width or finger count in the schematic is a one-line edit there.
 
-The cell is 760.0 um wide and 330.7 um tall (251,450 um2 in the signoff figure).
+The cell is 779.4 um wide and 330.8 um tall (257,812 um2 in the signoff figure).
 
 Floorplan
 ---------
@@ -32,7 +32,8 @@ Above the row runs a channel of met4 tracks, one per net, 0.6 um wide at a 1.4 u
 Each terminal leaves its device on a met2 bar and rises on its own met3 column (0.44 um
 wide, 1 um pitch) to its track. The tracks pdb and pdn lie side by side, so the gate
 column of xpd2a or xpd4 can be moved from one to the other by a one-word change of the
-device table.
+device table. A quiet track (vddl or a bleed node) separates each fast PD edge from the
+delay node that is high-impedance when the edge arrives.
 
 Above the channel lies the MIM strip: vddl (xcl), the delay capacitors, vddf (xcf), the
 switch-feed and switch-bias units, VB3 (xcb), VC4 (xc4), and the VC2 bank (xc2) flush with
@@ -100,9 +101,11 @@ If the level above takes VSS and D along the whole length of their straps instea
 one end, the strap part of the figure nearly vanishes and we are left with the rows.
 
 The extraction gives MID 549 fF of wiring capacitance (261 fF to D, 185 fF to VSS, 81 fF to
-VC2). Most of it lies between the finger stripes inside the generated rows. Dropping the
-met3 doubling of the M2 row straps saves only about 20 fF, so we keep it for the
-electromigration margin.
+VC2). Of the 261 fF to D, about 148 fF lies between the source and drain stripes that the
+generator draws (0.93 fF per 10 um finger of M2), and thinner row straps without the met3
+doubling saved only 46 fF, so we keep the straps for the electromigration margin. This
+coupling made the stage unstable at ff -40 C until the feedback network of pa_top was added
+(see the design notes).
 
 Electromigration sizing
 -----------------------

@@ -1,8 +1,11 @@
 Design notes
 ============
 
-Failures met on the way, with their cause and fix. Every figure comes from ngspice on the
-schematic, never from a model or an extracted layout, and the run is named with each.
+Failures met on the way, with their cause and fix. Every figure comes from ngspice, none
+from a model. Each names its run and says whether it comes from the schematic or from the
+extracted core (signoff's extraction of the drawn pa_core with the fingers merged, unless a
+note says finger by finger). Simulated figures before "Core bench oscillated" come from the
+schematic.
 
 Class-E at 110 ohm delivered 9 dBm
 ----------------------------------
@@ -104,8 +107,8 @@ The mirror diode was widened from 1 um to 2 um, one finger of M3, so that its th
 matches M3 to about 9 mV. At the same 50 uA reference that halved M3's current density, and
 with M3 still at 24 um pout_1v7 fell to 9.93 dBm at ss_hot. M3 was then widened, which
 raises its current and its transconductance together, so K at ff -40 C falls as the switch
-is driven harder. Each width was run in a copy of the project that differed only in M3 (signoff sim pout at
-ss_hot and signoff sim stab at ff_cold, schematic, 8 mismatch samples):
+is driven harder. Each width was run in a copy of the project that differed only in M3
+(signoff sim pout at ss_hot and signoff sim stab at ff_cold, schematic, 8 mismatch samples):
 
 =========  ==================  ============  ======================
 M3         pout_1v7 at ss_hot  K at ff_cold  K, worst of 8 samples
@@ -120,13 +123,16 @@ M3         pout_1v7 at ss_hot  K at ff_cold  K, worst of 8 samples
 We kept 36 um (18 fingers of 2 um), which leaves 0.92 dB on pout_1v7 and 0.28 on K in the
 worst sample.
 
+M3 was widened again once the core was drawn (see the extracted core below).
+
 Strap currents
 --------------
 
 A transient of pa_top at ff, -40 C, 1.9 V and 2.44 GHz, with 0 V sources in series with the
-M1 source and the M2 drain (exploration deck, not committed, M3 still at 24 um), gave 27.4 mA DC, 40.4 mA RMS and
-101 mA peak in the M1 source, and 27.4 mA DC, 41.4 mA RMS and 79 mA peak in the M2 drain.
-MID carries the M1 drain current. The straps are sized from these figures in doc/layout.rst.
+M1 source and the M2 drain (exploration deck, not committed, M3 still at 24 um), gave
+27.4 mA DC, 40.4 mA RMS and 101 mA peak in the M1 source, and 27.4 mA DC, 41.4 mA RMS and
+79 mA peak in the M2 drain. MID carries the M1 drain current. The straps are sized from these
+figures in doc/layout.rst.
 
 Shorts between the PD logic nets
 --------------------------------
@@ -166,3 +172,140 @@ xr2t (w 5.73, l 0.5) failed Magic's rule, which checks the body in both directio
 generator draws the body 0.16 um shorter than l, because each contact overlaps the drawn
 length by 0.08 um. The extraction still gave l 0.5 and the KLayout deck passed it. Fix: xr2t
 is 0.52 um long in the schematic and the layout, about 1 ohm more on its 85 ohm.
+
+Core bench oscillated
+---------------------
+
+The first signoff run of signoff/pa_core.toml gave output_idle_ma of 9.6 to 12.2 mA against
+5 mA, on the schematic as on the extraction. The output-stage current swung from -35 to
++50 mA: the bench fed the drain and the driver drain through bare coils, and the two
+unloaded tanks oscillated through the core. The bench now loads the drain with 70 ohm
+through 10 pF, as the load network presents it, and feeds the driver through the RC feed of
+pa_top. output_idle_ma became 2.03 mA at tt and 2.96 mA at ff_cold (signoff sim core,
+schematic).
+
+Extracted core unstable at ff -40 C
+-----------------------------------
+
+On the first extraction, pout_1v7 fell to 8.86 dBm at 2.48 GHz at ss_hot with a 1.2 dB
+slope over the band, and K fell to 0.59 at 2.19 GHz at ff_cold (signoff sim pout at ss_hot
+and stab at ff_cold, extracted core). The extraction adds 174 fF at DRV and 240 fF at G1,
+which tuned the driver tank below the band. Tuning Ld to 4.9 nH at ss_hot restored
+10.75 dBm, but took K to -0.04.
+
+- Cause: the drawn M2 couples D to MID with 261 fF, 148 fF of it between the source and drain
+  stripes that the kit's generator draws for 160 fingers (0.93 fF per 10 um finger in an
+  extraction of one generated row). Through M1's gate-drain capacitance this closes a loop
+  from the drain through MID to the switch gate, and with the inverted drain the product of
+  the two capacitive couplings feeds back in phase. Removing only this capacitor from the
+  extraction gave K = 2.30 at Ld 5.8 nH and 1.55 at 4.9 nH. Thinner row straps saved only
+  46 fF.
+- Attempts, each one stab run at ff_cold on the extraction with Ld 4.9 nH: a 500 ohm
+  damping resistor across Ld gave K 1.06 but 6.5 dBm at ss_hot, two thirds of the M1 bias
+  current gave K 0.22, M3 at 24 um gave 0.24, a 100 ohm gate shunt made it worse.
+- Fix: 3 kohm with 2 pF from D to G1 in pa_top, which feeds back the opposite phase, and
+  M3 widened to 64 um at 0.53 mA (a 6 um mirror diode), which wins back the drive without
+  the small-signal gain. The boost diode was widened to 72 um with it, so that the boost
+  charges VB3 at the mirror's density.
+
+===============================  ==================  ============  ===================
+Variant (Ld 4.9 nH, extracted)   pout_1v7 at ss_hot  K at ff_cold  K, worst of 8
+===============================  ==================  ============  ===================
+M3 36 um, no feedback            10.75 dBm           -0.04         not run
+M3 36 um, 3 kohm                 10.11 dBm           1.68          not run
+M3 44 um, 3 kohm                 10.51 dBm           1.28          1.05
+M3 56 um, 4 um diode, 3 kohm     10.62 dBm           1.62          1.33
+M3 64 um, 6 um diode, 3 kohm     10.66 dBm           1.94          1.61
+===============================  ==================  ============  ===================
+
+The variants ran in copies of the project with the extraction and the schematic changed
+alike (signoff sim pout at ss_hot and stab at ff_cold). With the boost diode and the track
+order of the next note also changed, the project itself gave 10.73 dBm and K = 2.25, 1.91 in
+the worst of 8 samples.
+
+Delay node kicked by the PD track
+---------------------------------
+
+On the extraction stress_lv rose to 1.879 V at ff_hot, on xdbp1 drain to source 7 ns after
+release (signoff sim stress at ff_hot, extracted core). The channel track of bias_charge lay
+beside pdb with 20 fF between them, and bias_charge is high-impedance when pdb falls. The
+tracks were reordered so that vddl lies between pdb and bias_charge, and a bleed track
+between bias_off and vc4_charge. stress_lv came back to 1.807 V, the static logic supply
+across xdbp1 in power-down (same bench, new extraction).
+
+
+Strap resistance
+----------------
+
+The extraction carries capacitance only. From the drawn geometry the M1 source strap comes to
+about 0.10 ohm, MID to 0.04 ohm and the M2 drain strap to 0.10 ohm (doc/layout.rst). One run
+at ss_hot added 0.10 ohm in series with the core's VSS and 0.14 ohm in series with D, which
+carries the MID share too, because the switch current flows through all three in series.
+pout_1v7 went from 10.725 to 10.688 dBm, a loss of 0.04 dB (signoff sim pout at ss_hot,
+extracted core with the resistors added in a copy of pa_top, not committed).
+
+Merged fingers against the extraction as drawn
+----------------------------------------------
+
+Magic extracts 532 MOS fingers where the schematic has 47 instances. One func run at tt of
+the first drawn core took 449 s finger by finger and 64 s with the fingers merged back into
+nf= instances (signoff sim func at tt, one thread each, other runs sharing the machine). The
+figures differ more than the schematic's own comparison suggested:
+
+=======================================  ===============  ==========
+Figure                                   finger by finger  merged
+=======================================  ===============  ==========
+Pout at tt (first drawn core)            12.71 dBm         12.40 dBm
+PDC at tt (first drawn core)             45.1 mW           43.2 mW
+K at ff_cold (final core)                1.92              2.25
+B1 at ff_cold (final core)               0.031             0.104
+=======================================  ===============  ==========
+
+CI signs off on the merged netlist, because finger by finger its 80-odd transient runs would
+take hours. The merged netlist reads Pout low and K high, so the margin on K is the one to
+watch. Every row still holds finger by finger where it was run.
+
+Crossings of the ranges
+-----------------------
+
+`make crossings` ran each bench once at the crossings that the ranges allow, on the extracted
+core (29 runs of signoff sim from extra/crossings.toml, outside CI). Every binding row held.
+
+=========================  ===============  =======  =======  ==========  ===============
+Corner                     pout_min (dBm)   PAE (%)  K        ring_ratio  stress_lv (V)
+=========================  ===============  =======  =======  ==========  ===============
+ss, -40 C, 1.9 V           13.77            37.3     2.62     0.071       1.821
+ss, 105 C, 1.9 V           12.48            33.4     4.00     0.081       1.811
+ff, -40 C, 1.9 V, high RC  14.05            37.0     1.84     0.070       1.814
+ff, 105 C, 1.7 V           10.89            32.1     4.39     0.036       not run
+ff, -40 C, 1.7 V           12.52            38.1     2.86     0.028       not run
+ss, 105 C, 1.7 V, low RC   10.08            29.8     5.60     0.040       not run
+=========================  ===============  =======  =======  ==========  ===============
+
+- Slow transistors with low passives give the lowest Pout, 10.08 dBm at 2.405 GHz, because
+  the low MIM corner tunes the driver tank above the band. This is 0.08 dB of margin, against
+  0.72 dB at ss_hot, where the passives are high. The strap resistance (0.04 dB at ss_hot)
+  would leave it met.
+- Fast transistors at -40 C and 1.9 V with high passives give 14.05 to 14.07 dBm, above the
+  14 dBm of the stretch row pout_high. It is listed as open in signoff/pending.
+- pd_current stays between 5.4 and 6.4 uA, and wake_ns between 53 and 70 ns.
+
+IBIAS open
+----------
+
+With IBIAS open the driver mirror has no reference, and VB3 decays through the mirror diode
+for about a microsecond after the boost window. extra/ibias_open.sp releases PD at 20 ns and
+keeps the last 330 ns of a 2 us run at 2.44 GHz (make crossings, extracted core):
+
+==================  ===========  =========  ==========  =============  ============
+Corner              Pout (dBm)   IDD (mA)   stress_lv   stress_hv_ds   stress_hv_g
+==================  ===========  =========  ==========  =============  ============
+ff, 105 C, 1.9 V    2.90         8.4        1.804 V     1.871 V        1.895 V
+ss, -40 C, 1.7 V    11.42        19.8       1.618 V     2.230 V        1.695 V
+==================  ===========  =========  ==========  =============  ============
+
+Nothing is overstressed. At ff 105 C VB3 has fallen to 0.43 V by the end of the run and the
+output to 2.9 dBm. At ss -40 C the mirror diode conducts far less below threshold, so VB3 is
+still at 0.605 V, falling by 4 mV over the last 330 ns, and the stage still delivers
+11.4 dBm. Neither case is a steady state of the pin left open for long. The PD edges with IBIAS open
+are the same as in the stress bench until the boost window ends, so they were not run again.

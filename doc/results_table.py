@@ -7,7 +7,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_hot", "ff_cold")
-SOURCES = {"extracted": "x", "schematic": "s"}
+SOURCES = {"configured": "x", "extracted": "x", "schematic": "s"}
 
 
 def rows_of(config):

@@ -61,10 +61,10 @@ set cascode_devices {
 # xrepd is a dummy beside the replica, with every terminal on VSS. LVS drops it
 # as a shorted device.
 set driver_devices {
-    xm3    nfet_01v8       36   0.15 18 n3               G3         VSS
-    xdio   nfet_01v8       2    0.15 1  IBIAS            IBIAS      VSS
+    xm3    nfet_01v8       64   0.15 32 n3               G3         VSS
+    xdio   nfet_01v8       6    0.15 3  IBIAS            IBIAS      VSS
     xpdi   nfet_01v8       1    0.15 1  IBIAS            bias_off   VSS
-    xbdr   nfet_01v8       24   0.15 12 VB3              VB3        driver_boost
+    xbdr   nfet_01v8       72   0.15 36 VB3              VB3        driver_boost
     xbdw   nfet_01v8       40   0.15 4  driver_boost     vc4_off    VSS
     xbsr   nfet_01v8       60   0.15 12 switch_bias      switch_bias switch_clamp
     xbsw   nfet_01v8       40   0.15 4  switch_clamp     vc4_off    VSS
@@ -122,11 +122,13 @@ set capacitors {
     xc2  28 25   6 VC2         VSS right
 }
 
-# Channel tracks from the bottom up. pdb and pdn lie side by side.
+# Channel tracks from the bottom up. pdb and pdn lie side by side. A quiet track separates
+# each fast PD edge from the delay node that sits high-impedance at release, because the
+# kick through the track coupling adds to the stress of the first delay pfet.
 set track_order {
-    VSS VDD vddf vddl PD pd_slow pdn pdb bias_charge bias_ramp bias_late bias_on
-    bias_off vc4_charge vc4_ramp vc4_late vc4_on vc4_off boost_n boost_stack
-    logic_bleed1 logic_bleed2 logic_bleed3 logic_bleed4 logic_bleed5
+    VSS VDD vddf PD pd_slow pdn pdb vddl bias_charge bias_ramp bias_late bias_on
+    logic_bleed1 logic_bleed2 bias_off logic_bleed3 vc4_charge vc4_ramp vc4_late vc4_on
+    vc4_off boost_n boost_stack logic_bleed4 logic_bleed5
     vc2_top vc2_pull vc2_stack VC2 vc4_top VC4 switch_feed switch_bias
     switch_boost_top switch_clamp driver_boost_top driver_boost VB3 IBIAS G3
     n3 DRV G1

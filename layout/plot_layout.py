@@ -7,8 +7,7 @@ from pathlib import Path
 
 import klayout.lay as lay
 
-WIDTH = 900
-HEIGHT = 900
+WIDTH = 1200
 
 
 def layer_properties():
@@ -23,7 +22,10 @@ def render(gds, png):
     view.zoom_fit()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
-    view.save_image(str(png), WIDTH, HEIGHT)
+    view.set_config("text-visible", "false")
+    box = view.active_cellview().cell.dbbox()
+    height = max(200, round(WIDTH * box.height() / box.width()) + 40)
+    view.save_image(str(png), WIDTH, height)
 
 
 # PNG TEXT CHUNK

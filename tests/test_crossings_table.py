@@ -42,7 +42,7 @@ def test_known_answer(logs):
     result = table(logs)
     assert result.returncode == 0, result.stderr
     lines = result.stdout.splitlines()
-    assert lines[0] == ("Crossings and open IBIAS: 5 runs of signoff sim (not a sign-off), "
+    assert lines[0] == ("Crossings and open IBIAS: 6 runs of signoff sim (not a sign-off), "
                         "figures from the schematic of pa_core, coil")
     assert lines[2] == "| Figure | Limit | low (1.7 V) | high (1.9 V) |"
 
@@ -62,14 +62,21 @@ def test_known_answer(logs):
         "stress.hv_ds_max_v": ["<= 10.5", "n/a", "3.1 met"],
         "stress.hv_g_max_v": ["<= 5.5", "n/a", "2 met"],
         "stress.drain_peak_v": ["none", "n/a", "3.2 no limit"],
+        "ibias_open.pout_dbm": ["none", "2 no limit", "n/a"],
+        "ibias_open.pdc_mw": ["none", "17 no limit", "n/a"],
+        "ibias_open.lv_max_v": ["<= 1.95", "1.97 missed", "n/a"],
+        "ibias_open.hv_ds_max_v": ["<= 10.5", "2.4 met", "n/a"],
+        "ibias_open.hv_g_max_v": ["<= 5.5", "1.7 met", "n/a"],
+        "ibias_open.drain_peak_v": ["none", "2.5 no limit", "n/a"],
+        "ibias_open.idd_ma (pdc_mw / vdd)": ["none", "10 no limit", "n/a"],
     }
 
 
 def test_runs_follow_the_plan():
     result = run("runs")
     assert result.returncode == 0, result.stderr
-    assert result.stdout.split("\n") == ["func low", "stab low", "stress high", "func high",
-                                         "stab high", ""]
+    assert result.stdout.split("\n") == ["func low", "stab low", "ibias_open low", "stress high",
+                                         "func high", "stab high", ""]
 
 
 # MISSING AND GARBLED INPUT

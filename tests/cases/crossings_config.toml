@@ -24,3 +24,7 @@ deck = "benches/stab.sp"
 [[bench]]
 name = "stress"
 deck = "benches/stress.sp"
+
+[[bench]]
+name = "ibias_open"
+deck = "extra/ibias_open.sp"

@@ -15,68 +15,47 @@ and every resistor and capacitor is the PDK's (res_high_po, cap_mim_m3_1).
        │     Cd        │             │        VDD, 80 pF at the foot
        │               │ DRV         │ D
  RFIN ─ Cin ─ Lin ─┬─┤M3   M4├─┴─ Cc ─┬─┤M1   M2├─┴─ Lx ─ C0 ─┬─ Lm ─ RFOUT (50 ohm)
-                  Cp   │     VC4       │      VC2                Cm
-            Rsh to VB3 │          Rg to switch bias              │
-                       VSS                                       VSS
-  pa_bias: supply RC filter, PD buffer and release delays, switched cascode dividers
-           (VC2, VC4), replica switch bias, IBIAS mirror for M3, ordered pull-downs
-  VDD also carries 2.4 ohm + 200 pF of damping for the bond-wire resonance
+                  Cp   │     VC4       │      VC2      │        Cm
+            Rsh to VB3 │          Rg to switch bias    │        │
+                       VSS             └── Cfb ─ Rfb ──┘        VSS
+      ╰──────────────── pa_core (drawn): M1 to M4, Cc, Rsh, Rg and the bias ───────╯
+  bias in pa_core: supply RC filter, logic supply, PD buffer and release delays, switched
+           cascode dividers (VC2, VC4), replica switch bias, IBIAS mirror for M3
+  outside pa_core: coils, Cin, Cp, Cd, C0, Cm, the 3 kohm drain-to-gate feedback, the
+           supply decoupling and 2.4 ohm + 200 pF of damping for the bond-wire resonance
 ```
+
+## Layout
+
+pa_core is drawn by layout/pa_core.tcl from the PDK's device generators, 779 x 331 um, with
+the switch pair at the right edge and the PD logic furthest from it (doc/layout.rst). The
+picture was made by layout/plot_layout.py from the built layout (`make layout-picture`).
+
+![pa_core as drawn](doc/pa_core_layout.png)
+
+signoff/pa_core.toml passes DRC (the KLayout deck and Magic), LVS and the extraction, and its
+planted fault (the MID strap left out) fails LVS. Every row of signoff/pa.toml is simulated
+on signoff's extraction of this layout, with each device's fingers merged back into one
+instance by layout/merge_fingers.py (the design notes compare it with the extraction finger
+by finger). The coils and the passives outside the core are judged on the schematic.
 
 ## Results
 
-All figures below come from one `signoff run signoff/pa.toml` of the circuits of commit
-6195083, on the schematic with estimated wire loads (the core is not drawn yet, so nothing is
-extracted). They are the first figures of every row at every corner. The table was printed by
-doc/results_table.py from that run's build/signoff/pa/spec/values.csv. Where a row has
-mismatch samples, the worst of its eight samples is shown. The verdicts are signoff's own, and
-the rows still open are listed in signoff/pending.
-
-| Row | Limit | Unit | tt | ss_hot | ss_cold | ff_hot | ff_cold |
-|---|---|---|---|---|---|---|---|
-| carrier_tt | >= 10 | dBm | 12.74 |  |  |  |  |
-| carrier | >= 10 | dBm | 12.74 | 10.85 | 12.45 | 12.58 | 13.93 |
-| pout_1v7 (vdd=1.7) | >= 10 | dBm | 11.96 | 10.71 | 12.4 | 10.95 | 12.61 |
-| pae (vdd=1.7) | >= 25 | % | 36.45 | 31.52 | 38.28 | 32.01 | 39.29 |
-| pae (vdd=1.9) | >= 25 | % | 37.86 | 34.24 | 39.08 | 34.71 | 40.28 |
-| pout_low (vdd=1.7) | >= 10 (stretch) | dBm | 11.96 | 10.71 | 12.4 | 10.95 | 12.61 |
-| pout_low (vdd=1.9) | >= 10 (stretch) | dBm | 13.34 | 12.39 | 13.78 | 12.54 | 13.9 |
-| pout_high (vdd=1.7) | <= 14 (stretch) | dBm | 11.99 | 10.9 | 12.45 | 11.05 | 12.63 |
-| pout_high (vdd=1.9) | <= 14 (stretch) | dBm | 13.4 | 12.58 | 13.83 | 12.58 | 13.93 |
-| harmonics | <= -30 (stretch) | dBc | -12.61 |  |  |  |  |
-| pdc | <= 90 | mW | 48.04 |  |  |  |  |
-| stress_lv | <= 1.95 | V |  |  |  | 1.913 |  |
-| stress_hv_ds | <= 10.5 | V |  |  |  | 2.304 |  |
-| stress_hv_g | <= 5.5 | V |  |  |  | 1.951 |  |
-| stab_k | >= 1 |  | 3.733 | 6.326 | 3.661 | 3.284 | 1.482 |
-| stab_b1 | >= 0 |  | 0.1259 | 0.1112 | 0.1117 | 0.1531 | 0.1548 |
-| model_pout | <= 1 | dB | not measured |  |  |  |  |
-| ring_ratio | <= 0.1 |  | 0.05059 | 0.09084 | 0.08006 | 0.03274 | 0.02806 |
-| idle_ma | <= 8 | mA | 3.799 |  |  |  |  |
-| pd_current | <= 10 | uA | 0.09849 | 0.04537 | 0.05349 | 0.04623 | 0.1537 |
-
-The goal pout_spread_db (highest less lowest Pout) came to 3.22 dB against 4 dB in the same run.
-The same run also printed these figures, which no row judges:
-
-| Figure | tt | ss_hot | ss_cold | ff_hot | ff_cold |
-|---|---|---|---|---|---|
-| wake_ns, PD release to within 1 dB of the final Pout (func) | 46.3 | 81.1 | 66.4 | 34.4 | 29.5 |
-| pdc_mw at 2.44 GHz after wake-up (func) | 47.5 | 34.9 | 43.1 | 49.1 | 58.5 |
-| drain_peak_v over both band edges and PD edges (stress) | | | | 3.26 | |
-
-The stage does not reach the ideal class-E drain peak of 3.56 VDD. The drain peaks at about
-1.7 VDD, because the cascode's output capacitance near 0 V is several times the 406 fF that the
-equations allow at 110 ohm, so the load was lowered to about 70 ohm (see doc/notes.rst).
+RESULTS_TABLE
 
 ## Use
 
 | Command | What it does |
 |---|---|
 | `make sim` | runs the func bench at tt and prints Pout, PDC and PAE |
-| `make test` | runs the measurement tests, then `signoff run` on each configuration in signoff/, and closes with one count of passed and failed items |
+| `make layout` | draws pa_core into build/layout with Magic |
+| `make extracted` | extracts the drawn core with signoff and merges the fingers into build/merged |
+| `make test` | builds and extracts the core, runs the measurement tests, then `signoff run` on each configuration in signoff/, prints signoff/pending and closes with one count of passed and failed items |
+| `make crossings` | runs the benches at the crossings of the ranges and with IBIAS open (extra/crossings.toml, outside CI) and prints one table |
+| `make layout-picture` | redraws doc/pa_core_layout.png from the built layout |
 
-The tools needed are ngspice 45, Python 3 with numpy and pytest, GNU make, patch, the SKY130
-PDK under `$PDK_ROOT`, and the sign-off command `signoff`, which runs the benches at every
+The tools needed are ngspice 45, Magic, Python 3 with numpy and pytest, GNU make, patch, the
+SKY130 PDK under `$PDK_ROOT`, and the sign-off command `signoff`, which runs the benches at every
 corner and judges each figure against the specification. Only a run that ends in SIGNOFF PASS
 is signed off. While rows stay open in signoff/pending, the run ends in SIGNOFF OPEN.
 
@@ -103,8 +82,10 @@ returned to the supply, and drive PD from 1.8 V behind 1 kohm with 200 ps edges.
 
 | Folder | Contents |
 |---|---|
-| cells/ | one SPICE subcircuit per block: pa_switch, pa_driver, pa_bias, pa_core, coil, pa_top |
-| benches/ | ngspice testbenches (func, pout, pdc, stress, stab, ring), the shared board fixture, and pameas.py, which measures what the benches write |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| tests/ | tests of the measurements, their inputs in tests/cases/, planted faults in tests/faults/ |
-| doc/ | the design review table and the design notes |
+| cells/ | SPICE subcircuits: pa_core (the drawn core, one flat schematic), coil (lumped Q = 10 model), pa_top |
+| layout/ | the Magic script that draws pa_core, the finger merge for its extraction, and the layout picture script |
+| benches/ | ngspice testbenches (func, pout, pdc, stress, stab, ring, and core for pa_core alone), the shared board fixture, and pameas.py, which measures what the benches write |
+| signoff/ | the sign-off configurations (pa and pa_core), the locked limits and the pending list |
+| extra/ | the crossings configuration, its plan, the open-IBIAS deck and the table script |
+| tests/ | tests of the measurements and scripts, their inputs in tests/cases/, planted faults in tests/faults/ |
+| doc/ | the design review table, the design notes, the layout notes and the results table script |
