@@ -11,9 +11,10 @@ xlin nin G3 coil l=2.55n
 xcp G3 VSS sky130_fd_pr__cap_mim_m3_1 w=9.2 l=9.2
 
 * DRIVER TANK
-* 4.9 nH against Cc in series with the M1 gate, M4 drain and the extracted wiring, tuned at
-* ss 105 C where the drive is weakest
-xld DRV dfeed coil l=4.9n
+* 5.1 nH against Cc in series with the M1 gate, M4 drain and the extracted wiring, tuned
+* between ss 105 C, where the drive is weakest, and slow transistors with low passives, which
+* tune the tank above the band
+xld DRV dfeed coil l=5.1n
 * own RC feed: 15 ohm and 40 pF keep the driver current out of the output stage supply
 xrd VDD dfeed VSS sky130_fd_pr__res_high_po w=40 l=0.5
 xcd1 dfeed VSS sky130_fd_pr__cap_mim_m3_1 w=99.9 l=99.9

@@ -42,6 +42,12 @@ sheet, and the met4 tops are joined by 4 um bridges, unit to unit, to a met4 bar
 array. The bar and the sheet each have one met3 column to the channel. Cc has its bar on
 top, because it stands in the device row.
 
+The VC4 units stand in the strip about 100 um left of M4 and reach its gate through the VC4
+track, not beside the gate strap as the floorplan of the architecture asks. The track adds
+roughly 0.1 nH, about 1.5 ohm at 2.44 GHz against the 17 ohm of the 3.8 pF bypass, which the
+C-only extraction does not see. The VC2 bank stands above the switch pair, next to M2's gate
+strap.
+
 Switch pair
 -----------
 

@@ -233,7 +233,6 @@ tracks were reordered so that vddl lies between pdb and bias_charge, and a bleed
 between bias_off and vc4_charge. stress_lv came back to 1.807 V, the static logic supply
 across xdbp1 in power-down (same bench, new extraction).
 
-
 Strap resistance
 ----------------
 
@@ -252,18 +251,34 @@ the first drawn core took 449 s finger by finger and 64 s with the fingers merge
 nf= instances (signoff sim func at tt, one thread each, other runs sharing the machine). The
 figures differ more than the schematic's own comparison suggested:
 
-=======================================  ===============  ==========
-Figure                                   finger by finger  merged
-=======================================  ===============  ==========
-Pout at tt (first drawn core)            12.71 dBm         12.40 dBm
-PDC at tt (first drawn core)             45.1 mW           43.2 mW
-K at ff_cold (final core)                1.92              2.25
-B1 at ff_cold (final core)               0.031             0.104
-=======================================  ===============  ==========
+===================================  ================  ==========
+Figure                               finger by finger  merged
+===================================  ================  ==========
+Pout at tt (first drawn core)        12.71 dBm         12.40 dBm
+PDC at tt (first drawn core)         45.1 mW           43.2 mW
+pout_1v7 at ss_hot (Ld 4.9 nH)       11.27 dBm         10.73 dBm
+K at ff_cold (Ld 4.9 nH)             1.92              2.25
+B1 at ff_cold (Ld 4.9 nH)            0.031             0.104
+===================================  ================  ==========
 
-CI signs off on the merged netlist, because finger by finger its 80-odd transient runs would
-take hours. The merged netlist reads Pout low and K high, so the margin on K is the one to
-watch. Every row still holds finger by finger where it was run.
+The ss_hot pout run took 1,272 s finger by finger. The last three lines are of the final core
+except for Ld, which was raised to 5.1 nH afterwards (signoff sim pout at ss_hot and stab at
+ff_cold, extraction finger by finger in a copy of the project without the extracted key).
+
+CI signs off on the merged netlist, because finger by finger its transient runs would take
+hours. The merged netlist reads Pout 0.3 to 0.55 dB low and K about 0.3 high, so the
+margin on K is the one to watch. We have not found which part of the model makes the
+difference. Every row that was run finger by finger holds there too.
+
+Driver tank centred between the passive corners
+-----------------------------------------------
+
+The first crossings run on the extracted core, with Ld at 4.9 nH, gave only 10.08 dBm at
+2.405 GHz for slow transistors with low passives, against 10.73 dBm at ss_hot (make
+crossings). The low MIM corner tunes the driver tank above the band. Ld was raised to
+5.1 nH, which gave 10.29 dBm there and 10.61 dBm at ss_hot, and K = 2.40 at ff_cold, 2.12 in
+the worst of 8 samples (signoff sim pout and stab in a copy of the project with Ld changed,
+extracted core). The crossings below were run again with it.
 
 Crossings of the ranges
 -----------------------
@@ -274,38 +289,39 @@ core (29 runs of signoff sim from extra/crossings.toml, outside CI). Every bindi
 =========================  ===============  =======  =======  ==========  ===============
 Corner                     pout_min (dBm)   PAE (%)  K        ring_ratio  stress_lv (V)
 =========================  ===============  =======  =======  ==========  ===============
-ss, -40 C, 1.9 V           13.77            37.3     2.62     0.071       1.821
-ss, 105 C, 1.9 V           12.48            33.4     4.00     0.081       1.811
-ff, -40 C, 1.9 V, high RC  14.05            37.0     1.84     0.070       1.814
-ff, 105 C, 1.7 V           10.89            32.1     4.39     0.036       not run
-ff, -40 C, 1.7 V           12.52            38.1     2.86     0.028       not run
-ss, 105 C, 1.7 V, low RC   10.08            29.8     5.60     0.040       not run
+ss, -40 C, 1.9 V           13.76            37.2     2.67     0.071       1.821
+ss, 105 C, 1.9 V           12.39            33.3     4.09     0.081       1.811
+ff, -40 C, 1.9 V, high RC  14.05            36.9     2.04     0.070       1.814
+ff, 105 C, 1.7 V           11.02            32.0     4.49     0.036       not run
+ff, -40 C, 1.7 V           12.58            37.9     2.90     0.028       not run
+ss, 105 C, 1.7 V, low RC   10.29            30.3     5.75     0.040       not run
 =========================  ===============  =======  =======  ==========  ===============
 
-- Slow transistors with low passives give the lowest Pout, 10.08 dBm at 2.405 GHz, because
-  the low MIM corner tunes the driver tank above the band. This is 0.08 dB of margin, against
-  0.72 dB at ss_hot, where the passives are high. The strap resistance (0.04 dB at ss_hot)
-  would leave it met.
-- Fast transistors at -40 C and 1.9 V with high passives give 14.05 to 14.07 dBm, above the
+- Slow transistors with low passives give the lowest Pout, 10.29 dBm at 2.405 GHz, 0.29 dB
+  of margin against 0.61 dB at ss_hot. The strap resistance (0.04 dB at ss_hot) leaves it
+  met.
+- Fast transistors at -40 C and 1.9 V with high passives give 14.05 to 14.09 dBm, above the
   14 dBm of the stretch row pout_high. It is listed as open in signoff/pending.
-- pd_current stays between 5.4 and 6.4 uA, and wake_ns between 53 and 70 ns.
+- stress_hv_ds stays below 2.7 V and stress_hv_g below 1.99 V. pd_current stays between 5.4
+  and 6.4 uA, and wake_ns between 52 and 70 ns.
 
 IBIAS open
 ----------
 
-With IBIAS open the driver mirror has no reference, and VB3 decays through the mirror diode
-for about a microsecond after the boost window. extra/ibias_open.sp releases PD at 20 ns and
+With IBIAS open the driver mirror has no reference, and after the boost window VB3 decays
+slowly through the mirror diode. extra/ibias_open.sp releases PD at 20 ns and
 keeps the last 330 ns of a 2 us run at 2.44 GHz (make crossings, extracted core):
 
 ==================  ===========  =========  ==========  =============  ============
 Corner              Pout (dBm)   IDD (mA)   stress_lv   stress_hv_ds   stress_hv_g
 ==================  ===========  =========  ==========  =============  ============
-ff, 105 C, 1.9 V    2.90         8.4        1.804 V     1.871 V        1.895 V
-ss, -40 C, 1.7 V    11.42        19.8       1.618 V     2.230 V        1.695 V
+ff, 105 C, 1.9 V    3.64         9.0        1.804 V     1.872 V        1.895 V
+ss, -40 C, 1.7 V    11.36        19.7       1.617 V     2.223 V        1.695 V
 ==================  ===========  =========  ==========  =============  ============
 
-Nothing is overstressed. At ff 105 C VB3 has fallen to 0.43 V by the end of the run and the
-output to 2.9 dBm. At ss -40 C the mirror diode conducts far less below threshold, so VB3 is
-still at 0.605 V, falling by 4 mV over the last 330 ns, and the stage still delivers
-11.4 dBm. Neither case is a steady state of the pin left open for long. The PD edges with IBIAS open
-are the same as in the stress bench until the boost window ends, so they were not run again.
+Nothing is overstressed. At ff 105 C VB3 has fallen to 0.44 V by the end of the run and the
+output to 3.6 dBm. At ss -40 C the mirror diode conducts far less below threshold, so VB3 is
+still at 0.614 V, falling by 4 mV over the last 330 ns, and the stage still delivers
+11.4 dBm. Neither case is a steady state of the pin left open for long. Up to the end of
+the boost window the PD edges with IBIAS open are those of the stress bench, because only VB3
+depends on the reference, so they were not run again.
