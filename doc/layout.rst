@@ -189,3 +189,11 @@ Every port is labelled on metal in the top cell.
    * - D
      - met3
      - M2 drain strap at the right edge
+
+Checks
+------
+
+In the CI run of commit 622a7df, `signoff run signoff/pa_core.toml` passed drc (the KLayout
+deck and Magic's rules), lvs and pex (9,004 fF of wiring capacitance), and its own row
+output_idle_ma (at most 3.00 mA against 5 mA, at tt, ss_hot and ff_cold). The planted fault
+missing_mid_strap failed lvs, as it must.

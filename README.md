@@ -41,7 +41,58 @@ by finger). The coils and the passives outside the core are judged on the schema
 
 ## Results
 
-RESULTS_TABLE
+All figures below come from one `make test` of commit 622a7df on a clean clone (CI, 7 min
+5 s of wall time on 8 cores). Every measured row was simulated on the extracted core (x):
+signoff's extraction of the drawn pa_core with each device's fingers merged back, which the
+run's values.csv lists as the configured netlist, with the coils and the passives of pa_top
+from the schematic. The table was printed by doc/results_table.py from that run's
+build/signoff/pa/spec/values.csv. Where a row has mismatch samples, the worst of its eight
+samples is shown. The verdicts are signoff's own, and the rows still open are listed in
+signoff/pending.
+
+| Row | Limit | Unit | tt | ss_hot | ss_cold | ff_hot | ff_cold |
+|---|---|---|---|---|---|---|---|
+| carrier_tt | >= 10 | dBm | 12.72 x |  |  |  |  |
+| carrier | >= 10 | dBm | 12.72 x | 10.76 x | 12.39 x | 12.61 x | 13.88 x |
+| pout_1v7 (vdd=1.7) | >= 10 | dBm | 11.92 x | 10.61 x | 12.35 x | 11.02 x | 12.58 x |
+| pae (vdd=1.7) | >= 25 | % | 35.57 x | 30.78 x | 37.04 x | 32.02 x | 37.88 x |
+| pae (vdd=1.9) | >= 25 | % | 36.31 x | 33.26 x | 37.21 x | 33.81 x | 37.97 x |
+| pout_low (vdd=1.7) | >= 10 (stretch) | dBm | 11.92 x | 10.61 x | 12.35 x | 11.02 x | 12.58 x |
+| pout_low (vdd=1.9) | >= 10 (stretch) | dBm | 13.35 x | 12.39 x | 13.76 x | 12.58 x | 13.86 x |
+| pout_high (vdd=1.7) | <= 14 (stretch) | dBm | 11.96 x | 10.83 x | 12.4 x | 11.05 x | 12.58 x |
+| pout_high (vdd=1.9) | <= 14 (stretch) | dBm | 13.39 x | 12.57 x | 13.81 x | 12.61 x | 13.88 x |
+| harmonics | <= -30 (stretch) | dBc | -13.56 x |  |  |  |  |
+| pdc | <= 90 | mW | 48.98 x |  |  |  |  |
+| stress_lv | <= 1.95 | V |  |  |  | 1.807 x |  |
+| stress_hv_ds | <= 10.5 | V |  |  |  | 2.165 x |  |
+| stress_hv_g | <= 5.5 | V |  |  |  | 1.938 x |  |
+| stab_k | >= 1 |  | 3.405 x | 5.586 x | 3.591 x | 3.546 x | 2.395 x |
+| stab_b1 | >= 0 |  | 0.1196 x | 0.1095 x | 0.1088 x | 0.128 x | 0.1041 x |
+| model_pout | <= 1 | dB | not measured |  |  |  |  |
+| ring_ratio | <= 0.1 |  | 0.05403 x | 0.09105 x | 0.0756 x | 0.03272 x | 0.02398 x |
+| idle_ma | <= 8 | mA | 3.093 x |  |  |  |  |
+| stab_k_mismatch | >= 1 |  |  |  |  |  | 2.117 x |
+| pd_current | <= 10 | uA | 5.822 x | 4.877 x | 5.157 x | 6.86 x | 7.112 x |
+
+The goal pout_spread_db (highest less lowest Pout) came to 3.28 dB against 4 dB in the same
+run. The same run also printed these figures, which no row judges:
+
+| Figure | tt | ss_hot | ss_cold | ff_hot | ff_cold |
+|---|---|---|---|---|---|
+| wake_ns, PD release to within 1 dB of the final Pout (func) | 59.8 | 83.6 | 85.7 | 44.7 | 43.4 |
+| pdc_mw at 2.44 GHz after wake-up (func) | 48.6 | 34.7 | 43.6 | 50.5 | 60.6 |
+| drain_peak_v over both band edges and PD edges (stress) | | | | 3.26 | |
+
+The thinnest margins are pout_1v7 at ss_hot (0.61 dB), the own row ring_ratio at ss_hot
+(0.091 against 0.1) and stress_lv at ff_hot (0.14 V). The merged netlist reads Pout 0.3 to
+0.55 dB lower and K about 0.3 higher than the extraction finger by finger (see
+doc/notes.rst). The crossings of the ranges and the runs with IBIAS open, also on the
+extracted core, are recorded in doc/notes.rst. At slow transistors with low passives
+pout_1v7 comes to 10.29 dBm.
+
+The stage does not reach the ideal class-E drain peak of 3.56 VDD. The drain peaks at about
+1.7 VDD, because the cascode's output capacitance near 0 V is several times the 406 fF that
+the equations allow at 110 ohm, so the load was lowered to about 70 ohm (see doc/notes.rst).
 
 ## Use
 
