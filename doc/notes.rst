@@ -241,7 +241,8 @@ about 0.10 ohm, MID to 0.04 ohm and the M2 drain strap to 0.10 ohm (doc/layout.r
 at ss_hot added 0.10 ohm in series with the core's VSS and 0.14 ohm in series with D, which
 carries the MID share too, because the switch current flows through all three in series.
 pout_1v7 went from 10.725 to 10.688 dBm, a loss of 0.04 dB (signoff sim pout at ss_hot,
-extracted core with the resistors added in a copy of pa_top, not committed).
+extracted core with Ld still at 4.9 nH and the resistors added in a copy of pa_top, not
+committed).
 
 Merged fingers against the extraction as drawn
 ----------------------------------------------
