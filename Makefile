@@ -50,10 +50,10 @@ crossings: extracted
 	md5sum cells/*.spice > $(CROSSINGS)/cells.md5
 	$(PYTHON) extra/crossings_table.py $(CROSSINGS_SPEC) runs > $(CROSSINGS)/runs.txt
 	status=0; \
-	xargs -P3 -L1 sh -c 'mkdir -p $(CROSSINGS)/$$1 && signoff sim extra/crossings.toml $$0 --corner $$1 -j 1 --out $(CROSSINGS)/$$1/$$0 > $(CROSSINGS)/$$1/$$0.log 2>&1 || { echo "$$0 at $$1 failed, see $(CROSSINGS)/$$1/$$0.log"; exit 1; }' \
+	xargs -P3 -L1 sh -c 'mkdir -p $(CROSSINGS)/$$1 && signoff sim extra/crossings.toml $$0 --corner $$1 -j 1 --out $(CROSSINGS)/$$1/$$0 > $(CROSSINGS)/$$1/$$0.txt 2>&1 || { echo "$$0 at $$1 failed, see $(CROSSINGS)/$$1/$$0.txt"; exit 1; }' \
 		< $(CROSSINGS)/runs.txt || status=1; \
 	md5sum --check --quiet $(CROSSINGS)/cells.md5 || { echo "cells/ changed during the runs"; status=1; }; \
-	$(PYTHON) extra/crossings_table.py $(CROSSINGS_SPEC) table --rows signoff/pa.toml --logs $(CROSSINGS) \
+	$(PYTHON) extra/crossings_table.py $(CROSSINGS_SPEC) table --rows signoff/pa.toml --runs $(CROSSINGS) \
 		> $(CROSSINGS)/table.md || status=1; \
 	cat $(CROSSINGS)/table.md; \
 	exit $$status

@@ -120,30 +120,30 @@ def read_rows(path):
     return rows
 
 
-def read_run(log, bench, corner):
+def read_run(printout, bench, corner):
     try:
-        lines = log.read_text().splitlines()
+        lines = printout.read_text().splitlines()
     except OSError:
-        raise TableError(f"{bench} at {corner}: no run log {log}") from None
+        raise TableError(f"{bench} at {corner}: no printout {printout}") from None
 
     prefix = f"{bench} {corner}: "
     summaries = [line[len(prefix):] for line in lines if line.startswith(prefix)]
     netlists = [match[1] for line in lines if (match := NETLISTS.match(line))]
     if len(summaries) != 1:
-        raise TableError(f"{bench} at {corner}: {log} holds {len(summaries)} result lines, "
+        raise TableError(f"{bench} at {corner}: {printout} holds {len(summaries)} result lines, "
                          f"expected one starting '{prefix.strip()}'")
     if len(netlists) != 1:
-        raise TableError(f"{bench} at {corner}: {log} does not say which netlists were simulated")
+        raise TableError(f"{bench} at {corner}: {printout} does not say which netlists were simulated")
 
     figures = {}
     for word in summaries[0].split(", "):
         match = FIGURE.match(word)
         if not match:
-            raise TableError(f"{bench} at {corner}: '{word}' in {log} is not a figure "
+            raise TableError(f"{bench} at {corner}: '{word}' in {printout} is not a figure "
                              f"(name=number)")
         value = float(match[2])
         if not math.isfinite(value):
-            raise TableError(f"{bench} at {corner}: {match[1]} is {match[2]} in {log}")
+            raise TableError(f"{bench} at {corner}: {match[1]} is {match[2]} in {printout}")
         figures[match[1]] = match[2]
     return figures, netlists[0]
 
@@ -153,7 +153,7 @@ def collect(plan, folder):
     for corner, benches in plan.items():
         for bench in benches:
             try:
-                figures, described = read_run(Path(folder) / corner / f"{bench}.log", bench, corner)
+                figures, described = read_run(Path(folder) / corner / f"{bench}.txt", bench, corner)
             except TableError as error:
                 problems.append(str(error))
                 continue
@@ -295,7 +295,7 @@ def parse_args(argv):
     commands.add_parser("runs", help="print BENCH CORNER, a line for each planned run")
     tabulate = commands.add_parser("table", help="print the figures of every run")
     tabulate.add_argument("--rows", required=True, help="configuration whose [[spec]] rows judge")
-    tabulate.add_argument("--logs", required=True, help="folder of CORNER/BENCH.log")
+    tabulate.add_argument("--runs", required=True, help="folder of CORNER/BENCH.txt, the printout of each run")
     return parser.parse_args(argv)
 
 
@@ -308,7 +308,7 @@ def main(argv=None):
             text = "\n".join(f"{bench} {corner}" for corner, names in plan.items()
                              for bench in names)
         else:
-            text = table(args.config, args.plan, args.rows, args.logs)
+            text = table(args.config, args.plan, args.rows, args.runs)
     except TableError as error:
         print(f"crossings_table: error: {error}", file=sys.stderr)
         return 1

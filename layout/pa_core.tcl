@@ -427,6 +427,37 @@ proc cap_array {prefix units side rows top_net bottom_net ax ay side_of_bar} {
     return $sheet_x1
 }
 
+# SWITCH ROW
+# Straps one generated row of the switch pair: drain stripes carry via1 in the upper half
+# and source stripes in the lower half, each half collected by a met2 bar doubled in met3.
+# The drain bar runs right to drain_end and the source bar left to source_end. The gate
+# bars reach out to gate_left or gate_right where given. Returns the gate bars' top and
+# bottom edges.
+proc switch_row {model cx cy finger l count drain_end source_end gate_left gate_right} {
+    set pitch [pitch_of $l]
+    set first [expr {$cx - $count * $pitch / 2.0}]
+    set last [expr {$cx + $count * $pitch / 2.0}]
+    set d0 [expr {$cy + 0.2}]
+    set d1 [expr {$cy + $finger / 2.0 - 0.05}]
+    set s0 [expr {$cy - $finger / 2.0 + 0.05}]
+    set s1 [expr {$cy - 0.2}]
+    for {set i 0} {$i <= $count} {incr i} {
+        set sx [expr {$first + $i * $pitch}]
+        if {$i % 2 == 0} {stripe_via $sx $d0 $d1} else {stripe_via $sx $s0 $s1}
+    }
+    foreach layer {m2 m3} {
+        rect $layer [expr {$first - 0.13}] $d0 $drain_end $d1
+        rect $layer $source_end $s0 [expr {$last + 0.13}] $s1
+    }
+    rect via2 $first [expr {$d0 + 0.05}] $last [expr {$d1 - 0.05}]
+    rect via2 $first [expr {$s0 + 0.05}] $last [expr {$s1 - 0.05}]
+    if {$gate_left eq ""} {set gate_left $first}
+    if {$gate_right eq ""} {set gate_right $last}
+    lassign [gate_bars $model $cx $cy $finger $l $count $gate_left $gate_right ""] \
+        yt yb top bottom
+    return [list $top $bottom]
+}
+
 # SWITCH PAIR
 # M1 on the left with its source strap (VSS) at the outer edge, M2 on the
 # right with its drain strap (D) at the cell's edge. Between them the MID
@@ -471,24 +502,8 @@ proc switch_pair {bx} {
     set m2_x [expr {$mid_x1 + 0.8}]
 
     foreach {cx cy} $m1_centres {
-        set first [expr {$cx - $m1_count * 0.48 / 2.0}]
-        set last [expr {$cx + $m1_count * 0.48 / 2.0}]
-        set d0 [expr {$cy + 0.2}]
-        set d1 [expr {$cy + $m1_finger / 2.0 - 0.05}]
-        set s0 [expr {$cy - $m1_finger / 2.0 + 0.05}]
-        set s1 [expr {$cy - 0.2}]
-        for {set i 0} {$i <= $m1_count} {incr i} {
-            set sx [expr {$first + $i * 0.48}]
-            if {$i % 2 == 0} {stripe_via $sx $d0 $d1} else {stripe_via $sx $s0 $s1}
-        }
-        foreach layer {m2 m3} {
-            rect $layer [expr {$first - 0.13}] $d0 $mid_x0 $d1
-            rect $layer $vss_x0 $s0 [expr {$last + 0.13}] $s1
-        }
-        rect via2 $first [expr {$d0 + 0.05}] $last [expr {$d1 - 0.05}]
-        rect via2 $first [expr {$s0 + 0.05}] $last [expr {$s1 - 0.05}]
-        lassign [gate_bars nfet_01v8 $cx $cy $m1_finger 0.15 $m1_count $spine1_x0 $last ""] \
-            yt yb top bottom
+        lassign [switch_row nfet_01v8 $cx $cy $m1_finger 0.15 $m1_count \
+            $mid_x0 $vss_x0 $spine1_x0 ""] top bottom
         set gate_low [expr {min($gate_low, $bottom - 0.36)}]
         set gate_high [expr {max($gate_high, $top + 0.36)}]
     }
@@ -508,24 +523,8 @@ proc switch_pair {bx} {
     set d_x1 [expr {$d_x0 + $d_strap_width}]
 
     foreach {cx cy} $m2_centres {
-        set first [expr {$cx - $m2_count * 0.79 / 2.0}]
-        set last [expr {$cx + $m2_count * 0.79 / 2.0}]
-        set d0 [expr {$cy + 0.2}]
-        set d1 [expr {$cy + $m2_finger / 2.0 - 0.05}]
-        set s0 [expr {$cy - $m2_finger / 2.0 + 0.05}]
-        set s1 [expr {$cy - 0.2}]
-        for {set i 0} {$i <= $m2_count} {incr i} {
-            set sx [expr {$first + $i * 0.79}]
-            if {$i % 2 == 0} {stripe_via $sx $d0 $d1} else {stripe_via $sx $s0 $s1}
-        }
-        foreach layer {m2 m3} {
-            rect $layer [expr {$first - 0.13}] $d0 $d_x1 $d1
-            rect $layer $mid_x1 $s0 [expr {$last + 0.13}] $s1
-        }
-        rect via2 $first [expr {$d0 + 0.05}] $last [expr {$d1 - 0.05}]
-        rect via2 $first [expr {$s0 + 0.05}] $last [expr {$s1 - 0.05}]
-        lassign [gate_bars nfet_g5v0d10v5 $cx $cy $m2_finger 0.5 $m2_count $first $spine2_x1 ""] \
-            yt yb top bottom
+        lassign [switch_row nfet_g5v0d10v5 $cx $cy $m2_finger 0.5 $m2_count \
+            $d_x1 $mid_x1 "" $spine2_x1] top bottom
         set gate_low [expr {min($gate_low, $bottom - 0.36)}]
         set gate_high [expr {max($gate_high, $top + 0.36)}]
     }

@@ -18,7 +18,7 @@ def run(*args):
 
 
 def table(logs):
-    return run("table", "--rows", "tests/cases/crossings_rows.toml", "--logs", str(logs))
+    return run("table", "--rows", "tests/cases/crossings_rows.toml", "--runs", str(logs))
 
 
 @pytest.fixture
@@ -81,7 +81,7 @@ def test_runs_follow_the_plan():
 
 # MISSING AND GARBLED INPUT
 def test_missing_figure_fails(logs):
-    shutil.copy(CASES / "crossings_missing_figure.log", logs / "high" / "stab.log")
+    shutil.copy(CASES / "crossings_missing_figure.txt", logs / "high" / "stab.txt")
     result = table(logs)
     assert result.returncode != 0
     assert "stab at high: no figure b1_min" in result.stderr
@@ -89,28 +89,28 @@ def test_missing_figure_fails(logs):
 
 
 def test_missing_run_fails(logs):
-    (logs / "high" / "stress.log").unlink()
+    (logs / "high" / "stress.txt").unlink()
     result = table(logs)
     assert result.returncode != 0
-    assert "stress at high: no run log" in result.stderr
+    assert "stress at high: no printout" in result.stderr
 
 
 def test_garbled_figure_fails(logs):
-    shutil.copy(CASES / "crossings_garbled.log", logs / "low" / "func.log")
+    shutil.copy(CASES / "crossings_garbled.txt", logs / "low" / "func.txt")
     result = table(logs)
     assert result.returncode != 0
     assert "'pdc_mw=3.4.1'" in result.stderr
 
 
 def test_failed_run_fails(logs):
-    shutil.copy(CASES / "crossings_failed_run.log", logs / "low" / "func.log")
+    shutil.copy(CASES / "crossings_failed_run.txt", logs / "low" / "func.txt")
     result = table(logs)
     assert result.returncode != 0
     assert "func at low: 'ngspice: Error: no such vector v(rfout)" in result.stderr
 
 
 def test_unfinished_run_fails(logs):
-    path = logs / "low" / "stab.log"
+    path = logs / "low" / "stab.txt"
     path.write_text(path.read_text().splitlines()[0] + "\n")
     result = table(logs)
     assert result.returncode != 0
@@ -118,7 +118,7 @@ def test_unfinished_run_fails(logs):
 
 
 def test_mixed_netlists_fail(logs):
-    path = logs / "high" / "stab.log"
+    path = logs / "high" / "stab.txt"
     path.write_text(path.read_text().replace("Schematic of pa_core, coil",
                                              "Extracted netlists"))
     result = table(logs)
