@@ -1,5 +1,6 @@
 * pipcasc: quiescent output-stage current of pa_core alone
 .include ../cells/pa_core.spice
+.include ../cells/coil.spice
 
 * SUPPLY AND GROUND BONDS
 vsup vsup 0 {vdd}
@@ -10,18 +11,16 @@ rgnd gnd_bond 0 0.05
 ibias vsup ibias 50u
 
 * LOADS
-* The feed coils of the top level with their Q = 10 loss, the drain loaded with about
-* 70 ohm at the carrier as the load network presents it, and the driver on its RC feed.
-* With both tanks unloaded the core oscillates. vdrain reads the output-stage current.
+* The feed and driver coils of pa_top, the drain loaded with about 70 ohm at the carrier as
+* the load network presents it, and the driver on its RC feed. With both tanks unloaded the
+* core oscillates. vdrain reads the output-stage current.
 vdrain vdd d_feed 0
-lfeed d_feed d_loss 4.4n
-rfeed d_loss d 0.67
+xlfeed d_feed d coil l=4.4n
 cload d d_load 10p
 rload d_load 0 70
 rdfeed vdd dfeed 15
 cdfeed dfeed 0 40p
-ldriver dfeed drv_loss 5.8n
-rdriver drv_loss drv 0.89
+xldriver dfeed drv coil l=5.1n
 * input match seen from G3: series 5 pF to the 50 ohm source
 cin g3 rf_source 5p
 rsource rf_source 0 50

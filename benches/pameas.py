@@ -28,6 +28,7 @@ RING_FIRST = (0.0, 5e-9)
 RING_LEFT = (20e-9, 25e-9)
 RING_MIN_FIRST = 1e-3
 IDLE_SPAN = 5e-9
+IDLE_SPREAD = 0.1e-3    # largest swing of a quiescent current over its window
 
 STANDARD_COLUMNS = ("time", "v(rfout)", "v(vsup)", "i(vsup)", "i(vpin)")
 RING_COLUMNS = ("time", "v(vsup)", "i(vsup)", "i(vpin)")
@@ -533,7 +534,16 @@ def measure_core(args, folder):
     if stop - args.span < args.settle:
         raise MeasureError(f"core.dat ends at {ns(stop)}, before the settled window "
                            f"({ns(args.settle)} plus {ns(args.span)})")
-    drain = window_mean(time, trace["i(vdrain)"], stop - args.span, stop, trace.source)
+    start = stop - args.span
+    drain = window_mean(time, trace["i(vdrain)"], start, stop, trace.source)
+
+    # An oscillating core has a plausible mean, so the swing is checked too.
+    _, samples = window_points(time, trace["i(vdrain)"], start, stop)
+    spread = float(np.max(samples) - np.min(samples))
+    if spread > IDLE_SPREAD:
+        raise MeasureError(f"{trace.source}: the drain current swings {spread * 1e3:.3f} mA over "
+                           f"the last {ns(args.span)}, so it is not a quiescent current "
+                           f"(limit {IDLE_SPREAD * 1e3:.3f} mA)")
     return [("output_idle_ma", drain * 1e3)]
 
 

@@ -137,8 +137,8 @@ with one operating point simulated (the replica, M1 and the mirror diode at ff, 
        figure once the core is drawn.
      - pa_core is one flat schematic with the switch pair, the driver pair and the bias as
        sections, so every probed net has one name in the schematic and the extraction.
-     - stress bench at ff_hot on the extracted core (stress_lv 1.807 V, every probed net
-       found); stress rows in CI
+     - stress bench at ff_hot on the extracted core (stress_lv 1.807 V and every probed
+       net found in the CI run of commit 622a7df); stress rows in CI
    * - 16
      - serious
      - Once pa_core is drawn, a fault that patches only the schematic changes nothing that is
@@ -153,8 +153,8 @@ with one operating point simulated (the replica, M1 and the mirror diode at ff, 
        instances, and CI would grow past an hour.
      - The extraction is simulated with each device's fingers merged back into one nf=
        instance of the drawn total width (layout/merge_fingers.py, signoff's extracted
-       key). One finger-by-finger func run at tt took 449 s against 64 s merged (design
-       notes).
+       key). One finger-by-finger func run at tt took 449 s against 64 s merged
+       (signoff sim func at tt, first drawn core, design notes).
      - tests/test_merge_fingers.py; signoff's match of the merged netlist to the
        schematic; CI wall time in the README
    * - 18
@@ -184,7 +184,8 @@ with one operating point simulated (the replica, M1 and the mirror diode at ff, 
      - The C-only extraction hides strap resistance, about 0.25 dB of pout_1v7 for a
        narrow M2 drain bus.
      - Strap resistances estimated from the drawn geometry (0.10, 0.04 and 0.10 ohm) and
-       run once at ss_hot and 1.7 V, a loss of 0.04 dB.
+       run once at ss_hot and 1.7 V, a loss of 0.04 dB (signoff sim pout, extracted
+       core).
      - the recorded run in the design notes
    * - 22
      - minor

@@ -43,8 +43,8 @@ array. The bar and the sheet each have one met3 column to the channel. Cc has it
 top, because it stands in the device row.
 
 The VC4 units stand in the strip about 100 um left of M4 and reach its gate through the VC4
-track, not beside the gate strap as the floorplan of the architecture asks. The track adds
-roughly 0.1 nH, about 1.5 ohm at 2.44 GHz against the 17 ohm of the 3.8 pF bypass, which the
+track, not beside the gate strap as the floorplan of the architecture asks. By an estimate from the
+track length, not simulated, the track adds roughly 0.1 nH, about 1.5 ohm at 2.44 GHz against the 17 ohm of the 3.8 pF bypass, which the
 C-only extraction does not see. The VC2 bank stands above the switch pair, next to M2's gate
 strap.
 
@@ -106,17 +106,20 @@ of the end-to-end resistance of each piece). Stripes, contacts and vias are left
 If the level above takes VSS and D along the whole length of their straps instead of at
 one end, the strap part of the figure nearly vanishes and we are left with the rows.
 
-The extraction gives MID 549 fF of wiring capacitance (261 fF to D, 185 fF to VSS, 81 fF to
+signoff's extraction of the drawn core (make extracted, commit 622a7df) gives MID 549 fF of
+wiring capacitance (261 fF to D, 185 fF to VSS, 81 fF to
 VC2). Of the 261 fF to D, about 148 fF lies between the source and drain stripes that the
-generator draws (0.93 fF per 10 um finger of M2), and thinner row straps without the met3
-doubling saved only 46 fF, so we keep the straps for the electromigration margin. This
+generator draws (0.93 fF per 10 um finger of M2 in a Magic extraction of one generated row, not
+committed), and thinner row straps without the met3 doubling saved only 46 fF in a trial
+layout extracted the same way, so we keep the straps for the electromigration margin. This
 coupling made the stage unstable at ff -40 C until the feedback network of pa_top was added
 (see the design notes).
 
 Electromigration sizing
 -----------------------
 
-The currents come from a transient at ff, -40 C, 1.9 V and 2.44 GHz. The M1 source carries
+The currents come from a transient of the schematic at ff, -40 C, 1.9 V and 2.44 GHz
+(exploration deck, see the design notes). The M1 source carries
 27.4 mA DC, 40.4 mA RMS and 101 mA peak. MID and the M2 drain (D) carry 27.4 mA DC, 41.4 mA
 RMS and 79 mA peak. The limits are those of the SKY130 technology LEF of the
 sky130_fd_sc_hd library, DCCURRENTDENSITY and ACCURRENTDENSITY, rated at a 90 C junction:

@@ -182,7 +182,11 @@ The first signoff run of signoff/pa_core.toml gave output_idle_ma of 9.6 to 12.2
 unloaded tanks oscillated through the core. The bench now loads the drain with 70 ohm
 through 10 pF, as the load network presents it, and feeds the driver through the RC feed of
 pa_top. output_idle_ma became 2.03 mA at tt and 2.96 mA at ff_cold (signoff sim core,
-schematic).
+schematic). The measurement had averaged the oscillation into a plausible mean, so it now
+refuses a drain current that swings by more than 0.1 mA over its window. A later reading
+found the bench's coil losses written ten times too low, so the bench now takes the coil
+model of the cells. With the final core it gives 2.03, 1.53 and 2.99 mA at tt, ss_hot and
+ff_cold (signoff sim core, extracted core).
 
 Extracted core unstable at ff -40 C
 -----------------------------------
@@ -206,7 +210,9 @@ which tuned the driver tank below the band. Tuning Ld to 4.9 nH at ss_hot restor
 - Fix: 3 kohm with 2 pF from D to G1 in pa_top, which feeds back the opposite phase, and
   M3 widened to 64 um at 0.53 mA (a 6 um mirror diode), which wins back the drive without
   the small-signal gain. The boost diode was widened to 72 um with it, so that the boost
-  charges VB3 at the mirror's density.
+  charges VB3 at the mirror's density. The feedback network stands in pa_top with the other
+  passives outside the core, so it is judged on the schematic and its own wiring is not
+  extracted.
 
 ===============================  ==================  ============  ===================
 Variant (Ld 4.9 nH, extracted)   pout_1v7 at ss_hot  K at ff_cold  K, worst of 8
@@ -310,7 +316,11 @@ IBIAS open
 ----------
 
 With IBIAS open the driver mirror has no reference, and after the boost window VB3 decays
-slowly through the mirror diode. extra/ibias_open.sp releases PD at 20 ns and
+slowly through the mirror diode. The first open-IBIAS runs used the func and stress benches,
+and pameas refused them at ff_hot and ss_cold because Pout still moved by 0.05 to 0.40 dB
+between the last two windows (make crossings, schematic). The own deck that replaced them
+first re-asserted PD after 1 us, a pulse copied from the func bench, and gave 14 uW of
+supply power, which looked like a dead chip. Fix: PD is released once and held low. extra/ibias_open.sp releases PD at 20 ns and
 keeps the last 330 ns of a 2 us run at 2.44 GHz (make crossings, extracted core):
 
 ==================  ===========  =========  ==========  =============  ============

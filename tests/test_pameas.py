@@ -646,9 +646,10 @@ def test_ring_kick_too_close_to_run_end_is_refused(tmp_path, capsys):
 
 
 # CORE ALONE
-def core_file(folder, stop=200e-9, settled=2.4e-3):
+def core_file(folder, stop=200e-9, settled=2.4e-3, swing=0.0):
     time = uniform_time(stop, step=50e-12)
     current = np.where(time < 20e-9, 1e-7, settled + 1.5e-3 * np.exp(-(time - 20e-9) / 10e-9))
+    current = current + swing * np.sin(2 * np.pi * 2.2e9 * time)
     write_dat(folder / "core.dat", {"time": time, "i(vdrain)": current})
 
 
@@ -660,6 +661,18 @@ def test_core_idle_current_of_settled_step(tmp_path, capsys):
     core_file(tmp_path)
     figures, _ = expect_figures(capsys, *core_command(tmp_path))
     assert figures["output_idle_ma"] == pytest.approx(2.4, abs=0.01)
+
+
+def test_core_small_ripple_is_accepted(tmp_path, capsys):
+    core_file(tmp_path, swing=20e-6)
+    figures, _ = expect_figures(capsys, *core_command(tmp_path))
+    assert figures["output_idle_ma"] == pytest.approx(2.4, abs=0.01)
+
+
+def test_core_oscillation_is_refused(tmp_path, capsys):
+    core_file(tmp_path, settled=9e-3, swing=40e-3)
+    err = expect_failure(capsys, *core_command(tmp_path))
+    assert "not a quiescent current" in err
 
 
 def test_core_run_ending_before_the_window_is_refused(tmp_path, capsys):
