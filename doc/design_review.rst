@@ -138,7 +138,7 @@ with one operating point simulated (the replica, M1 and the mirror diode at ff, 
      - pa_core is one flat schematic with the switch pair, the driver pair and the bias as
        sections, so every probed net has one name in the schematic and the extraction.
      - stress bench at ff_hot on the extracted core (stress_lv 1.807 V and every probed
-       net found in the CI run of commit 622a7df); stress rows in CI
+       net found in the CI run of commit 28a59bd); stress rows in CI
    * - 16
      - serious
      - Once pa_core is drawn, a fault that patches only the schematic changes nothing that is

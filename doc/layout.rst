@@ -196,7 +196,7 @@ Every port is labelled on metal in the top cell.
 Checks
 ------
 
-In the CI run of commit 622a7df, `signoff run signoff/pa_core.toml` passed drc (the KLayout
+In the CI run of commit 28a59bd, `signoff run signoff/pa_core.toml` passed drc (the KLayout
 deck and Magic's rules), lvs and pex (9,004 fF of wiring capacitance), and its own row
-output_idle_ma (at most 3.00 mA against 5 mA, at tt, ss_hot and ff_cold). The planted fault
+output_idle_ma (at most 2.99 mA against 5 mA, at tt, ss_hot and ff_cold). The planted fault
 missing_mid_strap failed lvs, as it must.

@@ -41,8 +41,8 @@ by finger). The coils and the passives outside the core are judged on the schema
 
 ## Results
 
-All figures below come from one `make test` of commit 622a7df on a clean clone (CI, 7 min
-5 s of wall time on 8 cores). Every measured row was simulated on the extracted core (x):
+All figures below come from one `make test` of commit 28a59bd on a clean clone (CI, 7 min
+2 s of wall time on 8 cores). Every measured row was simulated on the extracted core (x):
 signoff's extraction of the drawn pa_core with each device's fingers merged back, which the
 run's values.csv lists as the configured netlist, with the coils and the passives of pa_top
 from the schematic. The table was printed by doc/results_table.py from that run's
