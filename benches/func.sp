@@ -1,5 +1,6 @@
 * pipcasc: wake from power-down with the carrier present
 .include ../cells/pa_top.spice
+.include ../cells/pa_outnet.spice
 .include board.inc
 
 .param freq=2.44e9

@@ -1,5 +1,6 @@
 * pipcasc: DC power from every supply at 2.44 GHz
 .include ../cells/pa_top.spice
+.include ../cells/pa_outnet.spice
 .include board.inc
 
 .param freq=2.44e9

@@ -1,5 +1,6 @@
 * pipcasc: output power, efficiency and harmonics across the band
 .include ../cells/pa_top.spice
+.include ../cells/pa_outnet.spice
 .include board.inc
 
 .param freq=2.44e9

@@ -1,5 +1,6 @@
 * pipcasc: ringing after kicks on the supply and the cascode gates, no drive
 .include ../cells/pa_top.spice
+.include ../cells/pa_outnet.spice
 .include board.inc
 
 * SOURCE AND LOAD WITHOUT CARRIER

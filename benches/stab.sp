@@ -1,5 +1,6 @@
 * pipcasc: two-port stability at the quiescent point without drive
 .include ../cells/pa_top.spice
+.include ../cells/pa_outnet.spice
 .include board.inc
 
 * PORTS

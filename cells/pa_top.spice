@@ -28,22 +28,16 @@ xcd2 dfeed VSS sky130_fd_pr__cap_mim_m3_1 w=99.9 l=99.9
 xrfb D nfb VSS sky130_fd_pr__res_high_po w=1.41 l=12.1
 xcfb nfb G1 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 
-* DC FEED
-* 4.4 nH finite feed, chosen in simulation at ss 105 C and 1.7 V
-xlf D VDD coil l=4.4n
+* OUTPUT NETWORK
+* feed, series network and L-match, one cell so that the model can run it alone
+xout D RFOUT VDD VSS pa_outnet
+
+* DIE SUPPLY DECOUPLING
 * 80 pF undamped at the foot of Lf, which is the die supply: 0.8 ohm at 2.44 GHz, 71 pF at the low MIM corner
 xcf1 VDD VSS sky130_fd_pr__cap_mim_m3_1 w=99.9 l=99.9
 xcf2 VDD VSS sky130_fd_pr__cap_mim_m3_1 w=99.9 l=99.9
 xcf3 VDD VSS sky130_fd_pr__cap_mim_m3_1 w=99.9 l=99.9
 xcf4 VDD VSS sky130_fd_pr__cap_mim_m3_1 w=99.9 l=99.9
-
-* LOAD NETWORK
-* series 1.57 nH and 6 pF, resonant below the carrier, so the drain load is slightly inductive
-xlx D nx coil l=1.57n
-xc0 nx nm sky130_fd_pr__cap_mim_m3_1 w=54.6 l=54.6
-* L-match: 0.68 pF and 2.0 nH raise 50 ohm to about 70 ohm at the drain, by hand calculation
-xcm nm VSS sky130_fd_pr__cap_mim_m3_1 w=18.3 l=18.3
-xlm nm RFOUT coil l=2.0n
 
 * SUPPLY DAMPING
 * 2.4 ohm and 200 pF across the die supply take the Q out of the bond-wire resonance

@@ -1,5 +1,6 @@
 * pipcasc: IBIAS open with the carrier present, the steady state long after PD release
 .include ../cells/pa_top.spice
+.include ../cells/pa_outnet.spice
 .include ../benches/board.inc
 
 .param freq=2.44e9
