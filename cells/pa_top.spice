@@ -20,17 +20,10 @@ xrd VDD dfeed VSS sky130_fd_pr__res_high_po w=40 l=0.5
 xcd1 dfeed VSS sky130_fd_pr__cap_mim_m3_1 w=99.9 l=99.9
 xcd2 dfeed VSS sky130_fd_pr__cap_mim_m3_1 w=99.9 l=99.9
 
-* STABILITY FEEDBACK
-* 3 k from the drain to the switch gate, DC-blocked. The drawn M2 couples D to MID with
-* about 0.26 pF, which with the gate-drain capacitance of M1 closes a positive loop through
-* the driver tank, and K fell below 1 at ff -40 C. The resistive path feeds back the
-* opposite phase.
-xrfb D nfb VSS sky130_fd_pr__res_high_po w=1.41 l=12.1
-xcfb nfb G1 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
-
 * OUTPUT NETWORK
-* feed, series network and L-match, one cell so that the model can run it alone
-xout D RFOUT VDD VSS pa_outnet
+* feed, series network, L-match and the drain-to-gate feedback, one cell so that the
+* model can run every passive at the drain alone
+xout D G1 RFOUT VDD VSS pa_outnet
 
 * DIE SUPPLY DECOUPLING
 * 80 pF undamped at the foot of Lf, which is the die supply: 0.8 ohm at 2.44 GHz, 71 pF at the low MIM corner
