@@ -1,0 +1,375 @@
+#!/usr/bin/env python3
+import argparse
+import math
+import os
+import statistics
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+import pameas  # noqa: E402
+from pameas import MeasureError  # noqa: E402
+
+# CONSTANTS
+SAMPLES = 32                  # samples of one period, as pa_model.sv has them
+SUPPLIES = (1.7, 1.8, 1.9)    # M2 tables, as switch_m2.sp runs them
+DRIVE_FREQ = 2.44e9           # drive_tran.sp
+RELEASE = 20e-9               # drive_tran.sp
+BAND = (2.405e9, 2.44e9, 2.48e9)
+LOW_SUPPLY = 1.7
+CROSS_TOLERANCE = 0.05        # share of the D to MID capacitance that marks M2 off
+GRID_TOLERANCE = 1e-6         # share of a step
+NGSPICE_MINUTES = 10
+DECKS = ("switch_m1", "switch_m2", "core_ac", "network_ac", "drive_ac", "drive_tran")
+SPICEINIT = """set ngbehavior=hsa
+set ng_nomodcheck
+set norefvalue
+set num_threads=1
+"""
+
+
+# RUNNING
+def write_deck(name, folder, header, netlist):
+    text = (ROOT / "model" / f"{name}.sp").read_text()
+    text = text.replace("$SIGNOFF_HEADER", header).replace("$SIGNOFF_NETLIST", netlist)
+    text = text.replace("$ROOT", str(ROOT))
+    if "$SIGNOFF" in text or "$ROOT" in text:
+        raise MeasureError(f"{name}.sp keeps a token that was not replaced")
+    deck = folder / f"{name}.sp"
+    deck.write_text(text)
+    return deck
+
+
+def run_ngspice(name, folder, header, netlist):
+    deck = write_deck(name, folder, header, netlist)
+    log = folder / f"{name}.log"
+    with open(log, "w") as out:
+        try:
+            done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out,
+                                  stderr=subprocess.STDOUT, timeout=NGSPICE_MINUTES * 60)
+        except subprocess.TimeoutExpired:
+            raise MeasureError(f"{name}.sp ran past {NGSPICE_MINUTES} minutes") from None
+    text = log.read_text(errors="replace")
+    errors = [line for line in text.splitlines()
+              if line.lstrip().lower().startswith("error") or "simulation interrupted" in line.lower()]
+    if done.returncode != 0 or errors:
+        first = errors[0] if errors else f"exit status {done.returncode}"
+        raise MeasureError(f"{name}.sp failed: {first} (see {log})")
+    return text
+
+
+# READING
+def read_columns(path, width):
+    path = Path(path)
+    try:
+        lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error.strerror}") from None
+    if not lines:
+        raise MeasureError(f"{path.name} is empty")
+    rows = []
+    for number, fields in enumerate(lines, 1):
+        if len(fields) != width:
+            raise MeasureError(f"{path.name} line {number}: {len(fields)} fields, expected {width}")
+        try:
+            row = [float(field) for field in fields]
+        except ValueError:
+            raise MeasureError(f"{path.name} line {number} is not numeric") from None
+        if not all(math.isfinite(value) for value in row):
+            raise MeasureError(f"{path.name} line {number} holds a value that is not finite")
+        rows.append(row)
+    return np.array(rows)
+
+
+def uniform_grid(values, what):
+    values = np.asarray(values, dtype=float)
+    if values.size < 2:
+        raise MeasureError(f"{what} has fewer than two points")
+    steps = np.diff(values)
+    step = steps[0]
+    if step <= 0 or np.max(np.abs(steps - step)) > GRID_TOLERANCE * step:
+        raise MeasureError(f"{what} is not a rising uniform grid")
+    return (values.size, float(values[0]), float(step))
+
+
+def sweep_table(data, inner_column, outer_column, value_column, what):
+    # ngspice writes a nested sweep with the inner source running fastest
+    inner = data[:, inner_column]
+    outer = data[:, outer_column]
+    count = np.flatnonzero(np.diff(inner) < 0)
+    width = int(count[0]) + 1 if count.size else inner.size
+    if inner.size % width:
+        raise MeasureError(f"{what}: {inner.size} points do not fill rows of {width}")
+    inner_grid = uniform_grid(inner[:width], f"{what} inner sweep")
+    outer_grid = uniform_grid(outer[::width], f"{what} outer sweep")
+    rows = inner.size // width
+    if not np.allclose(inner.reshape(rows, width), inner[:width], atol=1e-9):
+        raise MeasureError(f"{what}: the inner sweep differs between rows")
+    return inner_grid, outer_grid, data[:, value_column]
+
+
+def echo_lines(log, key, width, least=2):
+    rows = []
+    for line in log.splitlines():
+        fields = line.split()
+        if fields and fields[0] == key:
+            if len(fields) != width + 1:
+                raise MeasureError(f"garbled '{key}' line: {line.strip()}")
+            try:
+                rows.append([float(field) for field in fields[1:]])
+            except ValueError:
+                raise MeasureError(f"garbled '{key}' line: {line.strip()}") from None
+    if len(rows) < least:
+        raise MeasureError(f"fewer than {least} '{key}' lines in the log")
+    return np.array(rows)
+
+
+# PARAMETERS
+def capacitance_tables(log):
+    drain = echo_lines(log, "drain", 3)
+    mid = echo_lines(log, "mid", 2)
+    high = drain[drain[:, 0] >= 2.0, 2]
+    if high.size == 0:
+        raise MeasureError("no drain bias at or above 2 V for the D to MID capacitance")
+    cross = statistics.median(high)
+    if not cross > 0:
+        raise MeasureError(f"D to MID capacitance is {cross:g} F")
+    # Below the bias where M2 turns on, the drain reading holds M2's channel, so the
+    # lowest clean value is carried down to 0 V.
+    off = np.abs(drain[:, 2] - cross) <= CROSS_TOLERANCE * cross
+    if not off[-1]:
+        raise MeasureError("M2 is not off at the highest drain bias")
+    first = int(np.flatnonzero(~off)[-1]) + 1 if np.any(~off) else 0
+    to_ground = drain[:, 1] - cross
+    to_ground[:first] = to_ground[first]
+    mid_ground = mid[:, 1] - cross
+    if np.any(to_ground <= 0) or np.any(mid_ground <= 0):
+        raise MeasureError("a capacitance to ground came out negative")
+    return (drain[:, 0], to_ground), (mid[:, 0], mid_ground), cross
+
+
+def drive_parameters(folder):
+    columns = ("v(rfout)", "v(vsup)", "i(vsup)", "i(vpin)", "v(xdut.g1)",
+               "@l.xdut.xout.xlf.l1[i]", "@l.xdut.xld.l1[i]")
+    trace = pameas.load_transient(folder / "drive_tran.dat", columns)
+    pout, _ = pameas.settled_pout(trace, DRIVE_FREQ)
+    time = trace["time"]
+    stop = time[-1]
+    period = 1.0 / DRIVE_FREQ
+    window = (stop - pameas.SETTLE_CYCLES * period, stop)
+
+    def mean(name, sign=1.0):
+        return sign * pameas.window_mean(time, trace[name], *window, trace.source)
+
+    # The inner coils run from D and DRV towards the supply, so the supply currents are negative.
+    i_out = mean("@l.xdut.xout.xlf.l1[i]", -1.0)
+    i_drv = mean("@l.xdut.xld.l1[i]", -1.0)
+    i_total = mean("i(vsup)", -1.0)
+    i_bias = i_total - i_out - i_drv
+    if not (i_out > 0 and i_drv > 0 and i_bias > 0):
+        raise MeasureError(f"supply split is not positive: output {i_out:g} A, driver "
+                           f"{i_drv:g} A, bias {i_bias:g} A")
+    wake = pameas.wake_time(trace, DRIVE_FREQ, RELEASE, pameas.to_dbm(pout))
+    i_pd, _, _ = pameas.powerdown_current(trace, DRIVE_FREQ, RELEASE)
+    phases = stop - period + np.arange(SAMPLES) * period / SAMPLES
+    gate = np.interp(phases, time, trace["v(xdut.g1)"])
+    return {"i_out": i_out, "i_drv": i_drv, "i_bias": i_bias, "wake_ns": wake * 1e9,
+            "i_pd": i_pd, "g1": gate, "pout_dbm": pameas.to_dbm(pout)}
+
+
+def collect(folder, logs, vdd, temp):
+    params = {"scalar": {}, "grid": {}, "array": {}}
+
+    m1 = read_columns(folder / "switch_m1.dat", 3)
+    mid1, vg1, i1 = sweep_table(m1, 0, 2, 1, "M1 table")
+    params["grid"].update(vg1=vg1, mid1=mid1)
+    params["array"]["i1"] = i1
+
+    blocks = []
+    for supply in SUPPLIES:
+        tag = f"{supply:.1f}".replace(".", "v")
+        m2 = read_columns(folder / f"switch_m2_{tag}.dat", 3)
+        drain, mid2, i2 = sweep_table(m2, 0, 2, 1, f"M2 table at {supply} V")
+        if blocks and (drain, mid2) != blocks[0][:2]:
+            raise MeasureError("M2 tables at the three supplies have different grids")
+        blocks.append((drain, mid2, i2))
+    params["grid"].update(drain=blocks[0][0], mid2=blocks[0][1],
+                          supply=uniform_grid(SUPPLIES, "supplies"))
+    params["array"]["i2"] = np.concatenate([block[2] for block in blocks])
+
+    temps = []
+    for name, key in (("switch_m1_temp.dat", "ion1"), ("switch_m2_temp.dat", "ion2")):
+        data = read_columns(folder / name, 2)
+        if np.any(data[:, 1] <= 0):
+            raise MeasureError(f"{name}: on current is not positive")
+        temps.append(uniform_grid(data[:, 0], name))
+        params["array"][key] = data[:, 1]
+    if temps[0] != temps[1]:
+        raise MeasureError("the two temperature sweeps differ")
+    params["grid"]["temp"] = temps[0]
+
+    (vdrain, cdrain), (vmid, cmid), cross = capacitance_tables(logs["core_ac"])
+    params["grid"].update(vdrain=uniform_grid(vdrain, "drain bias"),
+                          vmid=uniform_grid(vmid, "MID bias"))
+    params["array"].update(cdrain=cdrain, cmid=cmid)
+    params["scalar"]["ccross"] = cross
+
+    drain_run = read_columns(folder / "network_drain.dat", 5)
+    gate_run = read_columns(folder / "network_gate.dat", 5)
+    if not np.array_equal(drain_run[:, 0], gate_run[:, 0]):
+        raise MeasureError("the two network sweeps differ in frequency")
+    params["grid"]["freq"] = uniform_grid(drain_run[:, 0], "network frequencies")
+    # admittance into the network from D, and the transfer to RFOUT
+    params["array"].update(ydd_re=-drain_run[:, 1], ydd_im=-drain_run[:, 2],
+                           hd_re=drain_run[:, 3], hd_im=drain_run[:, 4],
+                           ydg_re=-gate_run[:, 1], ydg_im=-gate_run[:, 2],
+                           hg_re=gate_run[:, 3], hg_im=gate_run[:, 4])
+    feeds = echo_lines(logs["network_ac"], "feed_ohm", 1, least=1)
+    if len(feeds) != 1:
+        raise MeasureError("network_ac.sp printed more than one feed resistance")
+    feed = feeds[0, 0]
+    if not feed > 0:
+        raise MeasureError(f"feed resistance is {feed:g} ohm")
+    params["scalar"]["feed_ohm"] = feed
+
+    band = read_columns(folder / "drive_ac.dat", 3)
+    params["grid"]["band"] = uniform_grid(band[:, 0], "drive band")
+    params["array"]["gain"] = np.hypot(band[:, 1], band[:, 2])
+
+    drive = drive_parameters(folder)
+    params["array"]["g1"] = drive["g1"]
+    params["scalar"].update(drive_freq=DRIVE_FREQ, vdd_run=vdd, temp_run=temp,
+                            i_drv=drive["i_drv"], i_bias=drive["i_bias"], i_pd=drive["i_pd"],
+                            wake_ns=drive["wake_ns"])
+    return params, drive
+
+
+def write_params(path, params):
+    lines = ["pipcasc_model"]
+    for name, value in params["scalar"].items():
+        lines.append(f"scalar {name} {value:.9e}")
+    for name, (count, start, step) in params["grid"].items():
+        lines.append(f"grid {name} {count} {start:.9e} {step:.9e}")
+    for name, values in params["array"].items():
+        lines.append(f"array {name} {len(values)}")
+        values = list(values)
+        for index in range(0, len(values), 6):
+            lines.append(" ".join(f"{value:.9e}" for value in values[index:index + 6]))
+    lines.append("end")
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+# MODEL
+def run_model(folder, points):
+    (folder / "points.txt").write_text("".join(f"{v} {t} {f}\n" for v, t, f in points))
+    binary = folder.resolve() / "pa_model.vvp"
+    sources = [str(ROOT / "model" / "pa_model.sv"), str(ROOT / "model" / "model_run.sv")]
+    build = subprocess.run(["iverilog", "-g2012", "-o", str(binary)] + sources,
+                           capture_output=True, text=True)
+    if build.returncode != 0:
+        raise MeasureError(f"iverilog failed: {build.stderr.strip() or build.stdout.strip()}")
+    run = subprocess.run(["vvp", "-n", str(binary), "+points=points.txt"], cwd=folder,
+                         capture_output=True, text=True, timeout=NGSPICE_MINUTES * 60)
+    (folder / "model.log").write_text(run.stdout + run.stderr)
+    if run.returncode != 0 or "FATAL" in run.stdout + run.stderr:
+        raise MeasureError(f"the model failed (see {folder / 'model.log'})")
+    results = {}
+    for line in run.stdout.splitlines():
+        fields = line.split()
+        if not fields or fields[0] != "point":
+            continue
+        if len(fields) != 16:
+            raise MeasureError(f"garbled model line: {line}")
+        key = tuple(float(value) for value in fields[1:4])
+        values = dict(zip(fields[4::2], (float(value) for value in fields[5::2])))
+        if not all(math.isfinite(value) for value in values.values()):
+            raise MeasureError(f"model line holds a value that is not finite: {line}")
+        results[key] = values
+    missing = [point for point in points if tuple(float(value) for value in point) not in results]
+    if missing:
+        raise MeasureError(f"the model printed no line for {missing[0]}")
+    return results
+
+
+def transistor_band(folder):
+    pout = {}
+    for freq in BAND:
+        tag = pameas.frequency_tag(freq)
+        trace = pameas.load_transient(folder / f"band_{tag}.dat", pameas.STANDARD_COLUMNS)
+        watts, _ = pameas.settled_pout(trace, freq)
+        pout[freq] = pameas.to_dbm(watts)
+    return pout
+
+
+def band_error(model, transistor):
+    if set(model) != set(transistor):
+        raise MeasureError("model and transistor runs cover different frequencies")
+    return max(abs(model[freq] - transistor[freq]) for freq in model)
+
+
+# MAIN
+def environment():
+    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_TEMP",
+             "SIGNOFF_CORNER")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise MeasureError(f"not run by signoff: {' '.join(missing)} unset")
+    return {name: os.environ[name] for name in names}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="pipcasc model bench")
+    parser.add_argument("--compare-at", default="tt",
+                        help="corner at which the model is compared with the whole stage")
+    args = parser.parse_args(argv)
+    try:
+        env = environment()
+        folder = Path(env["SIGNOFF_DIR"])
+        vdd = float(env["SIGNOFF_VDD"])
+        temp = float(env["SIGNOFF_TEMP"])
+        (folder / ".spiceinit").write_text(SPICEINIT)
+
+        logs = {name: run_ngspice(name, folder, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"])
+                for name in DECKS}
+        params, drive = collect(folder, logs, vdd, temp)
+        write_params(folder / "pa_model.params", params)
+
+        supplies = sorted({LOW_SUPPLY, vdd})
+        points = [(supply, temp, freq) for supply in supplies for freq in BAND]
+        results = run_model(folder, points)
+
+        figures = []
+        at = {supply: {freq: results[(supply, temp, freq)] for freq in BAND} for supply in supplies}
+        figures.append(("model_pout_1v7_dbm", min(r["pout_dbm"] for r in at[LOW_SUPPLY].values())))
+        figures.append(("model_pout_dbm", min(r["pout_dbm"] for r in at[vdd].values())))
+        figures.append(("model_pae_pct", min(r["pae_pct"] for s in supplies for r in at[s].values())))
+        figures.append(("model_pdc_mw", at[vdd][DRIVE_FREQ]["pdc_mw"]))
+        figures.append(("model_harmonic_max_dbc",
+                        max(max(r["h2_dbc"], r["h3_dbc"]) for r in at[vdd].values())))
+        figures.append(("model_wake_ns", at[vdd][DRIVE_FREQ]["wake_ns"]))
+        figures.append(("drive_wake_ns", drive["wake_ns"]))
+        for freq in BAND:
+            figures.append((f"model_pout_{pameas.frequency_tag(freq)}_dbm", at[vdd][freq]["pout_dbm"]))
+
+        if env["SIGNOFF_CORNER"] == args.compare_at:
+            run_ngspice("band_tran", folder, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"])
+            transistor = transistor_band(folder)
+            model = {freq: at[vdd][freq]["pout_dbm"] for freq in BAND}
+            for freq in BAND:
+                figures.append((f"tran_pout_{pameas.frequency_tag(freq)}_dbm", transistor[freq]))
+            figures.append(("pout_error_db", band_error(model, transistor)))
+    except (MeasureError, OSError, subprocess.SubprocessError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+
+    for name, value in figures:
+        print(pameas.format_figure(name, value))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
