@@ -1,0 +1,190 @@
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+sys.path.insert(0, str(ROOT / "model"))
+sys.path.insert(0, str(ROOT / "benches"))
+import model_bench  # noqa: E402
+from pameas import MeasureError  # noqa: E402
+
+KNOWN = (CASES / "model_known.params").read_text()
+
+
+@pytest.fixture(scope="module")
+def testbench(tmp_path_factory):
+    binary = tmp_path_factory.mktemp("build") / "pa_model_tb.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(binary), str(ROOT / "model" / "pa_model.sv"),
+                    str(ROOT / "tests" / "pa_model_tb.sv")], check=True)
+    return binary
+
+
+def run_testbench(binary, folder, params):
+    if params is not None:
+        (folder / "model_known.params").write_text(params)
+    return subprocess.run(["vvp", "-n", str(binary)], cwd=folder, capture_output=True, text=True)
+
+
+# SYSTEMVERILOG TESTBENCH
+def test_known_answer(testbench, tmp_path):
+    run = run_testbench(testbench, tmp_path, KNOWN)
+    assert run.returncode == 0, run.stdout + run.stderr
+    assert "PASS pa_model_tb" in run.stdout
+    assert "FAIL" not in run.stdout
+
+
+def test_missing_parameter_file(testbench, tmp_path):
+    run = run_testbench(testbench, tmp_path, None)
+    assert run.returncode != 0
+    assert "cannot open" in run.stdout + run.stderr
+
+
+GARBLED = {
+    "short array": lambda text: text.replace("1.0 1.0 1.0 1.0 1.0 1.0 1.0 1.0 1.0 1.0 1.0 1.0 1.0 1.0 1.0 1.0 ",
+                                             "1.0 1.0 1.0 1.0 1.0 1.0 1.0 1.0 1.0 1.0 1.0 1.0 1.0 1.0 1.0 ", 1),
+    "word in an array": lambda text: text.replace("0.02 0.02", "0.02 abc", 1),
+    "unknown line": lambda text: text.replace("scalar wake_ns 40", "scaler wake_ns 40"),
+    "missing scalar": lambda text: text.replace("scalar i_bias 0.5e-3\n", ""),
+    "no end line": lambda text: text.replace("\nend\n", "\n"),
+    "wrong first line": lambda text: text.replace("pipcasc_model", "model", 1),
+    "grid and table disagree": lambda text: text.replace("grid mid1 5 0 0.5", "grid mid1 4 0 0.5"),
+    "name given twice": lambda text: text.replace("scalar i_pd 5e-6", "scalar i_pd 5e-6\nscalar i_pd 5e-6"),
+    "falling grid": lambda text: text.replace("grid band 2 2e9 1e9", "grid band 2 2e9 -1e9"),
+}
+
+
+@pytest.mark.parametrize("case", sorted(GARBLED))
+def test_garbled_parameter_file(testbench, tmp_path, case):
+    garbled = GARBLED[case](KNOWN)
+    assert garbled != KNOWN, f"the edit for {case} did not apply"
+    run = run_testbench(testbench, tmp_path, garbled)
+    assert run.returncode != 0, run.stdout
+    assert "pa_model:" in run.stdout + run.stderr
+
+
+def test_model_run_refuses_garbled_points(tmp_path):
+    binary = tmp_path / "model_run.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(binary), str(ROOT / "model" / "pa_model.sv"),
+                    str(ROOT / "model" / "model_run.sv")], check=True)
+    (tmp_path / "pa_model.params").write_text(KNOWN)
+    (tmp_path / "points.txt").write_text("1.8 27 2.44e9\n1.8 hot 2.44e9\n")
+    run = subprocess.run(["vvp", "-n", str(binary), "+points=points.txt"], cwd=tmp_path,
+                         capture_output=True, text=True)
+    assert run.returncode != 0
+    assert "garbled" in run.stdout + run.stderr
+
+
+# BENCH READERS
+def test_read_columns(tmp_path):
+    path = tmp_path / "table.dat"
+    path.write_text(" 1 2 3\n 4 5 6\n")
+    assert model_bench.read_columns(path, 3).tolist() == [[1, 2, 3], [4, 5, 6]]
+    with pytest.raises(MeasureError):
+        model_bench.read_columns(path, 2)
+    path.write_text(" 1 2 3\n 4 x 6\n")
+    with pytest.raises(MeasureError):
+        model_bench.read_columns(path, 3)
+    path.write_text(" 1 2 nan\n")
+    with pytest.raises(MeasureError):
+        model_bench.read_columns(path, 3)
+    with pytest.raises(MeasureError):
+        model_bench.read_columns(tmp_path / "absent.dat", 3)
+
+
+def test_uniform_grid():
+    assert model_bench.uniform_grid([0.0, 0.5, 1.0], "grid") == (3, 0.0, 0.5)
+    for values in ([0.0, 0.5, 1.1], [1.0, 0.5, 0.0], [1.0]):
+        with pytest.raises(MeasureError):
+            model_bench.uniform_grid(values, "grid")
+
+
+def test_sweep_table_keeps_ngspice_order():
+    # inner x = 0, 1, 2 runs fastest; outer y = 10, 20; value = x + 100 y
+    rows = [(x, x + 100 * y, y) for y in (10, 20) for x in (0, 1, 2)]
+    inner, outer, values = model_bench.sweep_table(np.array(rows, dtype=float), 0, 2, 1, "t")
+    assert inner == (3, 0.0, 1.0)
+    assert outer == (2, 10.0, 10.0)
+    assert values.tolist() == [1000, 1001, 1002, 2000, 2001, 2002]
+    broken = np.array(rows[:-1], dtype=float)
+    with pytest.raises(MeasureError):
+        model_bench.sweep_table(broken, 0, 2, 1, "t")
+
+
+def capacitance_log(drain_rows, mid_rows):
+    lines = [f"drain {v} {c} {k}" for v, c, k in drain_rows]
+    lines += [f"mid {v} {c}" for v, c in mid_rows]
+    return "\n".join(lines) + "\n"
+
+
+def test_capacitance_tables():
+    # M2 conducts below 1 V, where the cross reading differs; above, 0.3 pF couples D and MID
+    drain = [(0.0, 5e-12, -1e-12), (1.0, 4e-12, 0.1e-12), (2.0, 1.3e-12, 0.3e-12),
+             (3.0, 1.2e-12, 0.3e-12)]
+    mid = [(0.0, 2.3e-12), (1.0, 2.1e-12)]
+    (volts, to_ground), (mid_volts, mid_ground), cross = model_bench.capacitance_tables(
+        capacitance_log(drain, mid))
+    assert cross == pytest.approx(0.3e-12)
+    assert to_ground.tolist() == pytest.approx([1.0e-12, 1.0e-12, 1.0e-12, 0.9e-12])
+    assert mid_ground.tolist() == pytest.approx([2.0e-12, 1.8e-12])
+
+
+def test_capacitance_tables_refuse_bad_readings():
+    mid = [(0.0, 2.3e-12), (1.0, 2.1e-12)]
+    conducting = [(0.0, 5e-12, -1e-12), (2.0, 1.3e-12, 0.3e-12), (3.0, 1.2e-12, 0.1e-12)]
+    with pytest.raises(MeasureError):
+        model_bench.capacitance_tables(capacitance_log(conducting, mid))
+    with pytest.raises(MeasureError):
+        model_bench.capacitance_tables(capacitance_log([(0.0, 1e-12, 0.1e-12)], mid))
+    with pytest.raises(MeasureError):
+        model_bench.capacitance_tables("drain 0 1e-12\nmid 0 1e-12\n")
+
+
+def test_band_error_takes_the_worst_in_either_order():
+    model = {2.405e9: 12.0, 2.44e9: 12.5, 2.48e9: 11.0}
+    transistor = {2.405e9: 12.3, 2.44e9: 12.4, 2.48e9: 11.9}
+    assert model_bench.band_error(model, transistor) == pytest.approx(0.9)
+    assert model_bench.band_error(transistor, model) == pytest.approx(0.9)
+    with pytest.raises(MeasureError):
+        model_bench.band_error(model, {2.44e9: 12.0})
+
+
+def test_echo_lines():
+    rows = model_bench.echo_lines("x\nfeed_ohm 6.75\n", "feed_ohm", 1, least=1)
+    assert rows.tolist() == [[6.75]]
+    with pytest.raises(MeasureError):
+        model_bench.echo_lines("feed_ohm six\n", "feed_ohm", 1, least=1)
+    with pytest.raises(MeasureError):
+        model_bench.echo_lines("nothing\n", "feed_ohm", 1, least=1)
+
+
+def test_write_params_round_trip(tmp_path, testbench):
+    # the writer's file must be what the model reads: the known set, rewritten, passes
+    params = {"scalar": {}, "grid": {}, "array": {}}
+    words = KNOWN.split()
+    index = 1
+    while words[index] != "end":
+        kind, name = words[index], words[index + 1]
+        if kind == "scalar":
+            params["scalar"][name] = float(words[index + 2])
+            index += 3
+        elif kind == "grid":
+            params["grid"][name] = (int(words[index + 2]), float(words[index + 3]),
+                                    float(words[index + 4]))
+            index += 5
+        else:
+            count = int(words[index + 2])
+            params["array"][name] = [float(value) for value in words[index + 3:index + 3 + count]]
+            index += 3 + count
+    model_bench.write_params(tmp_path / "model_known.params", params)
+    run = run_testbench(testbench, tmp_path, None)
+    assert run.returncode == 0, run.stdout
+    assert "PASS pa_model_tb" in run.stdout
+
+
+def test_missing_environment(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert model_bench.main([]) == 1
