@@ -1,6 +1,6 @@
 PYTHON ?= python3
 
-.PHONY: sim test unit layout extracted layout-picture stress-devices crossings clean
+.PHONY: sim test unit layout extracted layout-picture stress-devices crossings datasheet-runs clean
 
 # func bench at the typical corner
 sim:
@@ -57,6 +57,30 @@ crossings: extracted
 		> $(CROSSINGS)/table.md || status=1; \
 	cat $(CROSSINGS)/table.md; \
 	exit $$status
+
+# DATASHEET
+# The datasheet benches at tt on the extracted core, two at once, then the waveform plot and
+# the area estimate. Every figure is printed with the run folder that made it.
+DATASHEET = build/work/datasheet
+DATASHEET_BENCHES = budget s11
+DATASHEET_WAVES = $(DATASHEET)/budget/spec/budget/tt/waveforms.dat
+CORE_UM = 779 331
+
+datasheet-runs: extracted
+	rm -rf $(DATASHEET)
+	mkdir -p $(DATASHEET)
+	printf '%s\n' $(DATASHEET_BENCHES) | xargs -P2 -I{} sh -c 'signoff sim extra/datasheet.toml {} --corner tt -j 1 --out $(DATASHEET)/{} > $(DATASHEET)/{}.txt 2>&1 || { cat $(DATASHEET)/{}.txt; echo "{} failed, see $(DATASHEET)/{}.txt"; exit 255; }'
+	for bench in $(DATASHEET_BENCHES); do \
+		grep -q '^Not a sign-off. Configured netlists' $(DATASHEET)/$$bench.txt \
+			|| { echo "$$bench did not run on the configured (extracted) netlists"; exit 1; }; \
+		echo "$$bench at tt, extracted pa_core, $(DATASHEET)/$$bench/spec/$$bench/tt:"; \
+		grep -E '^[a-z0-9_]+ = ' $(DATASHEET)/$$bench/spec/$$bench/tt/post.log; \
+	done
+	$(PYTHON) extra/datasheet_area.py cells/pa_top.spice cells/pa_outnet.spice --core-um $(CORE_UM) \
+		> $(DATASHEET)/area.txt
+	echo "area, from the netlists and the drawn core:"; cat $(DATASHEET)/area.txt
+	$(PYTHON) doc/datasheet_plots.py waveforms $(DATASHEET_WAVES) doc/datasheet_waveforms.png \
+		--caption "signoff sim extra/datasheet.toml budget at tt, 2.44 GHz, extracted pa_core ($(DATASHEET)/budget)"
 
 clean:
 	rm -rf build

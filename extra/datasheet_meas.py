@@ -1,0 +1,442 @@
+#!/usr/bin/env python3
+import argparse
+import importlib.util
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def load_pameas():
+    spec = importlib.util.spec_from_file_location("pameas", ROOT / "benches" / "pameas.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+pameas = load_pameas()
+MeasureError = pameas.MeasureError
+note = pameas.note
+
+# CONSTANTS
+SOURCE_OHM = 50.0
+CYCLES = pameas.SETTLE_CYCLES
+WAVE_CYCLES = 3
+FREQ_TOL = 1e3                   # Hz, an AC or sp point must sit this close to a carrier
+ZVS_C = 0.685                    # finite-feed class E: C = 0.685 / (omega R)
+ZVS_POWER_RFC = 0.5768           # P = 0.5768 VDD^2 / R with an RF choke
+ZVS_POWER_FEED = 1.365           # P = 1.365 VDD^2 / R with the finite feed of ZVS_C
+
+COILS = ("lf", "lx", "lm", "ld", "lin")
+ELEMENTS = COILS + ("bond", "gnd", "m1_vth")
+COIL_COLUMNS = {
+    "lf": "i(l.xdut.xout.xlf.l1)",
+    "lx": "i(l.xdut.xout.xlx.l1)",
+    "lm": "i(l.xdut.xout.xlm.l1)",
+    "ld": "i(l.xdut.xld.l1)",
+    "lin": "i(l.xdut.xlin.l1)",
+}
+DRAIN = "v(xdut.d)"
+MID = "v(xdut.mid)"
+GATE = "v(xdut.g1)"
+DIE_GROUND = "v(vss)"
+FEEDBACK = ("@r.xdut.xout.xrfb.rhead[i]", "@c.xdut.xout.xrfb.xc0.c0[i]")
+ROUTING = "@c.xdut.xroute.cd[i]"
+DRIVER = "@r.xdut.xrd.rhead[i]"
+DAMPING = ("@r.xdut.xrdamp1.rhead[i]", "@r.xdut.xrdamp2.rhead[i]", "@r.xdut.xrdamp3.rhead[i]")
+BUDGET_COLUMNS = (pameas.STANDARD_COLUMNS
+                  + ("v(rf_open)", "v(rfin)", "i(vrf)", "v(vdd)", DIE_GROUND, "i(lgnd)",
+                     DRAIN, MID, GATE, ROUTING, DRIVER)
+                  + tuple(COIL_COLUMNS.values()) + FEEDBACK + DAMPING)
+LOAD_COLUMNS = ("frequency", "v(load_d)", "i(vload_drive)", "i(l.xload.xlf.l1)")
+
+
+# READING
+def read_elements(path):
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error.strerror}") from None
+
+    values = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != 2:
+            raise MeasureError(f"{path.name} line {number}: expected NAME VALUE, "
+                               f"found {len(fields)} fields")
+        name, field = fields
+        try:
+            value = float(field)
+        except ValueError:
+            raise MeasureError(f"{path.name} line {number}: '{field}' is not a number") from None
+        if not math.isfinite(value):
+            raise MeasureError(f"{path.name} line {number}: {name} is {field}")
+        values[name] = value
+
+    missing = [name for name in ELEMENTS if name not in values]
+    if missing:
+        raise MeasureError(f"{path.name} lacks {', '.join(missing)}")
+    for name in ELEMENTS:
+        if name != "m1_vth" and not values[name] > 0:
+            raise MeasureError(f"{path.name}: resistance {name} is {values[name]:g} ohm")
+    return values
+
+
+def point_at(table, name, freq):
+    frequency = table.real("frequency")
+    index = int(np.argmin(np.abs(frequency - freq)))
+    if abs(frequency[index] - freq) > FREQ_TOL:
+        raise MeasureError(f"{table.path.name} has no point at {freq:.6e} Hz "
+                           f"(nearest {frequency[index]:.6e} Hz)")
+    return table.complex(name)[index]
+
+
+# WAVEFORM ARITHMETIC
+def fundamental(time, values, stop, freq, cycles, source=""):
+    # complex amplitude X of values = Re(X exp(j omega t)) over whole cycles ending at stop
+    start = stop - cycles / freq
+    pameas.check_span(time, start, stop, source)
+    points, samples = pameas.window_points(time, values, start, stop)
+    phase = 2 * np.pi * freq * points
+    return complex(2 / (stop - start) * np.trapezoid(samples * np.exp(-1j * phase), points))
+
+
+def integral(time, values, start, stop):
+    points, samples = pameas.window_points(time, values, start, stop)
+    return float(np.trapezoid(samples, points))
+
+
+def crossings(time, values, level, rising):
+    above = values >= level
+    if rising:
+        index = np.flatnonzero(~above[:-1] & above[1:])
+    else:
+        index = np.flatnonzero(above[:-1] & ~above[1:])
+    share = (level - values[index]) / (values[index + 1] - values[index])
+    return time[index] + share * (time[index + 1] - time[index])
+
+
+def reflection_db(impedance, reference=SOURCE_OHM):
+    gamma = (impedance - reference) / (impedance + reference)
+    magnitude = abs(gamma)
+    if not magnitude > 0:
+        raise MeasureError(f"input impedance {impedance:.4g} ohm is matched exactly, "
+                           f"the return loss is unbounded")
+    return 20 * math.log10(magnitude)
+
+
+# SWITCH INTERVALS
+def switch_cycles(time, gate, threshold, start, stop, source=""):
+    # each cycle runs from one turn-on to the next, with its turn-off in between
+    ons = crossings(time, gate, threshold, rising=True)
+    offs = crossings(time, gate, threshold, rising=False)
+    ons = ons[(ons >= start) & (ons <= stop)]
+    cycles = []
+    for first, last in zip(ons[:-1], ons[1:]):
+        inside = offs[(offs > first) & (offs < last)]
+        if inside.size != 1:
+            raise MeasureError(f"{source}: the switch gate crosses {threshold:.4f} V "
+                               f"{inside.size} times falling between the turn-ons at "
+                               f"{pameas.ns(first)} and {pameas.ns(last)}")
+        cycles.append((first, float(inside[0]), last))
+    return cycles
+
+
+def switch_pair(trace, threshold, freq, cycles=CYCLES):
+    time = trace["time"]
+    source = trace.source
+    ground = trace[DIE_GROUND]
+    drain = trace[DRAIN] - ground
+    gate = trace[GATE] - ground
+
+    # Current into the core's D pin, by KCL on every element at D outside the core. Each
+    # coil's l1 starts at D, so its current leaves D.
+    outside = (trace[COIL_COLUMNS["lf"]] + trace[COIL_COLUMNS["lx"]] + trace[ROUTING]
+               + trace[FEEDBACK[0]] + trace[FEEDBACK[1]])
+    current = -outside
+    power = drain * current
+
+    stop = float(time[-1])
+    start = stop - cycles / freq
+    pameas.check_span(time, start, stop, source)
+    found = switch_cycles(time, gate, threshold, start, stop, source)
+    if len(found) < cycles - 1:
+        raise MeasureError(f"{source}: {len(found)} switching cycles in the last {cycles} "
+                           f"carrier cycles at a gate threshold of {threshold:.4f} V")
+
+    charge = np.concatenate(([0.0], np.cumsum(np.diff(time) * 0.5
+                                               * (current[1:] + current[:-1]))))
+    records = []
+    for turn_on, turn_off, next_on in found:
+        level_off = float(np.interp(turn_off, time, drain))
+        level_on = float(np.interp(next_on, time, drain))
+        inside = (time > turn_off) & (time < next_on)
+        peak_index = np.flatnonzero(inside)[np.argmax(drain[inside])]
+        peak_time = float(time[peak_index])
+        peak = float(drain[peak_index])
+        charge_at = {moment: float(np.interp(moment, time, charge))
+                     for moment in (turn_off, peak_time, next_on)}
+        if not (peak > level_off and peak > level_on):
+            raise MeasureError(f"{source}: the drain does not rise while the switch is off "
+                               f"between {pameas.ns(turn_off)} and {pameas.ns(next_on)}")
+        records.append({
+            "span": next_on - turn_on,
+            "on": integral(time, power, turn_on, turn_off),
+            "off": integral(time, power, turn_off, next_on),
+            "level_off": level_off,
+            "level_on": level_on,
+            "rise": (charge_at[peak_time] - charge_at[turn_off]) / (peak - level_off),
+            "fall": (charge_at[peak_time] - charge_at[next_on]) / (peak - level_on),
+        })
+
+    def average(key):
+        return float(np.mean([record[key] for record in records]))
+
+    span = sum(record["span"] for record in records)
+    off = sum(record["off"] for record in records)
+    on = sum(record["on"] for record in records)
+    first, last = found[0][0], found[-1][2]
+    window = (time >= first) & (time <= last)
+    return {
+        "cycles": len(records),
+        "total_w": (on + off) / span,
+        "on_w": on / span,
+        "off_w": off / span,
+        "turnon_v": average("level_on"),
+        "turnoff_v": average("level_off"),
+        "rise_f": average("rise"),
+        "fall_f": average("fall"),
+        "peak_v": float(np.max(drain[window])),
+        "min_v": float(np.min(drain[window])),
+        "threshold_v": threshold,
+    }
+
+
+# BUDGET
+def coil_loss(trace, column, resistance, start, stop):
+    current = trace[column]
+    return resistance * pameas.window_mean(trace["time"], current * current, start, stop,
+                                           trace.source)
+
+
+def input_match(trace, freq, cycles=CYCLES):
+    time = trace["time"]
+    stop = float(time[-1])
+    current = -trace["i(vrf)"]
+    volts = fundamental(time, trace["v(rfin)"], stop, freq, cycles, trace.source)
+    amps = fundamental(time, current, stop, freq, cycles, trace.source)
+    if abs(amps) == 0:
+        raise MeasureError(f"{trace.source}: no carrier current into RFIN")
+    impedance = volts / amps
+    delivered = pameas.window_mean(time, trace["v(rfin)"] * current, stop - cycles / freq,
+                                   stop, trace.source)
+    return impedance, delivered
+
+
+def drain_load(table, freq):
+    # whole network and its series branch alone, the feed's current taken out
+    volts = point_at(table, "v(load_d)", freq)
+    amps = -point_at(table, "i(vload_drive)", freq)
+    series = amps - point_at(table, "i(l.xload.xlf.l1)", freq)
+    if abs(amps) == 0 or abs(series) == 0:
+        raise MeasureError(f"{table.path.name}: no drive current at {freq:.6e} Hz")
+    return volts / amps, volts / series
+
+
+def budget(trace, elements, freq, pin):
+    time = trace["time"]
+    source = trace.source
+    stop = float(time[-1])
+    start = stop - CYCLES / freq
+    ground = trace[DIE_GROUND]
+    supply = trace["v(vdd)"] - ground
+
+    def mean(values):
+        return pameas.window_mean(time, values, start, stop, source)
+
+    pout, drift = pameas.settled_pout(trace, freq)
+    pdc = pameas.supply_power(trace, freq)
+    load = mean(trace["v(rfout)"] ** 2) / pameas.LOAD_OHM
+    switch = switch_pair(trace, elements["m1_vth"], freq)
+
+    coils = {name: coil_loss(trace, COIL_COLUMNS[name], elements[name], start, stop)
+             for name in COILS}
+    driver_supply = mean(supply * trace[DRIVER])
+    feedback = mean((trace[DRAIN] - ground) * (trace[FEEDBACK[0]] + trace[FEEDBACK[1]]))
+    damping = mean(supply * sum(trace[column] for column in DAMPING))
+
+    # The core's VDD pin current is found from the means at the die supply node, where
+    # the decoupling and damping carry no DC. The feed coil's l1 ends at VDD.
+    core_current = (mean(trace["i(vpin)"]) - mean(trace[DRIVER])
+                    + mean(trace[COIL_COLUMNS["lf"]]))
+    reference = mean((trace["v(vsup)"] - ground) * (-trace["i(vsup)"] - trace["i(vpin)"]))
+    bias = mean(supply) * core_current + reference
+    bonds = (coil_loss(trace, "i(vpin)", elements["bond"], start, stop)
+             + coil_loss(trace, "i(lgnd)", elements["gnd"], start, stop))
+
+    impedance, delivered = input_match(trace, freq)
+
+    # Lin carries only the carrier from RFIN, so its loss is left out of the DC split.
+    parts = [
+        ("budget_pout_mw", pout),
+        ("budget_harmonics_mw", load - pout),
+        ("budget_switch_on_mw", switch["on_w"]),
+        ("budget_switch_off_mw", switch["off_w"]),
+        ("budget_lf_mw", coils["lf"]),
+        ("budget_lx_mw", coils["lx"]),
+        ("budget_lm_mw", coils["lm"]),
+        ("budget_ld_mw", coils["ld"]),
+        ("budget_driver_mw", driver_supply - coils["ld"]),
+        ("budget_bias_mw", bias),
+        ("budget_feedback_mw", feedback),
+        ("budget_damping_mw", damping),
+        ("budget_bonds_mw", bonds),
+    ]
+    residual = pdc - sum(value for _, value in parts)
+
+    note(f"settle drift {drift:+.4f} dB, {switch['cycles']} switching cycles at a gate "
+         f"threshold of {switch['threshold_v']:.4f} V")
+    note(f"switch pair {switch['total_w'] * 1e3:.3f} mW into the D pin, turn-on at "
+         f"{switch['turnon_v']:.4f} V, turn-off at {switch['turnoff_v']:.4f} V")
+    note(f"input {delivered * 1e3:.4f} mW delivered, Lin {coils['lin'] * 1e3:.4f} mW of it")
+
+    figures = [("pdc_mw", pdc * 1e3)]
+    figures += [(name, value * 1e3) for name, value in parts]
+    figures += [
+        ("budget_residual_mw", residual * 1e3),
+        ("budget_residual_pct", 100 * residual / pdc),
+        ("switch_pair_mw", switch["total_w"] * 1e3),
+        ("lin_mw", coils["lin"] * 1e3),
+        ("pin_delivered_mw", delivered * 1e3),
+        ("pout_dbm", pameas.to_dbm(pout)),
+        ("pae_pct", pameas.pae_percent(pout, pin, pdc)),
+        ("zin_real_ohm", impedance.real),
+        ("zin_imag_ohm", impedance.imag),
+        ("s11_drive_db", reflection_db(impedance)),
+    ]
+    return figures, switch
+
+
+def class_e(switch, resistance, freq, supply):
+    omega = 2 * np.pi * freq
+    if not resistance > 0:
+        raise MeasureError(f"the drain load has a real part of {resistance:.4g} ohm")
+    capacitance = switch["rise_f"]
+    for name in ("rise_f", "fall_f"):
+        if not switch[name] > 0:
+            raise MeasureError(f"the drain capacitance of the {name[:4]} came out as "
+                               f"{switch[name]:.4g} F")
+    zvs_load = ZVS_C / (omega * capacitance)
+    dumped = 0.5 * switch["turnon_v"] ** 2 * freq
+    return [
+        ("drain_peak_v", switch["peak_v"]),
+        ("drain_min_v", switch["min_v"]),
+        ("drain_turnon_v", switch["turnon_v"]),
+        ("drain_turnoff_v", switch["turnoff_v"]),
+        ("gate_threshold_v", switch["threshold_v"]),
+        ("c_off_pf", capacitance * 1e12),
+        ("c_peak_pf", switch["fall_f"] * 1e12),
+        ("switch_turnon_calc_mw", dumped * capacitance * 1e3),
+        ("switch_turnon_peak_calc_mw", dumped * switch["fall_f"] * 1e3),
+        ("c_zvs_max_pf", ZVS_C / (omega * resistance) * 1e12),
+        ("r_zvs_ohm", zvs_load),
+        ("pout_zvs_rfc_mw", ZVS_POWER_RFC * supply ** 2 / zvs_load * 1e3),
+        ("pout_zvs_feed_mw", ZVS_POWER_FEED * supply ** 2 / zvs_load * 1e3),
+    ]
+
+
+def write_waveforms(trace, freq, path, cycles=WAVE_CYCLES):
+    time = trace["time"]
+    stop = float(time[-1])
+    start = stop - cycles / freq
+    pameas.check_span(time, start, stop, trace.source)
+    keep = time >= start
+    ground = trace[DIE_GROUND][keep]
+    columns = {
+        "time": time[keep] - start,
+        "drain": trace[DRAIN][keep] - ground,
+        "mid": trace[MID][keep] - ground,
+        "gate": trace[GATE][keep] - ground,
+    }
+    with open(path, "w") as handle:
+        handle.write(" ".join(columns) + "\n")
+        np.savetxt(handle, np.column_stack(list(columns.values())), fmt="%.9e")
+
+
+def measure_budget(args, folder):
+    trace = pameas.load_transient(folder / "budget.dat", BUDGET_COLUMNS)
+    elements = read_elements(folder / "elements.txt")
+    load = pameas.read_table(folder / "load.dat")
+    for name in LOAD_COLUMNS[1:]:
+        load.complex(name)
+
+    figures, switch = budget(trace, elements, args.freq, args.pin_mw * 1e-3)
+    network, series = drain_load(load, args.freq)
+    figures += [("r_drain_ohm", network.real), ("x_drain_ohm", network.imag),
+                ("r_series_ohm", series.real), ("x_series_ohm", series.imag)]
+    figures += class_e(switch, series.real, args.freq, args.supply)
+    write_waveforms(trace, args.freq, folder / "waveforms.dat")
+    return figures
+
+
+def measure_s11(args, folder):
+    table = pameas.read_table(folder / "s11.dat")
+    figures = []
+    for freq in args.freqs:
+        gamma = point_at(table, "S_1_1", freq)
+        if abs(gamma) == 0:
+            raise MeasureError(f"S11 is exactly 0 at {freq:.6e} Hz")
+        figures.append((f"s11_{pameas.frequency_tag(freq)}_db", 20 * math.log10(abs(gamma))))
+    return figures
+
+
+MEASURES = {"budget": measure_budget, "s11": measure_s11}
+
+
+# COMMAND LINE
+def parse_args(argv):
+    parser = argparse.ArgumentParser(prog="datasheet_meas.py",
+                                     description="Measure a datasheet bench run.")
+    shared = argparse.ArgumentParser(add_help=False)
+    shared.add_argument("--dir", help="run folder, overrides SIGNOFF_DIR")
+    benches = parser.add_subparsers(dest="bench", required=True)
+
+    budget_parser = benches.add_parser("budget", parents=[shared],
+                                       help="loss budget, input match and drain waveforms")
+    budget_parser.add_argument("--freq", type=pameas.positive_float, required=True)
+    budget_parser.add_argument("--pin-mw", type=pameas.positive_float, default=1.0)
+    budget_parser.add_argument("--supply", type=pameas.positive_float, default=1.7,
+                               help="supply of the zero-voltage class-E estimate")
+
+    s11 = benches.add_parser("s11", parents=[shared], help="quiescent input reflection")
+    s11.add_argument("--freqs", type=pameas.float_list, required=True)
+    return parser.parse_args(argv)
+
+
+def main(argv=None):
+    args = parse_args(argv)
+    try:
+        folder = args.dir or os.environ.get("SIGNOFF_DIR")
+        if not folder:
+            raise MeasureError("no run folder: set SIGNOFF_DIR or pass --dir")
+        folder = Path(folder)
+        if not folder.is_dir():
+            raise MeasureError(f"run folder {folder} does not exist")
+        lines = [pameas.format_figure(name, value)
+                 for name, value in MEASURES[args.bench](args, folder)]
+    except MeasureError as error:
+        note(f"datasheet_meas {args.bench}: error: {error}")
+        return 1
+    print("\n".join(lines))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

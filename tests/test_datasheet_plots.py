@@ -1,0 +1,43 @@
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+import matplotlib  # noqa: E402,F401
+
+ROOT = Path(__file__).resolve().parents[1]
+SCRIPT = ROOT / "doc" / "datasheet_plots.py"
+
+
+def write_waves(path, columns):
+    time = np.linspace(0, 1.2e-9, 600)
+    values = {"time": time, "drain": 1.7 + 1.5 * np.sin(2e10 * time),
+              "mid": 0.5 + 0.4 * np.sin(2e10 * time), "gate": 0.6 - 0.7 * np.sin(2e10 * time)}
+    with open(path, "w") as handle:
+        handle.write(" ".join(columns) + "\n")
+        np.savetxt(handle, np.column_stack([values[name] for name in columns]))
+
+
+def run_plot(*argv):
+    return subprocess.run([sys.executable, str(SCRIPT), *map(str, argv)], cwd=ROOT,
+                          capture_output=True, text=True)
+
+
+def test_waveform_plot_is_a_small_png(tmp_path):
+    write_waves(tmp_path / "waves.dat", ("time", "drain", "mid", "gate"))
+    result = run_plot("waveforms", tmp_path / "waves.dat", tmp_path / "waves.png",
+                      "--caption", "synthetic")
+    assert result.returncode == 0, result.stderr
+    data = (tmp_path / "waves.png").read_bytes()
+    assert data[:8] == b"\x89PNG\r\n\x1a\n"
+    assert len(data) < 100_000
+
+
+def test_waveform_plot_refuses_a_missing_column(tmp_path):
+    write_waves(tmp_path / "waves.dat", ("time", "drain", "gate"))
+    result = run_plot("waveforms", tmp_path / "waves.dat", tmp_path / "waves.png")
+    assert result.returncode != 0
+    assert "has no column mid" in result.stderr
+    assert not (tmp_path / "waves.png").exists()

@@ -104,6 +104,7 @@ the equations allow at 110 ohm, so the load was lowered to about 70 ohm (see doc
 | `make test` | builds and extracts the core, runs the measurement tests, then `signoff run` on each configuration in signoff/, prints signoff/pending and closes with one count of passed and failed items |
 | `make crossings` | runs the benches at the crossings of the ranges and with IBIAS open (extra/crossings.toml, outside CI) and prints one table |
 | `make layout-picture` | redraws doc/pa_core_layout.png from the built layout |
+| `make datasheet-runs` | runs the datasheet benches at tt on the extracted core (extra/datasheet.toml), prints their figures and the area estimate, and redraws doc/datasheet_waveforms.png |
 
 The tools needed are ngspice 45, Magic, Python 3 with numpy and pytest, GNU make, patch, the
 SKY130 PDK under `$PDK_ROOT`, and the sign-off command `signoff`, which runs the benches at every
@@ -137,6 +138,6 @@ returned to the supply, and drive PD from 1.8 V behind 1 kohm with 200 ps edges.
 | layout/ | the Magic script that draws pa_core, the finger merge for its extraction, and the layout picture script |
 | benches/ | ngspice testbenches (func, pout, pdc, stress, stab, ring, and core for pa_core alone), the shared board fixture, and pameas.py, which measures what the benches write |
 | signoff/ | the sign-off configurations (pa and pa_core), the locked limits and the pending list |
-| extra/ | the crossings configuration, its plan, the open-IBIAS deck and the table script |
+| extra/ | the crossings configuration, its plan, the open-IBIAS deck and the table script, and the datasheet configuration with its decks, measurement and area scripts |
 | tests/ | tests of the measurements and scripts, their inputs in tests/cases/, planted faults in tests/faults/ |
 | doc/ | the design review table, the design notes, the layout notes and the results table script |
