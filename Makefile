@@ -1,6 +1,6 @@
 PYTHON ?= python3
 
-.PHONY: sim test unit layout extracted layout-picture stress-devices crossings datasheet-runs clean
+.PHONY: sim test unit layout extracted layout-picture stress-devices crossings datasheet-runs datasheet-plots clean
 
 # func bench at the typical corner
 sim:
@@ -81,6 +81,17 @@ datasheet-runs: extracted
 	echo "area, from the netlists and the drawn core:"; cat $(DATASHEET)/area.txt
 	$(PYTHON) doc/datasheet_plots.py waveforms $(DATASHEET_WAVES) doc/datasheet_waveforms.png \
 		--caption "signoff sim extra/datasheet.toml budget at tt, 2.44 GHz, extracted pa_core ($(DATASHEET)/budget)"
+	printf '%s\n' tt tt_cold tt_hot | xargs -P3 -I{} sh -c 'signoff sim extra/datasheet.toml band --corner {} -j 1 --out $(DATASHEET)/band_{} > $(DATASHEET)/band_{}.txt 2>&1 || { cat $(DATASHEET)/band_{}.txt; exit 255; }'
+
+# The model's curves against the transistor points of a whole sign-off run of signoff/pa.toml
+# (make test leaves it in build/signoff/pa) and of make datasheet-runs.
+SIGNOFF_RUN = build/signoff/pa
+datasheet-plots:
+	test -d $(SIGNOFF_RUN)/spec/model || { echo "no sign-off run in $(SIGNOFF_RUN)"; exit 1; }
+	$(PYTHON) doc/datasheet_plots.py band $(SIGNOFF_RUN) doc/datasheet_band.png \
+		--caption "lines: model; points: extracted core, signoff run of signoff/pa.toml ($(SIGNOFF_RUN))"
+	$(PYTHON) doc/datasheet_plots.py sweeps $(SIGNOFF_RUN) $(DATASHEET) doc/datasheet_sweeps.png \
+		--caption "lines: model at tt, 2.44 GHz; points: extracted core ($(SIGNOFF_RUN), $(DATASHEET))"
 
 clean:
 	rm -rf build

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 import argparse
-import importlib.util
+import shutil
+import tempfile
 import sys
 from pathlib import Path
 
@@ -12,9 +13,10 @@ import numpy as np  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 
-spec = importlib.util.spec_from_file_location("pameas", ROOT / "benches" / "pameas.py")
-pameas = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(pameas)
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "model"))
+import pameas  # noqa: E402
+import model_bench  # noqa: E402
 
 WAVE_COLUMNS = ("time", "drain", "mid", "gate")
 WAVE_LABELS = {"drain": "drain (D)", "mid": "MID", "gate": "switch gate (G1)"}
@@ -76,6 +78,140 @@ def plot_pae_supply(vdd, pae_by_temp, png, caption):
     plot_sweep(vdd, pae_by_temp, "VDD (V)", "PAE (%)", png, caption)
 
 
+# MODEL AGAINST TRANSISTORS
+CORNERS = ("tt", "ss_hot", "ss_cold", "ff_hot", "ff_cold")
+BAND_TAGS = ("2405", "2440", "2480")
+SWEEP_FREQS = np.linspace(2.38e9, 2.50e9, 13)
+SWEEP_SUPPLIES = np.linspace(1.6, 2.0, 9)
+SWEEP_TEMPS = np.linspace(-40.0, 105.0, 8)
+
+
+def printed_figures(path):
+    # "name = number" lines, as the benches print them
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise pameas.MeasureError(f"cannot read {path}: {error.strerror}") from None
+    figures = {}
+    for line in text.splitlines():
+        fields = line.split()
+        if len(fields) == 3 and fields[1] == "=":
+            try:
+                figures[fields[0]] = float(fields[2])
+            except ValueError:
+                raise pameas.MeasureError(f"{path.name}: garbled line {line.strip()}") from None
+    if not figures:
+        raise pameas.MeasureError(f"{path} prints no figure")
+    return figures
+
+
+def band_points(post_log):
+    figures = printed_figures(post_log)
+    try:
+        return ([figures[f"pout_{tag}_dbm"] for tag in BAND_TAGS],
+                [figures[f"pae_{tag}_pct"] for tag in BAND_TAGS])
+    except KeyError as missing:
+        raise pameas.MeasureError(f"{post_log} has no figure {missing}") from None
+
+
+def model_points(params, points):
+    with tempfile.TemporaryDirectory() as folder:
+        folder = Path(folder)
+        shutil.copy(params, folder / "pa_model.params")
+        return model_bench.run_model(folder, points)
+
+
+def model_params(signoff, corner):
+    path = Path(signoff) / "spec" / "model" / corner / "pa_model.params"
+    if not path.is_file():
+        raise pameas.MeasureError(f"no model parameters at {path}")
+    return path
+
+
+def plot_band(signoff, png, caption, supply=1.7):
+    freqs_ghz = [float(tag) / 1e3 for tag in BAND_TAGS]
+    figure, (pout_axes, pae_axes) = plt.subplots(1, 2, figsize=(7.2, 3.2))
+    for index, corner in enumerate(CORNERS):
+        color = f"C{index}"
+        params = model_params(signoff, corner)
+        temp = float(printed_params(params)["temp_run"])
+        points = [(supply, temp, float(freq)) for freq in SWEEP_FREQS]
+        model = model_points(params, points)
+        pout_axes.plot(SWEEP_FREQS / 1e9, [model[p]["pout_dbm"] for p in points], color=color,
+                       linewidth=1.2, label=f"{corner} model")
+        pae_axes.plot(SWEEP_FREQS / 1e9, [model[p]["pae_pct"] for p in points], color=color,
+                      linewidth=1.2)
+        pout, pae = band_points(Path(signoff) / "spec" / "pout" / f"{corner}_vdd_{supply}"
+                                / "post.log")
+        pout_axes.plot(freqs_ghz, pout, "o", color=color, markersize=4)
+        pae_axes.plot(freqs_ghz, pae, "o", color=color, markersize=4)
+    pout_axes.set_ylabel(f"Pout at {supply} V (dBm)")
+    pae_axes.set_ylabel(f"PAE at {supply} V (%)")
+    for axes in (pout_axes, pae_axes):
+        axes.set_xlabel("frequency (GHz)")
+        axes.grid(True, linewidth=0.4, alpha=0.5)
+    pout_axes.legend(fontsize=6.5, frameon=False, ncol=2)
+    figure.text(0.01, 0.01, caption, fontsize=6.5, color="0.35")
+    figure.tight_layout(rect=(0, 0.04, 1, 1))
+    figure.savefig(png, dpi=DPI)
+    plt.close(figure)
+
+
+def printed_params(path):
+    words = Path(path).read_text().split()
+    values = {}
+    for index, word in enumerate(words[:-2]):
+        if word == "scalar":
+            values[words[index + 1]] = words[index + 2]
+    return values
+
+
+def plot_sweeps(signoff, datasheet, png, caption, freq=2.44e9):
+    params = model_params(signoff, "tt")
+    temp_run = float(printed_params(params)["temp_run"])
+    supply_points = [(float(v), temp_run, freq) for v in SWEEP_SUPPLIES]
+    temp_points = [(1.8, float(t), freq) for t in SWEEP_TEMPS]
+    model = model_points(params, supply_points + temp_points)
+
+    figure, axes = plt.subplots(1, 2, figsize=(7.2, 3.2))
+    supply_axes, temp_axes = axes
+    supply_axes.plot(SWEEP_SUPPLIES, [model[p]["pout_dbm"] for p in supply_points], "C0",
+                     label="Pout, model")
+    temp_axes.plot(SWEEP_TEMPS, [model[p]["pout_dbm"] for p in temp_points], "C0",
+                   label="Pout, model")
+    twin_supply = supply_axes.twinx()
+    twin_temp = temp_axes.twinx()
+    twin_supply.plot(SWEEP_SUPPLIES, [model[p]["pae_pct"] for p in supply_points], "C1",
+                     label="PAE, model")
+    twin_temp.plot(SWEEP_TEMPS, [model[p]["pae_pct"] for p in temp_points], "C1",
+                   label="PAE, model")
+
+    # transistor points at 2.44 GHz: tt at 1.7 and 1.9 V, and tt at 1.8 V over temperature
+    for supply in (1.7, 1.9):
+        figures = printed_figures(Path(signoff) / "spec" / "pout" / f"tt_vdd_{supply}" / "post.log")
+        supply_axes.plot(supply, figures["pout_2440_dbm"], "o", color="C0", markersize=4)
+        twin_supply.plot(supply, figures["pae_2440_pct"], "s", color="C1", markersize=4)
+    for corner, temp in (("tt_cold", -40.0), ("tt", 27.0), ("tt_hot", 105.0)):
+        figures = printed_figures(Path(datasheet) / f"band_{corner}" / "spec" / "band" / corner
+                                  / "post.log")
+        temp_axes.plot(temp, figures["pout_2440_dbm"], "o", color="C0", markersize=4)
+        twin_temp.plot(temp, figures["pae_2440_pct"], "s", color="C1", markersize=4)
+
+    supply_axes.set_xlabel("VDD at 27 C (V)")
+    temp_axes.set_xlabel("temperature at 1.8 V (C)")
+    for pout_axes, pae_axes in ((supply_axes, twin_supply), (temp_axes, twin_temp)):
+        pout_axes.set_ylabel("Pout (dBm)", color="C0")
+        pae_axes.set_ylabel("PAE (%)", color="C1")
+        pout_axes.grid(True, linewidth=0.4, alpha=0.5)
+    supply_axes.legend(fontsize=6.5, frameon=False, loc="upper left")
+    twin_supply.legend(fontsize=6.5, frameon=False, loc="lower right")
+    figure.text(0.01, 0.01, caption, fontsize=6.5, color="0.35")
+    figure.tight_layout(rect=(0, 0.04, 1, 1))
+    figure.savefig(png, dpi=DPI)
+    plt.close(figure)
+
+
 # COMMAND LINE
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="datasheet_plots.py",
@@ -85,9 +221,23 @@ def main(argv=None):
     waves.add_argument("data", type=Path)
     waves.add_argument("png", type=Path)
     waves.add_argument("--caption", default="")
+    band = plots.add_parser("band", help="Pout and PAE against frequency, model and transistors")
+    band.add_argument("signoff", type=Path, help="a signoff run folder of signoff/pa.toml")
+    band.add_argument("png", type=Path)
+    band.add_argument("--caption", default="")
+    sweeps = plots.add_parser("sweeps", help="Pout and PAE against supply and temperature")
+    sweeps.add_argument("signoff", type=Path, help="a signoff run folder of signoff/pa.toml")
+    sweeps.add_argument("datasheet", type=Path, help="the folder of make datasheet-runs")
+    sweeps.add_argument("png", type=Path)
+    sweeps.add_argument("--caption", default="")
     args = parser.parse_args(argv)
     try:
-        plot_waveforms(args.data, args.png, args.caption)
+        if args.plot == "waveforms":
+            plot_waveforms(args.data, args.png, args.caption)
+        elif args.plot == "band":
+            plot_band(args.signoff, args.png, args.caption)
+        else:
+            plot_sweeps(args.signoff, args.datasheet, args.png, args.caption)
     except pameas.MeasureError as error:
         print(f"datasheet_plots {args.plot}: error: {error}", file=sys.stderr)
         return 1

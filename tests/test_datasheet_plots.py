@@ -41,3 +41,38 @@ def test_waveform_plot_refuses_a_missing_column(tmp_path):
     assert result.returncode != 0
     assert "has no column mid" in result.stderr
     assert not (tmp_path / "waves.png").exists()
+
+
+def load_plots():
+    sys.path.insert(0, str(ROOT / "doc"))
+    import datasheet_plots
+    return datasheet_plots
+
+
+def test_band_points_read_in_band_order(tmp_path):
+    plots = load_plots()
+    log = tmp_path / "post.log"
+    log.write_text("pout_2480_dbm = 11.5\npae_2405_pct = 30\npout_2405_dbm = 12.5\n"
+                   "pae_2480_pct = 28\npout_2440_dbm = 12.0\npae_2440_pct = 29\n")
+    pout, pae = plots.band_points(log)
+    assert pout == [12.5, 12.0, 11.5]
+    assert pae == [30, 29, 28]
+
+
+def test_band_points_refuse_missing_and_garbled(tmp_path):
+    plots = load_plots()
+    log = tmp_path / "post.log"
+    log.write_text("pout_2405_dbm = 12.5\n")
+    with pytest.raises(plots.pameas.MeasureError):
+        plots.band_points(log)
+    log.write_text("pout_2405_dbm = twelve\n")
+    with pytest.raises(plots.pameas.MeasureError):
+        plots.band_points(log)
+    with pytest.raises(plots.pameas.MeasureError):
+        plots.band_points(tmp_path / "absent.log")
+
+
+def test_band_plot_refuses_a_run_without_the_model(tmp_path):
+    result = run_plot("band", tmp_path, tmp_path / "band.png")
+    assert result.returncode != 0
+    assert "no model parameters" in result.stderr
