@@ -9,10 +9,14 @@ xlf D VDD coil l=4.4n
 xlx D nx coil l=1.57n
 xc0 nx nm sky130_fd_pr__cap_mim_m3_1 w=54.6 l=54.6
 
-* L-MATCH
-* 0.68 pF and 2.0 nH raise 50 ohm to about 70 ohm at the drain, by hand calculation
-xcm nm VSS sky130_fd_pr__cap_mim_m3_1 w=18.3 l=18.3
-xlm nm RFOUT coil l=2.0n
+* MATCH AND HARMONIC FILTER
+* The second harmonic is trapped at RFOUT, behind the series network, and not at nm. A trap at
+* nm leaves only Lx from the drain to ground at 2 f0, which cost 0.6 dB at ss 105 C and 1.7 V.
+xcm nm VSS sky130_fd_pr__cap_mim_m3_1 w=18.1 l=18.1 ; 0.67 pF, about 70 ohm at the drain
+xlm nm RFOUT coil l=2.13n ; 2.4 nH at the carrier with xctank
+xctank nm RFOUT sky130_fd_pr__cap_mim_m3_1 w=10.4 l=10.4 ; 0.22 pF, opens the series arm at 3 f0
+xctrap RFOUT ntrap sky130_fd_pr__cap_mim_m3_1 w=7.3 l=7.3 ; 0.11 pF, 0.15 pF of shunt at the carrier
+xltrap ntrap VSS coil l=9.45n ; shorts RFOUT at 2 f0 with xctrap
 
 * STABILITY FEEDBACK
 * 3 k from the drain to the switch gate, DC-blocked. The drawn M2 couples D to MID with

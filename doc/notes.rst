@@ -336,3 +336,41 @@ still at 0.614 V, falling by 4 mV over the last 330 ns, and the stage still deli
 11.4 dBm. Neither case is a steady state of the pin left open for long. Up to the end of
 the boost window the PD edges with IBIAS open are those of the stress bench, because only VB3
 depends on the reference, so they were not run again.
+
+Model drain on one node read 0.6 dB high
+----------------------------------------
+
+The first cut of the model solved the drain alone: the switch pair as one current table
+I(VD, VG1) with D forced, the capacitance at D against its voltage, and the output network
+from its AC run. At tt and 2.44 GHz it gave 13.30 dBm against 12.73 dBm on transistors, with
+a second harmonic three times too large (exploration runs with the extracted core at tt,
+decks later committed as model/*.sp). The cause is MID. When M1 turns on it must first
+discharge about 2 pF at MID before M2 can pull D down, and a static table of the pair has
+no such delay. Fix: D and MID are both unknowns of the harmonic balance, with M1 and M2 each
+taken from its own table (MID forced), the coupling of 0.28 pF between D and MID, and the
+drain-to-gate feedback, which moved into pa_outnet so that the network run holds it. The
+model then read 13.05 dBm with the second harmonic within 1 dB of the transistors.
+
+Model's drive transient not settled at ss 105 C
+-----------------------------------------------
+
+The drive transient first ran 150 ns with PD released at 20 ns. At ss_hot the output still
+moved by 0.15 dB between the windows ending at 120 and 150 ns, and model_bench.py refused it
+(signoff sim of the model bench at ss_hot, extracted core). Fix: 270 ns, as the func bench
+runs.
+
+Icarus faults met while writing the model
+-----------------------------------------
+
+- A function that uses its own return variable as an array index compiled, but vvp refused
+  it with "unresolved functor reference". Fix: a local variable, assigned to the name last.
+- cross is a keyword of SystemVerilog (covergroups). The variable is called coupling.
+- Functions cannot call tasks, so the grid lookup is a function with side effects.
+
+signoff refused the output network cell
+---------------------------------------
+
+Once pa_outnet became a cell included as it is, the pout bench stopped at once with "the
+schematic of pa_outnet has no .subckt coil" while the stab bench still ran, because the coil
+came only through [spice] include. Fix: the coil is a cell included as it is as well. The
+figures did not change (stab at ff_cold, K 2.395, before and after).
