@@ -83,7 +83,55 @@ Harmonics far above the stretch row
 The larger of the second and third harmonics is only 12.6 dB below the carrier at tt (signoff
 run of the schematic). The series network (1.57 nH and
 6 pF) and the L-match have a loaded Q near 1, and the Q = 10 coils make a higher Q cost
-output power. A second-harmonic trap has not been tried yet.
+output power. The filter that mends it is described below.
+
+Harmonic filter in the output network
+-------------------------------------
+
+The third harmonic set the harmonics row. With the first output network it came to -13.56
+dBc at 2.405 GHz and tt, against -27.40 dBc for the second at 2.48 GHz (signoff sim pout at
+tt, extracted core). The series network and Cm resonate near 2 f0 and
+pass both harmonics to the load with no loss of level relative to the carrier.
+
+- A series trap at 2 f0 in place of Cm (0.51 pF and 2.08 nH) with a tank at 3 f0 across Lm
+  gave -41.02 dBc at tt, but pout_1v7 fell from 10.61 to 10.00 dBm at ss_hot and 2.48 GHz,
+  and pout_high rose to 14.49 dBm at ff_cold (signoff sim pout at tt, ss_hot and ff_cold,
+  extracted core). The trap leaves only Lx from the drain to ground at
+  2 f0. With the trap alone the loss at ss_hot was the same (10.06 dBm at 2.48 GHz).
+- The tank at 3 f0 across Lm alone, with Cm kept, took the third harmonic below -42.8 dBc
+  and cost 0.04 dB at ss_hot, but the second harmonic reached -28.54 dBc at 2.48 GHz.
+- A trap at 3 f0 in place of Cm took the third harmonic below -49 dBc and raised the second
+  to -22.33 dBc.
+
+The last two, and the single-trap run at ss_hot, came from signoff's own pout deck of that
+corner run by hand with the network changed (extracted core).
+
+The network now keeps Cm at nm, opens the series arm at 3 f0 with 0.22 pF across a 2.13 nH
+Lm, and shorts RFOUT at 2 f0 with 0.11 pF and 9.45 nH to die ground. At 2 f0 the drain then
+sees the series network into Cm, which is capacitive, instead of an inductor to ground. The
+series arm reads as 2.4 nH at the carrier, which makes up for the 0.15 pF that the trap adds
+at RFOUT. The figures below are from signoff sim, one bench and corner each, on the
+extracted core, with the drain feedback still outside the cell, which changes nothing
+that is simulated:
+
+=================  ========  ================  ===============
+Row                Corner    Before            Now
+=================  ========  ================  ===============
+harmonics          tt        -13.56 dBc        -40.62 dBc
+pout_1v7           ss_hot    10.61 dBm         10.52 dBm
+pae (1.7 V)        ss_hot    30.78 %           30.21 %
+pout_high          ff_cold   13.88 dBm         13.74 dBm
+stab_k             ff_cold   2.40              2.35
+stab_k_mismatch    ff_cold   2.12              2.00
+ring_ratio         ss_hot    0.091             0.093
+stress_lv          ff_hot    1.807 V           1.807 V
+pdc, worst of 8    tt        not run           48.49 mW
+=================  ========  ================  ===============
+
+At tt the second harmonic is -40.62 to -41.75 dBc and the third -44.04 to -46.66 dBc over
+the band. The filter is tuned with typical MIMs, so at ff_cold the larger harmonic is only
+-25.84 dBc at 1.9 V, which the row, specified at tt, does not judge. ring_ratio is now
+7 % below its limit, on VC2 after the kick at 90 ns.
 
 Thin-oxide logic held the whole supply
 --------------------------------------
@@ -374,3 +422,11 @@ Once pa_outnet became a cell included as it is, the pout bench stopped at once w
 schematic of pa_outnet has no .subckt coil" while the stab bench still ran, because the coil
 came only through [spice] include. Fix: the coil is a cell included as it is as well. The
 figures did not change (stab at ff_cold, K 2.395, before and after).
+
+With the filter in place, the two crossings nearest the Pout limits were run again (signoff
+sim of extra/crossings.toml, pout bench, extracted core). Fast transistors at -40 C and 1.9 V
+with high passives now give 13.74 to 13.85 dBm, inside the 14 dBm of the stretch row
+pout_high, which the first network missed. Slow transistors at 105 C and 1.7 V with low
+passives give 10.31 dBm against 10.29 dBm before. The filter is tuned with typical MIMs, so
+at these crossings the larger harmonic is only -25.7 and -23.8 dBc. The other crossings were
+not run again.
