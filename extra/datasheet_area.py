@@ -48,7 +48,8 @@ def instance_lines(path):
 
     lines = []
     for number, line in enumerate(text.splitlines(), 1):
-        stripped = line.strip()
+        # an end-of-line comment starts at ';', as ngspice reads it
+        stripped = line.split(";", 1)[0].strip()
         if stripped.startswith("+") and lines:
             lines[-1] = (lines[-1][0], lines[-1][1] + " " + stripped[1:])
         elif stripped and not stripped.startswith("*"):
