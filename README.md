@@ -105,14 +105,39 @@ the equations allow at 110 ohm, so the load was lowered to about 70 ohm (see doc
 | `make crossings` | runs the benches at the crossings of the ranges and with IBIAS open (extra/crossings.toml, outside CI) and prints one table |
 | `make layout-picture` | redraws doc/pa_core_layout.png from the built layout |
 | `make datasheet-runs` | runs the datasheet benches at tt on the extracted core (extra/datasheet.toml), prints their figures and the area estimate, and redraws doc/datasheet_waveforms.png |
+| `make datasheet-plots` | draws the model's curves against the transistor points (doc/datasheet_band.png, doc/datasheet_sweeps.png) from the sign-off run that `make test` leaves in build/signoff/pa and from `make datasheet-runs` |
 
-The tools needed are ngspice 45, Magic, Python 3 with numpy and pytest, GNU make, patch, the
+The tools needed are ngspice 45, Magic, Icarus Verilog, Python 3 with numpy, pytest and
+matplotlib, GNU make, patch, the
 SKY130 PDK under `$PDK_ROOT`, and the sign-off command `signoff`, which runs the benches at every
 corner and judges each figure against the specification. Only a run that ends in SIGNOFF PASS
 is signed off. While rows stay open in signoff/pending, the run ends in SIGNOFF OPEN.
 
 The IP has no clocked logic. PD drives transistor switches and inverters inside the core, so
-no reset test in Icarus and no OpenROAD flow apply.
+no reset test in Icarus and no OpenROAD flow apply. The only SystemVerilog is the behavioural
+model below.
+
+## Model
+
+model/pa_model.sv is a timed real-number model of the stage. It takes VDD, temperature,
+frequency and PD, and gives Pout, PAE, DC power and the second and third harmonics. PD
+asserted gives no carrier and the power-down current. After PD is released the carrier
+appears after the wake-up time measured on transistors. The model solves the drain and MID
+over one carrier period by harmonic balance: M1 and M2 as current tables, the capacitance of
+D and MID, and every passive at the drain (pa_outnet) through its measured response at each
+harmonic, driven by the switch-gate waveform of the driver. DC power is the output stage's
+current from that solution plus the driver and bias currents.
+
+The sign-off bench model (model/model_bench.py, a command bench of signoff/pa.toml) makes the
+parameters at each corner from block runs through signoff's header and netlist, so that pa_core
+is its extraction: DC sweeps of M1 and M2 with MID forced, an AC run of the core's capacitance,
+an AC run of pa_outnet alone, an AC run of the carrier to the switch gate, and a transient of
+the driver into the switch gate from power-down. It writes pa_model.params into the run
+folder, runs the model in Icarus at 2.405, 2.44 and 2.48 GHz at the corner's supply and at
+1.7 V, and at tt also runs pa_top on transistors at the three frequencies and prints the
+largest difference (pout_error_db). The model's own Pout at 1.7 V and PAE are judged at every
+corner by own rows, and the planted fault with M1 drawn at L 0.5 um fails the first of them.
+tests/pa_model_tb.sv checks the model against a parameter set with a hand-calculated answer.
 
 ## Ports
 
@@ -134,10 +159,11 @@ returned to the supply, and drive PD from 1.8 V behind 1 kohm with 200 ps edges.
 
 | Folder | Contents |
 |---|---|
-| cells/ | SPICE subcircuits: pa_core (the drawn core, one flat schematic), coil (lumped Q = 10 model), pa_top |
+| cells/ | SPICE subcircuits: pa_core (the drawn core, one flat schematic), pa_outnet (feed, series network, match, harmonic filter and drain feedback), coil (lumped Q = 10 model), pa_top |
+| model/ | the behavioural model, its runner, the model bench and its block decks |
 | layout/ | the Magic script that draws pa_core, the finger merge for its extraction, and the layout picture script |
 | benches/ | ngspice testbenches (func, pout, pdc, stress, stab, ring, and core for pa_core alone), the shared board fixture, and pameas.py, which measures what the benches write |
 | signoff/ | the sign-off configurations (pa and pa_core), the locked limits and the pending list |
 | extra/ | the crossings configuration, its plan, the open-IBIAS deck and the table script, and the datasheet configuration with its decks, measurement and area scripts |
 | tests/ | tests of the measurements and scripts, their inputs in tests/cases/, planted faults in tests/faults/ |
-| doc/ | the design review table, the design notes, the layout notes and the results table script |
+| doc/ | the datasheet, the design review table, the design notes, the layout notes, the results table script and the datasheet plot script |
