@@ -430,3 +430,12 @@ pout_high, which the first network missed. Slow transistors at 105 C and 1.7 V w
 passives give 10.31 dBm against 10.29 dBm before. The filter is tuned with typical MIMs, so
 at these crossings the larger harmonic is only -25.7 and -23.8 dBc. The other crossings were
 not run again.
+
+Model bench refused an ngspice note in its log
+----------------------------------------------
+
+In the first whole sign-off run with the model, the bench failed at ff_cold with "garbled
+'drain' line", because ngspice's note on gmin stepping was printed into the middle of one of
+the capacitance lines that core_ac.sp echoed into its log. Fix: the capacitance readings and
+the feed resistance are echoed into files of their own (signoff sim of the model bench at
+ff_cold, extracted core).

@@ -13,6 +13,8 @@ vm mid 0 dc 0 ac 0
 vg1 g1 0 0
 xcore vdd 0 pd ibias g3 drv d g1 mid pa_core
 
+* The readings go to their own file, because ngspice's notes on gmin stepping can land in
+* the middle of a line of the log.
 .control
 set num_threads=1
 let omega = 2*pi*2.44e9
@@ -28,7 +30,7 @@ while bias < 4.65
   ac lin 1 2.44e9 2.44e9
   let cdrain = -imag(i(vd))/omega
   let ccross = imag(i(vm))/omega
-  echo "drain $&bias $&cdrain $&ccross"
+  echo "drain $&bias $&cdrain $&ccross" >> core_caps.txt
   setplot const
   let bias = bias + 0.1
 end
@@ -42,7 +44,7 @@ while bias < 2.05
   alter vm dc = bias
   ac lin 1 2.44e9 2.44e9
   let cmid = -imag(i(vm))/omega
-  echo "mid $&bias $&cmid"
+  echo "mid $&bias $&cmid" >> core_caps.txt
   setplot const
   let bias = bias + 0.1
 end

@@ -63,6 +63,13 @@ def run_ngspice(name, folder, header, netlist):
 
 
 # READING
+def read_text(path):
+    try:
+        return Path(path).read_text()
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error.strerror}") from None
+
+
 def read_columns(path, width):
     path = Path(path)
     try:
@@ -333,8 +340,12 @@ def main(argv=None):
         temp = float(env["SIGNOFF_TEMP"])
         (folder / ".spiceinit").write_text(SPICEINIT)
 
-        logs = {name: run_ngspice(name, folder, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"])
-                for name in DECKS}
+        for name in ("core_caps.txt", "feed.txt"):
+            (folder / name).unlink(missing_ok=True)
+        for name in DECKS:
+            run_ngspice(name, folder, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"])
+        logs = {"core_ac": read_text(folder / "core_caps.txt"),
+                "network_ac": read_text(folder / "feed.txt")}
         params, drive = collect(folder, logs, vdd, temp)
         write_params(folder / "pa_model.params", params)
 

@@ -32,6 +32,6 @@ alter vg ac = 0
 alter vd dc = 0.1
 op
 let feed = 0.1/(-i(vd))
-echo "feed_ohm $&feed"
+echo "feed_ohm $&feed" > feed.txt
 .endc
 .end
