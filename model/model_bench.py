@@ -272,7 +272,12 @@ def write_params(path, params):
 
 # MODEL
 def run_model(folder, points):
-    (folder / "points.txt").write_text("".join(f"{v} {t} {f}\n" for v, t, f in points))
+    # the model prints each point as %g, so points are written and matched at 6 digits
+    def rounded(point):
+        return tuple(float(f"{value:.6g}") for value in point)
+
+    (folder / "points.txt").write_text("".join(" ".join(f"{value:.6g}" for value in point) + "\n"
+                                               for point in points))
     binary = folder.resolve() / "pa_model.vvp"
     sources = [str(ROOT / "model" / "pa_model.sv"), str(ROOT / "model" / "model_run.sv")]
     build = subprocess.run(["iverilog", "-g2012", "-o", str(binary)] + sources,
@@ -296,10 +301,10 @@ def run_model(folder, points):
         if not all(math.isfinite(value) for value in values.values()):
             raise MeasureError(f"model line holds a value that is not finite: {line}")
         results[key] = values
-    missing = [point for point in points if tuple(float(value) for value in point) not in results]
+    missing = [point for point in points if rounded(point) not in results]
     if missing:
         raise MeasureError(f"the model printed no line for {missing[0]}")
-    return results
+    return {point: results[rounded(point)] for point in points}
 
 
 def transistor_band(folder):

@@ -188,3 +188,12 @@ def test_write_params_round_trip(tmp_path, testbench):
 def test_missing_environment(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert model_bench.main([]) == 1
+
+
+def test_run_model_matches_points_that_print_shorter(tmp_path):
+    # 1.65 from a linspace is 1.6500000000000001, and the model prints it as 1.65
+    (tmp_path / "pa_model.params").write_text(KNOWN)
+    point = (float(np.linspace(1.6, 2.0, 9)[1]), 27.0, 2.44e9)
+    assert point[0] != 1.65
+    results = model_bench.run_model(tmp_path, [point])
+    assert results[point]["pout_dbm"] == pytest.approx(16.9, abs=0.5)

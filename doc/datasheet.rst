@@ -1,0 +1,236 @@
+pipcasc datasheet
+=================
+
+pipcasc is a 2.4 GHz power amplifier for the IEEE 802.15.4 transmitter of a low-power radio
+on SKY130. It takes the carrier at 0 dBm from a 50 ohm source and delivers at least 10 dBm
+into 50 ohm from 2.405 to 2.48 GHz, from one supply of 1.7 to 1.9 V, at -40 to 105 C.
+
+The output stage is a cascode: a thin-oxide nfet_01v8 switch (M1, 750 um) under a
+thick-oxide nfet_g5v0d10v5 in common gate (M2, 1600 um), which takes the drain swing. A tuned
+cascode driver (M3 under M4) switches M1 from a DC-blocked sine on one supply. The bias is on
+chip: a replica of M1 sets the switch-gate level, a mirror of the 50 uA reference biases M3,
+and switched res_high_po dividers bypassed by MIMs set the cascode gates. PD turns the stage
+off in order. The output network (pa_outnet) holds a 4.4 nH finite feed, a series network, an
+L-match to 50 ohm, a tank at 3 f0 across the match coil and a trap at 2 f0 at RFOUT. Every
+coil is a lumped model with Q = 10 outside the drawn core.
+
+Block diagram
+-------------
+
+::
+
+    VDD ─┬─ Rd ─┬── Ld ──┐              ┌── Lf ──┐
+         │     Cd        │              │        VDD, 80 pF at the foot
+         │               │ DRV          │ D
+   RFIN ─ Cin ─ Lin ─┬─┤M3   M4├─┴─ Cc ─┬─┤M1   M2├─┴─ Lx ─ C0 ─┬─ Lm ─┬─ RFOUT (50 ohm)
+                    Cp   │     VC4       │      VC2      │        Cm  ║Ct  Ctrap
+              Rsh to VB3 │          Rg to switch bias    │        │        Ltrap
+                         VSS             └── Cfb ─ Rfb ──┘        VSS      VSS
+        ╰──────────────── pa_core (drawn) ───────────────────╯╰──── pa_outnet ────╯
+
+Ct is the 0.22 pF across Lm that opens the series arm at 3 f0. Ctrap (0.11 pF) and Ltrap
+(9.45 nH) short RFOUT at 2 f0. The feedback Rfb and Cfb (3 kohm, 2 pF) is part of pa_outnet.
+
+Ports
+-----
+
+====== ========= ================================= ===========================================
+Port   Direction Level                             Function
+====== ========= ================================= ===========================================
+RFIN   input     0 dBm available from 50 ohm       carrier, 2.405 to 2.48 GHz
+RFOUT  output    at least 10 dBm into 50 ohm       to the antenna or balun
+VDD    supply    1.7 to 1.9 V                      both stages and the bias
+VSS    ground    0 V                               substrate and return
+PD     input     1.8 V CMOS, high is power-down    turns both stages and the bias currents off
+IBIAS  input     50 uA into the pin                reference of the driver mirror
+====== ========= ================================= ===========================================
+
+Electrical characteristics
+--------------------------
+
+Printed by doc/datasheet_table.py from build/signoff/pa/spec/values.csv of the CI run of commit 6401b89 (make test on a clean clone).
+
+====================================================  =========  =========  =========  =====  ====================
+Parameter                                             Min        Typ        Max        Unit   Source
+====================================================  =========  =========  =========  =====  ====================
+Pout, VDD 1.7 V, 2.405 to 2.48 GHz                    10.52      11.78      12.46      dBm    extracted core
+Pout, VDD 1.9 V, lowest over the band                 12.23      13.15      13.7       dBm    extracted core
+Pout, VDD 1.9 V, highest over the band                12.44      13.27      13.74      dBm    extracted core
+PAE, VDD 1.7 V                                        30.21      34.7       37.35      %      extracted core
+PAE, VDD 1.9 V                                        32.27      35.05      37.15      %      extracted core
+Pout at 2.44 GHz after PD release, corner supply      10.67      12.59      13.73      dBm    extracted core
+Second and third harmonics                            -40.62     -40.62     -40.62     dBc    extracted core
+DC power, 1.8 V, 2.44 GHz (8 samples)                 47.73      48.16      48.49      mW     extracted core
+Supply current without drive (8 samples)              2.837      2.998      3.093      mA     extracted core
+Supply current in power-down                          4.877      5.822      7.112      uA     extracted core
+Rollett K, 1 to 10 GHz, quiescent                     2.352      3.779      4.843             extracted core
+B1, 1 to 10 GHz, quiescent                            0.07421    0.0767     0.07955           extracted core
+Rollett K at ff_cold (8 samples)                      1.99                  2.878             extracted core
+Largest voltage on a 1.8 V device, ff_hot             1.807                 1.807      V      extracted core
+Largest drain to source on a 5 V device, ff_hot       2.443                 2.443      V      extracted core
+Largest gate voltage on a 5 V device, ff_hot          1.938                 1.938      V      extracted core
+Ringing left 20 ns after a kick                       0.02588    0.05862    0.09308           extracted core
+Model Pout, VDD 1.7 V, over the band                  11.24      12.36      12.9       dBm    model
+Model PAE                                             36         40.45      42.79      %      model
+Model Pout against the extracted netlist, tt          0.4452     0.4452     0.4452     dB     model
+====================================================  =========  =========  =========  =====  ====================
+
+Plots
+-----
+
+.. figure:: datasheet_band.png
+
+   Pout and PAE at 1.7 V against frequency at each corner. Lines are the model with the
+   parameters of that corner, points are the extracted core (pout bench).
+
+.. figure:: datasheet_sweeps.png
+
+   Pout and PAE at 2.44 GHz against supply (27 C) and temperature (1.8 V), typical
+   transistors. Lines are the model with the parameters of tt, points are the extracted core
+   (pout bench at 1.7 and 1.9 V, and the band bench of extra/datasheet.toml at -40, 27 and
+   105 C).
+
+.. figure:: datasheet_waveforms.png
+
+   Drain, MID and switch gate at tt, 1.8 V and 2.44 GHz over three cycles (budget bench of
+   extra/datasheet.toml, extracted core).
+
+.. figure:: pa_core_layout.png
+
+   The drawn core, 779 x 331 um (layout/pa_core.tcl).
+
+Loss budget
+-----------
+
+The budget comes from one transient of pa_top at tt, 1.8 V and 2.44 GHz, settled, on the
+extracted core (``make datasheet-runs``, budget bench of extra/datasheet.toml). The switch
+pair is measured as the power into the core's D pin, split by the switch gate against the
+threshold of one M1 finger (0.708 V). The coil losses are each coil's current through its
+series resistance.
+
+=============================================== ========
+Item                                            mW
+=============================================== ========
+DC power from the supply                        48.06
+Output power at the carrier                     18.13
+Switch pair, gate above threshold (conduction)  1.55
+Switch pair, gate below threshold (switching)   13.97
+Feed coil Lf                                    6.14
+Series coil Lx                                  0.85
+Match coil Lm                                   1.56
+Driver coil Ld                                  0.93
+Driver, rest of its branch                      3.09
+Bias and reference                              0.76
+Drain-to-gate feedback                          0.70
+Supply damping and bond resistors               0.22
+Not assigned (MIM loss, trap, harmonics)        0.17
+=============================================== ========
+
+PAE is (18.13 - 1) / 48.06 = 35.7 %, as the run measures it. The switching loss dominates.
+The drain is at 2.92 V when the switch turns on, and the charge on the drain and MID
+capacitance is dumped into M1. Half C V^2 f gives 8.9 mW with the capacitance above the
+drain peak (0.85 pF) and 14.9 mW with the effective capacitance over the whole off interval
+(1.43 pF, which holds the turn-off tail of the channel current). Conduction itself costs
+only 1.5 mW, so a larger M1 would not help.
+
+The model's own split differs. Its PDC at tt and 2.44 GHz is 45.6 mW against 48.1 mW on
+transistors, because the quasi-static tables of M1 and M2 carry no charge in their channels
+and so miss part of the switching loss (model bench at tt, signoff sim).
+
+Input match
+-----------
+
+The return loss at RFIN is 10.8 to 10.9 dB over the band at the quiescent point (s11 bench of
+extra/datasheet.toml, sp analysis, extracted core). Under drive at 2.44 GHz the input
+impedance is 65.5 - j26.5 ohm, 11.7 dB of return loss (budget bench, fundamental of the
+voltage and current at RFIN).
+
+Area
+----
+
+The drawn core is 779 x 331 um, 0.258 mm2. The MIMs outside the core (23 units in pa_top and
+pa_outnet) take 0.174 mm2 with 2 um around each plate. The six coils, drawn as square
+top-metal spirals for Q = 10 sized by the modified Wheeler formula with 30 um of clearance
+(outer sides 132 to 243 um), take about 0.346 mm2. The whole IP is about 0.78 mm2 before
+pads and routing (extra/datasheet_area.py, an estimate from the netlists).
+
+Changes from the 0.13 um original
+---------------------------------
+
+The original is the single-ended cascode class-E amplifier of Design of a Power Amplifier for
+a ZigBee Transceiver (F. B. R. Costa, Universidade de Brasília, 2017), chapters 5.3 and 6.2.
+At 1.8 V, 2.4 GHz and -5 dBm of input it gave 16.43 dBm at 51.5 % PAE in simulation, with
+spiral coils of Q about 10 and an S11 of -21.8 dB (its section 6.2.5).
+
+- Switch and cascode. The original uses the cascode to keep the gate-to-drain voltage below
+  oxide breakdown (its section 4.2). Here the switch is a thin-oxide nfet_01v8 and the
+  common-gate device a thick-oxide nfet_g5v0d10v5, which takes the swing, because
+  the 1.8 V device must hold no more than 1.95 V across any pair of its terminals at 1.9 V,
+  fast and hot. The stress bench reads 1.81 V on the worst 1.8 V device and 2.44 V drain to
+  source on M2 (extracted core, signoff sim at ff_hot).
+- Driver. The original switches the stage with a class-B driver on its own 1.2 V supply with
+  a 400 mV bias (its section 5.3). Here a tuned cascode of nfet_01v8 under g5v0d10v5 runs
+  from the one supply of the IP, because its drain rides about 1 V above VDD. Its 5.1 nH tank
+  is tuned between the passive corners.
+- Bias and power-down on chip. The switch gate has its own replica bias, the driver a mirror
+  of IBIAS, and the cascode gates switched dividers. PD releases them in order (biases, then
+  the output cascode gate) so that no device is overstressed on either edge. Wake-up takes
+  43 to 86 ns over the corners (func bench).
+- Single-ended output, 0 dBm of drive and a 10 dBm target. The differential version with a
+  balun is left for later.
+- Hard switching in place of zero-voltage class E. The table below sets the first cut,
+  corrected, against the final values. The first cut follows the class-E equations at 110 ohm
+  with phi = -32.48 degrees. With the widths that the current needs, the drain capacitance is
+  1.4 pF effective (0.85 pF with the switch fully off) against the 0.63 pF that 0.685 /
+  (omega R) allows at the 71 ohm series load the final drain sees. Zero-voltage switching with
+  1.43 pF would need 31 ohm, which gives 53 mW by 0.5768 VDD^2 / R at 1.7 V (choke feed) or
+  126 mW by 1.365 VDD^2 / R (finite feed), beyond the 90 mW limit on DC power (budget bench,
+  extracted core). The drain peaks at 3.33 V at tt and 1.8 V, 1.85 VDD, not 3.56 VDD.
+
+====================== ================================== ====================================
+Item                   First cut at 110 ohm, corrected    Final
+====================== ================================== ====================================
+Drain load             110 ohm (L-match 3.57 nH, 650 fF)  about 70 ohm series load (L-match
+                                                          0.67 pF, 2.13 nH with a 3 f0 tank)
+M1, M2                 360 um, 812 um (M2 at most 218 um  750 um, 1600 um
+                       within 109 fF)
+Feed                   36 nH RF choke, 0.49 V of drop     Lf 4.4 nH finite feed
+Shunt capacitance      109 fF (choke), 406 fF (finite     0.85 to 1.43 pF, from the devices
+                       feed)
+Drain waveform         class E, peak 3.56 VDD             hard-switched, 0.17 to 3.33 V at tt
+Pout at ss_hot, 1.7 V  about 6 dBm (estimate)             10.52 dBm (CI run of 6401b89)
+====================== ================================== ====================================
+
+The first-cut column is the plan's RFC class-E sizing with the corrections that the design
+review found: M2 limited by the 109 fF budget and the choke drop counted in full, so about
+6 dBm rather than the 9.2 dBm first quoted.
+
+Model
+-----
+
+model/pa_model.sv gives Pout, PAE, DC power and harmonics against VDD, temperature and
+frequency, and follows PD with the measured wake-up. Its parameters come from block runs at
+each corner (README, Model). In the CI run of commit 6401b89 it compares with the extracted
+core as below. At tt the comparison is at the corner's 1.8 V and 2.405, 2.44 and 2.48 GHz
+(model_pout, 0.45 dB against the limit of 1 dB). The other columns compare the model's own
+row at 1.7 V with pout_1v7 and pae on transistors.
+
+=========  ===================  ======================  ================  ==================
+Corner     Pout 1.7 V, model    Pout 1.7 V, extracted   PAE, model        PAE, extracted
+=========  ===================  ======================  ================  ==================
+tt         12.36 dBm            11.78 dBm               40.5 %            34.7 %
+ss_hot     11.24 dBm            10.52 dBm               36.0 %            30.2 %
+ss_cold    12.54 dBm            12.16 dBm               41.0 %            35.3 %
+ff_hot     11.87 dBm            10.94 dBm               38.5 %            31.8 %
+ff_cold    12.90 dBm            12.46 dBm               42.8 %            37.1 %
+=========  ===================  ======================  ================  ==================
+
+The model reads 0.4 to 0.9 dB high and its PAE 5 to 7 points high. Its tables of M1 and M2
+are quasi-static, so the charge in M2's channel and the turn-off tail of M1 are missing from
+the switching loss, and the model draws about 2.5 mW less DC power than the transistors. At
+ff_hot and ff_cold the 1.7 V figures are extrapolated from block runs at 1.9 V (the switch-gate
+waveform and the bias currents), which adds to the error at ff_hot. The die ground bond of
+the benches (0.2 nH) is not in the model. The planted fault with M1 drawn at L 0.5 um takes
+the model's Pout at 1.7 V to -7.3 dBm at ss_hot, against -7.4 dBm on transistors (signoff sim
+of a faulted copy, model and pout benches, before the harmonic filter went in). In the CI run
+of 6401b89 the fault gives -7.40 dBm at ss_hot, and all five corners miss the row.

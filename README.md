@@ -14,15 +14,17 @@ and every resistor and capacitor is the PDK's (res_high_po, cap_mim_m3_1).
   VDD ─┬─ Rd ─┬── Ld ──┐             ┌── Lf ──┐
        │     Cd        │             │        VDD, 80 pF at the foot
        │               │ DRV         │ D
- RFIN ─ Cin ─ Lin ─┬─┤M3   M4├─┴─ Cc ─┬─┤M1   M2├─┴─ Lx ─ C0 ─┬─ Lm ─ RFOUT (50 ohm)
-                  Cp   │     VC4       │      VC2      │        Cm
-            Rsh to VB3 │          Rg to switch bias    │        │
-                       VSS             └── Cfb ─ Rfb ──┘        VSS
+ RFIN ─ Cin ─ Lin ─┬─┤M3   M4├─┴─ Cc ─┬─┤M1   M2├─┴─ Lx ─ C0 ─┬─ Lm ─┬─ RFOUT (50 ohm)
+                  Cp   │     VC4       │      VC2      │        Cm  ║Ct  Ctrap
+            Rsh to VB3 │          Rg to switch bias    │        │        Ltrap
+                       VSS             └── Cfb ─ Rfb ──┘        VSS      VSS
       ╰──────────────── pa_core (drawn): M1 to M4, Cc, Rsh, Rg and the bias ───────╯
   bias in pa_core: supply RC filter, logic supply, PD buffer and release delays, switched
            cascode dividers (VC2, VC4), replica switch bias, IBIAS mirror for M3
-  outside pa_core: coils, Cin, Cp, Cd, C0, Cm, the 3 kohm drain-to-gate feedback, the
-           supply decoupling and 2.4 ohm + 200 pF of damping for the bond-wire resonance
+  pa_outnet: Lf, Lx, C0, the L-match Cm and Lm with the 3 f0 tank Ct, the 2 f0 trap Ctrap
+           and Ltrap, and the 3 kohm drain-to-gate feedback
+  rest of pa_top: Lin, Ld, Cin, Cp, Cd, the supply decoupling and 2.4 ohm + 200 pF of
+           damping for the bond-wire resonance
 ```
 
 ## Layout
@@ -167,3 +169,12 @@ returned to the supply, and drive PD from 1.8 V behind 1 kohm with 200 ps edges.
 | extra/ | the crossings configuration, its plan, the open-IBIAS deck and the table script, and the datasheet configuration with its decks, measurement and area scripts |
 | tests/ | tests of the measurements and scripts, their inputs in tests/cases/, planted faults in tests/faults/ |
 | doc/ | the datasheet, the design review table, the design notes, the layout notes, the results table script and the datasheet plot script |
+
+## Sign-off
+
+The last clean-clone CI run (commit 6401b89, 11 min 51 s) ended SIGNOFF PASS on signoff/pa.toml
+and signoff/pa_core.toml, with 151 items passed and none failed. The datasheet is
+doc/datasheet.rst. The release check has not been run yet, so it stays in signoff/pending.
+
+    bash .ci/run
+    signoff run signoff/pa.toml --release && signoff run signoff/pa_core.toml --release
