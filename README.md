@@ -93,7 +93,7 @@ The thinnest margins are pout_1v7 at ss_hot (0.52 dB), the own row ring_ratio at
 0.55 dB lower and K about 0.3 higher than the extraction finger by finger (see
 doc/notes.rst). The crossings of the ranges and the runs with IBIAS open, also on the
 extracted core, are recorded in doc/notes.rst. At slow transistors with low passives
-pout_1v7 comes to 10.29 dBm.
+pout_1v7 comes to 10.31 dBm with the harmonic filter (10.29 dBm before it).
 
 The stage does not reach the ideal class-E drain peak of 3.56 VDD. The drain peaks at about
 1.7 VDD, because the cascode's output capacitance near 0 V is several times the 406 fF that
