@@ -96,14 +96,18 @@ def is_number(text):
     return True
 
 
-def read_table(path):
-    path = Path(path)
+def read_text(path):
     try:
-        text = path.read_text()
+        return Path(path).read_text()
     except OSError as error:
         raise MeasureError(f"cannot read {path}: {error.strerror}") from None
     except UnicodeDecodeError:
         raise MeasureError(f"{path} is not a text file") from None
+
+
+def read_table(path):
+    path = Path(path)
+    text = read_text(path)
 
     records = [(number, line.split()) for number, line in enumerate(text.splitlines(), 1)
                if line.strip()]
@@ -318,10 +322,7 @@ def powerdown_current(trace, freq, release):
 # STRESS
 def read_devices(path):
     path = Path(path)
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise MeasureError(f"cannot read {path}: {error.strerror}") from None
+    text = read_text(path)
 
     devices = []
     for number, line in enumerate(text.splitlines(), 1):
@@ -641,16 +642,20 @@ def run_folder(args):
     return folder
 
 
-def main(argv=None):
-    args = parse_args(argv)
+def run_bench(prog, measures, args):
+    """Measure args.bench in its run folder and print its figures; 1 on any measurement error."""
     try:
         folder = run_folder(args)
-        lines = [format_figure(name, value) for name, value in MEASURES[args.bench](args, folder)]
+        lines = [format_figure(name, value) for name, value in measures[args.bench](args, folder)]
     except MeasureError as error:
-        note(f"pameas {args.bench}: error: {error}")
+        note(f"{prog} {args.bench}: error: {error}")
         return 1
     print("\n".join(lines))
     return 0
+
+
+def main(argv=None):
+    return run_bench("pameas", MEASURES, parse_args(argv))
 
 
 if __name__ == "__main__":

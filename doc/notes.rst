@@ -431,6 +431,16 @@ passives give 10.31 dBm against 10.29 dBm before. The filter is tuned with typic
 at these crossings the larger harmonic is only -25.7 and -23.8 dBc. The other crossings were
 not run again.
 
+Area estimate dropped parts with end-of-line comments
+-----------------------------------------------------
+
+Once the filter went into pa_outnet, the area estimate (extra/datasheet_area.py on
+cells/pa_top.spice and cells/pa_outnet.spice, drawn core 779 x 331 um) still gave 0.642 mm2,
+with 20 MIMs and no coil Lm or trap coil. Cause: those lines end in a ';' comment, and the
+script took the last word of each line as the model name, so it read a word of the comment
+and passed the part over. Fix: the script strips a ';' comment as ngspice does, and its test
+case carries one. The estimate is now 0.778 mm2, with 23 MIMs and every coil.
+
 Model bench refused an ngspice note in its log
 ----------------------------------------------
 

@@ -5,6 +5,9 @@ import re
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import pameas  # noqa: E402  (the bench measurements' number checks)
+
 # ASSUMPTIONS
 # Every MIM outside the core is drawn as listed, with 2 um around it for the capm spacing
 # (0.84 um) and the metal3 plate's enclosure.
@@ -152,21 +155,11 @@ def estimate(paths, core_width, core_height):
     return figures
 
 
-def positive(text):
-    try:
-        value = float(text)
-    except ValueError:
-        raise argparse.ArgumentTypeError(f"'{text}' is not a number") from None
-    if not (math.isfinite(value) and value > 0):
-        raise argparse.ArgumentTypeError(f"'{text}' must be a positive number")
-    return value
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="datasheet_area.py",
                                      description="Estimate the area of the whole IP.")
     parser.add_argument("netlists", nargs="+", type=Path)
-    parser.add_argument("--core-um", nargs=2, type=positive, required=True,
+    parser.add_argument("--core-um", nargs=2, type=pameas.positive_float, required=True,
                         metavar=("WIDTH", "HEIGHT"), help="drawn core, um")
     args = parser.parse_args(argv)
     try:

@@ -1,24 +1,15 @@
 #!/usr/bin/env python3
 import argparse
-import importlib.util
 import math
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+import pameas  # noqa: E402  (its readers, fitting and figure format serve here too)
 
-
-def load_pameas():
-    spec = importlib.util.spec_from_file_location("pameas", ROOT / "benches" / "pameas.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-pameas = load_pameas()
 MeasureError = pameas.MeasureError
 note = pameas.note
 
@@ -58,10 +49,7 @@ LOAD_COLUMNS = ("frequency", "v(load_d)", "i(vload_drive)", "i(l.xload.xlf.l1)")
 # READING
 def read_elements(path):
     path = Path(path)
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise MeasureError(f"cannot read {path}: {error.strerror}") from None
+    text = pameas.read_text(path)
 
     values = {}
     for number, line in enumerate(text.splitlines(), 1):
@@ -421,21 +409,7 @@ def parse_args(argv):
 
 
 def main(argv=None):
-    args = parse_args(argv)
-    try:
-        folder = args.dir or os.environ.get("SIGNOFF_DIR")
-        if not folder:
-            raise MeasureError("no run folder: set SIGNOFF_DIR or pass --dir")
-        folder = Path(folder)
-        if not folder.is_dir():
-            raise MeasureError(f"run folder {folder} does not exist")
-        lines = [pameas.format_figure(name, value)
-                 for name, value in MEASURES[args.bench](args, folder)]
-    except MeasureError as error:
-        note(f"datasheet_meas {args.bench}: error: {error}")
-        return 1
-    print("\n".join(lines))
-    return 0
+    return pameas.run_bench("datasheet_meas", MEASURES, parse_args(argv))
 
 
 if __name__ == "__main__":

@@ -63,19 +63,9 @@ def run_ngspice(name, folder, header, netlist):
 
 
 # READING
-def read_text(path):
-    try:
-        return Path(path).read_text()
-    except OSError as error:
-        raise MeasureError(f"cannot read {path}: {error.strerror}") from None
-
-
 def read_columns(path, width):
     path = Path(path)
-    try:
-        lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    except OSError as error:
-        raise MeasureError(f"cannot read {path}: {error.strerror}") from None
+    lines = [line.split() for line in pameas.read_text(path).splitlines() if line.strip()]
     if not lines:
         raise MeasureError(f"{path.name} is empty")
     rows = []
@@ -349,8 +339,8 @@ def main(argv=None):
             (folder / name).unlink(missing_ok=True)
         for name in DECKS:
             run_ngspice(name, folder, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"])
-        logs = {"core_ac": read_text(folder / "core_caps.txt"),
-                "network_ac": read_text(folder / "feed.txt")}
+        logs = {"core_ac": pameas.read_text(folder / "core_caps.txt"),
+                "network_ac": pameas.read_text(folder / "feed.txt")}
         params, drive = collect(folder, logs, vdd, temp)
         write_params(folder / "pa_model.params", params)
 

@@ -1,17 +1,13 @@
-import importlib.util
 import subprocess
 import sys
-from pathlib import Path
 
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
-SCRIPT = ROOT / "extra" / "datasheet_area.py"
-CASES = Path(__file__).resolve().parent / "cases"
+from runfiles import CASES, ROOT, load_script
 
-spec = importlib.util.spec_from_file_location("datasheet_area", SCRIPT)
-area = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(area)
+SCRIPT = ROOT / "extra/datasheet_area.py"
+
+area = load_script("extra/datasheet_area.py", "datasheet_area")
 
 
 def run_script(*argv):

@@ -1,20 +1,16 @@
-import importlib.util
 import math
 import shutil
 import subprocess
 import sys
-from pathlib import Path
 
 import numpy as np
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
-SCRIPT = ROOT / "extra" / "datasheet_meas.py"
-CASES = Path(__file__).resolve().parent / "cases"
+from runfiles import CASES, ROOT, load_script, write_dat
 
-spec = importlib.util.spec_from_file_location("datasheet_meas", SCRIPT)
-meas = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(meas)
+SCRIPT = ROOT / "extra/datasheet_meas.py"
+
+meas = load_script("extra/datasheet_meas.py", "datasheet_meas")
 
 CARRIER = 2.44e9
 PERIOD = 1 / CARRIER
@@ -27,22 +23,6 @@ def uniform_time(cycles, steps=400):
 
 def phasor(time, amplitude):
     return np.real(amplitude * np.exp(2j * np.pi * CARRIER * time))
-
-
-def write_dat(path, columns):
-    names = []
-    data = []
-    for name, values in columns.items():
-        values = np.asarray(values)
-        if np.iscomplexobj(values):
-            names += [name, name]
-            data += [values.real, values.imag]
-        else:
-            names.append(name)
-            data.append(values)
-    with open(path, "w") as handle:
-        handle.write(" " + " ".join(names) + "\n")
-        np.savetxt(handle, np.column_stack(data), fmt="%.12e")
 
 
 def switched_drain(time, low=0.3, high=2.5, bump=1.0, capacitance=1e-12, r_on=1e3):

@@ -1,22 +1,18 @@
-import importlib.util
 import math
 import os
 import re
 import shutil
 import subprocess
 import sys
-from pathlib import Path
 
 import numpy as np
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
-SCRIPT = ROOT / "benches" / "pameas.py"
-CASES = Path(__file__).resolve().parent / "cases"
+from runfiles import CASES, ROOT, load_script, write_dat
 
-spec = importlib.util.spec_from_file_location("pameas", SCRIPT)
-pameas = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(pameas)
+SCRIPT = ROOT / "benches/pameas.py"
+
+pameas = load_script("benches/pameas.py", "pameas")
 
 CARRIER = 2.44e9
 BAND = (2.405e9, 2.44e9, 2.48e9)
@@ -58,23 +54,6 @@ def standard_run(time, rfout, vsup=1.8, isup=-0.02, ipin=1e-5):
 
 def pulse(time, center, height, width=0.2e-9):
     return height * np.exp(-(((time - center) / width) ** 2))
-
-
-def write_dat(path, columns):
-    names = []
-    data = []
-    for name, values in columns.items():
-        values = np.asarray(values)
-        if np.iscomplexobj(values):
-            names += [name, name]
-            data += [values.real, values.imag]
-        else:
-            names.append(name)
-            data.append(values)
-    with open(path, "w") as handle:
-        handle.write(" " + " ".join(f"{name:<16}" for name in names) + "\n")
-        np.savetxt(handle, np.column_stack(data), fmt="%.10e")
-    return path
 
 
 # RUNNING
