@@ -51,7 +51,8 @@ fix that is now in the circuit or the benches, and the test or run that covers i
      - PD acts in order: VC4 first, then the biases, then VC2 through about 10 ns. Release is
        the reverse, with VC4 held until a delayed edge.
      - stress bench, which releases, asserts and releases PD with the carrier present. The
-       open IBIAS case is not run yet and is listed as pending.
+       open IBIAS case was run at ff, 105 C and ss, -40 C (make crossings, ibias_open
+       bench, extracted core; design notes, IBIAS open): nothing is overstressed.
    * - 6
      - serious
      - ff_hot: the Lf carrier current returned through a damped decoupling, putting 0.18 V of
@@ -72,7 +73,8 @@ fix that is now in the circuit or the benches, and the test or run that covers i
        its margin, so it escaped.
      - Planted faults changed to: inverted PD on the cascode-gate pull-downs, M1 drawn at
        L 0.5 um, a missing strap in the layout.
-     - fault inverted_cascode_pulldown (carrier_tt); the other two are pending
+     - faults inverted_cascode_pulldown (carrier_tt) and m1_length (model_pout_1v7) of
+       signoff/pa.toml, missing_mid_strap (lvs) of signoff/pa_core.toml
    * - 9
      - serious
      - ss_hot, 1.7 V: the budget used the RFC switch loss and left out the Lf carrier loss, so
@@ -82,8 +84,8 @@ fix that is now in the circuit or the benches, and the test or run that covers i
    * - 10
      - minor
      - The RFC first-cut column overstated the first cut by about 3 dB.
-     - Corrected. The datasheet will quote the corrected first cut.
-     - datasheet (pending)
+     - Corrected. The datasheet quotes the corrected first cut.
+     - datasheet, first-cut column at 110 ohm
    * - 11
      - minor
      - The settle test compared windows only 4.1 ns apart and passed with 0.21 dB to come.
@@ -145,8 +147,8 @@ with one operating point simulated (the replica, M1 and the mirror diode at ff, 
        simulated.
      - Each circuit fault patches cells/pa_core.spice and layout/pa_core.tcl alike and
        rebuilds the layout and its extraction.
-     - faults check of signoff/pa.toml (inverted_cascode_pulldown); the M1 length fault
-       waits for the model and is pending
+     - faults check of signoff/pa.toml (inverted_cascode_pulldown, and m1_length, which
+       patches the schematic and the layout script alike)
    * - 17
      - serious
      - Extracted finger by finger, pa_core has about ten times the schematic's MOS

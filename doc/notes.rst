@@ -356,7 +356,8 @@ ss, 105 C, 1.7 V, low RC   10.29            30.3     5.75     0.040       not ru
   of margin against 0.61 dB at ss_hot. The strap resistance (0.04 dB at ss_hot) leaves it
   met.
 - Fast transistors at -40 C and 1.9 V with high passives give 14.05 to 14.09 dBm, above the
-  14 dBm of the stretch row pout_high. It is listed as open in signoff/pending.
+  14 dBm of the stretch row pout_high. It stayed open in signoff/pending until the
+  harmonic filter (see the crossings rerun below).
 - stress_hv_ds stays below 2.7 V and stress_hv_g below 1.99 V. pd_current stays between 5.4
   and 6.4 uA, and wake_ns between 52 and 70 ns.
 
