@@ -41,64 +41,6 @@ on signoff's extraction of this layout, with each device's fingers merged back i
 instance by layout/merge_fingers.py (the design notes compare it with the extraction finger
 by finger). The coils and the passives outside the core are judged on the schematic.
 
-## Results
-
-All figures below come from one `make test` of commit 6401b89 on a clean clone (CI, 11 min
-51 s of wall time on 8 cores). Rows named model_ are figures of the behavioural model, whose parameters come from block runs
-on the extracted core, so their x names that netlist and not a transistor run. Every measured row was simulated on the extracted core (x):
-signoff's extraction of the drawn pa_core with each device's fingers merged back, which the
-run's values.csv lists as the configured netlist, with the coils and the passives of pa_top
-from the schematic. The table was printed by doc/results_table.py from that run's
-build/signoff/pa/spec/values.csv. Where a row has mismatch samples, the worst of its eight
-samples is shown. The verdicts are signoff's own, and the rows still open are listed in
-signoff/pending.
-
-| Row | Limit | Unit | tt | ss_hot | ss_cold | ff_hot | ff_cold |
-|---|---|---|---|---|---|---|---|
-| carrier_tt | >= 10 | dBm | 12.59 x |  |  |  |  |
-| carrier | >= 10 | dBm | 12.59 x | 10.67 x | 12.23 x | 12.52 x | 13.73 x |
-| pout_1v7 (vdd=1.7) | >= 10 | dBm | 11.78 x | 10.52 x | 12.16 x | 10.94 x | 12.46 x |
-| pae (vdd=1.7) | >= 25 | % | 34.7 x | 30.21 x | 35.66 x | 31.78 x | 37.35 x |
-| pae (vdd=1.9) | >= 25 | % | 35.05 x | 32.27 x | 35.31 x | 33.27 x | 37.15 x |
-| pout_low (vdd=1.7) | >= 10 (stretch) | dBm | 11.78 x | 10.52 x | 12.16 x | 10.94 x | 12.46 x |
-| pout_low (vdd=1.9) | >= 10 (stretch) | dBm | 13.15 x | 12.23 x | 13.5 x | 12.45 x | 13.7 x |
-| pout_high (vdd=1.7) | <= 14 (stretch) | dBm | 11.88 x | 10.75 x | 12.27 x | 11 x | 12.49 x |
-| pout_high (vdd=1.9) | <= 14 (stretch) | dBm | 13.27 x | 12.44 x | 13.61 x | 12.54 x | 13.74 x |
-| harmonics | <= -30 (stretch) | dBc | -40.62 x |  |  |  |  |
-| pdc | <= 90 | mW | 48.49 x |  |  |  |  |
-| stress_lv | <= 1.95 | V |  |  |  | 1.807 x |  |
-| stress_hv_ds | <= 10.5 | V |  |  |  | 2.443 x |  |
-| stress_hv_g | <= 5.5 | V |  |  |  | 1.938 x |  |
-| stab_k | >= 1 |  | 3.779 x | 4.843 x | 3.98 x | 3.91 x | 2.352 x |
-| stab_b1 | >= 0 |  | 0.0767 x | 0.07458 x | 0.07421 x | 0.07955 x | 0.07949 x |
-| model_pout | <= 1 | dB | 0.4452 x |  |  |  |  |
-| ring_ratio | <= 0.1 |  | 0.05862 x | 0.09308 x | 0.07995 x | 0.03532 x | 0.02588 x |
-| idle_ma | <= 8 | mA | 3.093 x |  |  |  |  |
-| stab_k_mismatch | >= 1 |  |  |  |  |  | 1.99 x |
-| pd_current | <= 10 | uA | 5.822 x | 4.877 x | 5.157 x | 6.86 x | 7.112 x |
-| model_pout_1v7 | >= 10 | dBm | 12.36 x | 11.24 x | 12.54 x | 11.87 x | 12.9 x |
-| model_pae | >= 25 | % | 40.45 x | 36 x | 41.03 x | 38.47 x | 42.79 x |
-
-The goal pout_spread_db (highest less lowest Pout) came to 3.28 dB against 4 dB in the same
-run. The same run also printed these figures, which no row judges:
-
-| Figure | tt | ss_hot | ss_cold | ff_hot | ff_cold |
-|---|---|---|---|---|---|
-| wake_ns, PD release to within 1 dB of the final Pout (func) | 59.8 | 83.6 | 85.2 | 44.7 | 43.0 |
-| pdc_mw at 2.44 GHz after wake-up (func) | 48.1 | 34.6 | 43.4 | 49.8 | 59.4 |
-| drain_peak_v over both band edges and PD edges (stress) | | | | 3.47 | |
-
-The thinnest margins are pout_1v7 at ss_hot (0.52 dB), the own row ring_ratio at ss_hot
-(0.093 against 0.1) and stress_lv at ff_hot (0.14 V). The merged netlist reads Pout 0.3 to
-0.55 dB lower and K about 0.3 higher than the extraction finger by finger (see
-doc/notes.rst). The crossings of the ranges and the runs with IBIAS open, also on the
-extracted core, are recorded in doc/notes.rst. At slow transistors with low passives
-pout_1v7 comes to 10.31 dBm with the harmonic filter (10.29 dBm before it).
-
-The stage does not reach the ideal class-E drain peak of 3.56 VDD. The drain peaks at about
-1.7 VDD, because the cascode's output capacitance near 0 V is several times the 406 fF that
-the equations allow at 110 ohm, so the load was lowered to about 70 ohm (see doc/notes.rst).
-
 ## Use
 
 | Command | What it does |
@@ -173,11 +115,73 @@ returned to the supply, and drive PD from 1.8 V behind 1 kohm with 200 ps edges.
 | tests/ | tests of the measurements and scripts, their inputs in tests/cases/, planted faults in tests/faults/ |
 | doc/ | the datasheet, the design review table, the design notes, the layout notes, the results table script and the datasheet plot script |
 
-## Sign-off
+## Results and sign-off
 
-The last clean-clone CI run (commit 6401b89, 11 min 51 s) ended SIGNOFF PASS on signoff/pa.toml
-and signoff/pa_core.toml, with 151 items passed and none failed. The datasheet is
-doc/datasheet.rst. The release check has not been run yet, so it stays in signoff/pending.
+All figures below come from one `make test` of commit 6401b89 on a clean clone (CI, 11 min
+51 s of wall time on 8 cores). Rows named model_ are figures of the behavioural model, whose parameters come from block runs
+on the extracted core, so their x names that netlist and not a transistor run. Every measured row was simulated on the extracted core (x):
+signoff's extraction of the drawn pa_core with each device's fingers merged back, which the
+run's values.csv lists as the configured netlist, with the coils and the passives of pa_top
+from the schematic. The table was printed by doc/results_table.py from that run's
+build/signoff/pa/spec/values.csv. Where a row has mismatch samples, the worst of its eight
+samples is shown. The verdicts are signoff's own. The release runs below, on the circuit
+and layout of that commit, printed the same values.csv to the last digit.
+
+| Row | Limit | Unit | tt | ss_hot | ss_cold | ff_hot | ff_cold |
+|---|---|---|---|---|---|---|---|
+| carrier_tt | >= 10 | dBm | 12.59 x |  |  |  |  |
+| carrier | >= 10 | dBm | 12.59 x | 10.67 x | 12.23 x | 12.52 x | 13.73 x |
+| pout_1v7 (vdd=1.7) | >= 10 | dBm | 11.78 x | 10.52 x | 12.16 x | 10.94 x | 12.46 x |
+| pae (vdd=1.7) | >= 25 | % | 34.7 x | 30.21 x | 35.66 x | 31.78 x | 37.35 x |
+| pae (vdd=1.9) | >= 25 | % | 35.05 x | 32.27 x | 35.31 x | 33.27 x | 37.15 x |
+| pout_low (vdd=1.7) | >= 10 (stretch) | dBm | 11.78 x | 10.52 x | 12.16 x | 10.94 x | 12.46 x |
+| pout_low (vdd=1.9) | >= 10 (stretch) | dBm | 13.15 x | 12.23 x | 13.5 x | 12.45 x | 13.7 x |
+| pout_high (vdd=1.7) | <= 14 (stretch) | dBm | 11.88 x | 10.75 x | 12.27 x | 11 x | 12.49 x |
+| pout_high (vdd=1.9) | <= 14 (stretch) | dBm | 13.27 x | 12.44 x | 13.61 x | 12.54 x | 13.74 x |
+| harmonics | <= -30 (stretch) | dBc | -40.62 x |  |  |  |  |
+| pdc | <= 90 | mW | 48.49 x |  |  |  |  |
+| stress_lv | <= 1.95 | V |  |  |  | 1.807 x |  |
+| stress_hv_ds | <= 10.5 | V |  |  |  | 2.443 x |  |
+| stress_hv_g | <= 5.5 | V |  |  |  | 1.938 x |  |
+| stab_k | >= 1 |  | 3.779 x | 4.843 x | 3.98 x | 3.91 x | 2.352 x |
+| stab_b1 | >= 0 |  | 0.0767 x | 0.07458 x | 0.07421 x | 0.07955 x | 0.07949 x |
+| model_pout | <= 1 | dB | 0.4452 x |  |  |  |  |
+| ring_ratio | <= 0.1 |  | 0.05862 x | 0.09308 x | 0.07995 x | 0.03532 x | 0.02588 x |
+| idle_ma | <= 8 | mA | 3.093 x |  |  |  |  |
+| stab_k_mismatch | >= 1 |  |  |  |  |  | 1.99 x |
+| pd_current | <= 10 | uA | 5.822 x | 4.877 x | 5.157 x | 6.86 x | 7.112 x |
+| model_pout_1v7 | >= 10 | dBm | 12.36 x | 11.24 x | 12.54 x | 11.87 x | 12.9 x |
+| model_pae | >= 25 | % | 40.45 x | 36 x | 41.03 x | 38.47 x | 42.79 x |
+
+The goal pout_spread_db (highest less lowest Pout) came to 3.23 dB against 4 dB in the same
+run. The same run also printed these figures, which no row judges:
+
+| Figure | tt | ss_hot | ss_cold | ff_hot | ff_cold |
+|---|---|---|---|---|---|
+| wake_ns, PD release to within 1 dB of the final Pout (func) | 59.8 | 83.6 | 85.2 | 44.7 | 43.0 |
+| pdc_mw at 2.44 GHz after wake-up (func) | 48.1 | 34.6 | 43.4 | 49.8 | 59.4 |
+| drain_peak_v over both band edges and PD edges (stress) | | | | 3.47 | |
+
+The thinnest margins are pout_1v7 at ss_hot (0.52 dB), the own row ring_ratio at ss_hot
+(0.093 against 0.1) and stress_lv at ff_hot (0.14 V). The merged netlist reads Pout 0.3 to
+0.55 dB lower and K about 0.3 higher than the extraction finger by finger (see
+doc/notes.rst). The crossings of the ranges and the runs with IBIAS open, also on the
+extracted core, are recorded in doc/notes.rst. At slow transistors with low passives
+pout_1v7 comes to 10.31 dBm with the harmonic filter (10.29 dBm before it).
+
+The stage does not reach the ideal class-E drain peak of 3.56 VDD. The drain peaks at 3.33 V at
+tt and 1.8 V, 1.85 VDD (datasheet, budget bench at tt, extracted core), because the cascode's
+output capacitance near 0 V is several times the 406 fF that the equations allow at 110 ohm, so
+the load was lowered to about 70 ohm (see doc/notes.rst).
+
+Every row and fault of the specification is built and met, and signoff/pending is empty.
+`signoff run signoff/pa.toml --release` and `signoff run signoff/pa_core.toml --release`,
+run on the tree of commit 21be5e1, both ended SIGNOFF PASS: pa with lock, spec (17 of 17),
+goals and faults (2 of 2), pa_core with lock, pex, lvs, drc, spec and faults (1 of 1). Not
+checked: signoff's drc notes that it runs no antenna rules, and runs density rules only on
+a finished tile, which pa_core is not (the coils and most MIMs lie outside it). The last
+clean-clone CI (commit 6401b89, 11 min 51 s) ended SIGNOFF PASS on both configurations,
+with 151 items passed and none failed. The datasheet is doc/datasheet.rst.
 
     bash .ci/run
     signoff run signoff/pa.toml --release && signoff run signoff/pa_core.toml --release
