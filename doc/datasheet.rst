@@ -141,9 +141,9 @@ Input match
 -----------
 
 The return loss at RFIN is 10.8 to 10.9 dB over the band at the quiescent point (s11 bench of
-extra/datasheet.toml, sp analysis, extracted core). Under drive at 2.44 GHz the input
+extra/datasheet.toml, sp analysis, extracted core, make datasheet-runs). Under drive at 2.44 GHz the input
 impedance is 65.5 - j26.5 ohm, 11.7 dB of return loss (budget bench, fundamental of the
-voltage and current at RFIN).
+voltage and current at RFIN, same run).
 
 Area
 ----
@@ -175,7 +175,7 @@ spiral coils of Q about 10 and an S11 of -21.8 dB (its section 6.2.5).
 - Bias and power-down on chip. The switch gate has its own replica bias, the driver a mirror
   of IBIAS, and the cascode gates switched dividers. PD releases them in order (biases, then
   the output cascode gate) so that no device is overstressed on either edge. Wake-up takes
-  43 to 86 ns over the corners (func bench).
+  43 to 86 ns over the corners (func bench, extracted core, CI run of 6401b89).
 - Single-ended output, 0 dBm of drive and a 10 dBm target. The differential version with a
   balun is left for later.
 - Hard switching in place of zero-voltage class E. The table below sets the first cut,
@@ -198,7 +198,7 @@ Feed                   36 nH RF choke, 0.49 V of drop     Lf 4.4 nH finite feed
 Shunt capacitance      109 fF (choke), 406 fF (finite     0.85 to 1.43 pF, from the devices
                        feed)
 Drain waveform         class E, peak 3.56 VDD             hard-switched, 0.17 to 3.33 V at tt
-Pout at ss_hot, 1.7 V  about 6 dBm (estimate)             10.52 dBm (CI run of 6401b89)
+Pout at ss_hot, 1.7 V  about 6 dBm (estimate)             10.52 dBm (extracted, CI 6401b89)
 ====================== ================================== ====================================
 
 The first-cut column is the plan's RFC class-E sizing with the corrections that the design
@@ -220,9 +220,9 @@ Corner     Pout 1.7 V, model    Pout 1.7 V, extracted   PAE, model        PAE, e
 =========  ===================  ======================  ================  ==================
 tt         12.36 dBm            11.78 dBm               40.5 %            34.7 %
 ss_hot     11.24 dBm            10.52 dBm               36.0 %            30.2 %
-ss_cold    12.54 dBm            12.16 dBm               41.0 %            35.3 %
+ss_cold    12.54 dBm            12.16 dBm               41.0 %            35.7 %
 ff_hot     11.87 dBm            10.94 dBm               38.5 %            31.8 %
-ff_cold    12.90 dBm            12.46 dBm               42.8 %            37.1 %
+ff_cold    12.90 dBm            12.46 dBm               42.8 %            37.4 %
 =========  ===================  ======================  ================  ==================
 
 The model reads 0.4 to 0.9 dB high and its PAE 5 to 7 points high. Its tables of M1 and M2
@@ -233,4 +233,5 @@ waveform and the bias currents), which adds to the error at ff_hot. The die grou
 the benches (0.2 nH) is not in the model. The planted fault with M1 drawn at L 0.5 um takes
 the model's Pout at 1.7 V to -7.3 dBm at ss_hot, against -7.4 dBm on transistors (signoff sim
 of a faulted copy, model and pout benches, before the harmonic filter went in). In the CI run
-of 6401b89 the fault gives -7.40 dBm at ss_hot, and all five corners miss the row.
+of 6401b89 the fault takes the model's Pout at 1.7 V to -7.40 dBm at ss_hot, and all five
+corners miss the row.

@@ -1,9 +1,9 @@
 #!/usr/bin/env python3
 """Print the datasheet's electrical table (minimum, typical, maximum) from a signoff values.csv."""
-import csv
 import sys
 
-CORNERS = ("tt", "ss_hot", "ss_cold", "ff_hot", "ff_cold")
+from results_table import CORNERS, read_values
+
 SOURCES = {"configured": "extracted core", "extracted": "extracted core", "schematic": "schematic"}
 
 # row, qualifier in 'where', label, unit, source override
@@ -31,24 +31,8 @@ ITEMS = (
 )
 
 
-def read(values_path):
-    values = {}
-    with open(values_path, newline="") as handle:
-        for record in csv.DictReader(handle):
-            where = record["where"].split()
-            if "sample" in where:
-                index = where.index("sample")
-                del where[index:index + 2]
-            key = (record["row"], " ".join(where[1:]))
-            values.setdefault(key, {}).setdefault(where[0], []).append(
-                (float(record["value"]), SOURCES[record["netlist"]]))
-    if not values:
-        raise SystemExit(f"{values_path} holds no figures")
-    return values
-
-
 def main(values_path, run_name):
-    values = read(values_path)
+    values = read_values(values_path, SOURCES)
     print(f"Printed by doc/datasheet_table.py from build/signoff/pa/spec/values.csv of {run_name}.")
     print()
     widths = (52, 9, 9, 9, 5, 20)

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Print the README results table from a signoff values.csv (rows by corner)."""
 import csv
+import math
 import sys
 import tomllib
 from pathlib import Path
@@ -27,20 +28,37 @@ def limit_text(row):
     return text + (" (stretch)" if row.get("stretch") else "")
 
 
-def main(values_path, config="signoff/pa.toml"):
+def read_values(values_path, sources):
+    """{(row, qualifier): {corner: [(value, sources[netlist]), ...]}} from a values.csv; the
+    mismatch samples of a corner are kept together, and anything unreadable stops the run."""
     values = {}
-    with open(values_path, newline="") as handle:
-        for record in csv.DictReader(handle):
-            where = record["where"].split()
-            corner = where[0]
-            if "sample" in where:
-                index = where.index("sample")
-                del where[index:index + 2]
-            extra = " ".join(where[1:])
-            values.setdefault((record["row"], extra), {}).setdefault(corner, []).append(
-                (float(record["value"]), SOURCES[record["netlist"]]))
+    try:
+        with open(values_path, newline="") as handle:
+            for number, record in enumerate(csv.DictReader(handle), 2):
+                try:
+                    where = record["where"].split()
+                    value = float(record["value"])
+                    source = sources[record["netlist"]]
+                    row = record["row"]
+                except (KeyError, TypeError, ValueError, AttributeError):
+                    raise SystemExit(f"{values_path} line {number} is garbled") from None
+                if not where or not row or not math.isfinite(value):
+                    raise SystemExit(f"{values_path} line {number} is garbled")
+                corner = where[0]
+                if "sample" in where:
+                    index = where.index("sample")
+                    del where[index:index + 2]
+                values.setdefault((row, " ".join(where[1:])), {}).setdefault(corner, []).append(
+                    (value, source))
+    except OSError as error:
+        raise SystemExit(f"cannot read {values_path}: {error.strerror}") from None
     if not values:
         raise SystemExit(f"{values_path} holds no figures")
+    return values
+
+
+def main(values_path, config="signoff/pa.toml"):
+    values = read_values(values_path, SOURCES)
 
     print("| Row | Limit | Unit | " + " | ".join(CORNERS) + " |")
     print("|---|---|---|" + "---|" * len(CORNERS))

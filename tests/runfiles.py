@@ -9,8 +9,9 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases"
 
 
-def load_script(relative, name):
-    spec = importlib.util.spec_from_file_location(name, ROOT / relative)
+def load_script(path, name):
+    """The script at path (absolute, or below the project root) as a module called name."""
+    spec = importlib.util.spec_from_file_location(name, ROOT / path)
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
     return module

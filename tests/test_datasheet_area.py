@@ -6,8 +6,7 @@ import pytest
 from runfiles import CASES, ROOT, load_script
 
 SCRIPT = ROOT / "extra/datasheet_area.py"
-
-area = load_script("extra/datasheet_area.py", "datasheet_area")
+area = load_script(SCRIPT, "datasheet_area")
 
 
 def run_script(*argv):

@@ -9,8 +9,7 @@ import pytest
 from runfiles import CASES, ROOT, load_script, write_dat
 
 SCRIPT = ROOT / "extra/datasheet_meas.py"
-
-meas = load_script("extra/datasheet_meas.py", "datasheet_meas")
+meas = load_script(SCRIPT, "datasheet_meas")
 
 CARRIER = 2.44e9
 PERIOD = 1 / CARRIER

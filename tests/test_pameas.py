@@ -11,8 +11,7 @@ import pytest
 from runfiles import CASES, ROOT, load_script, write_dat
 
 SCRIPT = ROOT / "benches/pameas.py"
-
-pameas = load_script("benches/pameas.py", "pameas")
+pameas = load_script(SCRIPT, "pameas")
 
 CARRIER = 2.44e9
 BAND = (2.405e9, 2.44e9, 2.48e9)
