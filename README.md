@@ -179,9 +179,10 @@ Every row and fault of the specification is built and met, and signoff/pending i
 run on the tree of commit 21be5e1, both ended SIGNOFF PASS: pa with lock, spec (17 of 17),
 goals and faults (2 of 2), pa_core with lock, pex, lvs, drc, spec and faults (1 of 1). Not
 checked: signoff's drc notes that it runs no antenna rules, and runs density rules only on
-a finished tile, which pa_core is not (the coils and most MIMs lie outside it). The last
-clean-clone CI (commit 6401b89, 11 min 51 s) ended SIGNOFF PASS on both configurations,
-with 151 items passed and none failed. The datasheet is doc/datasheet.rst.
+a finished tile, which pa_core is not (the coils and most MIMs lie outside it). The
+clean-clone CI of commit 0ab1097 (14 min 25 s) ended SIGNOFF PASS on both configurations,
+with 152 items passed and none failed, and printed the same table. The datasheet is
+doc/datasheet.rst.
 
     bash .ci/run
     signoff run signoff/pa.toml --release && signoff run signoff/pa_core.toml --release
