@@ -199,9 +199,14 @@ def read_netlist(path):
 
 
 # MERGING
+# The kit's models use rbodymod = 1 with body resistances fixed per instance, so an nf=
+# instance would put the whole drain junction behind one finger's body resistance. The
+# fingers are merged as m parallel copies instead, and mult scales the mismatch sigma to the
+# whole device.
 def merge(group):
     first = group[0]
-    totals = {"w": 0.0, "nf": 0}
+    count = sum(int(finger.fingers) for finger in group)
+    totals = {}
     for name in JUNCTION:
         carried = [name in finger.junction for finger in group]
         if any(carried) and not all(carried):
@@ -212,14 +217,13 @@ def merge(group):
     # A finger drawn with drain and source exchanged brings its junctions to the other side.
     for finger in group:
         swapped = finger.drain.casefold() != first.drain.casefold()
-        totals["w"] += finger.width
-        totals["nf"] += int(finger.fingers)
         for name, value in finger.junction.items():
             totals[SWAPPED[name] if swapped else name] += value
 
     fields = [first.name, first.drain, first.gate, first.source, first.bulk, first.model,
-              f"w={text_of(totals['w'])}", f"l={text_of(first.length)}", f"nf={totals['nf']}"]
-    fields += [f"{name}={text_of(totals[name])}" for name in JUNCTION if name in totals]
+              f"w={text_of(first.width / first.fingers)}", f"l={text_of(first.length)}",
+              f"m={count}", f"mult={count}"]
+    fields += [f"{name}={text_of(totals[name] / count)}" for name in JUNCTION if name in totals]
     return " ".join(fields)
 
 

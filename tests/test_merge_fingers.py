@@ -49,7 +49,7 @@ def physical(device):
     sides = frozenset({(drain, round(parameters["ad"], 9), round(parameters["pd"], 9)),
                        (source, round(parameters["as"], 9), round(parameters["ps"], 9))})
     return (model, gate, bulk, sides, round(parameters["w"], 9), parameters["l"],
-            parameters.get("nf", 1))
+            parameters.get("nf", 1), parameters.get("m", 1), parameters.get("mult", 1))
 
 
 def capacitors(lines):
@@ -65,13 +65,24 @@ def test_four_fingers_merge_into_one_instance(tmp_path):
     nodes, model, parameters = merged["X1"]
     assert nodes == ["xpair_n", "GN", "SN", "VSS"]
     assert model == "sky130_fd_pr__nfet_01v8"
-    assert parameters == pytest.approx({"w": 20, "l": 0.15, "nf": 4, "ad": 3.3, "as": 4.75,
-                                        "pd": 21.32, "ps": 31.9}, rel=1e-9)
-    assert merged["X4"][2] == pytest.approx({"w": 8, "l": 0.15, "nf": 2, "ad": 2.48, "as": 1.32,
-                                             "pd": 17.24, "ps": 8.66}, rel=1e-9)
-    assert merged["X8"][2]["w"] == pytest.approx(10)
-    assert merged["X8"][2]["nf"] == 2
+    assert parameters == pytest.approx({"w": 5, "l": 0.15, "m": 4, "mult": 4, "ad": 0.825,
+                                        "as": 1.1875, "pd": 5.33, "ps": 7.975}, rel=1e-9)
+    assert merged["X4"][2] == pytest.approx({"w": 4, "l": 0.15, "m": 2, "mult": 2, "ad": 1.24,
+                                             "as": 0.66, "pd": 8.62, "ps": 4.33}, rel=1e-9)
+    assert merged["X8"][2] == pytest.approx({"w": 5, "l": 0.5, "m": 2, "mult": 2, "ad": 0.725,
+                                             "as": 1.45, "pd": 5.29, "ps": 10.58}, rel=1e-9)
     assert result.stdout.strip() == "merge_fingers: 8 MOS lines read, 3 instances written"
+
+
+def test_first_finger_sets_the_orientation(tmp_path):
+    result, lines = merge(CASES / "merge_orientation.spice", tmp_path)
+    merged = devices(lines)
+
+    assert list(merged) == ["X1"]
+    assert merged["X1"][0] == ["S", "G", "D", "B"]
+    assert merged["X1"][2] == pytest.approx({"w": 2, "l": 0.15, "m": 4, "mult": 4, "ad": 0.425,
+                                             "as": 0.375, "pd": 1.65, "ps": 1.5}, rel=1e-9)
+    assert result.stdout.strip() == "merge_fingers: 3 MOS lines read, 1 instances written"
 
 
 def test_every_other_line_is_kept_in_order(tmp_path):
@@ -90,7 +101,8 @@ def test_width_and_junctions_are_conserved(tmp_path):
     merged = devices(lines)
 
     def total(found, model, *names):
-        return sum(device[2][name] for device in found.values() if device[1] == model for name in names)
+        return sum(device[2][name] * device[2].get("m", 1)
+                   for device in found.values() if device[1] == model for name in names)
 
     for model in {device[1] for device in source.values()}:
         for names in (("w",), ("ad", "as"), ("pd", "ps")):
@@ -104,15 +116,16 @@ def test_exchanged_fingers_merge_and_different_ones_stay_apart(tmp_path):
 
     assert sorted(merged) == ["X1", "X3", "X4", "X5", "X6", "X8"]
     assert merged["X1"][0] == ["D", "G", "S", "B"]
-    assert merged["X1"][2] == pytest.approx({"w": 20, "l": 0.15, "nf": 4, "ad": 2.0, "as": 2.8,
-                                             "pd": 4.0, "ps": 5.6}, rel=1e-9)
+    assert merged["X1"][2] == pytest.approx({"w": 5, "l": 0.15, "m": 4, "mult": 4, "ad": 0.5,
+                                             "as": 0.7, "pd": 1.0, "ps": 1.4}, rel=1e-9)
     assert merged["X3"][0] == ["D", "G2", "S", "B"]
     assert merged["X4"][0] == ["D", "G", "S", "B2"]
     assert merged["X5"][2]["l"] == 0.3
     assert merged["X6"][2]["w"] == 3
     assert merged["X8"][1] == "sky130_fd_pr__pfet_01v8"
     for name in ("X3", "X4", "X5", "X6", "X8"):
-        assert merged[name][2]["nf"] == 1
+        assert merged[name][2]["m"] == merged[name][2]["mult"] == 1
+        assert "nf" not in merged[name][2]
     assert result.stdout.strip() == "merge_fingers: 8 MOS lines read, 6 instances written"
 
 
@@ -146,8 +159,8 @@ def test_continuation_lines(tmp_path):
     merged = devices(lines)
 
     assert list(merged) == ["X1"]
-    assert merged["X1"][2] == pytest.approx({"w": 10, "l": 0.15, "nf": 2, "ad": 1.0, "as": 1.4,
-                                             "pd": 2.0, "ps": 2.8}, rel=1e-9)
+    assert merged["X1"][2] == pytest.approx({"w": 5, "l": 0.15, "m": 2, "mult": 2, "ad": 0.5,
+                                             "as": 0.7, "pd": 1.0, "ps": 1.4}, rel=1e-9)
     assert "* sizes" in lines
     assert lines[lines.index("Cw0 D S") + 1] == "+ 1e-15"
 
@@ -164,6 +177,8 @@ def test_continuation_lines(tmp_path):
     ("merge_no_mos.spice", "no MOS"),
     ("merge_unknown_line.spice", "unexpected line"),
     ("merge_multiplier.spice", "m=2"),
+    ("merge_mult.spice", "mult=4"),
+    ("merge_fractional_nf.spice", "nf=1.5"),
     ("merge_three_nodes.spice", "3 nodes"),
     ("merge_unknown_parameter.spice", "unknown MOS parameter"),
     ("merge_partial_junction.spice", "do not all carry ad"),
