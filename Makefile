@@ -1,6 +1,6 @@
 PYTHON ?= python3
 
-.PHONY: sim test unit layout extracted layout-picture stress-devices crossings datasheet-runs datasheet-plots clean
+.PHONY: sim test unit layout extracted merge-check layout-picture stress-devices crossings datasheet-runs datasheet-plots clean
 
 # func bench at the typical corner
 sim:
@@ -16,19 +16,26 @@ layout:
 		|| { tail -n 20 magic.log; exit 1; }
 	test -f build/layout/pa_core.mag
 
-# signoff's extraction of the drawn core, with each device's fingers merged back into one
-# nf= instance, because finger by finger a transient runs about ten times longer
+# signoff's extraction of the drawn core, with each device's identical fingers merged back
+# into one instance of one finger's size with m = mult = N, because finger by finger a
+# transient runs about ten times longer. An nf= instance is avoided because it puts the whole
+# junction behind one finger's body resistance (doc/notes.rst).
 extracted: layout
 	signoff extract signoff/pa_core.toml pa_core
 	mkdir -p build/merged
 	$(PYTHON) layout/merge_fingers.py build/extracted/pa_core.spice build/merged/pa_core.spice
+
+# M1 and M2 finger by finger against their merged instances at tt, DC and 2.44 GHz
+merge-check: extracted
+	rm -rf build/merge_check
+	$(PYTHON) layout/merge_check.py run build/extracted/pa_core.spice build/merged/pa_core.spice build/merge_check
 
 # picture of the drawn core for the documents, in the Python that has KLayout's module
 layout-picture: extracted
 	$(PYTHON_EXE) layout/plot_layout.py build/extracted/pa_core.gds doc/pa_core_layout.png
 
 # measurement tests, then every sign-off configuration, then one closing count
-test: extracted
+test: extracted merge-check
 	PYTHON=$(PYTHON) bash tests/run_all.sh
 
 unit:
