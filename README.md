@@ -37,9 +37,13 @@ picture was made by layout/plot_layout.py from the built layout (`make layout-pi
 
 signoff/pa_core.toml passes DRC (the KLayout deck and Magic), LVS and the extraction, and its
 planted fault (the MID strap left out) fails LVS. Every row of signoff/pa.toml is simulated
-on signoff's extraction of this layout, with each device's fingers merged back into one
-instance by layout/merge_fingers.py (the design notes compare it with the extraction finger
-by finger). The coils and the passives outside the core are judged on the schematic.
+on signoff's extraction of this layout, with each device's identical fingers merged back
+into one instance by layout/merge_fingers.py. The merged instance keeps one finger's w and l
+and takes m = mult = N for its N fingers, with the drain and source junctions per finger, so
+that every finger keeps its own body resistance and the mismatch is that of the whole device.
+`make merge-check` compares M1 and M2 merged and finger by finger in ngspice, and the design
+notes compare the whole stage. The coils and the passives outside the core are judged on the
+schematic.
 
 ## Use
 
@@ -48,7 +52,8 @@ by finger). The coils and the passives outside the core are judged on the schema
 | `make sim` | runs the func bench at tt and prints Pout, PDC and PAE |
 | `make layout` | draws pa_core into build/layout with Magic |
 | `make extracted` | extracts the drawn core with signoff and merges the fingers into build/merged |
-| `make test` | builds and extracts the core, runs the measurement tests, then `signoff run` on each configuration in signoff/, prints signoff/pending and closes with one count of passed and failed items |
+| `make merge-check` | compares M1 and M2 merged with their extracted fingers at tt (drain current on, drain admittance at 2.44 GHz off and on), each within 1 % |
+| `make test` | builds and extracts the core, runs the merge check and the measurement tests, then `signoff run` on each configuration in signoff/, prints signoff/pending and closes with one count of passed and failed items |
 | `make crossings` | runs the benches at the crossings of the ranges and with IBIAS open (extra/crossings.toml, outside CI) and prints one table |
 | `make layout-picture` | redraws doc/pa_core_layout.png from the built layout |
 | `make datasheet-runs` | runs the datasheet benches at tt on the extracted core (extra/datasheet.toml), prints their figures and the area estimate, and redraws doc/datasheet_waveforms.png |
@@ -108,7 +113,7 @@ returned to the supply, and drive PD from 1.8 V behind 1 kohm with 200 ps edges.
 |---|---|
 | cells/ | SPICE subcircuits: pa_core (the drawn core, one flat schematic), pa_outnet (feed, series network, match, harmonic filter and drain feedback), coil (lumped Q = 10 model), pa_top |
 | model/ | the behavioural model, its runner, the model bench and its block decks |
-| layout/ | the Magic script that draws pa_core, the finger merge for its extraction, and the layout picture script |
+| layout/ | the Magic script that draws pa_core, the finger merge for its extraction and its ngspice check, and the layout picture script |
 | benches/ | ngspice testbenches (func, pout, pdc, stress, stab, ring, and core for pa_core alone), the shared board fixture, and pameas.py, which measures what the benches write |
 | signoff/ | the sign-off configurations (pa and pa_core), the locked limits and the pending list |
 | extra/ | the crossings configuration, its plan, the open-IBIAS deck and the table script, and the datasheet configuration with its decks, measurement and area scripts |
