@@ -25,7 +25,13 @@ xldriver dfeed drv coil l=5.1n
 cin g3 rf_source 5p
 rsource rf_source 0 50
 
-xcore vdd vss pd ibias g3 drv d g1 mid pa_core
+* MODE CODE
+* code 11 (full power), both pins high behind 1 kohm
+vmode mode_open 0 1.8
+rmode1 mode_open mode1 1k
+rmode0 mode_open mode0 1k
+
+xcore vdd vss pd mode1 mode0 ibias g3 drv d g1 mid pa_core
 
 * POWER-DOWN
 * released at 20 ns, 200 ps edges behind 1 kohm

@@ -30,6 +30,8 @@ RING_MIN_FIRST = 1e-3
 IDLE_SPAN = 5e-9
 IDLE_SPREAD = 0.1e-3    # largest swing of a quiescent current over its window
 
+MODE_CODES = ("11", "10", "01", "00")   # from full power down
+
 STANDARD_COLUMNS = ("time", "v(rfout)", "v(vsup)", "i(vsup)", "i(vpin)")
 RING_COLUMNS = ("time", "v(vsup)", "i(vsup)", "i(vpin)")
 CORE_COLUMNS = ("time", "i(vdrain)")
@@ -479,6 +481,31 @@ def measure_pdc(args, folder):
     return [("pdc_mw", pdc * 1e3), ("pout_dbm", to_dbm(pout))]
 
 
+def measure_level(args, folder):
+    rows = {}
+    for code in MODE_CODES:
+        trace = load_transient(folder / f"level_{code}.dat", STANDARD_COLUMNS + (args.vc2,))
+        pout, drift = settled_pout(trace, args.freq)
+        pdc = supply_power(trace, args.freq)
+        stop = trace["time"][-1]
+        vc2 = window_mean(trace["time"], trace[args.vc2], stop - SETTLE_CYCLES / args.freq,
+                          stop, trace.source)
+        rows[code] = (to_dbm(pout), pdc, pae_percent(pout, args.pin_mw * 1e-3, pdc), vc2)
+        note(f"code {code}: pout {to_dbm(pout):.3f} dBm, pdc {pdc * 1e3:.3f} mW, "
+             f"pae {rows[code][2]:.2f} %, vc2 {vc2:.4f} V, settle drift {drift:+.4f} dB")
+
+    figures = []
+    for code, (pout_dbm, pdc, pae, vc2) in rows.items():
+        figures += [(f"pout_{code}_dbm", pout_dbm), (f"pdc_{code}_mw", pdc * 1e3),
+                    (f"pae_{code}_pct", pae), (f"vc2_{code}_v", vc2)]
+    full = rows[MODE_CODES[0]][0]
+    for code in MODE_CODES[1:]:
+        figures.append((f"step_{code}_db", rows[code][0] - full))
+    gaps = [rows[above][0] - rows[code][0] for above, code in zip(MODE_CODES, MODE_CODES[1:])]
+    figures.append(("gap_min_db", min(gaps)))
+    return figures
+
+
 def measure_stress(args, folder):
     devices = read_devices(args.devices)
     worst = {}
@@ -553,6 +580,7 @@ MEASURES = {
     "func": measure_func,
     "pout": measure_pout,
     "pdc": measure_pdc,
+    "level": measure_level,
     "stress": measure_stress,
     "stab": measure_stab,
     "ring": measure_ring,
@@ -613,6 +641,11 @@ def parse_args(argv):
 
     pdc = benches.add_parser("pdc", parents=[shared], help="DC power")
     pdc.add_argument("--freq", type=positive_float, required=True)
+
+    level = benches.add_parser("level", parents=[shared], help="output power at each mode code")
+    level.add_argument("--freq", type=positive_float, required=True)
+    level.add_argument("--vc2", required=True)
+    level.add_argument("--pin-mw", type=positive_float, default=1.0)
 
     stress = benches.add_parser("stress", parents=[shared], help="device voltage stress")
     stress.add_argument("--freqs", type=float_list, required=True)

@@ -8,7 +8,7 @@ CELLS = Path(__file__).resolve().parent.parent / "cells"
 TOP = "pa_top"
 INSTANCE = "xdut"
 TOP_NETS = {"RFIN": "rfin", "RFOUT": "rfout", "VDD": "vdd", "VSS": "vss", "PD": "pd",
-            "IBIAS": "ibias"}
+            "MODE1": "mode1", "MODE0": "mode0", "IBIAS": "ibias"}
 KINDS = {"sky130_fd_pr__nfet_01v8": "lv", "sky130_fd_pr__pfet_01v8": "lv",
          "sky130_fd_pr__nfet_g5v0d10v5": "hv", "sky130_fd_pr__pfet_g5v0d10v5": "hv"}
 

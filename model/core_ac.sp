@@ -6,12 +6,14 @@
 * D and MID forced, each an AC ground while the other is driven
 vsup vdd 0 {vdd}
 vpd pd 0 0
+vmode1 mode1 0 1.8
+vmode0 mode0 0 1.8
 ibias vdd ibias 50u
 vdrv drv 0 {vdd}
 vd d 0 dc 0 ac 0
 vm mid 0 dc 0 ac 0
 vg1 g1 0 0
-xcore vdd 0 pd ibias g3 drv d g1 mid pa_core
+xcore vdd 0 pd mode1 mode0 ibias g3 drv d g1 mid pa_core
 
 * The readings go to their own file, because ngspice's notes on gmin stepping can land in
 * the middle of a line of the log.

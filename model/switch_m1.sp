@@ -6,11 +6,13 @@
 * D and MID on one forced node, so M2 carries nothing and the current is M1's
 vsup vdd 0 {vdd}
 vpd pd 0 0
+vmode1 mode1 0 1.8
+vmode0 mode0 0 1.8
 ibias vdd ibias 50u
 vdrv drv 0 {vdd}
 vm mid 0 0
 vg1 g1 0 0
-xcore vdd 0 pd ibias g3 drv mid g1 mid pa_core
+xcore vdd 0 pd mode1 mode0 ibias g3 drv mid g1 mid pa_core
 
 .control
 set num_threads=1

@@ -6,12 +6,14 @@
 * MID and D forced, G1 at 0 V, so the current into D is M2's with its gate at VC2
 vsup vdd 0 {vdd}
 vpd pd 0 0
+vmode1 mode1 0 1.8
+vmode0 mode0 0 1.8
 ibias vdd ibias 50u
 vdrv drv 0 {vdd}
 vd d 0 0
 vm mid 0 0
 vg1 g1 0 0
-xcore vdd 0 pd ibias g3 drv d g1 mid pa_core
+xcore vdd 0 pd mode1 mode0 ibias g3 drv d g1 mid pa_core
 
 .control
 set num_threads=1

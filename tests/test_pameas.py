@@ -392,6 +392,68 @@ def test_pout_missing_frequency_file_is_refused(tmp_path, capsys):
     assert "pout_2480.dat" in err
 
 
+# LEVELS
+LEVEL_VC2 = "v(xdut.xcore.vc2)"
+
+
+def level_runs(folder, amplitudes, pdc_mw, vc2=(1.8, 1.3, 1.2, 1.0)):
+    time = uniform_time(60e-9)
+    for code, amplitude, power, gate in zip(pameas.MODE_CODES, amplitudes, pdc_mw, vc2):
+        run = standard_run(time, carrier(time, amplitude), isup=-power * 1e-3 / 1.8)
+        run[LEVEL_VC2] = gate + 0.05 * np.sin(2 * np.pi * CARRIER * time)
+        write_dat(folder / f"level_{code}.dat", run)
+
+
+def level_figures(capsys, folder):
+    figures, _ = expect_figures(capsys, "level", "--dir", folder, "--freq", CARRIER,
+                                "--vc2", LEVEL_VC2)
+    return figures
+
+
+def test_level_known_pout_pdc_pae_vc2_and_steps(tmp_path, capsys):
+    amplitudes = (1.2, 0.9, 0.6, 0.3)
+    pdc_mw = (45, 30, 25, 14)
+    level_runs(tmp_path, amplitudes, pdc_mw)
+    figures = level_figures(capsys, tmp_path)
+
+    pout_dbm = [dbm_of_amplitude(amplitude) for amplitude in amplitudes]
+    for code, level, power, gate in zip(pameas.MODE_CODES, pout_dbm, pdc_mw,
+                                        (1.8, 1.3, 1.2, 1.0)):
+        assert figures[f"pout_{code}_dbm"] == pytest.approx(level, abs=0.01)
+        assert figures[f"pdc_{code}_mw"] == pytest.approx(power, rel=1e-3)
+        pae = 100 * (10 ** (level / 10) - 1) / power
+        assert figures[f"pae_{code}_pct"] == pytest.approx(pae, abs=0.01)
+        assert figures[f"vc2_{code}_v"] == pytest.approx(gate, abs=1e-3)
+    assert figures["step_10_db"] == pytest.approx(20 * math.log10(0.9 / 1.2), abs=0.01)
+    assert figures["step_01_db"] == pytest.approx(20 * math.log10(0.6 / 1.2), abs=0.01)
+    assert figures["step_00_db"] == pytest.approx(20 * math.log10(0.3 / 1.2), abs=0.01)
+
+
+@pytest.mark.parametrize("amplitudes, expected", [
+    ((1.0, 0.9, 0.5, 0.2), 20 * math.log10(1.0 / 0.9)),
+    ((1.0, 0.5, 0.2, 0.19), 20 * math.log10(0.2 / 0.19)),
+    ((1.0, 0.5, 0.6, 0.2), 20 * math.log10(0.5 / 0.6)),
+], ids=["closest_at_top", "closest_at_bottom", "code_01_above_code_10"])
+def test_level_gap_is_smallest_step_between_neighbours(tmp_path, capsys, amplitudes, expected):
+    level_runs(tmp_path, amplitudes, (40, 30, 20, 10))
+    assert level_figures(capsys, tmp_path)["gap_min_db"] == pytest.approx(expected, abs=0.01)
+
+
+def test_level_missing_code_file_is_refused(tmp_path, capsys):
+    level_runs(tmp_path, (1.0, 0.7, 0.5, 0.25), (40, 30, 20, 10))
+    (tmp_path / "level_01.dat").unlink()
+    err = expect_failure(capsys, "level", "--dir", tmp_path, "--freq", CARRIER,
+                         "--vc2", LEVEL_VC2)
+    assert "level_01.dat" in err
+
+
+def test_level_missing_vc2_column_is_refused(tmp_path, capsys):
+    level_runs(tmp_path, (1.0, 0.7, 0.5, 0.25), (40, 30, 20, 10))
+    err = expect_failure(capsys, "level", "--dir", tmp_path, "--freq", CARRIER,
+                         "--vc2", "v(xdut.xcore.vc4)")
+    assert "vc4" in err
+
+
 # STRESS
 STRESS_DEVICES = """\
 * test devices

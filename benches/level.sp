@@ -1,0 +1,51 @@
+* pipcasc: output power at each mode code, each held from the start, after PD is released
+.include ../cells/pa_top.spice
+.include ../cells/pa_outnet.spice
+.include board.inc
+
+.param freq=2.44e9
+
+* CARRIER AND LOAD
+vrf rf_open 0 sin(0 0.632 {freq})
+rsrc rf_open rfin 50
+rload rfout 0 50
+
+* POWER-DOWN
+* released at 20 ns, 200 ps edges behind 1 kohm
+vpd pd_open 0 pulse(1.8 0 20n 200p 200p 1u 2u)
+rpd pd_open pd 1k
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(rfout) v(vsup) i(vsup) i(vpin) v(xdut.xcore.vc2)
+
+alterparam mode1=1
+alterparam mode0=1
+reset
+tran 1p 270n 0 2p
+wrdata level_11.dat v(rfout) v(vsup) i(vsup) i(vpin) v(xdut.xcore.vc2)
+destroy all
+
+alterparam mode1=1
+alterparam mode0=0
+reset
+tran 1p 270n 0 2p
+wrdata level_10.dat v(rfout) v(vsup) i(vsup) i(vpin) v(xdut.xcore.vc2)
+destroy all
+
+alterparam mode1=0
+alterparam mode0=1
+reset
+tran 1p 270n 0 2p
+wrdata level_01.dat v(rfout) v(vsup) i(vsup) i(vpin) v(xdut.xcore.vc2)
+destroy all
+
+alterparam mode1=0
+alterparam mode0=0
+reset
+tran 1p 270n 0 2p
+wrdata level_00.dat v(rfout) v(vsup) i(vsup) i(vpin) v(xdut.xcore.vc2)
+.endc
+.end
