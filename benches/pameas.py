@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import argparse
+import cmath
 import itertools
 import math
 import os
@@ -29,6 +30,7 @@ RING_LEFT = (20e-9, 25e-9)
 RING_MIN_FIRST = 1e-3
 IDLE_SPAN = 5e-9
 IDLE_SPREAD = 0.1e-3    # largest swing of a quiescent current over its window
+REFLECTION_TOL = 0.01   # measured load against the asked-for reflection
 
 STANDARD_COLUMNS = ("time", "v(rfout)", "v(vsup)", "i(vsup)", "i(vpin)")
 RING_COLUMNS = ("time", "v(vsup)", "i(vsup)", "i(vpin)")
@@ -212,7 +214,7 @@ def window_peak(time, values, start, stop, source=""):
     return float(np.max(np.abs(samples)))
 
 
-def harmonic_power(time, volts, stop, freq, cycles, order=1, load=LOAD_OHM, source=""):
+def harmonic_phasor(time, values, stop, freq, cycles, order=1, source=""):
     period = 1.0 / freq
     start = stop - cycles * period
     check_span(time, start, stop, source)
@@ -225,12 +227,16 @@ def harmonic_power(time, volts, stop, freq, cycles, order=1, load=LOAD_OHM, sour
 
     # Trapezoid rule on the simulator's own points. Resampling a linear interpolation
     # instead would low-pass the trace by about (2 pi f h)^2 / 12 for a step h.
-    points, samples = window_points(time, volts, start, stop)
+    points, samples = window_points(time, values, start, stop)
     phase = 2 * np.pi * order * freq * (points - start)
     span = stop - start
     cosine = 2 / span * np.trapezoid(samples * np.cos(phase), points)
     sine = 2 / span * np.trapezoid(samples * np.sin(phase), points)
-    return (cosine ** 2 + sine ** 2) / (2 * load)
+    return complex(cosine, -sine)
+
+
+def harmonic_power(time, volts, stop, freq, cycles, order=1, load=LOAD_OHM, source=""):
+    return abs(harmonic_phasor(time, volts, stop, freq, cycles, order, source)) ** 2 / (2 * load)
 
 
 def to_dbm(watts, what="power"):
@@ -479,20 +485,19 @@ def measure_pdc(args, folder):
     return [("pdc_mw", pdc * 1e3), ("pout_dbm", to_dbm(pout))]
 
 
-def measure_stress(args, folder):
-    devices = read_devices(args.devices)
+def stress_worst(devices, traces, drain):
     worst = {}
-    for freq in args.freqs:
-        trace = load_transient(folder / f"stress_{frequency_tag(freq)}.dat",
-                               STANDARD_COLUMNS + (args.drain,))
+    for trace in traces:
         check_device_columns(devices, trace)
-        settled_pout(trace, freq)
         found = stress_scan(devices, trace)
-        found["drain_peak_v"] = drain_peak(trace, args.drain)
+        found["drain_peak_v"] = drain_peak(trace, drain)
         for figure, peak in found.items():
             if figure not in worst or peak.volts > worst[figure].volts:
                 worst[figure] = peak
+    return worst
 
+
+def stress_figures(worst):
     for figure in STRESS_FIGURES:
         peak = worst[figure]
         note(f"{figure}: {peak.volts:.4f} V on {peak.device} {peak.pair} "
@@ -501,6 +506,63 @@ def measure_stress(args, folder):
     note(f"drain_peak_v: {peak.volts:.4f} V on {peak.device} at {ns(peak.time)} "
          f"in {peak.source}")
     return [(figure, worst[figure].volts) for figure in STRESS_FIGURES + ("drain_peak_v",)]
+
+
+def measure_stress(args, folder):
+    devices = read_devices(args.devices)
+    traces = []
+    for freq in args.freqs:
+        trace = load_transient(folder / f"stress_{frequency_tag(freq)}.dat",
+                               STANDARD_COLUMNS + (args.drain,))
+        settled_pout(trace, freq)
+        traces.append(trace)
+    return stress_figures(stress_worst(devices, traces, args.drain))
+
+
+def reflection(impedance, reference=LOAD_OHM):
+    return (impedance - reference) / (impedance + reference)
+
+
+def measure_rugged(args, folder):
+    devices = read_devices(args.devices)
+    trace = load_transient(folder / "rugged.dat",
+                           STANDARD_COLUMNS + (args.drain, args.load_v, args.load_i))
+    settled_pout(trace, args.freq)
+
+    # carrier phasors over the settle window
+    time = trace["time"]
+    phasors = {name: harmonic_phasor(time, trace[name], time[-1], args.freq, SETTLE_CYCLES,
+                                     source=trace.source)
+               for name in ("v(rfout)", args.load_v, args.load_i)}
+    current = phasors[args.load_i]
+    if abs(current) == 0:
+        raise MeasureError(f"{trace.source}: no carrier in {args.load_i}")
+    pload = 0.5 * (phasors[args.load_v] * current.conjugate()).real
+    if not pload > 0:
+        raise MeasureError(f"{trace.source}: the load resistor takes {pload * 1e3:.4g} mW at "
+                           f"the carrier, expected a positive power (check the "
+                           f"{args.load_i} sign)")
+
+    # The load must reflect what the phase asks for, or the deck did not get its parameter.
+    impedance = phasors["v(rfout)"] / current
+    found = reflection(impedance)
+    wanted = (args.vswr - 1) / (args.vswr + 1) * cmath.exp(1j * math.radians(args.phase))
+    angle = round(math.degrees(cmath.phase(found)), 2) % 360
+    note(f"load {impedance.real:.3f} {impedance.imag:+.3f}j ohm at the carrier, reflection "
+         f"{abs(found):.4f} at {angle:.2f} degrees")
+    if abs(found - wanted) > REFLECTION_TOL:
+        raise MeasureError(f"{trace.source}: the load reflects {abs(found):.4f} at "
+                           f"{angle:.2f} degrees, not {abs(wanted):.4f} at {args.phase:g} "
+                           f"degrees")
+
+    pdc = supply_power(trace, args.freq)
+    figures = stress_figures(stress_worst(devices, [trace], args.drain))
+    return figures + [
+        ("pload_dbm", to_dbm(pload)),
+        ("pdc_mw", pdc * 1e3),
+        ("load_r_ohm", impedance.real),
+        ("load_x_ohm", impedance.imag),
+    ]
 
 
 def measure_stab(args, folder):
@@ -554,6 +616,7 @@ MEASURES = {
     "pout": measure_pout,
     "pdc": measure_pdc,
     "stress": measure_stress,
+    "rugged": measure_rugged,
     "stab": measure_stab,
     "ring": measure_ring,
 }
@@ -579,6 +642,16 @@ def positive_float(text):
         raise argparse.ArgumentTypeError(f"'{text}' is not a number") from None
     if not (math.isfinite(value) and value > 0):
         raise argparse.ArgumentTypeError(f"'{text}' must be a positive number")
+    return value
+
+
+def finite_float(text):
+    try:
+        value = float(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"'{text}' is not a number") from None
+    if not math.isfinite(value):
+        raise argparse.ArgumentTypeError(f"'{text}' must be a finite number")
     return value
 
 
@@ -618,6 +691,16 @@ def parse_args(argv):
     stress.add_argument("--freqs", type=float_list, required=True)
     stress.add_argument("--devices", type=Path, required=True)
     stress.add_argument("--drain", required=True)
+
+    rugged = benches.add_parser("rugged", parents=[shared],
+                                help="stress, load power and DC power into a mismatch")
+    rugged.add_argument("--freq", type=positive_float, required=True)
+    rugged.add_argument("--devices", type=Path, required=True)
+    rugged.add_argument("--drain", required=True)
+    rugged.add_argument("--load-v", required=True, help="voltage across the load resistor")
+    rugged.add_argument("--load-i", required=True, help="current through the load resistor")
+    rugged.add_argument("--vswr", type=positive_float, required=True)
+    rugged.add_argument("--phase", type=finite_float, required=True, help="degrees")
 
     benches.add_parser("stab", parents=[shared], help="K and B1 from S-parameters")
 

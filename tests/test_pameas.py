@@ -664,3 +664,148 @@ def test_core_without_drain_current_is_refused(tmp_path, capsys):
     write_dat(tmp_path / "core.dat", {"time": time, "i(vsup)": np.full_like(time, -1e-3)})
     err = expect_failure(capsys, *core_command(tmp_path))
     assert "no column i(vdrain)" in err
+
+
+# RUGGED
+RUGGED_VSWR = 10.0
+RUGGED_CURRENT = 0.08 * np.exp(0.3j)    # amperes at the carrier in the load resistor
+HV_STRESS_PULSES = [("v(dh)", 22e-9, 5.0), ("v(gh)", 26e-9, -4.8)]
+RUGGED_DEVICES = STRESS_DEVICES + "mk   hv  v(dk)  v(gk)  v(sk)  0\n"
+RUGGED_NODES = STRESS_NODES + ("v(dk)", "v(gk)", "v(sk)")
+
+
+def mismatch_impedance(degrees, vswr=RUGGED_VSWR):
+    gamma = (vswr - 1) / (vswr + 1) * np.exp(1j * math.radians(degrees))
+    return 50 * (1 + gamma) / (1 - gamma)
+
+
+def wave(phasor, time, order=1):
+    return np.real(phasor * np.exp(2j * np.pi * order * CARRIER * time))
+
+
+def rugged_run(folder, degrees, pulses=(), current_sign=1.0, columns_left_out=()):
+    time = uniform_time(40e-9)
+    impedance = mismatch_impedance(degrees)
+    resistor = impedance.real
+    # the third harmonic is no part of the carrier power
+    third = 0.02
+    current = wave(RUGGED_CURRENT, time) + wave(third, time, 3)
+    rfout = wave(impedance * RUGGED_CURRENT, time) + wave((resistor + 3j * impedance.imag) * third,
+                                                          time, 3)
+    columns = standard_run(time, rfout, vsup=1.9, isup=-0.025)
+    nodes = {name: np.zeros_like(time) for name in RUGGED_NODES}
+    nodes["v(sh)"] += 0.5
+    nodes["v(gh)"] += 1.8
+    for name, center, height in pulses:
+        nodes[name] = nodes[name] + pulse(time, center, height)
+    load = {"v(nload)": resistor * current, "i(vload)": current_sign * current}
+    run = {**columns, **nodes, **load}
+    for name in columns_left_out:
+        del run[name]
+    write_dat(folder / "rugged.dat", run)
+    (folder / "test.devices").write_text(RUGGED_DEVICES)
+
+
+def rugged_command(folder, degrees, vswr=RUGGED_VSWR):
+    return ("rugged", "--dir", folder, "--freq", CARRIER, "--devices", folder / "test.devices",
+            "--drain", "v(dh)", "--load-v", "v(nload)", "--load-i", "i(vload)",
+            "--vswr", vswr, "--phase", degrees)
+
+
+def test_carrier_phasor_of_a_shifted_cosine():
+    time = uniform_time(10e-9)
+    start = time[-1] - 10 / CARRIER
+    volts = 0.7 * np.cos(2 * np.pi * CARRIER * (time - start) + 0.5)
+    phasor = pameas.harmonic_phasor(time, volts, time[-1], CARRIER, 10)
+    assert phasor.real == pytest.approx(0.7 * math.cos(0.5), abs=1e-4)
+    assert phasor.imag == pytest.approx(0.7 * math.sin(0.5), abs=1e-4)
+
+
+@pytest.mark.parametrize("degrees", [0, 45, 180, 270])
+def test_rugged_load_power_dc_power_and_impedance(tmp_path, capsys, degrees):
+    rugged_run(tmp_path, degrees, HV_STRESS_PULSES)
+    figures, err = expect_figures(capsys, *rugged_command(tmp_path, degrees))
+    impedance = mismatch_impedance(degrees)
+    pload = abs(RUGGED_CURRENT) ** 2 * impedance.real / 2
+    assert figures["pload_dbm"] == pytest.approx(10 * math.log10(pload / 1e-3), abs=0.01)
+    assert figures["pdc_mw"] == pytest.approx(1.9 * 25, abs=0.01)
+    assert figures["load_r_ohm"] == pytest.approx(impedance.real, rel=1e-3)
+    assert figures["load_x_ohm"] == pytest.approx(impedance.imag, rel=1e-3, abs=0.01)
+    assert f"reflection 0.8182 at {degrees:.2f} degrees" in err
+
+
+@pytest.mark.parametrize("pulses, device", [
+    ([("v(da)", 12e-9, 1.7), ("v(db)", 14e-9, 1.5)], "ma"),
+    ([("v(da)", 12e-9, 1.5), ("v(db)", 14e-9, 1.7)], "mb"),
+], ids=["worst_in_device_a", "worst_in_device_b"])
+def test_rugged_stress_worst_device(tmp_path, capsys, pulses, device):
+    rugged_run(tmp_path, 45, pulses + HV_STRESS_PULSES)
+    figures, err = expect_figures(capsys, *rugged_command(tmp_path, 45))
+    assert figures["lv_max_v"] == pytest.approx(1.7, abs=1e-3)
+    assert figures["hv_ds_max_v"] == pytest.approx(4.5, abs=1e-3)
+    assert figures["hv_g_max_v"] == pytest.approx(3.5, abs=1e-3)
+    assert figures["drain_peak_v"] == pytest.approx(5.0, abs=1e-3)
+    assert f"lv_max_v: 1.7000 V on {device} d-g" in err
+    assert "hv_g_max_v: 3.5000 V on mh g-s at 26.000 ns in rugged.dat" in err
+
+
+# mh (listed first) has 4.5 V drain to source and 3.5 V gate to source
+@pytest.mark.parametrize("drain, gate, ds_worst, g_worst", [
+    (4.0, 3.2, "4.5000 V on mh d-s", "3.5000 V on mh g-s"),
+    (6.0, 5.0, "6.0000 V on mk d-s", "5.0000 V on mk g-s"),
+], ids=["worst_in_first_hv_device", "worst_in_second_hv_device"])
+def test_rugged_hv_worst_device(tmp_path, capsys, drain, gate, ds_worst, g_worst):
+    pulses = [("v(dk)", 30e-9, drain), ("v(gk)", 30e-9, gate)]
+    rugged_run(tmp_path, 135, HV_STRESS_PULSES + pulses)
+    figures, err = expect_figures(capsys, *rugged_command(tmp_path, 135))
+    assert figures["hv_ds_max_v"] == pytest.approx(float(ds_worst.split()[0]), abs=1e-3)
+    assert figures["hv_g_max_v"] == pytest.approx(float(g_worst.split()[0]), abs=1e-3)
+    assert f"hv_ds_max_v: {ds_worst}" in err
+    assert f"hv_g_max_v: {g_worst}" in err
+
+
+def test_rugged_load_of_another_phase_is_refused(tmp_path, capsys):
+    # 315 degrees is 45 with the sign of the reactance swapped
+    rugged_run(tmp_path, 45, HV_STRESS_PULSES)
+    err = expect_failure(capsys, *rugged_command(tmp_path, 315))
+    assert "reflects 0.8182 at 45.00 degrees, not 0.8182 at 315 degrees" in err
+
+
+def test_rugged_load_of_another_vswr_is_refused(tmp_path, capsys):
+    rugged_run(tmp_path, 45, HV_STRESS_PULSES)
+    err = expect_failure(capsys, *rugged_command(tmp_path, 45, vswr=5))
+    assert "reflects 0.8182 at 45.00 degrees, not 0.6667 at 45 degrees" in err
+
+
+def test_rugged_reversed_load_current_is_refused(tmp_path, capsys):
+    rugged_run(tmp_path, 90, HV_STRESS_PULSES, current_sign=-1.0)
+    err = expect_failure(capsys, *rugged_command(tmp_path, 90))
+    assert "i(vload) sign" in err
+
+
+@pytest.mark.parametrize("column", ["i(vload)", "v(nload)", "v(gh)"])
+def test_rugged_missing_column_is_refused(tmp_path, capsys, column):
+    rugged_run(tmp_path, 135, HV_STRESS_PULSES, columns_left_out=[column])
+    err = expect_failure(capsys, *rugged_command(tmp_path, 135))
+    assert f"no column {column}" in err
+
+
+def test_rugged_garbled_or_missing_file_is_refused(tmp_path, capsys):
+    rugged_run(tmp_path, 0, HV_STRESS_PULSES)
+    lines = (tmp_path / "rugged.dat").read_text().splitlines()
+    (tmp_path / "rugged.dat").unlink()
+    err = expect_failure(capsys, *rugged_command(tmp_path, 0))
+    assert "cannot read" in err and "rugged.dat" in err
+
+    lines[5] = lines[5].replace("e", "x", 1)
+    (tmp_path / "rugged.dat").write_text("\n".join(lines) + "\n")
+    err = expect_failure(capsys, *rugged_command(tmp_path, 0))
+    assert "rugged.dat line 6" in err and "is not a number" in err
+
+
+def test_rugged_phase_must_be_given(tmp_path, capsys):
+    rugged_run(tmp_path, 0, HV_STRESS_PULSES)
+    with pytest.raises(SystemExit) as stop:
+        pameas.main([str(item) for item in rugged_command(tmp_path, "")])
+    assert stop.value.code != 0
+    assert "is not a number" in capsys.readouterr().err
