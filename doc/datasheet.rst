@@ -75,6 +75,39 @@ Model PAE                                             36         40.45      42.7
 Model Pout against the extracted netlist, tt          0.4452     0.4452     0.4452     dB     model
 ====================================================  =========  =========  =========  =====  ====================
 
+Ruggedness
+----------
+
+We drive RFIN with 0 dBm at 2.44 GHz and VDD 1.9 V into a 10:1 mismatch (reflection 0.818) at
+eight phases, at ff_hot and ff_cold (rugged bench, benches/rugged.sp). The load is a resistor
+in series with a coil or a capacitor that gives the reflection at the carrier, so 0 degrees is
+500 ohm and 180 degrees is 5 ohm. Each run releases PD at 20 ns, asserts it at 110 ns and
+releases it again at 150 ns. The voltages are the largest over the whole run, both PD edges
+included, and the powers are taken over the last 10 carrier cycles. The rows rugged_lv,
+rugged_hv_ds and rugged_hv_g hold the voltages to 1.95, 10.5 and 5.5 V at every phase.
+
+Printed by doc/datasheet_table.py --rugged from build/work/rugged/all/spec/values.csv of signoff sim signoff/pa.toml rugged on commit e07199e (make extracted first). Every figure is from the extracted core.
+
+=====  ========  ========  ========  ========  ============  ================  ========
+Phase  Load power (dBm)    DC power (mW)       Largest voltage, worse corner (V)
+-----  ------------------  ------------------  ----------------------------------------
+deg    ff_hot    ff_cold   ff_hot    ff_cold   1.8 V device  5 V drain-source  5 V gate
+=====  ========  ========  ========  ========  ============  ================  ========
+0      7.017     8.456     57.99     70.32     1.815         4.527             3.396
+45     5.859     6.732     46.11     51.91     1.815         4.134             3.108
+90     5.478     6.055     35.66     39.53     1.815         3.184             2.45
+135    5.567     6.09      29.78     33.99     1.815         3.19              2.33
+180    7.353     8.077     35.25     37.17     1.815         3.621             2.764
+225    9.462     11.3      62.02     67.64     1.815         3.938             3.06
+270    9.443     12.79     76.31     110.4     1.815         2.811             1.969
+315    8.732     11.15     70.42     95.14     1.815         3.904             2.688
+=====  ========  ========  ========  ========  ============  ================  ========
+
+The cascode takes the mismatch. M2 sees at most 4.53 V from drain to source, at ff_cold into
+500 ohm. The largest voltage on a 1.8 V device is 1.81 V on the PD logic just after the first
+release, the same at every phase. The capacitive loads draw the most DC power, up to 110 mW
+at ff_cold and 270 degrees (9.9 - j49 ohm).
+
 Plots
 -----
 

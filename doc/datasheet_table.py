@@ -1,8 +1,10 @@
 #!/usr/bin/env python3
-"""Print the datasheet's electrical table (minimum, typical, maximum) from a signoff values.csv."""
-import sys
+"""Print the datasheet's electrical table (minimum, typical, maximum) or its ruggedness table
+from a signoff values.csv."""
+import argparse
+import math
 
-from results_table import CORNERS, read_values
+from results_table import CORNERS, read_values, rows_of
 
 SOURCES = {"configured": "extracted core", "extracted": "extracted core", "schematic": "schematic"}
 
@@ -29,6 +31,12 @@ ITEMS = (
     ("model_pae", "", "Model PAE", "%", "model"),
     ("model_pout", "", "Model Pout against the extracted netlist, tt", "dB", "model"),
 )
+
+# RUGGEDNESS
+RUGGED_CONFIG = "signoff/pa.toml"
+RUGGED_POWER = (("rugged_pload", "Load power (dBm)"), ("rugged_pdc", "DC power (mW)"))
+RUGGED_STRESS = (("rugged_lv", "1.8 V device"), ("rugged_hv_ds", "5 V drain-source"),
+                 ("rugged_hv_g", "5 V gate"))
 
 
 def main(values_path, run_name):
@@ -58,7 +66,102 @@ def main(values_path, run_name):
     print(rule)
 
 
+def phase_of(qualifier, values_path):
+    name, _, text = qualifier.partition("=")
+    try:
+        degrees = float(text)
+    except ValueError:
+        degrees = math.nan
+    if name != "phase" or not math.isfinite(degrees):
+        raise SystemExit(f"{values_path}: '{qualifier}' is not a phase")
+    return degrees
+
+
+def rugged_figures(values, values_path, row):
+    """{(corner, phase): (value, source)} of one row, which must hold exactly the corners and
+    phases that signoff/pa.toml gives it."""
+    spec = next((item for item in rows_of(RUGGED_CONFIG) if item["name"] == row), None)
+    if spec is None:
+        raise SystemExit(f"{RUGGED_CONFIG} has no row {row}")
+    corners = tuple(spec["corners"])
+    phases = tuple(float(phase) for phase in spec["at"]["phase"])
+
+    found = {}
+    for (name, qualifier), by_corner in values.items():
+        if name != row:
+            continue
+        phase = phase_of(qualifier, values_path)
+        if phase not in phases:
+            raise SystemExit(f"{values_path}: {row} at phase {phase:g}, which {RUGGED_CONFIG} "
+                             f"does not list")
+        for corner, figures in by_corner.items():
+            if corner not in corners:
+                raise SystemExit(f"{values_path}: {row} at {corner}, which {RUGGED_CONFIG} "
+                                 f"does not list")
+            if len(figures) != 1:
+                raise SystemExit(f"{values_path}: {row} has {len(figures)} figures at {corner} "
+                                 f"phase {phase:g}")
+            found[(corner, phase)] = figures[0]
+
+    for corner in corners:
+        for phase in phases:
+            if (corner, phase) not in found:
+                raise SystemExit(f"{values_path} has no figure for {row} at {corner} "
+                                 f"phase {phase:g}")
+    return corners, phases, found
+
+
+def rugged(values_path, run_name):
+    values = read_values(values_path, SOURCES)
+    rows = {row: rugged_figures(values, values_path, row)
+            for row, _ in RUGGED_POWER + RUGGED_STRESS}
+    corners, phases, _ = rows[RUGGED_POWER[0][0]]
+    for row, (row_corners, row_phases, _) in rows.items():
+        if (row_corners, row_phases) != (corners, phases):
+            raise SystemExit(f"{RUGGED_CONFIG}: {row} has other corners or phases than "
+                             f"{RUGGED_POWER[0][0]}")
+    kinds = sorted({figure[1] for _, _, found in rows.values() for figure in found.values()})
+
+    print(f"Printed by doc/datasheet_table.py --rugged from {values_path} of {run_name}. "
+          f"Every figure is from the {' and '.join(kinds)}.")
+    print()
+
+    # Power columns are per corner, stress columns the worse corner. The first header row
+    # spans the corners of each power figure.
+    phase_width = 5
+    corner_width = max(8, *(len(corner) for corner in corners))
+    stress_widths = [max(8, len(label)) for _, label in RUGGED_STRESS]
+    span = len(corners) * corner_width + 2 * (len(corners) - 1)
+    stress_span = sum(stress_widths) + 2 * (len(stress_widths) - 1)
+    widths = [phase_width] + [corner_width] * (len(corners) * len(RUGGED_POWER)) + stress_widths
+
+    def line(cells, cell_widths):
+        return "  ".join(str(cell).ljust(width) for cell, width in zip(cells, cell_widths)).rstrip()
+
+    top = [phase_width] + [span] * len(RUGGED_POWER) + [stress_span]
+    print(line(["=" * width for width in widths], widths))
+    print(line(["Phase"] + [label for _, label in RUGGED_POWER]
+               + ["Largest voltage, worse corner (V)"], top))
+    print(line(["-" * width for width in top], top))
+    print(line(["deg"] + list(corners) * len(RUGGED_POWER) + [label for _, label in RUGGED_STRESS],
+               widths))
+    print(line(["=" * width for width in widths], widths))
+    for phase in phases:
+        cells = [f"{phase:g}"]
+        for row, _ in RUGGED_POWER:
+            cells += [f"{rows[row][2][(corner, phase)][0]:.4g}" for corner in corners]
+        for row, _ in RUGGED_STRESS:
+            cells.append(f"{max(rows[row][2][(corner, phase)][0] for corner in corners):.4g}")
+        print(line(cells, widths))
+    print(line(["=" * width for width in widths], widths))
+
+
 if __name__ == "__main__":
-    if len(sys.argv) != 3:
-        raise SystemExit("usage: datasheet_table.py build/signoff/pa/spec/values.csv 'RUN NAME'")
-    main(sys.argv[1], sys.argv[2])
+    parser = argparse.ArgumentParser(prog="datasheet_table.py",
+                                     description="Print a datasheet table from a values.csv.")
+    parser.add_argument("values", help="build/signoff/pa/spec/values.csv")
+    parser.add_argument("run", help="the run that made it, named in the caption")
+    parser.add_argument("--rugged", action="store_true",
+                        help="the ruggedness table in place of the electrical one")
+    args = parser.parse_args()
+    (rugged if args.rugged else main)(args.values, args.run)

@@ -86,3 +86,74 @@ def test_scripts_fail_from_the_command_line(tmp_path):
         done = subprocess.run(argv, capture_output=True, text=True)
         assert done.returncode != 0
         assert "garbled" in done.stderr
+
+
+# RUGGEDNESS
+RUGGED = CASES / "values_rugged.csv"
+
+
+def rugged_rows(text):
+    return {line.split()[0]: line.split() for line in text.splitlines()
+            if line[:1].isdigit()}
+
+
+def edited_rugged(tmp_path, edit):
+    lines = RUGGED.read_text().splitlines()
+    path = tmp_path / "values.csv"
+    path.write_text("\n".join(edit(lines)) + "\n")
+    return path
+
+
+def test_rugged_table_power_per_corner_and_worse_stress(capsys):
+    # the worse corner of each stress alternates with the phase
+    datasheet_table.rugged(RUGGED, "a known run")
+    text = capsys.readouterr().out
+    rows = rugged_rows(text)
+    assert list(rows) == ["0", "45", "90", "135", "180", "225", "270", "315"]
+    assert rows["0"] == ["0", "5", "6", "40", "50", "1.8", "2.5", "1.5"]
+    assert rows["45"] == ["45", "5.1", "6.1", "41", "51", "1.86", "3.1", "2.1"]
+    assert "of a known run. Every figure is from the extracted core." in text
+
+
+def test_rugged_table_in_the_other_order(tmp_path, capsys):
+    path = edited_rugged(tmp_path, lambda lines: [lines[0]] + lines[:0:-1])
+    datasheet_table.rugged(path, "a known run")
+    rows = rugged_rows(capsys.readouterr().out)
+    assert rows["0"] == ["0", "5", "6", "40", "50", "1.8", "2.5", "1.5"]
+    assert rows["45"] == ["45", "5.1", "6.1", "41", "51", "1.86", "3.1", "2.1"]
+
+
+def test_rugged_table_reads_a_phase_written_as_a_float(tmp_path, capsys):
+    path = edited_rugged(tmp_path, lambda lines: [line.replace("phase=45,", "phase=45.0,")
+                                                  for line in lines])
+    datasheet_table.rugged(path, "a known run")
+    assert rugged_rows(capsys.readouterr().out)["45"][1:3] == ["5.1", "6.1"]
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda lines: [line for line in lines if line != "rugged_pdc,ff_cold phase=225,55,mW,configured"],
+     "no figure for rugged_pdc at ff_cold phase 225"),
+    (lambda lines: lines + ["rugged_lv,ff_hot phase=30,1.5,V,configured"],
+     "rugged_lv at phase 30, which signoff/pa.toml does not list"),
+    (lambda lines: lines + ["rugged_hv_g,tt phase=90,1.5,V,configured"],
+     "rugged_hv_g at tt, which signoff/pa.toml does not list"),
+    (lambda lines: lines + ["rugged_pload,ff_hot phase=ninety,5,dBm,configured"],
+     "'phase=ninety' is not a phase"),
+    (lambda lines: lines + ["rugged_pload,ff_hot vdd=1.9,5,dBm,configured"],
+     "'vdd=1.9' is not a phase"),
+    (lambda lines: lines + ["rugged_hv_ds,ff_hot phase=0,9,V,configured"],
+     "rugged_hv_ds has 2 figures at ff_hot phase 0"),
+], ids=["missing_run", "unknown_phase", "unknown_corner", "garbled_phase", "other_parameter",
+        "two_figures"])
+def test_rugged_table_refuses_incomplete_or_foreign_figures(tmp_path, edit, message):
+    path = edited_rugged(tmp_path, edit)
+    with pytest.raises(SystemExit, match=message):
+        datasheet_table.rugged(path, "a known run")
+
+
+def test_rugged_table_fails_from_the_command_line(tmp_path):
+    path = edited_rugged(tmp_path, lambda lines: lines[:-1])
+    done = subprocess.run([sys.executable, str(ROOT / "doc" / "datasheet_table.py"), str(path),
+                           "a run", "--rugged"], capture_output=True, text=True)
+    assert done.returncode != 0
+    assert "no figure for rugged_pdc at ff_cold phase 315" in done.stderr
