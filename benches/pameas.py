@@ -543,7 +543,42 @@ def measure_stress(args, folder):
                                STANDARD_COLUMNS + (args.drain,))
         settled_pout(trace, freq)
         traces.append(trace)
-    return stress_figures(stress_worst(devices, traces, args.drain))
+
+    figures = []
+    if args.steps_freq is not None:
+        if None in (args.first_step, args.return_step, args.vc2):
+            raise MeasureError("--steps-freq needs --first-step, --return-step and --vc2")
+        if not args.return_step > args.first_step:
+            raise MeasureError("the return step must come after the first step")
+        trace = load_transient(folder / "stress_steps.dat",
+                               STANDARD_COLUMNS + (args.drain, args.vc2))
+        settled_pout(trace, args.steps_freq)
+        traces.append(trace)
+        figures.append(("vc2_step_ratio", vc2_step_ratio(trace, args.vc2, args.steps_freq,
+                                                         args.first_step, args.return_step)))
+    return stress_figures(stress_worst(devices, traces, args.drain)) + figures
+
+
+def vc2_step_ratio(trace, column, freq, first_step, return_step):
+    """Highest one-cycle mean of VC2 from the first code step to 10 cycles after the return
+    to code 11, over its code-11 mean before the steps."""
+    time = trace["time"]
+    period = 1.0 / freq
+    reference = window_mean(time, trace[column], first_step - SETTLE_CYCLES * period,
+                            first_step, trace.source)
+    if not reference > 0:
+        raise MeasureError(f"{trace.source}: {column} is {reference:.4g} V before the first "
+                           f"code step, expected a positive bias")
+    stop = return_step + SETTLE_CYCLES * period
+    check_span(time, first_step, stop, trace.source)
+    cycles = int((stop - first_step) / period + TIME_TOL / period)
+    means = [window_mean(time, trace[column], first_step + index * period,
+                         first_step + (index + 1) * period, trace.source)
+             for index in range(cycles)]
+    index = int(np.argmax(means))
+    note(f"{column}: {reference:.4f} V at code 11, highest cycle mean {means[index]:.4f} V "
+         f"at {ns(first_step + index * period)} in {trace.source}")
+    return means[index] / reference
 
 
 def reflection(impedance, reference=LOAD_OHM):
@@ -724,6 +759,10 @@ def parse_args(argv):
     stress.add_argument("--freqs", type=float_list, required=True)
     stress.add_argument("--devices", type=Path, required=True)
     stress.add_argument("--drain", required=True)
+    stress.add_argument("--steps-freq", type=positive_float)
+    stress.add_argument("--first-step", type=positive_float)
+    stress.add_argument("--return-step", type=positive_float)
+    stress.add_argument("--vc2")
 
     rugged = benches.add_parser("rugged", parents=[shared],
                                 help="stress, load power and DC power into a mismatch")

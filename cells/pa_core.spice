@@ -1,4 +1,4 @@
-.subckt pa_core VDD VSS PD IBIAS G3 DRV D G1 MID
+.subckt pa_core VDD VSS PD MODE1 MODE0 IBIAS G3 DRV D G1 MID
 
 ******** SWITCH PAIR ********
 
@@ -156,11 +156,14 @@ xwn2 boost_stack vc4_off VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29
 * OUTPUT CASCODE GATE VC2
 * Thick oxide, because in power-down the whole filtered supply stands across it. 320 um
 * at 0.5 um: about 55 ohm of the 145 ohm top.
-xsw2 vc2_top pdb vddf vddf sky130_fd_pr__pfet_g5v0d10v5 w=320 l=0.5 nf=32 ad=46.4 as=49.3 pd=329.28 ps=349.86
+xsw2 vc2_top top_n vddf vddf sky130_fd_pr__pfet_g5v0d10v5 w=320 l=0.5 nf=32 ad=46.4 as=49.3 pd=329.28 ps=349.86
 * top 85 ohm and bottom 8 k: 0.982 of the filtered supply, 5.5 ns with 36 pF. The top is
 * 0.52 um long because the kit draws the body 0.16 um shorter than l, and it must keep 0.35 um.
 xr2t vc2_top VC2 VSS sky130_fd_pr__res_high_po w=5.73 l=0.52
-xr2b VC2 VSS VSS sky130_fd_pr__res_high_po w=0.69 l=15.9
+xr2b VC2 vc2_foot VSS sky130_fd_pr__res_high_po w=0.69 l=15.9
+* open at the low codes, so that the replica alone sets VC2. Thick oxide, because vc2_foot
+* then rises to VC2.
+xsb2 vc2_foot code11 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * 28 units, 36 pF: the Cgd of M2 leaves under 45 mV of ripple amplitude, low MIM corner included
 xc2_1 VC2 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 xc2_2 VC2 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
@@ -278,5 +281,98 @@ xbdr VB3 VB3 driver_boost VSS sky130_fd_pr__nfet_01v8 w=72 l=0.15 nf=36 ad=10.44
 * 40 um: 13 mV of degeneration at 600 uA
 xbdw driver_boost vc4_off VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 xrdu driver_boost bias_on VSS sky130_fd_pr__res_high_po w=0.35 l=49
+
+******** POWER MODES ********
+
+* MODE INPUTS
+* about 200 k to VSS from each pin, so an open pin reads 0 and the logic supply feeds nothing
+xrmp1a MODE1 mode1_pull1 VSS sky130_fd_pr__res_high_po w=0.35 l=47.5
+xrmp1b mode1_pull1 mode1_pull2 VSS sky130_fd_pr__res_high_po w=0.35 l=47.5
+xrmp1c mode1_pull2 mode1_pull3 VSS sky130_fd_pr__res_high_po w=0.35 l=47.5
+xrmp1d mode1_pull3 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=47.5
+xrmp0a MODE0 mode0_pull1 VSS sky130_fd_pr__res_high_po w=0.35 l=47.5
+xrmp0b mode0_pull1 mode0_pull2 VSS sky130_fd_pr__res_high_po w=0.35 l=47.5
+xrmp0c mode0_pull2 mode0_pull3 VSS sky130_fd_pr__res_high_po w=0.35 l=47.5
+xrmp0d mode0_pull3 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=47.5
+* edges slowed to about 1 ns, as on PD
+xrm1 MODE1 mode1_slow VSS sky130_fd_pr__res_high_po w=0.35 l=19.1
+xcm1 mode1_slow VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xrm0 MODE0 mode0_slow VSS sky130_fd_pr__res_high_po w=0.35 l=19.1
+xcm0 mode0_slow VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+* long PMOS: a high pin is 1.8 V against the logic supply
+xmi1p mode1_n mode1_slow vddl vddl sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmi1n mode1_n mode1_slow VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmb1p mode1_b mode1_n vddl vddl sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmb1n mode1_b mode1_n VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmi0p mode0_n mode0_slow vddl vddl sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmi0n mode0_n mode0_slow VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmb0p mode0_b mode0_n vddl vddl sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmb0n mode0_b mode0_n VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* DECODER
+* mode_low is high for the codes below 11
+xlop1 mode_low mode1_b vddl vddl sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xlop0 mode_low mode0_b vddl vddl sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xlon1 mode_low mode1_b low_stack VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xlon0 low_stack mode0_b VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xc11p code11 mode_low vddl vddl sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xc11n code11 mode_low VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* code00 turns on the second gate shunt of the driver
+xc0p1 code00 mode1_b code00_stack vddl sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xc0p0 code00_stack mode0_b vddl vddl sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xc0n1 code00 mode1_b VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xc0n0 code00 mode0_b VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* top_hold is low at the low codes once the boost window has closed
+xthp1 top_hold mode_low vddl vddl sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xthp2 top_hold boost_n vddl vddl sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xthn1 top_hold mode_low hold_stack VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xthn2 hold_stack boost_n VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* run is PD inverted once more, to spare pdn the load
+xrunp run pdb vddl vddl sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrunn run pdb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* top_n drives the 320 um VC2 top switch: on while running at code 11, and in the boost
+* window at the low codes, which charges VC2 close to its level within the window
+xtnp1 top_n run vddl vddl sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xtnp2 top_n top_hold vddl vddl sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xtnn1 top_n run top_stack VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xtnn2 top_stack top_hold VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+
+* M2 REPLICA
+* Two fingers of M2's finger set VC2 at the low codes from the code current, so that the
+* output current follows the replica's by the width ratio of 80 and tracks M2's threshold.
+xrep2 VC2 VC2 rep2_source VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 nf=2 ad=2.9 as=4.35 pd=20.58 ps=30.87
+xrsw rep2_source mode_low VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=22.32 ps=33.48
+
+* DRIVER CUT
+* At code 00 a second shunt halves the gate swing of M3, which sets most of the driver current.
+* The switch drive of M1 then falls too, which the higher codes cannot spare. At every low code
+* the mirror diode is three times as wide, so VB3 falls, and the code current with it. The shunt returns through a MIM to a switch at VSS, because a
+* switch at VB3 sees too little gate drive from the logic supply. Four 20 um units make the
+* 3.2 pF, because the kit's MIM stops at 30 um.
+xrsl1 G3 g3_shunt VSS sky130_fd_pr__res_high_po w=5.73 l=0.92
+xrsl2 G3 g3_shunt VSS sky130_fd_pr__res_high_po w=5.73 l=0.92
+xcsh_1 g3_shunt g3_return sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xcsh_2 g3_shunt g3_return sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xcsh_3 g3_shunt g3_return sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xcsh_4 g3_shunt g3_return sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xssh g3_return code00 VSS VSS sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=16 ad=11.6 as=12.76 pd=91.6 ps=100.76
+xdil IBIAS IBIAS diode_low VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=6 ad=1.74 as=2.32 pd=13.74 ps=18.32
+xdls diode_low mode_low VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+
+* CODE CURRENT
+* Fingers of the mirror diode's finger, about 5 uA each at the low codes: thirteen always,
+* fifteen more at code 01 and thirty-four more at code 10, mirrored four times into the replica.
+xcm00 code_base IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=26 l=0.15 nf=13 ad=4.06 as=4.06 pd=32.06 ps=32.06
+xcm01 code_a IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=15 ad=4.64 as=4.64 pd=36.64 ps=36.64
+xcm10 code_b IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=68 l=0.15 nf=34 ad=9.86 as=10.44 pd=77.86 ps=82.44
+xcsa code_a mode0_b code_base VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcsb code_b mode1_b code_base VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
+* Thick oxide, because with the code current off code_sum rises to the filtered supply. Wide,
+* so that it stays in triode: as a cascode its gate on the slow logic supply would set the
+* drain voltage of the short mirror fingers, and with it the code current.
+xcsl code_sum mode_low code_base VSS sky130_fd_pr__nfet_g5v0d10v5 w=160 l=0.5 nf=16 ad=23.2 as=24.65 pd=164.64 ps=174.93
+* thick oxide: in power-down VC2 is at ground under the supply
+xcpdi code_sum code_sum vddf vddf sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+xcpo VC2 code_sum vddf vddf sky130_fd_pr__pfet_g5v0d10v5 w=160 l=0.5 nf=16 ad=23.2 as=24.65 pd=164.64 ps=174.93
 
 .ends pa_core

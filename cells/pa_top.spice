@@ -1,6 +1,6 @@
-.subckt pa_top RFIN RFOUT VDD VSS PD IBIAS
+.subckt pa_top RFIN RFOUT VDD VSS PD MODE1 MODE0 IBIAS
 
-xcore VDD VSS PD IBIAS G3 DRV D G1 MID pa_core
+xcore VDD VSS PD MODE1 MODE0 IBIAS G3 DRV D G1 MID pa_core
 xroute RFIN RFOUT D DRV G3 VSS pa_route
 
 * INPUT MATCH

@@ -7,44 +7,70 @@ contact every finger. The script paints every strap between fingers, devices and
 The device sizes are in tables at the top of the script, one line per device, so a change
 of width or finger count in the schematic is a one-line edit there.
 
-The cell is 779.4 um wide and 330.8 um tall (257,812 um2 in the signoff figure).
+The cell is 1,111.9 um wide and 377.0 um tall (419,157 um2 in the signoff figure).
 
 Floorplan
 ---------
 
-All transistors and resistors stand in one row along the bottom edge. From left to right:
+The transistors and resistors stand in one row along the bottom edge. From left to right:
 
-- the PD logic (input inverters, both release delays and the boost window), furthest from
-  the switch pair
-- the high-po resistors, standing upright
+- the mode block: the pull-down chains and RC resistors of MODE1 and MODE0, their input
+  inverters and the decoder (mode_low, code11, code00, top_hold, run, top_n), with the
+  VC2 foot switch xsb2 at its end
+- the PD logic (input inverters, both release delays and the boost window)
+- the high-po resistors, standing upright, with the G3 shunts xrsl1 and xrsl2 next to xrsh
 - the thick-oxide bias switches and pull-downs (xsw2, xpd2a, xpd2b, xsw4, xpd4, xhd4, the
   boost feeds and the bias clamps)
 - the driver inside a ring of substrate taps: M4, Cc (xcc1, xcc2), then M3 with the mirror
-  diode xdio and the other 2 um and 5 um finger devices, the dummy xrepd and the replica xrep
+  diode xdio, the code mirror fingers xcm00, xcm01 and xcm10 and the low-code diode xdil
+  right after it, the other 2 um and 5 um finger devices, the dummy xrepd and the replica xrep
 - the switch pair, whose drain strap D forms the right edge of the cell
+
+The mode block sits on the far side of the PD logic, so the PD logic keeps its short wires
+to its resistors and delay capacitors. The decoder is placed next to the PD logic because
+it takes pdb and boost_n from there.
+
+A few devices stand in short second rows, 3 um above the row, where the columns below are
+sparse:
+
+- the PMOS code mirror (its diode and xcpo) above xsw2
+- the mode switches (xssh, xdls, xcsa, xcsb, xcsl) above the mirror diode, inside the
+  driver ring
+- the M2 replica xrep2 with its dummy xrep2d above the middle of M2, and the replica
+  switch xrsw above M1, both outside the pair's tap ring
+
+The risers of a row pass up through the rows above it, so every column in the cell is
+kept at least one riser pitch from every other. Over the PD logic the columns of two rows
+would fill that pitch, which is why the mode logic is not stacked there.
 
 We keep thin and thick-oxide devices at least 5 um apart, so that the thick-oxide marker
 edge crosses no device. Every generated transistor and resistor has its own guard ring.
 The pfet rings are tied to the source bar, vddl for the thin pfets and vddf for the thick
-ones. VSS is the only net that taps the substrate.
+ones. The exception is xc0p1, whose source is the stack node of the code00 gate. Its ring
+is tied on its left side to its own vddl column. VSS is the only net that taps the substrate.
 
 Above the row runs a channel of met4 tracks, one per net, 0.6 um wide at a 1.4 um pitch.
 Each terminal leaves its device on a met2 bar and rises on its own met3 column (0.44 um
 wide, 1 um pitch) to its track. The tracks pdb and pdn lie side by side, so the gate
 column of xpd2a or xpd4 can be moved from one to the other by a one-word change of the
 device table. A quiet track (vddl or a bleed node) separates each fast PD edge from the
-delay node that is high-impedance when the edge arrives.
+delay node that is high-impedance when the edge arrives. The mode tracks lie above the PD
+logic tracks. Each slowed mode input (mode1_slow, mode0_slow) has its pin on one side and
+its own pull-down chain on the other, which move with it and keep the decoder edges
+away. The G3 shunt tracks (g3_shunt, g3_return) lie next to G3.
 
-Above the channel lies the MIM strip: vddl (xcl), the delay capacitors, vddf (xcf), the
-switch-feed and switch-bias units, VB3 (xcb), VC4 (xc4), and the VC2 bank (xc2) flush with
-the right edge above the switch pair. In each array the met3 bottoms are joined into one
-sheet, and the met4 tops are joined by 4 um bridges, unit to unit, to a met4 bar along the
-array. The bar and the sheet each have one met3 column to the channel. Cc has its bar on
+Above the channel lies the MIM strip: the mode input capacitors (xcm1, xcm0) above the
+mode block, vddl (xcl) and the delay capacitors above the PD logic, vddf (xcf), the
+switch-feed and switch-bias units, VB3 (xcb), the G3 shunt capacitor (xcsh), VC4 (xc4), and
+the VC2 bank (xc2) flush with the right edge above the switch pair. The kit's MIM generator
+stops at 30 um a side, so xcsh (1,600 um2) is drawn as four units of 20 x 20 um. In each
+array the met3 bottoms are joined into one sheet, and the met4 tops are joined by 4 um
+bridges, unit to unit, to a met4 bar along the array. The bar and the sheet each have one met3 column to the channel. Cc has its bar on
 top, because it stands in the device row.
 
-The VC4 units stand in the strip about 100 um left of M4 and reach its gate through the VC4
+The VC4 units stand in the strip about 80 um left of M4 and reach its gate through the VC4
 track, not beside the gate strap as the floorplan of the architecture asks. By an estimate from the
-track length, not simulated, the track adds roughly 0.1 nH, about 1.5 ohm at 2.44 GHz against the 17 ohm of the 3.8 pF bypass, which the
+track length, not simulated, the track adds roughly 0.08 nH, about 1.2 ohm at 2.44 GHz against the 17 ohm of the 3.8 pF bypass, which the
 C-only extraction does not see. The VC2 bank stands above the switch pair, next to M2's gate
 strap.
 
@@ -68,7 +94,10 @@ M1 rows, the MID strap, the M2 rows, the M2 gate strap (VC2) and the M2 drain st
 
 The replica xrep stands at the end of the driver row next to M1, with the same finger and
 orientation, and the dummy xrepd (two 5 um fingers, every terminal on VSS) beside it.
-signoff's lvs drops the dummy as a shorted device. It stays in the extracted netlist, off.
+The M2 replica xrep2 (two fingers of M2's 10 um finger at 0.5 um) stands just above the
+middle of M2's top row, in the same orientation, with the dummy xrep2d (one such finger,
+every terminal on VSS) on its left. signoff's lvs drops both dummies as shorted devices.
+They stay in the extracted netlist, off.
 
 Main straps
 -----------
@@ -180,7 +209,7 @@ Every port is labelled on metal in the top cell.
    * - Port
      - Layer
      - Place
-   * - VDD, PD, IBIAS, G3, DRV, G1
+   * - VDD, PD, MODE1, MODE0, IBIAS, G3, DRV, G1
      - met4
      - the net's channel track
    * - VSS
@@ -196,7 +225,8 @@ Every port is labelled on metal in the top cell.
 Checks
 ------
 
-In the CI run of commit 28a59bd, `signoff run signoff/pa_core.toml` passed drc (the KLayout
-deck and Magic's rules), lvs and pex (9,004 fF of wiring capacitance), and its own row
-output_idle_ma (at most 2.99 mA against 5 mA, at tt, ss_hot and ff_cold). The planted fault
-missing_mid_strap failed lvs, as it must.
+The run `signoff run signoff/pa_core.toml --out build/signoff/pa_core_layout` of the
+power-mode schematic (not yet committed, on top of commit da104e9) passed drc (the KLayout
+deck and Magic's rules), lvs (225 devices and 11 ports) and pex (11,729 fF of wiring
+capacitance), and its own row output_idle_ma (at most 3.00 mA against 5 mA, at tt, ss_hot
+and ff_cold). The planted fault missing_mid_strap failed lvs, as it must.

@@ -12,7 +12,10 @@ set mid_strap_width 6.0    ;# MID strap, met3
 set d_strap_width 10.0     ;# M2 drain strap, met3
 
 # Row devices: name, model, total w, l, nf, drain, gate, source.
-# The body is VSS for an nfet and the source for a pfet.
+# The body is VSS for an nfet and the source for a pfet, except for the
+# pfets listed in pfet_bodies.
+set pfet_bodies {xc0p1 vddl}
+
 set logic_devices {
     xinp1  pfet_01v8       1    0.5  1  pdn              pd_slow    vddl
     xinn1  nfet_01v8       0.5  0.15 1  pdn              pd_slow    VSS
@@ -40,8 +43,42 @@ set logic_devices {
     xwn2   nfet_01v8       1    0.15 1  boost_stack      vc4_off    VSS
 }
 
+set decoder_devices {
+    xlop1  pfet_01v8       2    0.15 1  mode_low         mode1_b    vddl
+    xlop0  pfet_01v8       2    0.15 1  mode_low         mode0_b    vddl
+    xlon1  nfet_01v8       2    0.15 1  mode_low         mode1_b    low_stack
+    xlon0  nfet_01v8       2    0.15 1  low_stack        mode0_b    VSS
+    xc11p  pfet_01v8       2    0.15 1  code11           mode_low   vddl
+    xc11n  nfet_01v8       1    0.15 1  code11           mode_low   VSS
+    xc0p1  pfet_01v8       2    0.15 1  code00           mode1_b    code00_stack
+    xc0p0  pfet_01v8       2    0.15 1  code00_stack     mode0_b    vddl
+    xc0n1  nfet_01v8       1    0.15 1  code00           mode1_b    VSS
+    xc0n0  nfet_01v8       1    0.15 1  code00           mode0_b    VSS
+    xthp1  pfet_01v8       2    0.15 1  top_hold         mode_low   vddl
+    xthp2  pfet_01v8       2    0.15 1  top_hold         boost_n    vddl
+    xthn1  nfet_01v8       2    0.15 1  top_hold         mode_low   hold_stack
+    xthn2  nfet_01v8       2    0.15 1  hold_stack       boost_n    VSS
+    xrunp  pfet_01v8       4    0.15 1  run              pdb        vddl
+    xrunn  nfet_01v8       2    0.15 1  run              pdb        VSS
+    xtnp1  pfet_01v8       10   0.15 2  top_n            run        vddl
+    xtnp2  pfet_01v8       10   0.15 2  top_n            top_hold   vddl
+    xtnn1  nfet_01v8       10   0.15 2  top_n            run        top_stack
+    xtnn2  nfet_01v8       10   0.15 2  top_stack        top_hold   VSS
+}
+
+set mode_inputs {
+    xmi1p  pfet_01v8       1    0.5  1  mode1_n          mode1_slow vddl
+    xmi1n  nfet_01v8       0.5  0.15 1  mode1_n          mode1_slow VSS
+    xmb1p  pfet_01v8       2    0.15 1  mode1_b          mode1_n    vddl
+    xmb1n  nfet_01v8       1    0.15 1  mode1_b          mode1_n    VSS
+    xmi0p  pfet_01v8       1    0.5  1  mode0_n          mode0_slow vddl
+    xmi0n  nfet_01v8       0.5  0.15 1  mode0_n          mode0_slow VSS
+    xmb0p  pfet_01v8       2    0.15 1  mode0_b          mode0_n    vddl
+    xmb0n  nfet_01v8       1    0.15 1  mode0_b          mode0_n    VSS
+}
+
 set thick_devices {
-    xsw2   pfet_g5v0d10v5  320  0.5  32 vc2_top          pdb        vddf
+    xsw2   pfet_g5v0d10v5  320  0.5  32 vc2_top          top_n      vddf
     xpd2a  nfet_g5v0d10v5  80   0.5  8  vc2_pull         pdb        vc2_stack
     xpd2b  nfet_g5v0d10v5  80   0.5  8  vc2_stack        vc4_off    VSS
     xsw4   pfet_g5v0d10v5  40   0.5  4  vc4_top          vc4_off    vddf
@@ -52,6 +89,13 @@ set thick_devices {
     xbsp   pfet_g5v0d10v5  40   0.5  4  switch_boost_top boost_n    vddf
     xbdp   pfet_g5v0d10v5  40   0.5  4  driver_boost_top boost_n    vddf
     xpb3   nfet_g5v0d10v5  10   0.5  1  VB3              bias_off   VSS
+    xcsl   nfet_g5v0d10v5  160  0.5  16 code_sum         mode_low   code_base
+    xsb2   nfet_g5v0d10v5  10   0.5  1  vc2_foot         code11     VSS
+}
+
+set code_mirror {
+    xcpdi  pfet_g5v0d10v5  40   0.5  4  code_sum         code_sum   vddf
+    xcpo   pfet_g5v0d10v5  160  0.5  16 VC2              code_sum   vddf
 }
 
 set cascode_devices {
@@ -63,6 +107,10 @@ set cascode_devices {
 set driver_devices {
     xm3    nfet_01v8       64   0.15 32 n3               G3         VSS
     xdio   nfet_01v8       6    0.15 3  IBIAS            IBIAS      VSS
+    xcm00  nfet_01v8       26   0.15 13 code_base        IBIAS      VSS
+    xcm01  nfet_01v8       30   0.15 15 code_a           IBIAS      VSS
+    xcm10  nfet_01v8       68   0.15 34 code_b           IBIAS      VSS
+    xdil   nfet_01v8       12   0.15 6  IBIAS            IBIAS      diode_low
     xpdi   nfet_01v8       1    0.15 1  IBIAS            bias_off   VSS
     xbdr   nfet_01v8       72   0.15 36 VB3              VB3        driver_boost
     xbdw   nfet_01v8       40   0.15 4  driver_boost     vc4_off    VSS
@@ -72,9 +120,28 @@ set driver_devices {
     xrep   nfet_01v8       50   0.15 10 switch_bias      switch_bias VSS
 }
 
+set mode_switches {
+    xssh   nfet_01v8       80   0.15 16 g3_return        code00     VSS
+    xdls   nfet_01v8       10   0.15 2  diode_low        mode_low   VSS
+    xcsa   nfet_01v8       4    0.15 1  code_a           mode0_b    code_base
+    xcsb   nfet_01v8       8    0.15 2  code_b           mode1_b    code_base
+}
+
+# xrep2d is the M2 replica's dummy, every terminal on VSS like xrepd.
+set replica_devices {
+    xrep2d nfet_g5v0d10v5  10   0.5  1  VSS              VSS        VSS
+    xrep2  nfet_g5v0d10v5  20   0.5  2  VC2              VC2        rep2_source
+}
+
+set replica_switch {
+    xrsw   nfet_01v8       20   0.15 4  rep2_source      mode_low   VSS
+}
+
 # Resistors: name, width, l, first node, second node.
 set resistors {
     xrsh  5p73 0.92 G3               VB3
+    xrsl1 5p73 0.92 G3               g3_shunt
+    xrsl2 5p73 0.92 G3               g3_shunt
     xrf1  5p73 1    VDD              vddf
     xrf2  5p73 1    VDD              vddf
     xrf3  5p73 1    VDD              vddf
@@ -94,7 +161,7 @@ set resistors {
     xrdb  0p35 26.1 bias_charge      bias_ramp
     xrdc  0p35 31   vc4_charge       vc4_ramp
     xr2t  5p73 0.52 vc2_top          VC2
-    xr2b  0p69 15.9 VC2              VSS
+    xr2b  0p69 15.9 VC2              vc2_foot
     xr2p  5p73 2.4  VC2              vc2_pull
     xr4t  1p41 2.3  vc4_top          VC4
     xr4b  0p35 75   VC4              VSS
@@ -107,10 +174,26 @@ set resistors {
     xrdu  0p35 49   driver_boost     bias_on
 }
 
+set mode_resistors {
+    xrm1   0p35 19.1 MODE1            mode1_slow
+    xrmp1a 0p35 47.5 MODE1            mode1_pull1
+    xrmp1b 0p35 47.5 mode1_pull1      mode1_pull2
+    xrmp1c 0p35 47.5 mode1_pull2      mode1_pull3
+    xrmp1d 0p35 47.5 mode1_pull3      VSS
+    xrm0   0p35 19.1 MODE0            mode0_slow
+    xrmp0a 0p35 47.5 MODE0            mode0_pull1
+    xrmp0b 0p35 47.5 mode0_pull1      mode0_pull2
+    xrmp0c 0p35 47.5 mode0_pull2      mode0_pull3
+    xrmp0d 0p35 47.5 mode0_pull3      VSS
+}
+
 # MIM arrays: prefix, units, side, rows, top plate, bottom plate, placement
-# (next in line, or flush with the switch pair's right edge).
+# (next in line, above the PD logic at the earliest, or flush with the switch
+# pair's right edge).
 set capacitors {
-    xcl  16 25   6 vddl        VSS next
+    xcm1 1  7    1 mode1_slow  VSS next
+    xcm0 1  7    1 mode0_slow  VSS next
+    xcl  16 25   6 vddl        VSS logic
     xcpd 1  7    1 pd_slow     VSS next
     xcdb 1  15.7 1 bias_ramp   VSS next
     xcdc 1  22.2 1 vc4_ramp    VSS next
@@ -118,6 +201,7 @@ set capacitors {
     xcsf 1  7    1 switch_feed VSS next
     xcsb 2  22.3 2 switch_bias VSS next
     xcb  4  25   4 VB3         VSS next
+    xcsh 4  20   2 g3_shunt    g3_return next
     xc4  3  25   3 VC4         VSS next
     xc2  28 25   6 VC2         VSS right
 }
@@ -125,19 +209,26 @@ set capacitors {
 # Channel tracks from the bottom up. pdb and pdn lie side by side. A quiet track separates
 # each fast PD edge from the delay node that sits high-impedance at release, because the
 # kick through the track coupling adds to the stress of the first delay pfet.
+# Each slowed mode input lies between its pin and its own pull-down chain, which
+# move with it, so the chains keep the decoder edges away from it.
 set track_order {
     VSS VDD vddf PD pd_slow pdn pdb vddl bias_charge bias_ramp bias_late bias_on
     logic_bleed1 logic_bleed2 bias_off logic_bleed3 vc4_charge vc4_ramp vc4_late vc4_on
     vc4_off boost_n boost_stack logic_bleed4 logic_bleed5
+    MODE1 mode1_slow mode1_pull1 mode1_pull2 mode1_pull3
+    MODE0 mode0_slow mode0_pull1 mode0_pull2 mode0_pull3 vc2_foot
+    mode1_n mode1_b mode0_n mode0_b low_stack mode_low code11 code00_stack code00
+    hold_stack top_hold run top_stack top_n
     vc2_top vc2_pull vc2_stack VC2 vc4_top VC4 switch_feed switch_bias
-    switch_boost_top switch_clamp driver_boost_top driver_boost VB3 IBIAS G3
-    n3 DRV G1
+    switch_boost_top switch_clamp driver_boost_top driver_boost
+    rep2_source code_sum code_base code_a code_b diode_low VB3 IBIAS G3
+    g3_shunt g3_return n3 DRV G1
 }
 
 # Coupling capacitor Cc
 set coupling {xcc 2 22.3 2 G1 DRV}
 
-set ports {VDD VSS PD IBIAS G3 DRV D G1 MID}
+set ports {VDD VSS PD MODE1 MODE0 IBIAS G3 DRV D G1 MID}
 
 # GRID
 set riser_width 0.44
@@ -162,7 +253,12 @@ proc centered {layer x y width height} {
         [expr {$x + $width / 2.0}] [expr {$y + $height / 2.0}]
 }
 
+set placed {}
+
 proc place {generator name x y args} {
+    # gencell with a name already in use edits that instance instead of adding one.
+    if {[lsearch -exact $::placed $name] >= 0} {error "two devices are named $name"}
+    lappend ::placed $name
     box [grid $x]um [grid $y]um [grid $x]um [grid $y]um
     # The kit names a generated cell by a 30-bit hash of its parameters, and two
     # different devices of this cell collide. The instance name as an extra
@@ -260,11 +356,17 @@ proc gate_bars {model cx cy finger l nf x_left x_right xv} {
 }
 
 # ROW DEVICE
-# Straps every finger of one generated device and records its risers.
-proc row_mos {name model w l nf drain gate source x} {
+# Straps every finger of one generated device and records its risers. Risers
+# of a lower row pass through the rows above, so every column is a free one.
+proc row_mos {name model w l nf drain gate source x {y 0.0}} {
     set finger [expr {double($w) / $nf}]
-    if {$finger < 2} {set x [expr {$x + 2.0}]}
-    set box [place sky130_fd_pr__$model $name $x 0 w $finger l $l nf $nf \
+    set body [expr {[dict exists $::pfet_bodies $name] ? [dict get $::pfet_bodies $name] : ""}]
+    if {$body ne "" && $finger < 2} {error "$name: a body tie needs fingers of 2 um or more"}
+    if {$finger < 2 || $body ne ""} {
+        set inset [ring_inset $model]
+        set x [expr {[free_column [expr {$x + 2.0 - $inset - 0.8}]] + $inset + 0.8}]
+    }
+    set box [place sky130_fd_pr__$model $name $x $y w $finger l $l nf $nf \
         guard 1 topc 1 botc 1]
     lassign $box bx0 by0 bx1 by1
     set ::device_box($name) $box
@@ -273,9 +375,9 @@ proc row_mos {name model w l nf drain gate source x} {
     set pitch [pitch_of $l]
     set first [expr {$cx - $nf * $pitch / 2.0}]
     set last [expr {$cx + $nf * $pitch / 2.0}]
-    set col_d [expr {$bx1 + 0.8}]
-    set col_s [expr {$bx1 + 0.8 + $::riser_pitch}]
-    set col_g [expr {$bx1 + 0.8 + 2 * $::riser_pitch}]
+    set col_d [free_column [expr {$bx1 + 0.8}]]
+    set col_s [free_column [expr {$col_d + $::riser_pitch}]]
+    set col_g [free_column [expr {$col_s + $::riser_pitch}]]
 
     if {$finger >= 2} {
         set d0 [expr {$cy + 0.2}]
@@ -312,8 +414,19 @@ proc row_mos {name model w l nf drain gate source x} {
     centered via2 $col_g $yt 0.28 0.28
     riser $gate $col_g $yb
 
-    # Well tie: the n-tap ring meets the source bar on its right side.
-    if {[string match pfet* $model]} {
+    # Well tie: the n-tap ring meets the source bar on its right side, or its
+    # own column on the left.
+    if {$body ne ""} {
+        set xl [expr {$bx0 + [ring_inset $model]}]
+        set col_b [expr {$bx0 - 0.8}]
+        centered li $xl $cy 0.29 0.45
+        centered mcon $xl $cy 0.17 0.17
+        centered m1 $xl $cy 0.32 0.4
+        centered via1 $xl $cy 0.26 0.26
+        rect m2 [expr {$col_b - 0.3}] [expr {$cy - 0.2}] [expr {$xl + 0.13}] [expr {$cy + 0.2}]
+        centered via2 $col_b $cy 0.28 0.28
+        riser $body $col_b $cy
+    } elseif {[string match pfet* $model]} {
         set xr [expr {$bx1 - [ring_inset $model]}]
         centered li $xr $ys 0.29 0.45
         centered mcon $xr $ys 0.17 0.17
@@ -324,13 +437,14 @@ proc row_mos {name model w l nf drain gate source x} {
 }
 
 # ROW RESISTOR
-proc row_res {name width l first second x} {
-    set box [place sky130_fd_pr__res_high_po_$width $name $x 0 l $l]
+proc row_res {name width l first second x {y 0.0}} {
+    set box [place sky130_fd_pr__res_high_po_$width $name $x $y l $l]
     lassign $box bx0 by0 bx1 by1
+    set ::device_box($name) $box
     set cx [expr {($bx0 + $bx1) / 2.0}]
     set cy [expr {($by0 + $by1) / 2.0}]
-    set col_a [expr {$bx1 + 0.8}]
-    set col_b [expr {$bx1 + 0.8 + $::riser_pitch}]
+    set col_a [free_column [expr {$bx1 + 0.8}]]
+    set col_b [free_column [expr {$col_a + $::riser_pitch}]]
     set ya [expr {$cy + $l / 2.0 + 1.0}]
     set yb [expr {$cy - $l / 2.0 - 1.0}]
     foreach y [list $ya $yb] {
@@ -340,6 +454,26 @@ proc row_res {name width l first second x} {
     bar_to_riser $first [expr {$cx - 0.16}] $col_a $ya 0.44
     bar_to_riser $second [expr {$cx - 0.16}] $col_b $yb 0.44
     return [expr {$col_b + 1.5}]
+}
+
+# DEVICE ROWS
+# One table left to right from x at height y. Returns the row's right end and top.
+proc mos_row {table x y} {
+    set top $y
+    foreach {name model w l nf drain gate source} $table {
+        set x [row_mos $name $model $w $l $nf $drain $gate $source $x $y]
+        set top [expr {max($top, [lindex $::device_box($name) 3])}]
+    }
+    return [list $x $top]
+}
+
+proc res_row {table x y} {
+    set top $y
+    foreach {name width l first second} $table {
+        set x [row_res $name $width $l $first $second $x $y]
+        set top [expr {max($top, [lindex $::device_box($name) 3])}]
+    }
+    return [list $x $top]
 }
 
 # SUBSTRATE TAP RING
@@ -554,6 +688,9 @@ proc switch_pair {bx} {
     for {set x [expr {$vss_x0 + 1.0}]} {$x < $vss_x1 - 0.5} {set x [expr {$x + 2.0}]} {
         ring_tie $x 0.3
     }
+    set ::m1_span [list $m1_x $m1_right]
+    set ::m2_span [list $m2_x $m2_right]
+    set ::pair_top $top
     return [expr {$d_x1 + 2.0}]
 }
 
@@ -562,18 +699,21 @@ load pa_core
 snap internal
 
 # DEVICE ROW
-set x 0.0
-foreach {name model w l nf drain gate source} $logic_devices {
-    set x [row_mos $name $model $w $l $nf $drain $gate $source $x]
-}
-set x [expr {$x + 5.0}]
-foreach {name width l first second} $resistors {
-    set x [row_res $name $width $l $first $second $x]
-}
-set x [expr {$x + 5.0}]
-foreach {name model w l nf drain gate source} $thick_devices {
-    set x [row_mos $name $model $w $l $nf $drain $gate $source $x]
-}
+set row_gap 3.0
+
+# Mode block on the far side of the PD logic, so that the PD logic keeps short
+# wires to its resistors.
+lassign [res_row $mode_resistors 0.0 0.0] x top
+lassign [mos_row [concat $mode_inputs $decoder_devices] [expr {$x + 5.0}] 0.0] x top
+set logic_x $x
+lassign [mos_row $logic_devices $x 0.0] x top
+lassign [res_row $resistors [expr {$x + 5.0}] 0.0] x top
+
+# Thick devices, with the code mirror above them
+set thick_x [expr {$x + 5.0}]
+lassign [mos_row $thick_devices $thick_x 0.0] x top
+lassign [mos_row $code_mirror $thick_x [expr {$top + $row_gap}]] mirror_right top
+set x [expr {max($x, $mirror_right)}]
 
 # Driver, ringed by substrate taps
 set x [expr {$x + 5.0}]
@@ -586,13 +726,17 @@ foreach {name model w l nf drain gate source} $cascode_devices {
 # Cc between the driver drain and the switch side. The channel is not placed
 # yet, so its wires are recorded like risers.
 set x [expr {[cap_array {*}$coupling [expr {$x + 4.0}] 0.0 up] + 5.0}]
-foreach {name model w l nf drain gate source} $driver_devices {
-    set x [row_mos $name $model $w $l $nf $drain $gate $source $x]
-}
+lassign [mos_row $driver_devices $x 0.0] x top
 set driver_top -1e9
 foreach {name model w l nf drain gate source} [concat $cascode_devices $driver_devices] {
     set driver_top [expr {max($driver_top, [lindex $device_box($name) 3])}]
 }
+
+# Mode switches above the mirror diode
+set switch_x [lindex $device_box(xdio) 0]
+lassign [mos_row $mode_switches $switch_x [expr {$driver_top + $row_gap}]] switch_right top
+if {$switch_right > $x} {error "the mode switches overhang the driver ring"}
+set driver_top [expr {max($driver_top, $top)}]
 tap_ring $driver_x0 -2.5 $x [expr {$driver_top + 1.5}]
 set x [expr {$x + 3.0}]
 set cell_right [switch_pair $x]
@@ -600,6 +744,13 @@ set cell_right [switch_pair $x]
 # Reserve the VSS strap's columns before the channel is drawn.
 lassign $vss_strap vx0 vy0 vx1 vy1
 for {set c $vx0} {$c <= $vx1} {set c [expr {$c + 0.5}]} {lappend columns $c}
+
+# M2 replica over the middle of M2, and its switch over M1
+set replica_y [expr {$pair_top + $row_gap}]
+lassign $m2_span m2_x0 m2_x1
+mos_row $replica_devices [expr {($m2_x0 + $m2_x1) / 2.0 - 6.0}] $replica_y
+lassign $m1_span m1_x0 m1_x1
+mos_row $replica_switch [expr {$m1_x0 + 1.0}] $replica_y
 
 # CHANNEL
 select top cell
@@ -618,6 +769,9 @@ set ay [expr {$channel_top + 6.0}]
 foreach {prefix units side rows top_net bottom_net placement} $capacitors {
     set pitch [expr {$side + 5.0}]
     set cols [expr {int(ceil(double($units) / $rows))}]
+    if {$placement eq "logic"} {
+        set ax [expr {max($ax, $logic_x)}]
+    }
     if {$placement eq "right"} {
         set ax [expr {max($ax, $cell_right - ($cols - 1) * $pitch - $side - 1.86)}]
     }

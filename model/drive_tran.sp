@@ -3,6 +3,7 @@
 .include $SIGNOFF_NETLIST
 .include $ROOT/cells/pa_top.spice
 .include $ROOT/benches/board.inc
+.param mode1=$MODE1 mode0=$MODE0
 
 .param freq=2.44e9
 

@@ -25,6 +25,8 @@ CROSS_TOLERANCE = 0.05        # share of the D to MID capacitance that marks M2 
 GRID_TOLERANCE = 1e-6         # share of a step
 NGSPICE_MINUTES = 10
 DECKS = ("switch_m1", "switch_m2", "core_ac", "network_ac", "drive_ac", "drive_tran")
+CODES = ("11", "10", "01", "00")   # power codes, full power first
+CODE_DECKS = ("switch_m2", "drive_tran")
 SPICEINIT = """set ngbehavior=hsa
 set ng_nomodcheck
 set norefvalue
@@ -33,19 +35,20 @@ set num_threads=1
 
 
 # RUNNING
-def write_deck(name, folder, header, netlist):
+def write_deck(name, folder, header, netlist, code=CODES[0]):
     text = (ROOT / "model" / f"{name}.sp").read_text()
     text = text.replace("$SIGNOFF_HEADER", header).replace("$SIGNOFF_NETLIST", netlist)
     text = text.replace("$ROOT", str(ROOT))
-    if "$SIGNOFF" in text or "$ROOT" in text:
+    text = text.replace("$MODE1", code[0]).replace("$MODE0", code[1])
+    if "$SIGNOFF" in text or "$ROOT" in text or "$MODE" in text:
         raise MeasureError(f"{name}.sp keeps a token that was not replaced")
     deck = folder / f"{name}.sp"
     deck.write_text(text)
     return deck
 
 
-def run_ngspice(name, folder, header, netlist):
-    deck = write_deck(name, folder, header, netlist)
+def run_ngspice(name, folder, header, netlist, code=CODES[0]):
+    deck = write_deck(name, folder, header, netlist, code)
     log = folder / f"{name}.log"
     with open(log, "w") as out:
         try:
@@ -178,14 +181,7 @@ def drive_parameters(folder):
             "i_pd": i_pd, "g1": gate, "pout_dbm": pameas.to_dbm(pout)}
 
 
-def collect(folder, logs, vdd, temp):
-    params = {"scalar": {}, "grid": {}, "array": {}}
-
-    m1 = read_columns(folder / "switch_m1.dat", 3)
-    mid1, vg1, i1 = sweep_table(m1, 0, 2, 1, "M1 table")
-    params["grid"].update(vg1=vg1, mid1=mid1)
-    params["array"]["i1"] = i1
-
+def m2_tables(folder):
     blocks = []
     for supply in SUPPLIES:
         tag = f"{supply:.1f}".replace(".", "v")
@@ -194,9 +190,33 @@ def collect(folder, logs, vdd, temp):
         if blocks and (drain, mid2) != blocks[0][:2]:
             raise MeasureError("M2 tables at the three supplies have different grids")
         blocks.append((drain, mid2, i2))
-    params["grid"].update(drain=blocks[0][0], mid2=blocks[0][1],
-                          supply=uniform_grid(SUPPLIES, "supplies"))
-    params["array"]["i2"] = np.concatenate([block[2] for block in blocks])
+    return blocks[0][0], blocks[0][1], np.concatenate([block[2] for block in blocks])
+
+
+def collect_code(params, folder, code):
+    """Add a low code's M2 table, gate wave and currents, run in its own folder."""
+    drain, mid2, i2 = m2_tables(folder)
+    if (drain, mid2) != (params["grid"]["drain"], params["grid"]["mid2"]):
+        raise MeasureError(f"the M2 table of code {code} has other grids than code 11's")
+    drive = drive_parameters(folder)
+    params["array"][f"i2_{code}"] = i2
+    params["array"][f"g1_{code}"] = drive["g1"]
+    params["scalar"][f"i_drv_{code}"] = drive["i_drv"]
+    params["scalar"][f"i_bias_{code}"] = drive["i_bias"]
+    return drive
+
+
+def collect(folder, logs, vdd, temp):
+    params = {"scalar": {}, "grid": {}, "array": {}}
+
+    m1 = read_columns(folder / "switch_m1.dat", 3)
+    mid1, vg1, i1 = sweep_table(m1, 0, 2, 1, "M1 table")
+    params["grid"].update(vg1=vg1, mid1=mid1)
+    params["array"]["i1"] = i1
+
+    drain, mid2, i2 = m2_tables(folder)
+    params["grid"].update(drain=drain, mid2=mid2, supply=uniform_grid(SUPPLIES, "supplies"))
+    params["array"]["i2"] = i2
 
     temps = []
     for name, key in (("switch_m1_temp.dat", "ion1"), ("switch_m2_temp.dat", "ion2")):
@@ -264,10 +284,10 @@ def write_params(path, params):
 def run_model(folder, points):
     # the model prints each point as %g, so points are written and matched at 6 digits
     def rounded(point):
-        return tuple(float(f"{value:.6g}") for value in point)
+        return tuple(float(f"{value:.6g}") for value in point[:3]) + (point[3],)
 
-    (folder / "points.txt").write_text("".join(" ".join(f"{value:.6g}" for value in point) + "\n"
-                                               for point in points))
+    (folder / "points.txt").write_text("".join(" ".join(f"{value:.6g}" for value in point[:3])
+                                               + f" {point[3]}\n" for point in points))
     binary = folder.resolve() / "pa_model.vvp"
     sources = [str(ROOT / "model" / "pa_model.sv"), str(ROOT / "model" / "model_run.sv")]
     build = subprocess.run(["iverilog", "-g2012", "-o", str(binary)] + sources,
@@ -284,10 +304,10 @@ def run_model(folder, points):
         fields = line.split()
         if not fields or fields[0] != "point":
             continue
-        if len(fields) != 16:
+        if len(fields) != 17 or fields[4] not in CODES:
             raise MeasureError(f"garbled model line: {line}")
-        key = tuple(float(value) for value in fields[1:4])
-        values = dict(zip(fields[4::2], (float(value) for value in fields[5::2])))
+        key = tuple(float(value) for value in fields[1:4]) + (fields[4],)
+        values = dict(zip(fields[5::2], (float(value) for value in fields[6::2])))
         if not all(math.isfinite(value) for value in values.values()):
             raise MeasureError(f"model line holds a value that is not finite: {line}")
         results[key] = values
@@ -307,10 +327,10 @@ def transistor_band(folder):
     return pout
 
 
-def band_error(model, transistor):
+def worst_error(model, transistor):
     if set(model) != set(transistor):
-        raise MeasureError("model and transistor runs cover different frequencies")
-    return max(abs(model[freq] - transistor[freq]) for freq in model)
+        raise MeasureError("model and transistor runs cover different points")
+    return max(abs(model[key] - transistor[key]) for key in model)
 
 
 # MAIN
@@ -342,14 +362,24 @@ def main(argv=None):
         logs = {"core_ac": pameas.read_text(folder / "core_caps.txt"),
                 "network_ac": pameas.read_text(folder / "feed.txt")}
         params, drive = collect(folder, logs, vdd, temp)
+        transistor_codes = {CODES[0]: drive["pout_dbm"]}
+        for code in CODES[1:]:
+            code_folder = folder / f"code_{code}"
+            code_folder.mkdir(exist_ok=True)
+            (code_folder / ".spiceinit").write_text(SPICEINIT)
+            for name in CODE_DECKS:
+                run_ngspice(name, code_folder, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], code)
+            transistor_codes[code] = collect_code(params, code_folder, code)["pout_dbm"]
         write_params(folder / "pa_model.params", params)
 
         supplies = sorted({LOW_SUPPLY, vdd})
-        points = [(supply, temp, freq) for supply in supplies for freq in BAND]
+        points = [(supply, temp, freq, CODES[0]) for supply in supplies for freq in BAND]
+        points += [(vdd, temp, DRIVE_FREQ, code) for code in CODES[1:]]
         results = run_model(folder, points)
 
         figures = []
-        at = {supply: {freq: results[(supply, temp, freq)] for freq in BAND} for supply in supplies}
+        at = {supply: {freq: results[(supply, temp, freq, CODES[0])] for freq in BAND}
+              for supply in supplies}
         figures.append(("model_pout_1v7_dbm", min(r["pout_dbm"] for r in at[LOW_SUPPLY].values())))
         figures.append(("model_pout_dbm", min(r["pout_dbm"] for r in at[vdd].values())))
         figures.append(("model_pae_pct", min(r["pae_pct"] for s in supplies for r in at[s].values())))
@@ -361,13 +391,20 @@ def main(argv=None):
         for freq in BAND:
             figures.append((f"model_pout_{pameas.frequency_tag(freq)}_dbm", at[vdd][freq]["pout_dbm"]))
 
+        # each code at 2.44 GHz against the drive run of the same code on transistors
+        model_codes = {code: results[(vdd, temp, DRIVE_FREQ, code)]["pout_dbm"] for code in CODES}
+        for code in CODES:
+            figures.append((f"model_pout_code_{code}_dbm", model_codes[code]))
+            figures.append((f"tran_pout_code_{code}_dbm", transistor_codes[code]))
+        figures.append(("code_error_db", worst_error(model_codes, transistor_codes)))
+
         if env["SIGNOFF_CORNER"] == args.compare_at:
             run_ngspice("band_tran", folder, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"])
             transistor = transistor_band(folder)
             model = {freq: at[vdd][freq]["pout_dbm"] for freq in BAND}
             for freq in BAND:
                 figures.append((f"tran_pout_{pameas.frequency_tag(freq)}_dbm", transistor[freq]))
-            figures.append(("pout_error_db", band_error(model, transistor)))
+            figures.append(("pout_error_db", worst_error(model, transistor)))
     except (MeasureError, OSError, subprocess.SubprocessError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1

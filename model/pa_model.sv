@@ -8,6 +8,7 @@ module pa_model #(
     input  real  vdd,        // V
     input  real  temp,       // C
     input  real  freq,       // Hz
+    input  logic [1:0] mode, // power code, 11 full power
     output real  pout_dbm,
     output real  pae_pct,
     output real  pdc_mw,
@@ -19,7 +20,7 @@ module pa_model #(
     // SIZES
     localparam int N = 32;               // samples of one carrier period
     localparam int M = 2 * N;            // drain and MID samples
-    localparam int STORE = 40000;        // every table in one memory
+    localparam int STORE = 60000;        // every table in one memory
     localparam int NAMES = 64;
     localparam real PI = 3.14159265358979;
     localparam real LOAD_OHM = 50.0;
@@ -145,11 +146,41 @@ module pa_model #(
             same("hg_re", counts[need("freq", 2)]);
             same("hg_im", counts[need("freq", 2)]);
             same("g1", N);
+            code_sizes("i2_10", "g1_10", "i_drv_10", "i_bias_10");
+            code_sizes("i2_01", "g1_01", "i_drv_01", "i_bias_01");
+            code_sizes("i2_00", "g1_00", "i_drv_00", "i_bias_00");
             same("gain", counts[need("band", 2)]);
             present = scalar("feed_ohm") + scalar("ccross") + scalar("drive_freq")
                     + scalar("vdd_run") + scalar("temp_run") + scalar("i_drv")
                     + scalar("i_bias") + scalar("i_pd") + scalar("wake_ns");
         end
+    endtask
+
+    // A low code's tables are optional, but complete when present.
+    task automatic code_sizes(input reg [8*24:1] i2, input reg [8*24:1] g1,
+                              input reg [8*24:1] drv, input reg [8*24:1] bias);
+        real present;
+        begin
+            if (find(i2) >= 0 || find(g1) >= 0 || find(drv) >= 0 || find(bias) >= 0) begin
+                same(i2, counts[need("supply", 2)] * counts[need("mid2", 2)] * counts[need("drain", 2)]);
+                same(g1, N);
+                present = scalar(drv) + scalar(bias);
+            end
+        end
+    endtask
+
+    // CODE
+    // Tables and currents of the power code: VC2 moves M2's table, the drive the gate wave.
+    reg [8*24:1] i2_name, g1_name, drv_name, bias_name;
+
+    task automatic select_code;
+        case (mode)
+            2'b11: begin i2_name = "i2"; g1_name = "g1"; drv_name = "i_drv"; bias_name = "i_bias"; end
+            2'b10: begin i2_name = "i2_10"; g1_name = "g1_10"; drv_name = "i_drv_10"; bias_name = "i_bias_10"; end
+            2'b01: begin i2_name = "i2_01"; g1_name = "g1_01"; drv_name = "i_drv_01"; bias_name = "i_bias_01"; end
+            2'b00: begin i2_name = "i2_00"; g1_name = "g1_00"; drv_name = "i_drv_00"; bias_name = "i_bias_00"; end
+            default: $fatal(1, "pa_model: mode %b is not a code", mode);
+        endcase
     endtask
 
     task automatic same(input reg [8*24:1] name, input integer count);
@@ -261,7 +292,7 @@ module pa_model #(
             dummy_index = (locate(sgrid, supply));
             lower = where_i;
             ts = where_t;
-            block = offsets[need("i2", 3)] + lower * nblock;
+            block = offsets[need(i2_name, 3)] + lower * nblock;
             bilinear(block, need("mid2", 2), need("drain", 2), mid, drain);
             lo_value = bi_value;
             lo_dx = bi_dx;
@@ -337,9 +368,9 @@ module pa_model #(
         begin
             gain = curve("band", "gain", f) / curve("band", "gain", scalar("drive_freq"));
             mean = 0.0;
-            for (n = 0; n < N; n = n + 1) mean = mean + store[offsets[need("g1", 3)] + n] / N;
+            for (n = 0; n < N; n = n + 1) mean = mean + store[offsets[need(g1_name, 3)] + n] / N;
             for (n = 0; n < N; n = n + 1)
-                gate_wave[n] = mean + gain * (store[offsets[need("g1", 3)] + n] - mean);
+                gate_wave[n] = mean + gain * (store[offsets[need(g1_name, 3)] + n] - mean);
 
             for (n = 0; n < N; n = n + 1) begin
                 kern_z[n] = 0.0;
@@ -464,6 +495,7 @@ module pa_model #(
         integer n, k;
         real largest, pout_w, vout_re, vout_im, h_re, h_im, harmonic_w, pdc_w, t_run;
         begin
+            select_code;
             t_run = scalar("temp_run");
             ratio1 = curve("temp", "ion1", celsius) / curve("temp", "ion1", t_run);
             ratio2 = curve("temp", "ion2", celsius) / curve("temp", "ion2", t_run);
@@ -517,8 +549,8 @@ module pa_model #(
                 drain_dc_v = drain_dc_v + x[n] / N;
                 if (x[n] > drain_peak_v) drain_peak_v = x[n];
             end
-            pdc_w = supply * (iout_a + scalar("i_drv"))
-                  + supply * supply / scalar("vdd_run") * scalar("i_bias");
+            pdc_w = supply * (iout_a + scalar(drv_name))
+                  + supply * supply / scalar("vdd_run") * scalar(bias_name);
             pout_dbm = 10.0 * $log10(pout_w / 1.0e-3);
             pdc_mw = pdc_w * 1.0e3;
             pae_pct = 100.0 * (pout_w - PIN_W) / pdc_w;
@@ -564,7 +596,7 @@ module pa_model #(
         end
     end
 
-    always @(vdd or temp or freq) begin
+    always @(vdd or temp or freq or mode) begin
         wait (loaded);
         if (on) evaluate(vdd, temp, freq);
         else if (pd === 1'b1) pdc_mw = vdd * scalar("i_pd") * 1.0e3;

@@ -6,8 +6,8 @@
 * MID and D forced, G1 at 0 V, so the current into D is M2's with its gate at VC2
 vsup vdd 0 {vdd}
 vpd pd 0 0
-vmode1 mode1 0 1.8
-vmode0 mode0 0 1.8
+vmode1 mode1 0 {1.8*$MODE1}
+vmode0 mode0 0 {1.8*$MODE0}
 ibias vdd ibias 50u
 vdrv drv 0 {vdd}
 vd d 0 0

@@ -27,7 +27,7 @@ module pa_model_tb;
     real released;
 
     pa_model #(.PARAMS("model_known.params")) dut (
-        .pd(pd), .vdd(vdd), .temp(temp), .freq(freq),
+        .pd(pd), .vdd(vdd), .temp(temp), .freq(freq), .mode(2'b11),
         .pout_dbm(pout_dbm), .pae_pct(pae_pct), .pdc_mw(pdc_mw),
         .h2_dbc(h2_dbc), .h3_dbc(h3_dbc), .on(on)
     );

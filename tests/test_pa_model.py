@@ -71,7 +71,7 @@ def test_model_run_refuses_garbled_points(tmp_path):
     subprocess.run(["iverilog", "-g2012", "-o", str(binary), str(ROOT / "model" / "pa_model.sv"),
                     str(ROOT / "model" / "model_run.sv")], check=True)
     (tmp_path / "pa_model.params").write_text(KNOWN)
-    (tmp_path / "points.txt").write_text("1.8 27 2.44e9\n1.8 hot 2.44e9\n")
+    (tmp_path / "points.txt").write_text("1.8 27 2.44e9 11\n1.8 hot 2.44e9 11\n")
     run = subprocess.run(["vvp", "-n", str(binary), "+points=points.txt"], cwd=tmp_path,
                          capture_output=True, text=True)
     assert run.returncode != 0
@@ -143,13 +143,13 @@ def test_capacitance_tables_refuse_bad_readings():
         model_bench.capacitance_tables("drain 0 1e-12\nmid 0 1e-12\n")
 
 
-def test_band_error_takes_the_worst_in_either_order():
+def test_worst_error_takes_the_worst_in_either_order():
     model = {2.405e9: 12.0, 2.44e9: 12.5, 2.48e9: 11.0}
     transistor = {2.405e9: 12.3, 2.44e9: 12.4, 2.48e9: 11.9}
-    assert model_bench.band_error(model, transistor) == pytest.approx(0.9)
-    assert model_bench.band_error(transistor, model) == pytest.approx(0.9)
+    assert model_bench.worst_error(model, transistor) == pytest.approx(0.9)
+    assert model_bench.worst_error(transistor, model) == pytest.approx(0.9)
     with pytest.raises(MeasureError):
-        model_bench.band_error(model, {2.44e9: 12.0})
+        model_bench.worst_error(model, {2.44e9: 12.0})
 
 
 def test_echo_lines():
@@ -193,7 +193,58 @@ def test_missing_environment(monkeypatch):
 def test_run_model_matches_points_that_print_shorter(tmp_path):
     # 1.65 from a linspace is 1.6500000000000001, and the model prints it as 1.65
     (tmp_path / "pa_model.params").write_text(KNOWN)
-    point = (float(np.linspace(1.6, 2.0, 9)[1]), 27.0, 2.44e9)
+    point = (float(np.linspace(1.6, 2.0, 9)[1]), 27.0, 2.44e9, "11")
     assert point[0] != 1.65
     results = model_bench.run_model(tmp_path, [point])
     assert results[point]["pout_dbm"] == pytest.approx(16.9, abs=0.5)
+
+
+def test_low_code_without_its_tables_is_refused(tmp_path):
+    (tmp_path / "pa_model.params").write_text(KNOWN)
+    with pytest.raises(model_bench.MeasureError, match="model failed"):
+        model_bench.run_model(tmp_path, [(1.8, 27.0, 2.44e9, "00")])
+    assert "g1_00" in (tmp_path / "model.log").read_text()
+
+
+def known_array(name):
+    tokens = KNOWN.split()
+    start = next(index for index in range(len(tokens) - 1)
+                 if tokens[index] == "array" and tokens[index + 1] == name)
+    count = int(tokens[start + 2])
+    return [float(value) for value in tokens[start + 3:start + 3 + count]]
+
+
+def known_scalar(name):
+    line = next(line for line in KNOWN.splitlines() if line.startswith(f"scalar {name} "))
+    return float(line.split()[2])
+
+
+def code_10_params(folder, i2_scale=1.0, drv_scale=1.0):
+    g1 = known_array("g1")
+    i2 = known_array("i2")
+    extra = [f"scalar i_drv_10 {drv_scale * known_scalar('i_drv'):.9e}",
+             f"scalar i_bias_10 {known_scalar('i_bias'):.9e}",
+             f"array i2_10 {len(i2)}", " ".join(f"{i2_scale * value:.9e}" for value in i2),
+             f"array g1_10 {len(g1)}", " ".join(f"{value:.9e}" for value in g1), "end"]
+    text = KNOWN.rstrip()
+    assert text.endswith("end")
+    (folder / "pa_model.params").write_text(text[:-3] + "\n".join(extra) + "\n")
+
+
+FULL = (1.8, 27.0, 2.44e9, "11")
+CODE_10 = (1.8, 27.0, 2.44e9, "10")
+
+
+def test_low_code_takes_its_own_driver_current(tmp_path):
+    code_10_params(tmp_path, drv_scale=2.0)
+    results = model_bench.run_model(tmp_path, [FULL, CODE_10])
+    assert results[CODE_10]["pout_dbm"] == pytest.approx(results[FULL]["pout_dbm"], abs=1e-4)
+    extra_mw = 1.8 * known_scalar("i_drv") * 1e3
+    assert results[CODE_10]["pdc_mw"] - results[FULL]["pdc_mw"] == pytest.approx(extra_mw, rel=1e-3)
+
+
+def test_low_code_takes_its_own_m2_table(tmp_path):
+    # M2 at 0.1 S instead of 1000 S: the series switch falls from 9.9 to 0.099 S
+    code_10_params(tmp_path, i2_scale=1e-4)
+    results = model_bench.run_model(tmp_path, [FULL, CODE_10])
+    assert results[CODE_10]["pout_dbm"] < results[FULL]["pout_dbm"] - 1.0

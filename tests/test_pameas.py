@@ -488,6 +488,78 @@ def stress_command(folder, drain="v(dh)"):
             "--devices", folder / "test.devices", "--drain", drain)
 
 
+def steps_run(folder, vc2, pulses=()):
+    time = uniform_time(40e-9)
+    columns = standard_run(time, carrier(time))
+    nodes = {name: np.zeros_like(time) for name in STRESS_NODES}
+    nodes["v(sh)"] += 0.5
+    nodes["v(gh)"] += 1.8
+    for name, center, height in pulses:
+        nodes[name] = nodes[name] + pulse(time, center, height)
+    ripple = 0.05 * np.sin(2 * np.pi * CARRIER * time)
+    write_dat(folder / "stress_steps.dat", {**columns, **nodes, "v(vc2)": vc2(time) + ripple})
+
+
+def steps_command(folder):
+    return stress_command(folder) + ("--steps-freq", CARRIER, "--first-step", 10e-9,
+                                     "--return-step", 25e-9, "--vc2", "v(vc2)")
+
+
+@pytest.mark.parametrize("bump, expected", [
+    (0.0, 1.0),
+    (0.18, 1.1),
+    (-0.36, 0.8),
+], ids=["steps_down_only", "rise_after_steps", "return_below_code_11"])
+def test_stress_vc2_step_ratio_of_known_levels(tmp_path, capsys, bump, expected):
+    stress_runs(tmp_path, [])
+
+    def vc2(time):
+        level = np.where(time < 10e-9, 1.8, np.where(time < 20e-9, 1.3, 1.0))
+        return np.where((time >= 25e-9) & (time < 28e-9), 1.8 + bump, level)
+
+    steps_run(tmp_path, vc2)
+    figures, _ = expect_figures(capsys, *steps_command(tmp_path))
+    assert figures["vc2_step_ratio"] == pytest.approx(expected, abs=2e-3)
+
+
+def test_stress_vc2_step_ratio_ignores_what_follows_the_return(tmp_path, capsys):
+    stress_runs(tmp_path, [])
+
+    def vc2(time):
+        level = np.where((time >= 10e-9) & (time < 25e-9), 1.2, 1.8)
+        return np.where((time >= 32e-9) & (time < 35e-9), 1.98, level)
+
+    steps_run(tmp_path, vc2)
+    figures, _ = expect_figures(capsys, *steps_command(tmp_path))
+    assert figures["vc2_step_ratio"] == pytest.approx(1.0, abs=2e-3)
+
+
+def test_stress_steps_file_joins_the_worst_device_search(tmp_path, capsys):
+    stress_runs(tmp_path, [("2405", "v(da)", 12e-9, 1.5)])
+    steps_run(tmp_path, lambda time: np.full_like(time, 1.8), [("v(db)", 30e-9, 1.7)])
+    figures, err = expect_figures(capsys, *steps_command(tmp_path))
+    assert figures["lv_max_v"] == pytest.approx(1.7, abs=1e-3)
+    assert "mb" in err and "stress_steps.dat" in err
+
+
+def test_stress_steps_without_vc2_column_or_first_step_is_refused(tmp_path, capsys):
+    stress_runs(tmp_path, [])
+    steps_run(tmp_path, lambda time: np.full_like(time, 1.8))
+    command = list(steps_command(tmp_path))
+    command[command.index("v(vc2)")] = "v(vc4)"
+    assert "vc4" in expect_failure(capsys, *command)
+    assert "--first-step" in expect_failure(capsys, *stress_command(tmp_path),
+                                            "--steps-freq", CARRIER, "--vc2", "v(vc2)")
+    assert "after the first" in expect_failure(capsys, *stress_command(tmp_path),
+                                               "--steps-freq", CARRIER, "--first-step", 20e-9,
+                                               "--return-step", 10e-9, "--vc2", "v(vc2)")
+
+
+def test_stress_missing_steps_file_is_refused(tmp_path, capsys):
+    stress_runs(tmp_path, [])
+    assert "stress_steps.dat" in expect_failure(capsys, *steps_command(tmp_path))
+
+
 HV_PULSES = [("2405", "v(dh)", 22e-9, 5.0), ("2480", "v(gh)", 26e-9, -4.8)]
 
 
