@@ -370,7 +370,11 @@ xcsb code_b mode1_b code_base VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.1
 * Thick oxide, because with the code current off code_sum rises to the filtered supply. Wide,
 * so that it stays in triode: as a cascode its gate on the slow logic supply would set the
 * drain voltage of the short mirror fingers, and with it the code current.
-xcsl code_sum mode_low code_base VSS sky130_fd_pr__nfet_g5v0d10v5 w=160 l=0.5 nf=16 ad=23.2 as=24.65 pd=164.64 ps=174.93
+* Its gate swings to the filtered supply, because the logic supply creeps for about 300 ns
+* after release, and from it the drain voltage of the mirror fingers.
+xlhp mode_low_hv code11 vddf vddf sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xlhn mode_low_hv code11 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcsl code_sum mode_low_hv code_base VSS sky130_fd_pr__nfet_g5v0d10v5 w=160 l=0.5 nf=16 ad=23.2 as=24.65 pd=164.64 ps=174.93
 * thick oxide: in power-down VC2 is at ground under the supply
 xcpdi code_sum code_sum vddf vddf sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 xcpo VC2 code_sum vddf vddf sky130_fd_pr__pfet_g5v0d10v5 w=160 l=0.5 nf=16 ad=23.2 as=24.65 pd=164.64 ps=174.93

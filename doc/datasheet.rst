@@ -130,7 +130,7 @@ Plots
 
 .. figure:: pa_core_layout.png
 
-   The drawn core, 779 x 331 um (layout/pa_core.tcl).
+   The drawn core, 1112 x 377 um (layout/pa_core.tcl).
 
 Loss budget
 -----------
@@ -181,7 +181,7 @@ voltage and current at RFIN, same run).
 Area
 ----
 
-The drawn core is 779 x 331 um, 0.258 mm2. The MIMs outside the core (23 units in pa_top and
+The drawn core is 1112 x 377 um, 0.419 mm2. The MIMs outside the core (23 units in pa_top and
 pa_outnet) take 0.174 mm2 with 2 um around each plate. The six coils, drawn as square
 top-metal spirals for Q = 10 sized by the modified Wheeler formula with 30 um of clearance
 (outer sides 132 to 243 um), take about 0.346 mm2. The whole IP is about 0.78 mm2 before

@@ -321,9 +321,23 @@ except for Ld, which was raised to 5.1 nH afterwards (signoff sim pout at ss_hot
 ff_cold, extraction finger by finger in a copy of the project without the extracted key).
 
 CI signs off on the merged netlist, because finger by finger its transient runs would take
-hours. The merged netlist reads Pout 0.3 to 0.55 dB low and K about 0.3 high, so the
-margin on K is the one to watch. We have not found which part of the model makes the
-difference. Every row that was run finger by finger holds there too.
+hours. That merged netlist read Pout 0.3 to 0.55 dB low and K about 0.3 high.
+
+- Cause: the kit's MOS models use rbodymod = 1, and each instance carries fixed body
+  resistances (rbsb = 50 ohm and the rest) whatever its nf. One nf = 160 instance puts the
+  whole drain junction of M2 behind one finger's body resistance, a loss in parallel with
+  the drain. The design review of the release measured M2 alone, off with 1.8 V on the
+  drain at tt: 200 uS at 2.44 GHz as one nf instance, 1.3 uS finger by finger. The whole IP
+  at tt gave 12.59 dBm with the nf merge, 12.76 dBm finger by finger and 12.77 dBm with an
+  m merge.
+- Fix: layout/merge_fingers.py turns the fingers to one orientation and writes one instance
+  with the finger's w and l, m and mult equal to the finger count, and the drain-side and
+  source-side junction totals divided by that count. m scales every conductance as parallel
+  copies do, and mult gives the kit's mismatch sigma of the whole device. `make merge-check`
+  compares M1 and M2 with their extracted fingers in ngspice at tt. On the current core it
+  reads M2's drain conductance off at 2.44 GHz as 5.455 uS finger by finger and 5.271 uS
+  merged, and every current and admittance within 0.002 % (make merge-check, extracted
+  core).
 
 Driver tank centred between the passive corners
 -----------------------------------------------
@@ -385,6 +399,54 @@ still at 0.614 V, falling by 4 mV over the last 330 ns, and the stage still deli
 11.4 dBm. Neither case is a steady state of the pin left open for long. Up to the end of
 the boost window the PD edges with IBIAS open are those of the stress bench, because only VB3
 depends on the reference, so they were not run again.
+
+Power modes
+-----------
+
+The low codes take VC2 from an M2 replica fed a code current, as planned, but the first
+sizing missed two of the level rows, and four more faults turned up on the way. Every
+figure here is from signoff sim level (or stress) on the schematic, at the corner named.
+
+- The code current came from thin NMOS fingers mirrored by a thick PMOS pair into the
+  replica. It spread about 30 % over the corners (127 uA at ss_cold, 257 uA at ff_hot for
+  188 uA at tt, code 00), because the PMOS diode's 1.2 V of VSG leaves the fingers' drains
+  between 0.37 and 0.98 V while the reference diode sits at 0.76 V, and 0.15 um fingers
+  have little output resistance. A thin PMOS mirror with a thick cascode was tried and
+  removed again, because it left less headroom. The spread stands. It moves the low codes
+  the same way as M2's own threshold, so the order of the codes holds at every corner.
+- PDC at code 00 was 16.1 mW and PAE at code 10 18.7 % at tt, against 15 mW and 20 %. Cause:
+  about 2 of the driver's 2.2 mA at code 00 follow the gate swing, not the mirror, so a
+  three times wider mirror diode at the low codes cut the driver by only 0.2 mA. Fix: at
+  code 00 a second shunt (two of the 227 ohm gate resistors and a 3.2 pF MIM, switched at
+  VSS) halves the gate swing of M3. The driver falls to about 1.1 mA and PDC at code 00 to
+  13.8 mW, with the code-00 current raised to keep the step near -12 dB.
+- The first shunt switch sat at VB3, and cut the driver by only 0.15 mA. Cause: the logic
+  supply is 1.45 to 1.54 V while running, so the switch had 0.8 V of gate drive above a
+  source at 0.7 V and closed only on the negative half of the swing. Fix: the MIM blocks the
+  DC, so the switch can sit at VSS with the full logic level on its gate.
+- With the shunt at every low code, code 10 fell to 6.96 dBm at tt and 3.46 dBm at ff_hot,
+  and PAE at code 10 to 16.3 %. Cause: the weaker drive no longer switches M1 fully at the
+  currents of codes 10 and 01. Fix: a NOR of the two bits turns the shunt on at code 00
+  only.
+- stress_lv read 2.13 V on the code switch xcsl (ff_hot, stress), and 1.88 V on the divider
+  switch xsb2. Cause: with the code current off, the PMOS diode's drain rises to the
+  filtered supply, and with the divider open vc2_foot rises to VC2. Fix: both switches are
+  thick oxide.
+- Code 00 at ss_cold did not settle within the level run: Pout moved 0.093 dB between the
+  last two windows, against 0.05 dB. Cause: the thick xcsl, its gate on the logic supply,
+  acted as a cascode, so the drain voltage of the short mirror fingers followed the logic
+  supply, which creeps by 45 mV over 300 ns after release (14 kohm and 20 pF). Widened to
+  160 um it still moved 0.086 dB. Fix: a thick inverter on the filtered supply drives
+  xcsl's gate.
+- In the stress bench the code first stepped after the second PD release, and Pout had not
+  settled 60 ns after the return to code 11 (0.34 dB between the windows). Cause: entering
+  code 00 charges the shunt MIM from the reference, and VB3 dips by 0.14 V and recovers
+  over tens of ns. Fix: the code-step run releases PD once, steps from 120 ns, 30 ns a code,
+  and returns to code 11 at 210 ns, 120 ns before the end.
+- At the step from code 11 to code 10 the one-cycle mean of VC2 rises by 21 uV for one
+  cycle, the kick of the 320 um top switch turning off (ff_hot, stress). The row
+  mode_vc2_step allows 0.1 % (1.9 mV) above the code-11 mean, so this kick, 90 times
+  smaller, passes. It is written here because it is a rise all the same.
 
 Model drain on one node read 0.6 dB high
 ----------------------------------------

@@ -89,7 +89,9 @@ set thick_devices {
     xbsp   pfet_g5v0d10v5  40   0.5  4  switch_boost_top boost_n    vddf
     xbdp   pfet_g5v0d10v5  40   0.5  4  driver_boost_top boost_n    vddf
     xpb3   nfet_g5v0d10v5  10   0.5  1  VB3              bias_off   VSS
-    xcsl   nfet_g5v0d10v5  160  0.5  16 code_sum         mode_low   code_base
+    xcsl   nfet_g5v0d10v5  160  0.5  16 code_sum         mode_low_hv code_base
+    xlhp   pfet_g5v0d10v5  2    0.5  1  mode_low_hv      code11     vddf
+    xlhn   nfet_g5v0d10v5  1    0.5  1  mode_low_hv      code11     VSS
     xsb2   nfet_g5v0d10v5  10   0.5  1  vc2_foot         code11     VSS
 }
 
@@ -221,7 +223,7 @@ set track_order {
     hold_stack top_hold run top_stack top_n
     vc2_top vc2_pull vc2_stack VC2 vc4_top VC4 switch_feed switch_bias
     switch_boost_top switch_clamp driver_boost_top driver_boost
-    rep2_source code_sum code_base code_a code_b diode_low VB3 IBIAS G3
+    rep2_source mode_low_hv code_sum code_base code_a code_b diode_low VB3 IBIAS G3
     g3_shunt g3_return n3 DRV G1
 }
 

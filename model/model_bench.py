@@ -395,6 +395,8 @@ def main(argv=None):
         model_codes = {code: results[(vdd, temp, DRIVE_FREQ, code)]["pout_dbm"] for code in CODES}
         for code in CODES:
             figures.append((f"model_pout_code_{code}_dbm", model_codes[code]))
+            figures.append((f"model_pdc_code_{code}_mw",
+                            results[(vdd, temp, DRIVE_FREQ, code)]["pdc_mw"]))
             figures.append((f"tran_pout_code_{code}_dbm", transistor_codes[code]))
         figures.append(("code_error_db", worst_error(model_codes, transistor_codes)))
 

@@ -3,7 +3,8 @@
 pipcasc is a 2.4 GHz cascode class-E power amplifier for the IEEE 802.15.4 transmitter of a
 low-power radio on SKY130. It takes the carrier from a 50 ohm source at 0 dBm available power
 and delivers at least 10 dBm into 50 ohm from 2.405 to 2.48 GHz, from one supply of 1.7 to
-1.9 V, at -40 to 105 C. A power-down pin turns it off.
+1.9 V, at -40 to 105 C. A power-down pin turns it off, and a static two-bit code sets four
+output levels, full power and about 3, 6 and 12 dB below it.
 
 The output stage is a Yoo-Huang cascode: a thin-oxide nfet_01v8 switch (M1) under a
 thick-oxide nfet_g5v0d10v5 in common gate (M2), which takes the drain swing. A tuned cascode
@@ -21,6 +22,11 @@ and every resistor and capacitor is the PDK's (res_high_po, cap_mim_m3_1).
       ╰──────────────── pa_core (drawn): M1 to M4, Cc, Rsh, Rg and the bias ───────╯
   bias in pa_core: supply RC filter, logic supply, PD buffer and release delays, switched
            cascode dividers (VC2, VC4), replica switch bias, IBIAS mirror for M3
+  modes in pa_core:
+     MODE1, MODE0 ─ 200 k pull-downs ─ RC ─ inverters ─ decoder (with PD) ─┬─ top_n: VC2 divider at code 11
+                                                                           ├─ code switches
+     IBIAS mirror fingers ─ code switches ─ thick PMOS mirror (x4) ─ M2 replica ─ VC2 at codes 10, 01, 00
+     IBIAS diode x3 at codes 10, 01, 00 (VB3 lower); second gate shunt Rsh2 + 3.2 pF at code 00
   pa_outnet: Lf, Lx, C0, the L-match Cm and Lm with the 3 f0 tank Ct, the 2 f0 trap Ctrap
            and Ltrap, and the 3 kohm drain-to-gate feedback
   rest of pa_top: Lin, Ld, Cin, Cp, Cd, the supply decoupling and 2.4 ohm + 200 pF of
@@ -29,7 +35,7 @@ and every resistor and capacitor is the PDK's (res_high_po, cap_mim_m3_1).
 
 ## Layout
 
-pa_core is drawn by layout/pa_core.tcl from the PDK's device generators, 779 x 331 um, with
+pa_core is drawn by layout/pa_core.tcl from the PDK's device generators, 1112 x 377 um, with
 the switch pair at the right edge and the PD logic furthest from it (doc/layout.rst). The
 picture was made by layout/plot_layout.py from the built layout (`make layout-picture`).
 
@@ -72,7 +78,7 @@ model below.
 ## Model
 
 model/pa_model.sv is a timed real-number model of the stage. It takes VDD, temperature,
-frequency and PD, and gives Pout, PAE, DC power and the second and third harmonics. PD
+frequency, the power code and PD, and gives Pout, PAE, DC power and the second and third harmonics. PD
 asserted gives no carrier and the power-down current. After PD is released the carrier
 appears after the wake-up time measured on transistors. The model solves the drain and MID
 over one carrier period by harmonic balance: M1 and M2 as current tables, the capacitance of
@@ -87,7 +93,10 @@ an AC run of pa_outnet alone, an AC run of the carrier to the switch gate, and a
 the driver into the switch gate from power-down. It writes pa_model.params into the run
 folder, runs the model in Icarus at 2.405, 2.44 and 2.48 GHz at the corner's supply and at
 1.7 V, and at tt also runs pa_top on transistors at the three frequencies and prints the
-largest difference (pout_error_db). The model's own Pout at 1.7 V and PAE are judged at every
+largest difference (pout_error_db). Each low code has its own M2 table (VC2 from the
+replica), gate waveform and driver current, from the same M2 sweep and driver transient run
+with that code, and the model's Pout at each code at 2.44 GHz is compared with the Pout of
+that transient (code_error_db). The model's own Pout at 1.7 V and PAE are judged at every
 corner by own rows, and the planted fault with M1 drawn at L 0.5 um fails the first of them.
 tests/pa_model_tb.sv checks the model against a parameter set with a hand-calculated answer.
 
@@ -99,13 +108,26 @@ tests/pa_model_tb.sv checks the model against a parameter set with a hand-calcul
 | RFOUT | output | at least 10 dBm into 50 ohm | to the antenna or balun |
 | VDD | supply | 1.7 to 1.9 V | both stages and the bias |
 | VSS | ground | 0 V | substrate and return |
-| PD | input | 1.8 V CMOS, high is power-down | turns both stages and the bias currents off |
+| PD | input | 1.8 V CMOS, high is power-down | turns both stages and the bias currents off, whatever the code |
+| MODE1 | input | 1.8 V CMOS, about 200 kohm to VSS inside | power code, high bit |
+| MODE0 | input | 1.8 V CMOS, about 200 kohm to VSS inside | power code, low bit |
 | IBIAS | input | 50 uA into the pin | reference of the driver mirror |
 
 The testbenches feed VDD through 1 nH and 0.1 ohm, return die VSS to the board through
 0.2 nH and 0.05 ohm (the largest ground bond that the IP is simulated with), drive RFIN from
 a sine behind 50 ohm (0.632 V open-circuit amplitude), force IBIAS from a current source
-returned to the supply, and drive PD from 1.8 V behind 1 kohm with 200 ps edges.
+returned to the supply, and drive PD from 1.8 V behind 1 kohm with 200 ps edges. MODE1 and
+MODE0 are tied high behind 1 kohm (code 11, full power, on which every row of the
+specification is judged) except in the benches of the low codes.
+
+| Code (MODE1 MODE0) | Level | Set by |
+|---|---|---|
+| 11 | full power | VC2 from the supply divider |
+| 10 | about 3 dB below code 11 | VC2 from the M2 replica, driver mirror diode three times as wide |
+| 01 | about 6 dB below code 11 | as code 10, less replica current |
+| 00 | about 12 dB below code 11 | as code 01, less replica current, M3's gate swing halved by a second shunt |
+
+An open MODE pin reads 0. The code may change under carrier.
 
 ## Files
 
