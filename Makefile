@@ -99,6 +99,8 @@ datasheet-plots:
 		--caption "lines: model; points: extracted core, signoff run of signoff/pa.toml ($(SIGNOFF_RUN))"
 	$(PYTHON) doc/datasheet_plots.py sweeps $(SIGNOFF_RUN) $(DATASHEET) doc/datasheet_sweeps.png \
 		--caption "lines: model at tt, 2.44 GHz; points: extracted core ($(SIGNOFF_RUN), $(DATASHEET))"
+	$(PYTHON) doc/datasheet_plots.py modes $(SIGNOFF_RUN)/spec/values.csv doc/datasheet_modes.png \
+		--caption "lines: model at each code; points: extracted core, signoff run of signoff/pa.toml ($(SIGNOFF_RUN))"
 
 clean:
 	rm -rf build

@@ -21,6 +21,11 @@ set wr_singlescale
 set wr_vecnames
 save v(rfout) v(vsup) i(vsup) i(vpin) v(xdut.xcore.vc2)
 
+* Code 11 runs as long as func. The low codes run to 400 ns: in the boost window VB3 rises
+* toward its code-11 value and then settles to the lower value of the low codes, and the
+* code current, set from VB3 at a low overdrive, follows it. On the extracted core code 00
+* was still moving 0.04 to 0.06 dB in the last 30 ns of a 270 ns run at tt.
+
 alterparam mode1=1
 alterparam mode0=1
 reset
@@ -31,21 +36,21 @@ destroy all
 alterparam mode1=1
 alterparam mode0=0
 reset
-tran 1p 270n 0 2p
+tran 1p 400n 0 2p
 wrdata level_10.dat v(rfout) v(vsup) i(vsup) i(vpin) v(xdut.xcore.vc2)
 destroy all
 
 alterparam mode1=0
 alterparam mode0=1
 reset
-tran 1p 270n 0 2p
+tran 1p 400n 0 2p
 wrdata level_01.dat v(rfout) v(vsup) i(vsup) i(vpin) v(xdut.xcore.vc2)
 destroy all
 
 alterparam mode1=0
 alterparam mode0=0
 reset
-tran 1p 270n 0 2p
+tran 1p 400n 0 2p
 wrdata level_00.dat v(rfout) v(vsup) i(vsup) i(vpin) v(xdut.xcore.vc2)
 .endc
 .end

@@ -42,6 +42,8 @@ RFOUT  output    at least 10 dBm into 50 ohm       to the antenna or balun
 VDD    supply    1.7 to 1.9 V                      both stages and the bias
 VSS    ground    0 V                               substrate and return
 PD     input     1.8 V CMOS, high is power-down    turns both stages and the bias currents off
+MODE1  input     1.8 V CMOS, 200 kohm to VSS       power code, high bit; open reads 0
+MODE0  input     1.8 V CMOS, 200 kohm to VSS       power code, low bit; open reads 0
 IBIAS  input     50 uA into the pin                reference of the driver mirror
 ====== ========= ================================= ===========================================
 

@@ -18,6 +18,10 @@ sys.path.insert(0, str(ROOT / "model"))
 import pameas  # noqa: E402
 import model_bench  # noqa: E402
 
+sys.path.insert(0, str(ROOT / "doc"))
+import datasheet_table  # noqa: E402
+import results_table  # noqa: E402
+
 WAVE_COLUMNS = ("time", "drain", "mid", "gate")
 WAVE_LABELS = {"drain": "drain (D)", "mid": "MID", "gate": "switch gate (G1)"}
 FIGURE_SIZE = (6.0, 3.2)          # inches, at DPI keeps a PNG near 40 kB
@@ -212,6 +216,38 @@ def plot_sweeps(signoff, datasheet, png, caption, freq=2.44e9):
     plt.close(figure)
 
 
+# POWER MODES
+def plot_modes(values_path, png, caption):
+    # Pout and PDC against the code at each corner: the model's four codes joined by lines,
+    # the transistor points on top, all from the values.csv of one sign-off run
+    try:
+        found = datasheet_table.mode_figures(
+            results_table.read_values(values_path, datasheet_table.SOURCES), values_path)
+    except SystemExit as error:
+        raise pameas.MeasureError(str(error)) from None
+    codes = datasheet_table.MODE_CODES
+    x = np.arange(len(codes))
+    figure, (pout_axes, pdc_axes) = plt.subplots(1, 2, figsize=(7.2, 3.2))
+    for index, corner in enumerate(CORNERS):
+        color = f"C{index}"
+        for axes, quantity in ((pout_axes, "pout"), (pdc_axes, "pdc")):
+            model = [found[(f"model_{quantity}", code, corner)][0] for code in codes]
+            points = [found[(quantity, code, corner)][0] for code in codes]
+            axes.plot(x, model, color=color, linewidth=1.2,
+                      label=f"{corner} model" if axes is pout_axes else None)
+            axes.plot(x, points, "o", color=color, markersize=4)
+    pout_axes.set_ylabel("Pout at 2.44 GHz (dBm)")
+    pdc_axes.set_ylabel("DC power at 2.44 GHz (mW)")
+    for axes in (pout_axes, pdc_axes):
+        axes.set_xticks(x, [f"code {code}" for code in codes])
+        axes.grid(True, linewidth=0.4, alpha=0.5)
+    pout_axes.legend(fontsize=6.5, frameon=False)
+    figure.text(0.01, 0.01, caption, fontsize=6.5, color="0.35")
+    figure.tight_layout(rect=(0, 0.04, 1, 1))
+    figure.savefig(png, dpi=DPI)
+    plt.close(figure)
+
+
 # COMMAND LINE
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="datasheet_plots.py",
@@ -230,10 +266,16 @@ def main(argv=None):
     sweeps.add_argument("datasheet", type=Path, help="the folder of make datasheet-runs")
     sweeps.add_argument("png", type=Path)
     sweeps.add_argument("--caption", default="")
+    mode_plot = plots.add_parser("modes", help="Pout and DC power against the power code")
+    mode_plot.add_argument("values", type=Path, help="values.csv of a signoff run of signoff/pa.toml")
+    mode_plot.add_argument("png", type=Path)
+    mode_plot.add_argument("--caption", default="")
     args = parser.parse_args(argv)
     try:
         if args.plot == "waveforms":
             plot_waveforms(args.data, args.png, args.caption)
+        elif args.plot == "modes":
+            plot_modes(args.values, args.png, args.caption)
         elif args.plot == "band":
             plot_band(args.signoff, args.png, args.caption)
         else:

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
-"""Print the datasheet's electrical table (minimum, typical, maximum) or its ruggedness table
-from a signoff values.csv."""
+"""Print the datasheet's electrical table (minimum, typical, maximum), its ruggedness table or
+its power-mode table from a signoff values.csv."""
 import argparse
 import math
 
@@ -156,12 +156,98 @@ def rugged(values_path, run_name):
     print(line(["=" * width for width in widths], widths))
 
 
+# POWER MODES
+MODE_CODES = ("11", "10", "01", "00")
+# quantity: its label, unit, and the row that holds it at each code (Pout at code 00 is a
+# judged row, the rest are datasheet rows)
+MODE_QUANTITIES = (
+    ("pout", "Pout", "dBm", {"11": "mode_pout_11_sheet", "10": "mode_pout_10_sheet",
+                             "01": "mode_pout_01_sheet", "00": "mode_pout_00"}),
+    ("pdc", "PDC", "mW", {code: f"mode_pdc_{code}_sheet" for code in MODE_CODES}),
+    ("pae", "PAE", "%", {code: f"mode_pae_{code}_sheet" for code in MODE_CODES}),
+    ("model_pout", "Model Pout", "dBm",
+     {code: f"model_pout_code_{code}_sheet" for code in MODE_CODES}),
+    ("model_pdc", "Model PDC", "mW",
+     {code: f"model_pdc_code_{code}_sheet" for code in MODE_CODES}),
+)
+
+
+def mode_figures(values, values_path):
+    """{(quantity, code, corner): (value, source)}, one figure for every quantity, code and
+    corner, or the run stops."""
+    found = {}
+    for quantity, _, _, rows in MODE_QUANTITIES:
+        for code in MODE_CODES:
+            by_corner = values.get((rows[code], ""))
+            for corner in CORNERS:
+                figures = (by_corner or {}).get(corner)
+                if not figures:
+                    raise SystemExit(f"{values_path} has no figure for {rows[code]} at {corner}")
+                if len(figures) != 1:
+                    raise SystemExit(f"{values_path}: {rows[code]} has {len(figures)} figures "
+                                     f"at {corner}")
+                found[(quantity, code, corner)] = figures[0]
+    return found
+
+
+def mode_spread(found):
+    """{code: (lowest Pout, its corner, highest Pout, its corner)} over the corners."""
+    spread = {}
+    for code in MODE_CODES:
+        pout = [(found[("pout", code, corner)][0], corner) for corner in CORNERS]
+        low, high = min(pout), max(pout)
+        spread[code] = (low[0], low[1], high[0], high[1])
+    return spread
+
+
+def modes(values_path, run_name):
+    found = mode_figures(read_values(values_path, SOURCES), values_path)
+    kinds = sorted({found[(quantity, code, corner)][1] for quantity in ("pout", "pdc", "pae")
+                    for code in MODE_CODES for corner in CORNERS})
+    print(f"Printed by doc/datasheet_table.py --modes from {values_path} of {run_name}. "
+          f"Pout, PDC and PAE are from the {' and '.join(kinds)}, the model's columns from the "
+          f"model, at 2.44 GHz and the corner's supply.")
+    print()
+    widths = [4, 8] + [max(10, len(f"{label} ({unit})")) for _, label, unit, _ in MODE_QUANTITIES]
+    rule = "  ".join("=" * width for width in widths)
+
+    def line(cells):
+        return "  ".join(str(cell).ljust(width) for cell, width in zip(cells, widths)).rstrip()
+
+    print(rule)
+    print(line(["Code", "Corner"] + [f"{label} ({unit})" for _, label, unit, _ in MODE_QUANTITIES]))
+    print(rule)
+    for code in MODE_CODES:
+        for corner in CORNERS:
+            print(line([code, corner] + [f"{found[(quantity, code, corner)][0]:.4g}"
+                                         for quantity, _, _, _ in MODE_QUANTITIES]))
+    print(rule)
+    print()
+    print("Spread of Pout over the corners")
+    print()
+    spread_widths = (4, 16, 16, 10)
+    spread_rule = "  ".join("=" * width for width in spread_widths)
+    print(spread_rule)
+    print("  ".join(text.ljust(width) for text, width in
+                    zip(("Code", "Lowest (dBm)", "Highest (dBm)", "Spread (dB)"),
+                        spread_widths)).rstrip())
+    print(spread_rule)
+    for code, (low, low_corner, high, high_corner) in mode_spread(found).items():
+        cells = (code, f"{low:.4g} {low_corner}", f"{high:.4g} {high_corner}", f"{high - low:.3g}")
+        print("  ".join(cell.ljust(width) for cell, width in zip(cells, spread_widths)).rstrip())
+    print(spread_rule)
+
+
 if __name__ == "__main__":
     parser = argparse.ArgumentParser(prog="datasheet_table.py",
                                      description="Print a datasheet table from a values.csv.")
     parser.add_argument("values", help="build/signoff/pa/spec/values.csv")
     parser.add_argument("run", help="the run that made it, named in the caption")
-    parser.add_argument("--rugged", action="store_true",
+    tables = parser.add_mutually_exclusive_group()
+    tables.add_argument("--rugged", action="store_true",
                         help="the ruggedness table in place of the electrical one")
+    tables.add_argument("--modes", action="store_true",
+                        help="the power-mode table and the spread of each code over the corners")
     args = parser.parse_args()
-    (rugged if args.rugged else main)(args.values, args.run)
+    table = rugged if args.rugged else modes if args.modes else main
+    table(args.values, args.run)

@@ -5,7 +5,9 @@ The plan was reviewed before any design work by reading and arithmetic, in three
 (normal operation, limits and mode changes, budgets), and a second reading of the plan and
 the specification added three more cases. Each row gives the failing case, its severity, the
 fix that is now in the circuit or the benches, and the test or run that covers it. Rows 12 to
-14 come from the second reading.
+14 come from the second reading. Rows 23 to 29 come from a review of the plan for the power
+modes, the ruggedness rows and the merged netlist against the released circuit; row 26 was
+run by that review and did not hold.
 
 .. list-table::
    :header-rows: 1
@@ -195,3 +197,65 @@ with one operating point simulated (the replica, M1 and the mirror diode at ff, 
        the core is drawn.
      - A 15 fF G3 route estimate in pa_route, as D and DRV have.
      - pa_top, every bench
+   * - 23
+     - serious
+     - Level rows as steps from code 11 at every corner, against a mechanism that holds
+       each low code's level: code 11 spreads 3.1 dB over the corners, so a fixed code 10
+       could not lie within 1.5 dB of code 11 less 3 dB at all of them.
+     - Steps of -3, -6 and -12 dB within 1.5 dB at tt only. At every corner each code lies
+       at least 1.5 dB below the code above it, and code 00 between -6 and 3 dBm. The
+       spread of each code over the corners is printed.
+     - own rows mode_step_10, mode_step_01 and mode_step_00 at tt, mode_gap and
+       mode_pout_00 at every corner (level bench); the spread is printed by
+       tests/run_all.sh (doc/datasheet_table.py --modes)
+   * - 24
+     - serious
+     - A code change under carrier: VC2's capacitance held only by the replica gives a
+       settling time of 7 to 20 ns, so a level measured in a 60 ns slot after a step has
+       not settled, and the same decay shows in the ring bench at code 00.
+     - Each level in its own run, the code held from the start and PD released as in
+       func. Code steps under carrier in the stress bench at ff_hot. The ring bench also
+       at code 00. The replica current chosen for a settled level within the run.
+     - level bench (its settle check between the last two windows); own rows mode_vc2_step
+       and the stress rows at ff_hot with the code steps; mode_ring_00 at every corner
+   * - 25
+     - serious
+     - PDC at code 00 over 15 mW: the mirror ratio acts only on M3's quiescent current,
+       while most of the driver's current follows the gate swing.
+     - At the low codes the drive-set current itself falls. As built: the IBIAS diode
+       three times as wide at codes 10, 01 and 00 (VB3 lower), and at code 00 a second
+       gate shunt that halves M3's gate swing (design notes, Power modes). The replica and
+       the code current are counted.
+     - own rows mode_pdc_00 and mode_pae_10 at tt
+   * - 26
+     - serious, did not hold when run
+     - The m merge removes the spurious junction loss of the nf merge, which was expected
+       to let B1 fall near zero. Run by the review (signoff sim stab on the m-merged
+       extraction, every corner): B1 0.072 to 0.078, K 2.23 to 4.72, worst mismatch
+       sample 1.82 at ff_cold.
+     - No change to the plan. stab runs at every corner on the m-merged netlist, and at
+       each code at ff_cold.
+     - own rows stab_k, stab_b1, stab_k_mismatch; mode_stab_k and mode_stab_b1 at each
+       code at ff_cold
+   * - 27
+     - serious
+     - A MODE pin left open: a floating gate near mid-rail draws current from the logic
+       supply, fed through about 14 kohm, and pd_current is exceeded.
+     - Each MODE pin has a pull-down of about 200 kohm to VSS, fed from the pin, so an
+       open pin reads 0 and draws nothing from the logic supply.
+     - make crossings: corners mode_open_ff_hot and mode_open_ss_cold, running and in
+       power-down (design notes, Power modes)
+   * - 28
+     - minor
+     - Magic gives a shared diffusion's area to one finger, and fingers alternate in
+       orientation.
+     - Each merged instance carries the drain-side and the source-side totals divided by
+       N, fingers turned to one orientation first.
+     - the merge test (make merge-check) and tests/test_merge_fingers.py
+   * - 29
+     - minor
+     - The rugged rows ran at ff_hot only, while the largest current and drain swing are at
+       ff_cold, and eight phases in one deck would run about 10 CPU minutes in one thread.
+     - Rugged rows at ff_hot and ff_cold, 2.44 GHz, one run per phase so that the phases
+       run side by side.
+     - own rows rugged_lv, rugged_hv_ds and rugged_hv_g at ff_hot and ff_cold

@@ -97,7 +97,7 @@ set thick_devices {
 
 set code_mirror {
     xcpdi  pfet_g5v0d10v5  40   0.5  4  code_sum         code_sum   vddf
-    xcpo   pfet_g5v0d10v5  160  0.5  16 VC2              code_sum   vddf
+    xcpo   pfet_g5v0d10v5  250  0.5  25 VC2              code_sum   vddf
 }
 
 set cascode_devices {
@@ -109,7 +109,7 @@ set cascode_devices {
 set driver_devices {
     xm3    nfet_01v8       64   0.15 32 n3               G3         VSS
     xdio   nfet_01v8       6    0.15 3  IBIAS            IBIAS      VSS
-    xcm00  nfet_01v8       26   0.15 13 code_base        IBIAS      VSS
+    xcm00  nfet_01v8       22   0.15 11 code_base        IBIAS      VSS
     xcm01  nfet_01v8       30   0.15 15 code_a           IBIAS      VSS
     xcm10  nfet_01v8       68   0.15 34 code_b           IBIAS      VSS
     xdil   nfet_01v8       12   0.15 6  IBIAS            IBIAS      diode_low
@@ -132,7 +132,7 @@ set mode_switches {
 # xrep2d is the M2 replica's dummy, every terminal on VSS like xrepd.
 set replica_devices {
     xrep2d nfet_g5v0d10v5  10   0.5  1  VSS              VSS        VSS
-    xrep2  nfet_g5v0d10v5  20   0.5  2  VC2              VC2        rep2_source
+    xrep2  nfet_g5v0d10v5  40   0.5  4  VC2              VC2        rep2_source
 }
 
 set replica_switch {

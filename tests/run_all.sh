@@ -36,6 +36,14 @@ for config in signoff/*.toml; do
   fi
 done
 
+# SPREAD OF THE POWER CODES over the corners, from the sign-off run of signoff/pa.toml
+if $python doc/datasheet_table.py build/signoff/pa/spec/values.csv "this make test" --modes; then
+  passed=$((passed + 1))
+else
+  echo "the power-mode table could not be printed from build/signoff/pa/spec/values.csv"
+  failed=$((failed + 1))
+fi
+
 # OPEN ITEMS
 echo "Open items (signoff/pending):"
 if [ -s signoff/pending ]; then

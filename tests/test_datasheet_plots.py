@@ -76,3 +76,27 @@ def test_band_plot_refuses_a_run_without_the_model(tmp_path):
     result = run_plot("band", tmp_path, tmp_path / "band.png")
     assert result.returncode != 0
     assert "no model parameters" in result.stderr
+
+
+def test_mode_plot_is_a_small_png(tmp_path):
+    sys.path.insert(0, str(ROOT / "tests"))
+    from test_doc_tables import mode_lines
+    values = tmp_path / "values.csv"
+    values.write_text("\n".join(mode_lines()) + "\n")
+    result = run_plot("modes", values, tmp_path / "modes.png", "--caption", "synthetic")
+    assert result.returncode == 0, result.stderr
+    data = (tmp_path / "modes.png").read_bytes()
+    assert data[:8] == b"\x89PNG\r\n\x1a\n"
+    assert len(data) < 100_000
+
+
+def test_mode_plot_refuses_a_missing_figure(tmp_path):
+    sys.path.insert(0, str(ROOT / "tests"))
+    from test_doc_tables import mode_lines
+    values = tmp_path / "values.csv"
+    values.write_text("\n".join(line for line in mode_lines()
+                                if not line.startswith("model_pout_code_01_sheet,ff_hot,")) + "\n")
+    result = run_plot("modes", values, tmp_path / "modes.png")
+    assert result.returncode != 0
+    assert "no figure for model_pout_code_01_sheet at ff_hot" in result.stderr
+    assert not (tmp_path / "modes.png").exists()

@@ -157,3 +157,90 @@ def test_rugged_table_fails_from_the_command_line(tmp_path):
                            "a run", "--rugged"], capture_output=True, text=True)
     assert done.returncode != 0
     assert "no figure for rugged_pdc at ff_cold phase 315" in done.stderr
+
+
+# POWER MODES
+# Known figures: Pout at a code and corner is the corner's base less the code's step, PDC
+# and PAE carry the code and the corner in their digits, so a swapped column shows.
+MODE_BASE = {"tt": 12.0, "ss_hot": 10.5, "ss_cold": 12.5, "ff_hot": 12.25, "ff_cold": 13.5}
+MODE_STEP = {"11": 0.0, "10": 3.0, "01": 6.0, "00": 12.0}
+
+
+def mode_lines(source="configured"):
+    lines = ["row,where,value,unit,netlist"]
+    for index, corner in enumerate(results_table.CORNERS):
+        for number, code in enumerate(datasheet_table.MODE_CODES):
+            pout = "mode_pout_00" if code == "00" else f"mode_pout_{code}_sheet"
+            lines += [f"{pout},{corner},{MODE_BASE[corner] - MODE_STEP[code]},dBm,{source}",
+                      f"mode_pdc_{code}_sheet,{corner},{40 - 10 * number + index / 10},mW,{source}",
+                      f"mode_pae_{code}_sheet,{corner},{30 - 5 * number + index / 10},%,{source}",
+                      f"model_pout_code_{code}_sheet,{corner},"
+                      f"{MODE_BASE[corner] - MODE_STEP[code] + 0.5},dBm,configured",
+                      f"model_pdc_code_{code}_sheet,{corner},{41 - 10 * number},mW,configured"]
+    return lines
+
+
+def write_modes(tmp_path, lines):
+    path = tmp_path / "values.csv"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def mode_rows(text):
+    return {tuple(line.split()[:2]): line.split()[2:] for line in text.splitlines()
+            if line[:2] in ("11", "10", "01", "00") and len(line.split()) == 7}
+
+
+def spread_rows(text):
+    return {line.split()[0]: line.split()[1:] for line in text.splitlines()
+            if line[:2] in ("11", "10", "01", "00") and len(line.split()) == 6}
+
+
+@pytest.mark.parametrize("order", ["written", "reversed"])
+def test_mode_table_and_spread(tmp_path, capsys, order):
+    lines = mode_lines()
+    if order == "reversed":
+        lines = [lines[0]] + lines[:0:-1]
+    datasheet_table.modes(write_modes(tmp_path, lines), "a known run")
+    text = capsys.readouterr().out
+    rows = mode_rows(text)
+    assert len(rows) == 20
+    assert rows[("11", "tt")] == ["12", "40", "30", "12.5", "41"]
+    assert rows[("01", "ss_cold")] == ["6.5", "20.2", "20.2", "7", "21"]
+    assert rows[("00", "ff_cold")] == ["1.5", "10.4", "15.4", "2", "11"]
+    # lowest at ss_hot, highest at ff_cold, for every code
+    spread = spread_rows(text)
+    assert spread["11"] == ["10.5", "ss_hot", "13.5", "ff_cold", "3"]
+    assert spread["00"] == ["-1.5", "ss_hot", "1.5", "ff_cold", "3"]
+    assert "are from the extracted core, the model's columns from the model" in text
+
+
+def test_mode_spread_follows_the_figures(tmp_path, capsys):
+    # code 10 lowest at ff_hot, highest at ss_cold when those two swap places
+    lines = [line.replace("mode_pout_10_sheet,ff_hot,9.25", "mode_pout_10_sheet,ff_hot,7")
+             for line in mode_lines()]
+    datasheet_table.modes(write_modes(tmp_path, lines), "a known run")
+    assert spread_rows(capsys.readouterr().out)["10"] == ["7", "ff_hot", "10.5", "ff_cold", "3.5"]
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda lines: [line for line in lines if not line.startswith("mode_pdc_01_sheet,ss_cold,")],
+     "no figure for mode_pdc_01_sheet at ss_cold"),
+    (lambda lines: [line for line in lines if not line.startswith("mode_pout_00,")],
+     "no figure for mode_pout_00 at tt"),
+    (lambda lines: lines + ["model_pout_code_10_sheet,tt,9,dBm,configured"],
+     "model_pout_code_10_sheet has 2 figures at tt"),
+    (lambda lines: lines + ["mode_pae_10_sheet,tt,twenty,%,configured"], "garbled"),
+], ids=["missing_figure", "missing_row", "two_figures", "garbled"])
+def test_mode_table_refuses_incomplete_figures(tmp_path, edit, message):
+    path = write_modes(tmp_path, edit(mode_lines()))
+    with pytest.raises(SystemExit, match=message):
+        datasheet_table.modes(path, "a known run")
+
+
+def test_mode_table_fails_from_the_command_line(tmp_path):
+    path = write_modes(tmp_path, mode_lines()[:-1])
+    done = subprocess.run([sys.executable, str(ROOT / "doc" / "datasheet_table.py"), str(path),
+                           "a run", "--modes"], capture_output=True, text=True)
+    assert done.returncode != 0
+    assert "no figure for model_pdc_code_00_sheet at ff_cold" in done.stderr
