@@ -71,7 +71,7 @@ crossings: extracted
 DATASHEET = build/work/datasheet
 DATASHEET_BENCHES = budget s11
 DATASHEET_WAVES = $(DATASHEET)/budget/spec/budget/tt/waveforms.dat
-CORE_UM = 1112 377
+CORE_UM = 1146 378
 
 datasheet-runs: extracted
 	rm -rf $(DATASHEET)

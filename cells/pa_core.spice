@@ -338,8 +338,10 @@ xtnn1 top_n run top_stack VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 a
 xtnn2 top_stack top_hold VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 
 * M2 REPLICA
-* Two fingers of M2's finger set VC2 at the low codes from the code current, so that the
-* output current follows the replica's by the width ratio of 80 and tracks M2's threshold.
+* Four fingers of M2's finger set VC2 at the low codes from the code current, so that the
+* output current follows the replica's by the width ratio of 40 and tracks M2's threshold.
+* Four, not two: VC2's 36 pF settle through the replica's transconductance after the boost
+* window, and with two fingers code 00 was still moving at the end of the level run.
 xrep2 VC2 VC2 rep2_source VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5 nf=4 ad=5.8 as=7.25 pd=41.16 ps=51.45
 xrsw rep2_source mode_low VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=22.32 ps=33.48
 
@@ -361,7 +363,7 @@ xdls diode_low mode_low VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45
 
 * CODE CURRENT
 * Fingers of the mirror diode's finger, about 5 uA each at the low codes: eleven always,
-* fifteen more at code 01 and thirty-four more at code 10, mirrored four times into the replica.
+* fifteen more at code 01 and thirty-four more at code 10, mirrored 6.25 times into the replica.
 xcm00 code_base IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=22 l=0.15 nf=11 ad=3.48 as=3.48 pd=27.48 ps=27.48
 xcm01 code_a IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=15 ad=4.64 as=4.64 pd=36.64 ps=36.64
 xcm10 code_b IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=68 l=0.15 nf=34 ad=9.86 as=10.44 pd=77.86 ps=82.44
@@ -377,6 +379,7 @@ xlhn mode_low_hv code11 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0
 xcsl code_sum mode_low_hv code_base VSS sky130_fd_pr__nfet_g5v0d10v5 w=160 l=0.5 nf=16 ad=23.2 as=24.65 pd=164.64 ps=174.93
 * thick oxide: in power-down VC2 is at ground under the supply
 xcpdi code_sum code_sum vddf vddf sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+* 6.25 times the diode, for the replica's four fingers at the density that two had at 4
 xcpo VC2 code_sum vddf vddf sky130_fd_pr__pfet_g5v0d10v5 w=250 l=0.5 nf=25 ad=36.975 as=36.975 pd=262.395 ps=262.395
 
 .ends pa_core

@@ -7,7 +7,7 @@ contact every finger. The script paints every strap between fingers, devices and
 The device sizes are in tables at the top of the script, one line per device, so a change
 of width or finger count in the schematic is a one-line edit there.
 
-The cell is 1,111.9 um wide and 377.0 um tall (419,157 um2 in the signoff figure).
+The cell is 1,146.3 um wide and 378.4 um tall (433,730 um2 in the signoff figure).
 
 Floorplan
 ---------
@@ -15,12 +15,12 @@ Floorplan
 The transistors and resistors stand in one row along the bottom edge. From left to right:
 
 - the mode block: the pull-down chains and RC resistors of MODE1 and MODE0, their input
-  inverters and the decoder (mode_low, code11, code00, top_hold, run, top_n), with the
-  VC2 foot switch xsb2 at its end
+  inverters and the decoder (mode_low, code11, code00, top_hold, run, top_n)
 - the PD logic (input inverters, both release delays and the boost window)
 - the high-po resistors, standing upright, with the G3 shunts xrsl1 and xrsl2 next to xrsh
 - the thick-oxide bias switches and pull-downs (xsw2, xpd2a, xpd2b, xsw4, xpd4, xhd4, the
-  boost feeds and the bias clamps)
+  boost feeds and the bias clamps), then the code switch xcsl with its inverter on the
+  filtered supply (xlhp, xlhn) and the VC2 foot switch xsb2
 - the driver inside a ring of substrate taps: M4, Cc (xcc1, xcc2), then M3 with the mirror
   diode xdio, the code mirror fingers xcm00, xcm01 and xcm10 and the low-code diode xdil
   right after it, the other 2 um and 5 um finger devices, the dummy xrepd and the replica xrep
@@ -34,7 +34,7 @@ A few devices stand in short second rows, 3 um above the row, where the columns 
 sparse:
 
 - the PMOS code mirror (its diode and xcpo) above xsw2
-- the mode switches (xssh, xdls, xcsa, xcsb, xcsl) above the mirror diode, inside the
+- the mode switches (xssh, xdls, xcsa, xcsb) above the mirror diode, inside the
   driver ring
 - the M2 replica xrep2 with its dummy xrep2d above the middle of M2, and the replica
   switch xrsw above M1, both outside the pair's tap ring
@@ -94,7 +94,7 @@ M1 rows, the MID strap, the M2 rows, the M2 gate strap (VC2) and the M2 drain st
 
 The replica xrep stands at the end of the driver row next to M1, with the same finger and
 orientation, and the dummy xrepd (two 5 um fingers, every terminal on VSS) beside it.
-The M2 replica xrep2 (two fingers of M2's 10 um finger at 0.5 um) stands just above the
+The M2 replica xrep2 (four fingers of M2's 10 um finger at 0.5 um) stands just above the
 middle of M2's top row, in the same orientation, with the dummy xrep2d (one such finger,
 every terminal on VSS) on its left. signoff's lvs drops both dummies as shorted devices.
 They stay in the extracted netlist, off.

@@ -33,3 +33,32 @@ def test_every_mos_of_the_cells_is_listed():
                 count += 1
     listed = [line for line in generate().splitlines() if not line.startswith("*")]
     assert len(listed) == count
+
+
+def device_nets():
+    nets = set()
+    for line in (ROOT / "benches" / "stress.devices").read_text().splitlines():
+        if not line.startswith("*") and line.strip():
+            nets.update(line.split()[2:])
+    return nets
+
+
+def test_stress_decks_save_and_write_every_terminal():
+    # a terminal missing from a deck's save or wrdata list makes the post refuse the run
+    # (no column), so the decks are checked here, before a long run
+    nets = device_nets()
+    assert "v(xdut.xcore.vc2)" in nets
+    for deck in ("stress.sp", "rugged.sp"):
+        lists = [line.split() for line in (ROOT / "benches" / deck).read_text().splitlines()
+                 if line.startswith(("save ", "wrdata "))]
+        assert lists, deck
+        for words in lists:
+            vectors = set(words[1:] if words[0] == "save" else words[2:])
+            assert not nets - vectors, (deck, words[:2], sorted(nets - vectors))
+
+
+def test_missing_terminal_is_found(tmp_path):
+    nets = device_nets()
+    line = "save v(rfout) " + " ".join(sorted(nets - {"v(xdut.xcore.vc2)"}))
+    vectors = set(line.split()[1:])
+    assert nets - vectors == {"v(xdut.xcore.vc2)"}

@@ -25,7 +25,7 @@ and every resistor and capacitor is the PDK's (res_high_po, cap_mim_m3_1).
   modes in pa_core:
      MODE1, MODE0 ─ 200 k pull-downs ─ RC ─ inverters ─ decoder (with PD) ─┬─ top_n: VC2 divider at code 11
                                                                            ├─ code switches
-     IBIAS mirror fingers ─ code switches ─ thick PMOS mirror (x4) ─ M2 replica ─ VC2 at codes 10, 01, 00
+     IBIAS mirror fingers ─ code switches ─ thick PMOS mirror (x6.25) ─ M2 replica ─ VC2 at codes 10, 01, 00
      IBIAS diode x3 at codes 10, 01, 00 (VB3 lower); second gate shunt Rsh2 + 3.2 pF at code 00
   pa_outnet: Lf, Lx, C0, the L-match Cm and Lm with the 3 f0 tank Ct, the 2 f0 trap Ctrap
            and Ltrap, and the 3 kohm drain-to-gate feedback
@@ -35,7 +35,7 @@ and every resistor and capacitor is the PDK's (res_high_po, cap_mim_m3_1).
 
 ## Layout
 
-pa_core is drawn by layout/pa_core.tcl from the PDK's device generators, 1112 x 377 um, with
+pa_core is drawn by layout/pa_core.tcl from the PDK's device generators, 1146 x 378 um, with
 the switch pair at the right edge and the PD logic furthest from it (doc/layout.rst). The
 picture was made by layout/plot_layout.py from the built layout (`make layout-picture`).
 
