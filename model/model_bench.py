@@ -5,6 +5,7 @@ import os
 import statistics
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -23,7 +24,6 @@ BAND = (2.405e9, 2.44e9, 2.48e9)
 LOW_SUPPLY = 1.7
 CROSS_TOLERANCE = 0.05        # share of the D to MID capacitance that marks M2 off
 GRID_TOLERANCE = 1e-6         # share of a step
-NGSPICE_MINUTES = 10
 DECKS = ("switch_m1", "switch_m2", "core_ac", "network_ac", "drive_ac", "drive_tran")
 CODES = ("11", "10", "01", "00")   # power codes, full power first
 CODE_DECKS = ("switch_m2", "drive_tran")
@@ -35,6 +35,22 @@ set num_threads=1
 
 
 # RUNNING
+def run_jobs(jobs, env):
+    """Run each job, a list of decks in its own folder, one after another within the job and
+    the jobs side by side, one ngspice thread each. Every job runs to its end; the first
+    error, in the order of the jobs, is raised after all have finished."""
+    def run_job(decks, folder, code):
+        folder.mkdir(exist_ok=True)
+        (folder / ".spiceinit").write_text(SPICEINIT)
+        for name in decks:
+            run_ngspice(name, folder, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], code)
+
+    with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
+        futures = [pool.submit(run_job, *job) for job in jobs]
+    for future in futures:
+        future.result()
+
+
 def write_deck(name, folder, header, netlist, code=CODES[0]):
     text = (ROOT / "model" / f"{name}.sp").read_text()
     text = text.replace("$SIGNOFF_HEADER", header).replace("$SIGNOFF_NETLIST", netlist)
@@ -51,11 +67,8 @@ def run_ngspice(name, folder, header, netlist, code=CODES[0]):
     deck = write_deck(name, folder, header, netlist, code)
     log = folder / f"{name}.log"
     with open(log, "w") as out:
-        try:
-            done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out,
-                                  stderr=subprocess.STDOUT, timeout=NGSPICE_MINUTES * 60)
-        except subprocess.TimeoutExpired:
-            raise MeasureError(f"{name}.sp ran past {NGSPICE_MINUTES} minutes") from None
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out,
+                              stderr=subprocess.STDOUT)
     text = log.read_text(errors="replace")
     errors = [line for line in text.splitlines()
               if line.lstrip().lower().startswith("error") or "simulation interrupted" in line.lower()]
@@ -295,7 +308,7 @@ def run_model(folder, points):
     if build.returncode != 0:
         raise MeasureError(f"iverilog failed: {build.stderr.strip() or build.stdout.strip()}")
     run = subprocess.run(["vvp", "-n", str(binary), "+points=points.txt"], cwd=folder,
-                         capture_output=True, text=True, timeout=NGSPICE_MINUTES * 60)
+                         capture_output=True, text=True)
     (folder / "model.log").write_text(run.stdout + run.stderr)
     if run.returncode != 0 or "FATAL" in run.stdout + run.stderr:
         raise MeasureError(f"the model failed (see {folder / 'model.log'})")
@@ -357,19 +370,21 @@ def main(argv=None):
 
         for name in ("core_caps.txt", "feed.txt"):
             (folder / name).unlink(missing_ok=True)
-        for name in DECKS:
-            run_ngspice(name, folder, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"])
+        compare = env["SIGNOFF_CORNER"] == args.compare_at
+        code_folders = {code: folder / f"code_{code}" for code in CODES[1:]}
+        band_folder = folder / "band"
+        jobs = [(DECKS, folder, CODES[0])]
+        jobs += [(CODE_DECKS, code_folders[code], code) for code in CODES[1:]]
+        if compare:
+            jobs.append((("band_tran",), band_folder, CODES[0]))
+        run_jobs(jobs, env)
+
         logs = {"core_ac": pameas.read_text(folder / "core_caps.txt"),
                 "network_ac": pameas.read_text(folder / "feed.txt")}
         params, drive = collect(folder, logs, vdd, temp)
         transistor_codes = {CODES[0]: drive["pout_dbm"]}
         for code in CODES[1:]:
-            code_folder = folder / f"code_{code}"
-            code_folder.mkdir(exist_ok=True)
-            (code_folder / ".spiceinit").write_text(SPICEINIT)
-            for name in CODE_DECKS:
-                run_ngspice(name, code_folder, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], code)
-            transistor_codes[code] = collect_code(params, code_folder, code)["pout_dbm"]
+            transistor_codes[code] = collect_code(params, code_folders[code], code)["pout_dbm"]
         write_params(folder / "pa_model.params", params)
 
         supplies = sorted({LOW_SUPPLY, vdd})
@@ -400,9 +415,8 @@ def main(argv=None):
             figures.append((f"tran_pout_code_{code}_dbm", transistor_codes[code]))
         figures.append(("code_error_db", worst_error(model_codes, transistor_codes)))
 
-        if env["SIGNOFF_CORNER"] == args.compare_at:
-            run_ngspice("band_tran", folder, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"])
-            transistor = transistor_band(folder)
+        if compare:
+            transistor = transistor_band(band_folder)
             model = {freq: at[vdd][freq]["pout_dbm"] for freq in BAND}
             for freq in BAND:
                 figures.append((f"tran_pout_{pameas.frequency_tag(freq)}_dbm", transistor[freq]))

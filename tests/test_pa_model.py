@@ -248,3 +248,38 @@ def test_low_code_takes_its_own_m2_table(tmp_path):
     code_10_params(tmp_path, i2_scale=1e-4)
     results = model_bench.run_model(tmp_path, [FULL, CODE_10])
     assert results[CODE_10]["pout_dbm"] < results[FULL]["pout_dbm"] - 1.0
+
+
+# RUNNING THE BLOCK DECKS
+ENV = {"SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "cells.spice"}
+
+
+def test_jobs_run_their_decks_in_order_each_in_its_own_folder(tmp_path, monkeypatch):
+    ran = []
+    monkeypatch.setattr(model_bench, "run_ngspice",
+                        lambda name, folder, header, netlist, code: ran.append((folder.name, name, code)))
+    jobs = [(("switch_m1", "drive_tran"), tmp_path / "main", "11"),
+            (("switch_m2", "drive_tran"), tmp_path / "code_00", "00")]
+    model_bench.run_jobs(jobs, ENV)
+    assert [step for step in ran if step[0] == "main"] == [("main", "switch_m1", "11"),
+                                                          ("main", "drive_tran", "11")]
+    assert [step for step in ran if step[0] == "code_00"] == [("code_00", "switch_m2", "00"),
+                                                             ("code_00", "drive_tran", "00")]
+    assert "ngbehavior=hsa" in (tmp_path / "code_00" / ".spiceinit").read_text()
+
+
+def test_a_failed_job_fails_the_bench_after_the_others_end(tmp_path, monkeypatch):
+    ran = []
+
+    def fake(name, folder, header, netlist, code):
+        if folder.name == "code_10":
+            raise MeasureError(f"{name}.sp failed in {folder.name}")
+        ran.append(folder.name)
+
+    monkeypatch.setattr(model_bench, "run_ngspice", fake)
+    jobs = [(("switch_m1",), tmp_path / "main", "11"),
+            (("switch_m2", "drive_tran"), tmp_path / "code_10", "10"),
+            (("switch_m2",), tmp_path / "code_00", "00")]
+    with pytest.raises(MeasureError, match="switch_m2.sp failed in code_10"):
+        model_bench.run_jobs(jobs, ENV)
+    assert sorted(ran) == ["code_00", "main"]
