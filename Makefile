@@ -70,6 +70,8 @@ crossings: extracted
 # the area estimate. Every figure is printed with the run folder that made it.
 DATASHEET = build/work/datasheet
 DATASHEET_BENCHES = budget s11
+# the model at the low codes, at the corners where signoff/pa.toml does not run them
+MODEL_CORNERS = ss_hot ss_cold ff_hot ff_cold
 DATASHEET_WAVES = $(DATASHEET)/budget/spec/budget/tt/waveforms.dat
 CORE_UM = 1146 378
 
@@ -89,6 +91,7 @@ datasheet-runs: extracted
 	$(PYTHON) doc/datasheet_plots.py waveforms $(DATASHEET_WAVES) doc/datasheet_waveforms.png \
 		--caption "signoff sim extra/datasheet.toml budget at tt, 2.44 GHz, extracted pa_core ($(DATASHEET)/budget)"
 	printf '%s\n' tt tt_cold tt_hot | xargs -P3 -I{} sh -c 'signoff sim extra/datasheet.toml band --corner {} -j 1 --out $(DATASHEET)/band_{} > $(DATASHEET)/band_{}.txt 2>&1 || { cat $(DATASHEET)/band_{}.txt; exit 255; }'
+	printf '%s\n' $(MODEL_CORNERS) | xargs -P4 -I{} sh -c 'signoff sim extra/datasheet.toml model_codes --corner {} -j 1 --out $(DATASHEET)/model_{} > $(DATASHEET)/model_{}.txt 2>&1 || { cat $(DATASHEET)/model_{}.txt; exit 255; }'
 
 # The model's curves against the transistor points of a whole sign-off run of signoff/pa.toml
 # (make test leaves it in build/signoff/pa) and of make datasheet-runs.
@@ -99,8 +102,8 @@ datasheet-plots:
 		--caption "lines: model; points: extracted core, signoff run of signoff/pa.toml ($(SIGNOFF_RUN))"
 	$(PYTHON) doc/datasheet_plots.py sweeps $(SIGNOFF_RUN) $(DATASHEET) doc/datasheet_sweeps.png \
 		--caption "lines: model at tt, 2.44 GHz; points: extracted core ($(SIGNOFF_RUN), $(DATASHEET))"
-	$(PYTHON) doc/datasheet_plots.py modes $(SIGNOFF_RUN)/spec/values.csv doc/datasheet_modes.png \
-		--caption "lines: model at each code; points: extracted core, signoff run of signoff/pa.toml ($(SIGNOFF_RUN))"
+	$(PYTHON) doc/datasheet_plots.py modes $(SIGNOFF_RUN)/spec/values.csv $(DATASHEET) doc/datasheet_modes.png \
+		--caption "lines: model at each code ($(SIGNOFF_RUN) at tt, $(DATASHEET)/model_* elsewhere); points: extracted core, level bench ($(SIGNOFF_RUN))"
 
 clean:
 	rm -rf build

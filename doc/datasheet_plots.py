@@ -217,23 +217,47 @@ def plot_sweeps(signoff, datasheet, png, caption, freq=2.44e9):
 
 
 # POWER MODES
-def plot_modes(values_path, png, caption):
+def model_codes(values_path, datasheet, found):
+    """{(quantity, code, corner): value} of the model at every corner: tt from the sign-off
+    run's values.csv, the others from the model_codes runs of make datasheet-runs."""
+    model = {}
+    codes = datasheet_table.MODE_CODES
+    for corner in CORNERS:
+        if corner == datasheet_table.MODEL_CORNER:
+            for quantity in ("model_pout", "model_pdc"):
+                for code in codes:
+                    model[(quantity, code, corner)] = found[(quantity, code, corner)][0]
+            continue
+        log = Path(datasheet) / f"model_{corner}" / "spec" / "model_codes" / corner / "command.log"
+        figures = printed_figures(log)
+        for quantity, name in (("model_pout", "model_pout_code_{}_dbm"),
+                               ("model_pdc", "model_pdc_code_{}_mw")):
+            for code in codes:
+                key = name.format(code)
+                if key not in figures:
+                    raise pameas.MeasureError(f"{log} has no figure {key}")
+                model[(quantity, code, corner)] = figures[key]
+    return model
+
+
+def plot_modes(values_path, datasheet, png, caption):
     # Pout and PDC against the code at each corner: the model's four codes joined by lines,
-    # the transistor points on top, all from the values.csv of one sign-off run
+    # the transistor points of the level bench on top
     try:
         found = datasheet_table.mode_figures(
             results_table.read_values(values_path, datasheet_table.SOURCES), values_path)
     except SystemExit as error:
         raise pameas.MeasureError(str(error)) from None
+    model = model_codes(values_path, datasheet, found)
     codes = datasheet_table.MODE_CODES
     x = np.arange(len(codes))
     figure, (pout_axes, pdc_axes) = plt.subplots(1, 2, figsize=(7.2, 3.2))
     for index, corner in enumerate(CORNERS):
         color = f"C{index}"
         for axes, quantity in ((pout_axes, "pout"), (pdc_axes, "pdc")):
-            model = [found[(f"model_{quantity}", code, corner)][0] for code in codes]
+            lines = [model[(f"model_{quantity}", code, corner)] for code in codes]
             points = [found[(quantity, code, corner)][0] for code in codes]
-            axes.plot(x, model, color=color, linewidth=1.2,
+            axes.plot(x, lines, color=color, linewidth=1.2,
                       label=f"{corner} model" if axes is pout_axes else None)
             axes.plot(x, points, "o", color=color, markersize=4)
     pout_axes.set_ylabel("Pout at 2.44 GHz (dBm)")
@@ -268,6 +292,7 @@ def main(argv=None):
     sweeps.add_argument("--caption", default="")
     mode_plot = plots.add_parser("modes", help="Pout and DC power against the power code")
     mode_plot.add_argument("values", type=Path, help="values.csv of a signoff run of signoff/pa.toml")
+    mode_plot.add_argument("datasheet", type=Path, help="the folder of make datasheet-runs")
     mode_plot.add_argument("png", type=Path)
     mode_plot.add_argument("--caption", default="")
     args = parser.parse_args(argv)
@@ -275,7 +300,7 @@ def main(argv=None):
         if args.plot == "waveforms":
             plot_waveforms(args.data, args.png, args.caption)
         elif args.plot == "modes":
-            plot_modes(args.values, args.png, args.caption)
+            plot_modes(args.values, args.datasheet, args.png, args.caption)
         elif args.plot == "band":
             plot_band(args.signoff, args.png, args.caption)
         else:

@@ -165,21 +165,25 @@ MODE_QUANTITIES = (
                              "01": "mode_pout_01_sheet", "00": "mode_pout_00"}),
     ("pdc", "PDC", "mW", {code: f"mode_pdc_{code}_sheet" for code in MODE_CODES}),
     ("pae", "PAE", "%", {code: f"mode_pae_{code}_sheet" for code in MODE_CODES}),
-    ("model_pout", "Model Pout", "dBm",
-     {code: f"model_pout_code_{code}_sheet" for code in MODE_CODES}),
-    ("model_pdc", "Model PDC", "mW",
-     {code: f"model_pdc_code_{code}_sheet" for code in MODE_CODES}),
 )
+# The model at each code; signoff/pa.toml runs the low codes at tt only.
+MODEL_QUANTITIES = (
+    ("model_pout", {code: f"model_pout_code_{code}_sheet" for code in MODE_CODES}),
+    ("model_pdc", {code: f"model_pdc_code_{code}_sheet" for code in MODE_CODES}),
+)
+MODEL_CORNER = "tt"
 
 
 def mode_figures(values, values_path):
     """{(quantity, code, corner): (value, source)}, one figure for every quantity, code and
     corner, or the run stops."""
     found = {}
-    for quantity, _, _, rows in MODE_QUANTITIES:
+    wanted = [(quantity, rows, CORNERS) for quantity, _, _, rows in MODE_QUANTITIES]
+    wanted += [(quantity, rows, (MODEL_CORNER,)) for quantity, rows in MODEL_QUANTITIES]
+    for quantity, rows, corners in wanted:
         for code in MODE_CODES:
             by_corner = values.get((rows[code], ""))
-            for corner in CORNERS:
+            for corner in corners:
                 figures = (by_corner or {}).get(corner)
                 if not figures:
                     raise SystemExit(f"{values_path} has no figure for {rows[code]} at {corner}")
@@ -205,8 +209,7 @@ def modes(values_path, run_name):
     kinds = sorted({found[(quantity, code, corner)][1] for quantity in ("pout", "pdc", "pae")
                     for code in MODE_CODES for corner in CORNERS})
     print(f"Printed by doc/datasheet_table.py --modes from {values_path} of {run_name}. "
-          f"Pout, PDC and PAE are from the {' and '.join(kinds)}, the model's columns from the "
-          f"model, at 2.44 GHz and the corner's supply.")
+          f"Every figure is from the {' and '.join(kinds)}, at 2.44 GHz and the corner's supply.")
     print()
     widths = [4, 8] + [max(10, len(f"{label} ({unit})")) for _, label, unit, _ in MODE_QUANTITIES]
     rule = "  ".join("=" * width for width in widths)

@@ -400,6 +400,53 @@ still at 0.614 V, falling by 4 mV over the last 330 ns, and the stage still deli
 the boost window the PD edges with IBIAS open are those of the stress bench, because only VB3
 depends on the reference, so they were not run again.
 
+Ringing at code 00
+------------------
+
+The ring bench at code 00 missed mode_ring_00 at every corner: 0.143 at ff_cold to 0.375 at
+ss_hot against 0.1, each time on VC2 after its own kick (CI of 7bc0753, extracted core). It
+is no ringing: at the low codes VC2's 36 pF settle through the replica's transconductance
+alone, a single time constant of about 10 to 20 ns, where at code 11 the divider holds VC2
+(left 1.8 mV of 18.6 mV at ss_hot). The design review expected this decay for a replica at a
+few hundred uA. Three sizes were run at code 00 and ss_hot, each replica fed the same
+current density so that VC2 stays where it was:
+
+==================================  ==========  =====================================
+Replica (fingers, mirror ratio)     ring_ratio  Cost
+==================================  ==========  =====================================
+4, 6.25 (as built)                  0.354       (0.375 on the extracted core)
+8, 12.5                             0.136       0.34 mA more at ss_hot
+12, 18.75                           0.057       PDC at code 00, tt: +1.12 mW
+==================================  ==========  =====================================
+
+(ngspice on the ring deck of the CI at ss_hot and on the level deck at tt, code 00,
+schematic.) The 12-finger replica meets the ring row but takes PDC at code 00 from 14.41 to
+about 15.5 mW on the extracted core, against mode_pdc_00's 15 mW, and its 750 um PMOS
+mirror would widen the core by some 300 um. The row stays unmet, with its best figure, in
+signoff/pending. The next step would lower code 00 towards -13 dB, which frees about 1 mW,
+and draw the larger replica.
+
+MODE pins open
+--------------
+
+Both MODE pins were left open (1e12 ohm from the board's sources) in the func bench at the
+two corners of the open-IBIAS runs, ff 105 C 1.9 V with low passives and ss -40 C 1.7 V with
+high passives (corners mode_open_ff_hot and mode_open_ss_cold of extra/crossings.toml, in the
+plan of make crossings; run as signoff sim extra/crossings.toml func on the extracted core):
+
+==================  ================  ===========  =========  ==========
+Corner              pd_current (uA)   Pout (dBm)   PDC (mW)   wake (ns)
+==================  ================  ===========  =========  ==========
+ff, 105 C, 1.9 V    7.62              1.68         16.0       111
+ss, -40 C, 1.7 V    5.11              -2.30        11.4       125
+==================  ================  ===========  =========  ==========
+
+The pull-downs hold both pins at 0, so the stage runs at code 00, settled within the run, and
+in power-down the supply current stays under the 10 uA of pd_current. With both pins driven
+high behind 1 kohm the same corners give 7.40 and 5.16 uA (pd_current in the CI of 7bc0753),
+so the open pins move the power-down current by +0.22 and -0.06 uA: the logic holds another
+state, and the pull-downs draw from the pins, not from VDD.
+
 Power modes
 -----------
 
@@ -443,10 +490,36 @@ figure here is from signoff sim level (or stress) on the schematic, at the corne
   code 00 charges the shunt MIM from the reference, and VB3 dips by 0.14 V and recovers
   over tens of ns. Fix: the code-step run releases PD once, steps from 120 ns, 30 ns a code,
   and returns to code 11 at 210 ns, 120 ns before the end.
-- At the step from code 11 to code 10 the one-cycle mean of VC2 rises by 21 uV for one
-  cycle, the kick of the 320 um top switch turning off (ff_hot, stress). The row
-  mode_vc2_step allows 0.1 % (1.9 mV) above the code-11 mean, so this kick, 90 times
-  smaller, passes. It is written here because it is a rise all the same.
+- mode_vc2_step compares the highest one-cycle mean of VC2 after the first code step with
+  the 10-cycle mean at code 11 before it, so it reads a little above 1 even where VC2 never
+  rises: on the extracted core at ff_hot the highest cycle, 37 uV (0.002 %) above the
+  reference, lies at 129.8 ns, before the step from code 11 to code 10 at 120 ns has reached
+  VC2 (it starts to fall at 130.7 ns), and the cycle means
+  at code 11 scatter by about 25 uV (signoff sim stress at ff_hot, stress_steps.dat). The
+  row allows 0.1 % (1.9 mV) above the reference as the resolution of that comparison.
+- The codes were sized on the schematic, but the extracted core reads the low codes much
+  higher: at tt, code 10 at 10.87 dBm and code 01 at 8.50 dBm against 12.75 dBm at code 11
+  (steps -1.89 and -4.25 dB, so mode_step_01 missed), and code 00 had not settled (signoff
+  sim level at tt, extracted core, replica of two fingers, thirteen base fingers). Cause, in
+  part: with the present sizes the schematic gives 8.28 dBm at code 10, 8.56 dBm with M2
+  written as m = 160 fingers instead of nf = 160 (the junction loss of the nf merge), and
+  the extracted core 9.92 dBm, with VC2 19 mV higher (ngspice on the level deck at tt,
+  code 10, 400 ns, one run each). The remaining 1.1 dB comes with the drawn wiring and was
+  not split further. Fix: the codes are sized on the extracted core, where they are signed
+  off; the base fingers went from thirteen to eleven.
+- Code 00 did not settle within 270 ns on the extracted core: Pout moved 0.057 dB in the
+  last 30 ns at tt, and 0.080 dB at ss_cold and 1.7 V with the MODE pins open. Cause: VC2's
+  36 pF settle through the replica, and the boost window drives VB3 toward its code-11
+  value, 45 mV above its value at the low codes, after which VB3 settles back through the
+  mirror diode with about 33 ns; the code current, set from VB3 at low overdrive, follows
+  it. On the schematic the window ended before VB3 got there. Fix, in part: the replica has
+  four fingers instead of two, fed 6.25 times the code current instead of 4 (the same
+  density, so the same VC2, and 1.8 times the transconductance), which took the drift at
+  tt from 0.057 to 0.039 dB. A boost that feeds a third of the current at the low codes
+  was tried on the schematic and left VB3 short of its value when the window closed (Pout
+  still 0.07 dB from settled at 270 ns), and was not kept. The level runs of the low codes
+  last 400 ns, and read code 00 moving 0.012 dB in the last 30 ns at tt (ngspice on the
+  level deck, extracted core). Code 11 still runs 270 ns, as func does.
 
 Model drain on one node read 0.6 dB high
 ----------------------------------------

@@ -13,7 +13,8 @@ rsrc rf_open rfin 50
 rload rfout 0 50
 
 * POWER-DOWN
-* released at 20 ns
+* released at 20 ns; the run lasts 270 ns at code 11, as func, and 400 ns at the low codes,
+* as the level bench, because VB3 settles more slowly there
 vpd pd_open 0 pulse(1.8 0 20n 200p 200p 1u 2u)
 rpd pd_open pd 1k
 
@@ -22,7 +23,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(rfout) v(vsup) i(vsup) i(vpin) v(xdut.g1) @l.xdut.xout.xlf.l1[i] @l.xdut.xld.l1[i]
-tran 1p 270n 0 2p
+tran 1p $STOP 0 2p
 wrdata drive_tran.dat v(rfout) v(vsup) i(vsup) i(vpin) v(xdut.g1) @l.xdut.xout.xlf.l1[i] @l.xdut.xld.l1[i]
 .endc
 .end

@@ -24,9 +24,12 @@ BAND = (2.405e9, 2.44e9, 2.48e9)
 LOW_SUPPLY = 1.7
 CROSS_TOLERANCE = 0.05        # share of the D to MID capacitance that marks M2 off
 GRID_TOLERANCE = 1e-6         # share of a step
-DECKS = ("switch_m1", "switch_m2", "core_ac", "network_ac", "drive_ac", "drive_tran")
+# the block decks of code 11, as jobs that run side by side, each in its own folder
+MAIN_JOBS = (("m1", ("switch_m1",)), ("m2", ("switch_m2",)),
+             ("ac", ("core_ac", "network_ac", "drive_ac")), ("drive", ("drive_tran",)))
 CODES = ("11", "10", "01", "00")   # power codes, full power first
 CODE_DECKS = ("switch_m2", "drive_tran")
+STOPS = {"11": "270n", "10": "400n", "01": "400n", "00": "400n"}   # drive_tran.sp, as level.sp
 SPICEINIT = """set ngbehavior=hsa
 set ng_nomodcheck
 set norefvalue
@@ -35,6 +38,29 @@ set num_threads=1
 
 
 # RUNNING
+def gather(folders, target):
+    """Copy what the main jobs wrote (.dat and .txt) into the bench folder, where the model's
+    parameters are collected. A name written by two jobs stops the bench."""
+    seen = {}
+    for folder in folders:
+        for path in sorted(folder.glob("*")):
+            if path.suffix not in (".dat", ".txt"):
+                continue
+            if path.name in seen:
+                raise MeasureError(f"{path.name} was written in {seen[path.name]} and in {folder}")
+            seen[path.name] = folder
+            (target / path.name).write_bytes(path.read_bytes())
+    if not seen:
+        raise MeasureError(f"the block decks wrote nothing in {', '.join(map(str, folders))}")
+
+
+def codes_run(corner, compare_at, codes_at=None):
+    """The codes whose block runs are made at this corner: all four where the low codes are
+    asked for (by default the compare corner, or 'all'), code 11 alone elsewhere."""
+    wanted = codes_at or compare_at
+    return CODES if wanted in ("all", corner) else CODES[:1]
+
+
 def run_jobs(jobs, env):
     """Run each job, a list of decks in its own folder, one after another within the job and
     the jobs side by side, one ngspice thread each. Every job runs to its end; the first
@@ -56,7 +82,8 @@ def write_deck(name, folder, header, netlist, code=CODES[0]):
     text = text.replace("$SIGNOFF_HEADER", header).replace("$SIGNOFF_NETLIST", netlist)
     text = text.replace("$ROOT", str(ROOT))
     text = text.replace("$MODE1", code[0]).replace("$MODE0", code[1])
-    if "$SIGNOFF" in text or "$ROOT" in text or "$MODE" in text:
+    text = text.replace("$STOP", STOPS[code])
+    if "$SIGNOFF" in text or "$ROOT" in text or "$MODE" in text or "$STOP" in text:
         raise MeasureError(f"{name}.sp keeps a token that was not replaced")
     deck = folder / f"{name}.sp"
     deck.write_text(text)
@@ -360,6 +387,9 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="pipcasc model bench")
     parser.add_argument("--compare-at", default="tt",
                         help="corner at which the model is compared with the whole stage")
+    parser.add_argument("--codes-at", default=None,
+                        help="corner at which the low codes are run, or 'all'; default the "
+                             "compare corner")
     args = parser.parse_args(argv)
     try:
         env = environment()
@@ -368,28 +398,32 @@ def main(argv=None):
         temp = float(env["SIGNOFF_TEMP"])
         (folder / ".spiceinit").write_text(SPICEINIT)
 
-        for name in ("core_caps.txt", "feed.txt"):
-            (folder / name).unlink(missing_ok=True)
         compare = env["SIGNOFF_CORNER"] == args.compare_at
-        code_folders = {code: folder / f"code_{code}" for code in CODES[1:]}
+        codes = codes_run(env["SIGNOFF_CORNER"], args.compare_at, args.codes_at)
+        code_folders = {code: folder / f"code_{code}" for code in codes[1:]}
         band_folder = folder / "band"
-        jobs = [(DECKS, folder, CODES[0])]
-        jobs += [(CODE_DECKS, code_folders[code], code) for code in CODES[1:]]
+        main_folders = [folder / name for name, _ in MAIN_JOBS]
+        for path in [folder] + main_folders:
+            for name in ("core_caps.txt", "feed.txt"):
+                (path / name).unlink(missing_ok=True)
+        jobs = [(decks, folder / name, CODES[0]) for name, decks in MAIN_JOBS]
+        jobs += [(CODE_DECKS, code_folders[code], code) for code in codes[1:]]
         if compare:
             jobs.append((("band_tran",), band_folder, CODES[0]))
         run_jobs(jobs, env)
+        gather(main_folders, folder)
 
         logs = {"core_ac": pameas.read_text(folder / "core_caps.txt"),
                 "network_ac": pameas.read_text(folder / "feed.txt")}
         params, drive = collect(folder, logs, vdd, temp)
         transistor_codes = {CODES[0]: drive["pout_dbm"]}
-        for code in CODES[1:]:
+        for code in codes[1:]:
             transistor_codes[code] = collect_code(params, code_folders[code], code)["pout_dbm"]
         write_params(folder / "pa_model.params", params)
 
         supplies = sorted({LOW_SUPPLY, vdd})
         points = [(supply, temp, freq, CODES[0]) for supply in supplies for freq in BAND]
-        points += [(vdd, temp, DRIVE_FREQ, code) for code in CODES[1:]]
+        points += [(vdd, temp, DRIVE_FREQ, code) for code in codes[1:]]
         results = run_model(folder, points)
 
         figures = []
@@ -407,13 +441,14 @@ def main(argv=None):
             figures.append((f"model_pout_{pameas.frequency_tag(freq)}_dbm", at[vdd][freq]["pout_dbm"]))
 
         # each code at 2.44 GHz against the drive run of the same code on transistors
-        model_codes = {code: results[(vdd, temp, DRIVE_FREQ, code)]["pout_dbm"] for code in CODES}
-        for code in CODES:
-            figures.append((f"model_pout_code_{code}_dbm", model_codes[code]))
-            figures.append((f"model_pdc_code_{code}_mw",
-                            results[(vdd, temp, DRIVE_FREQ, code)]["pdc_mw"]))
-            figures.append((f"tran_pout_code_{code}_dbm", transistor_codes[code]))
-        figures.append(("code_error_db", worst_error(model_codes, transistor_codes)))
+        model_codes = {code: results[(vdd, temp, DRIVE_FREQ, code)]["pout_dbm"] for code in codes}
+        if len(codes) > 1:
+            for code in codes:
+                figures.append((f"model_pout_code_{code}_dbm", model_codes[code]))
+                figures.append((f"model_pdc_code_{code}_mw",
+                                results[(vdd, temp, DRIVE_FREQ, code)]["pdc_mw"]))
+                figures.append((f"tran_pout_code_{code}_dbm", transistor_codes[code]))
+            figures.append(("code_error_db", worst_error(model_codes, transistor_codes)))
 
         if compare:
             transistor = transistor_band(band_folder)

@@ -78,25 +78,68 @@ def test_band_plot_refuses_a_run_without_the_model(tmp_path):
     assert "no model parameters" in result.stderr
 
 
-def test_mode_plot_is_a_small_png(tmp_path):
+def write_model_runs(folder, skip=None):
+    # command.log of the model_codes runs at the corners other than tt, as make datasheet-runs
+    # leaves them
+    for corner in ("ss_hot", "ss_cold", "ff_hot", "ff_cold"):
+        log = folder / f"model_{corner}" / "spec" / "model_codes" / corner / "command.log"
+        log.parent.mkdir(parents=True)
+        lines = []
+        for number, code in enumerate(("11", "10", "01", "00")):
+            lines += [f"model_pout_code_{code}_dbm = {12 - 3 * number}",
+                      f"model_pdc_code_{code}_mw = {40 - 8 * number}"]
+        log.write_text("\n".join(line for line in lines
+                                 if (corner, line.split()[0]) != skip) + "\n")
+
+
+def mode_values(tmp_path, drop=None):
     sys.path.insert(0, str(ROOT / "tests"))
     from test_doc_tables import mode_lines
     values = tmp_path / "values.csv"
-    values.write_text("\n".join(mode_lines()) + "\n")
-    result = run_plot("modes", values, tmp_path / "modes.png", "--caption", "synthetic")
+    values.write_text("\n".join(line for line in mode_lines()
+                                if drop is None or not line.startswith(drop)) + "\n")
+    return values
+
+
+def test_mode_plot_is_a_small_png(tmp_path):
+    write_model_runs(tmp_path / "datasheet")
+    result = run_plot("modes", mode_values(tmp_path), tmp_path / "datasheet",
+                      tmp_path / "modes.png", "--caption", "synthetic")
     assert result.returncode == 0, result.stderr
     data = (tmp_path / "modes.png").read_bytes()
     assert data[:8] == b"\x89PNG\r\n\x1a\n"
     assert len(data) < 100_000
 
 
+def test_mode_plot_reads_the_model_at_each_corner(tmp_path):
+    plots = load_plots()
+    write_model_runs(tmp_path / "datasheet")
+    values = mode_values(tmp_path)
+    found = plots.datasheet_table.mode_figures(
+        plots.results_table.read_values(values, plots.datasheet_table.SOURCES), values)
+    model = plots.model_codes(values, tmp_path / "datasheet", found)
+    # tt from values.csv (base 12 + 0.5 at tt), the others from their runs
+    assert model[("model_pout", "11", "tt")] == 12.5
+    assert model[("model_pout", "01", "ff_hot")] == 6
+    assert model[("model_pdc", "00", "ss_cold")] == 16
+
+
 def test_mode_plot_refuses_a_missing_figure(tmp_path):
-    sys.path.insert(0, str(ROOT / "tests"))
-    from test_doc_tables import mode_lines
-    values = tmp_path / "values.csv"
-    values.write_text("\n".join(line for line in mode_lines()
-                                if not line.startswith("model_pout_code_01_sheet,ff_hot,")) + "\n")
-    result = run_plot("modes", values, tmp_path / "modes.png")
+    write_model_runs(tmp_path / "datasheet", skip=("ff_hot", "model_pout_code_01_dbm"))
+    result = run_plot("modes", mode_values(tmp_path), tmp_path / "datasheet",
+                      tmp_path / "modes.png")
     assert result.returncode != 0
-    assert "no figure for model_pout_code_01_sheet at ff_hot" in result.stderr
+    assert "has no figure model_pout_code_01_dbm" in result.stderr
     assert not (tmp_path / "modes.png").exists()
+
+
+def test_mode_plot_refuses_missing_model_runs_and_values(tmp_path):
+    result = run_plot("modes", mode_values(tmp_path), tmp_path / "absent",
+                      tmp_path / "modes.png")
+    assert result.returncode != 0
+    assert "cannot read" in result.stderr
+    write_model_runs(tmp_path / "datasheet")
+    result = run_plot("modes", mode_values(tmp_path, drop="mode_pae_10_sheet,ss_hot,"),
+                      tmp_path / "datasheet", tmp_path / "modes.png")
+    assert result.returncode != 0
+    assert "no figure for mode_pae_10_sheet at ss_hot" in result.stderr

@@ -188,7 +188,7 @@ def write_modes(tmp_path, lines):
 
 def mode_rows(text):
     return {tuple(line.split()[:2]): line.split()[2:] for line in text.splitlines()
-            if line[:2] in ("11", "10", "01", "00") and len(line.split()) == 7}
+            if line[:2] in ("11", "10", "01", "00") and len(line.split()) == 5}
 
 
 def spread_rows(text):
@@ -205,14 +205,14 @@ def test_mode_table_and_spread(tmp_path, capsys, order):
     text = capsys.readouterr().out
     rows = mode_rows(text)
     assert len(rows) == 20
-    assert rows[("11", "tt")] == ["12", "40", "30", "12.5", "41"]
-    assert rows[("01", "ss_cold")] == ["6.5", "20.2", "20.2", "7", "21"]
-    assert rows[("00", "ff_cold")] == ["1.5", "10.4", "15.4", "2", "11"]
+    assert rows[("11", "tt")] == ["12", "40", "30"]
+    assert rows[("01", "ss_cold")] == ["6.5", "20.2", "20.2"]
+    assert rows[("00", "ff_cold")] == ["1.5", "10.4", "15.4"]
     # lowest at ss_hot, highest at ff_cold, for every code
     spread = spread_rows(text)
     assert spread["11"] == ["10.5", "ss_hot", "13.5", "ff_cold", "3"]
     assert spread["00"] == ["-1.5", "ss_hot", "1.5", "ff_cold", "3"]
-    assert "are from the extracted core, the model's columns from the model" in text
+    assert "Every figure is from the extracted core, at 2.44 GHz" in text
 
 
 def test_mode_spread_follows_the_figures(tmp_path, capsys):
@@ -238,9 +238,18 @@ def test_mode_table_refuses_incomplete_figures(tmp_path, edit, message):
         datasheet_table.modes(path, "a known run")
 
 
+def test_mode_table_needs_the_model_at_tt_only(tmp_path, capsys):
+    # the low codes of the model run at tt only, so the other corners may lack them
+    lines = [line for line in mode_lines()
+             if not (line.startswith("model_") and ",tt," not in line)]
+    datasheet_table.modes(write_modes(tmp_path, lines), "a known run")
+    assert len(mode_rows(capsys.readouterr().out)) == 20
+
+
 def test_mode_table_fails_from_the_command_line(tmp_path):
-    path = write_modes(tmp_path, mode_lines()[:-1])
+    path = write_modes(tmp_path, [line for line in mode_lines()
+                                  if not line.startswith("model_pdc_code_00_sheet,tt,")])
     done = subprocess.run([sys.executable, str(ROOT / "doc" / "datasheet_table.py"), str(path),
                            "a run", "--modes"], capture_output=True, text=True)
     assert done.returncode != 0
-    assert "no figure for model_pdc_code_00_sheet at ff_cold" in done.stderr
+    assert "no figure for model_pdc_code_00_sheet at tt" in done.stderr

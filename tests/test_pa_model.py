@@ -283,3 +283,42 @@ def test_a_failed_job_fails_the_bench_after_the_others_end(tmp_path, monkeypatch
     with pytest.raises(MeasureError, match="switch_m2.sp failed in code_10"):
         model_bench.run_jobs(jobs, ENV)
     assert sorted(ran) == ["code_00", "main"]
+
+
+def test_low_codes_run_at_the_compare_corner_or_where_asked():
+    assert model_bench.codes_run("tt", "tt") == ("11", "10", "01", "00")
+    assert model_bench.codes_run("ss_hot", "tt") == ("11",)
+    assert model_bench.codes_run("ss_hot", "none", "all") == ("11", "10", "01", "00")
+    assert model_bench.codes_run("tt", "none", "ff_cold") == ("11",)
+    assert model_bench.codes_run("ff_cold", "none", "ff_cold") == ("11", "10", "01", "00")
+
+
+def test_deck_gets_the_stop_of_its_code(tmp_path):
+    deck = model_bench.write_deck("drive_tran", tmp_path, "header.spice", "cells.spice", "00")
+    assert "tran 1p 400n 0 2p" in deck.read_text()
+    deck = model_bench.write_deck("drive_tran", tmp_path, "header.spice", "cells.spice", "11")
+    assert "tran 1p 270n 0 2p" in deck.read_text()
+    assert ".param mode1=1 mode0=1" in deck.read_text()
+
+
+def test_gather_copies_the_results_of_the_main_jobs(tmp_path):
+    (tmp_path / "m1").mkdir()
+    (tmp_path / "ac").mkdir()
+    (tmp_path / "m1" / "switch_m1.dat").write_text("1 2 3\n")
+    (tmp_path / "m1" / "switch_m1.log").write_text("log\n")
+    (tmp_path / "ac" / "feed.txt").write_text("feed_ohm 42\n")
+    model_bench.gather([tmp_path / "m1", tmp_path / "ac"], tmp_path)
+    assert (tmp_path / "switch_m1.dat").read_text() == "1 2 3\n"
+    assert (tmp_path / "feed.txt").read_text() == "feed_ohm 42\n"
+    assert not (tmp_path / "switch_m1.log").exists()
+
+
+def test_gather_refuses_a_name_written_twice_or_nothing(tmp_path):
+    for name in ("m1", "m2"):
+        (tmp_path / name).mkdir()
+        (tmp_path / name / "switch_m2_1v7.dat").write_text(name)
+    with pytest.raises(MeasureError, match="switch_m2_1v7.dat was written in"):
+        model_bench.gather([tmp_path / "m1", tmp_path / "m2"], tmp_path)
+    (tmp_path / "empty").mkdir()
+    with pytest.raises(MeasureError, match="wrote nothing"):
+        model_bench.gather([tmp_path / "empty"], tmp_path)

@@ -59,11 +59,11 @@ schematic.
 | `make layout` | draws pa_core into build/layout with Magic |
 | `make extracted` | extracts the drawn core with signoff and merges the fingers into build/merged |
 | `make merge-check` | compares M1 and M2 merged with their extracted fingers at tt (drain current on, drain admittance at 2.44 GHz off and on), each within 1 % |
-| `make test` | builds and extracts the core, runs the merge check and the measurement tests, then `signoff run` on each configuration in signoff/, prints signoff/pending and closes with one count of passed and failed items |
-| `make crossings` | runs the benches at the crossings of the ranges and with IBIAS open (extra/crossings.toml, outside CI) and prints one table |
+| `make test` | builds and extracts the core, runs the merge check and the measurement tests, then `signoff run` on each configuration in signoff/, prints the spread of each power code over the corners and signoff/pending, and closes with one count of passed and failed items |
+| `make crossings` | runs the benches at the crossings of the ranges, with IBIAS open and with both MODE pins open (extra/crossings.toml, outside CI) and prints one table |
 | `make layout-picture` | redraws doc/pa_core_layout.png from the built layout |
 | `make datasheet-runs` | runs the datasheet benches at tt on the extracted core (extra/datasheet.toml), prints their figures and the area estimate, and redraws doc/datasheet_waveforms.png |
-| `make datasheet-plots` | draws the model's curves against the transistor points (doc/datasheet_band.png, doc/datasheet_sweeps.png) from the sign-off run that `make test` leaves in build/signoff/pa and from `make datasheet-runs` |
+| `make datasheet-plots` | draws the model's curves against the transistor points (doc/datasheet_band.png, doc/datasheet_sweeps.png, doc/datasheet_modes.png) from the sign-off run that `make test` leaves in build/signoff/pa and from `make datasheet-runs` |
 
 The tools needed are ngspice 45, Magic, Icarus Verilog, Python 3 with numpy, pytest and
 matplotlib, GNU make, patch, the
@@ -96,7 +96,10 @@ folder, runs the model in Icarus at 2.405, 2.44 and 2.48 GHz at the corner's sup
 largest difference (pout_error_db). Each low code has its own M2 table (VC2 from the
 replica), gate waveform and driver current, from the same M2 sweep and driver transient run
 with that code, and the model's Pout at each code at 2.44 GHz is compared with the Pout of
-that transient (code_error_db). The model's own Pout at 1.7 V and PAE are judged at every
+that transient (code_error_db). The low codes are run at tt, where model_code_error judges
+them; `make datasheet-runs` runs them at the other corners for the datasheet (bench
+model_codes of extra/datasheet.toml). The block decks run as jobs side by side, each in its
+own folder with one ngspice thread. The model's own Pout at 1.7 V and PAE are judged at every
 corner by own rows, and the planted fault with M1 drawn at L 0.5 um fails the first of them.
 tests/pa_model_tb.sv checks the model against a parameter set with a hand-calculated answer.
 
