@@ -216,8 +216,10 @@ with one operating point simulated (the replica, M1 and the mirror diode at ff, 
      - Each level in its own run, the code held from the start and PD released as in
        func. Code steps under carrier in the stress bench at ff_hot. The ring bench also
        at code 00. The replica current chosen for a settled level within the run.
-     - level bench (its settle check between the last two windows); own rows mode_vc2_step
-       and the stress rows at ff_hot with the code steps; mode_ring_00 at every corner
+     - level bench (its settle check between the last two windows, the low codes run to
+       400 ns); own rows mode_vc2_step and the stress rows at ff_hot with the code steps;
+       mode_ring_00 at every corner, which is not met (0.14 to 0.38 against 0.1) and stands
+       in signoff/pending with three recorded replica sizes (design notes, Ringing at code 00)
    * - 25
      - serious
      - PDC at code 00 over 15 mW: the mirror ratio acts only on M3's quiescent current,
