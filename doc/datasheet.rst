@@ -50,32 +50,95 @@ IBIAS  input     50 uA into the pin                reference of the driver mirro
 Electrical characteristics
 --------------------------
 
-Printed by doc/datasheet_table.py from build/signoff/pa/spec/values.csv of the CI run of commit 6401b89 (make test on a clean clone).
+Printed by doc/datasheet_table.py from build/signoff/pa/spec/values.csv of the CI run of commit 22ebefe (make test on a clean clone).
 
 ====================================================  =========  =========  =========  =====  ====================
 Parameter                                             Min        Typ        Max        Unit   Source
 ====================================================  =========  =========  =========  =====  ====================
-Pout, VDD 1.7 V, 2.405 to 2.48 GHz                    10.52      11.78      12.46      dBm    extracted core
-Pout, VDD 1.9 V, lowest over the band                 12.23      13.15      13.7       dBm    extracted core
-Pout, VDD 1.9 V, highest over the band                12.44      13.27      13.74      dBm    extracted core
-PAE, VDD 1.7 V                                        30.21      34.7       37.35      %      extracted core
-PAE, VDD 1.9 V                                        32.27      35.05      37.15      %      extracted core
-Pout at 2.44 GHz after PD release, corner supply      10.67      12.59      13.73      dBm    extracted core
-Second and third harmonics                            -40.62     -40.62     -40.62     dBc    extracted core
-DC power, 1.8 V, 2.44 GHz (8 samples)                 47.73      48.16      48.49      mW     extracted core
-Supply current without drive (8 samples)              2.837      2.998      3.093      mA     extracted core
-Supply current in power-down                          4.877      5.822      7.112      uA     extracted core
-Rollett K, 1 to 10 GHz, quiescent                     2.352      3.779      4.843             extracted core
-B1, 1 to 10 GHz, quiescent                            0.07421    0.0767     0.07955           extracted core
-Rollett K at ff_cold (8 samples)                      1.99                  2.878             extracted core
-Largest voltage on a 1.8 V device, ff_hot             1.807                 1.807      V      extracted core
-Largest drain to source on a 5 V device, ff_hot       2.443                 2.443      V      extracted core
-Largest gate voltage on a 5 V device, ff_hot          1.938                 1.938      V      extracted core
-Ringing left 20 ns after a kick                       0.02588    0.05862    0.09308           extracted core
-Model Pout, VDD 1.7 V, over the band                  11.24      12.36      12.9       dBm    model
-Model PAE                                             36         40.45      42.79      %      model
-Model Pout against the extracted netlist, tt          0.4452     0.4452     0.4452     dB     model
+Pout, VDD 1.7 V, 2.405 to 2.48 GHz                    10.77      11.95      12.57      dBm    extracted core
+Pout, VDD 1.9 V, lowest over the band                 12.39      13.28      13.79      dBm    extracted core
+Pout, VDD 1.9 V, highest over the band                12.63      13.41      13.84      dBm    extracted core
+PAE, VDD 1.7 V                                        32.02      35.86      38.18      %      extracted core
+PAE, VDD 1.9 V                                        33.66      36.07      37.95      %      extracted core
+Pout at 2.44 GHz after PD release, corner supply      11.01      12.75      13.83      dBm    extracted core
+Second and third harmonics                            -37.32     -37.32     -37.32     dBc    extracted core
+DC power, 1.8 V, 2.44 GHz (8 samples)                 47.95      48.33      48.6       mW     extracted core
+Supply current without drive (8 samples)              2.797      2.961      3.068      mA     extracted core
+Supply current in power-down                          4.905      5.838      7.401      uA     extracted core
+Rollett K, 1 to 10 GHz, quiescent                     2.173      2.806      4.383             extracted core
+B1, 1 to 10 GHz, quiescent                            0.07784    0.0803     0.08363           extracted core
+Rollett K at ff_cold (8 samples)                      1.945                 2.367             extracted core
+Largest voltage on a 1.8 V device, ff_hot             1.843                 1.843      V      extracted core
+Largest drain to source on a 5 V device, ff_hot       2.767                 2.767      V      extracted core
+Largest gate voltage on a 5 V device, ff_hot          2.027                 2.027      V      extracted core
+Ringing left 20 ns after a kick                       0.02627    0.05895    0.0948            extracted core
+Model Pout, VDD 1.7 V, over the band                  11.29      12.39      12.93      dBm    model
+Model PAE                                             35         39.27      41.88      %      model
+Model Pout against the extracted netlist, tt          0.3399     0.3399     0.3399     dB     model
 ====================================================  =========  =========  =========  =====  ====================
+
+Power modes
+-----------
+
+MODE1 and MODE0 set four output levels. Code 11 is full power, on which every other figure of
+this datasheet is taken. At codes 10, 01 and 00 the VC2 divider is opened and VC2 comes from a
+replica of four M2 fingers fed a current that the code sets, so that each level follows M2's
+own threshold over the corners; the IBIAS mirror diode is three times as wide, which lowers
+VB3 and the driver current; and at code 00 a second gate shunt halves the gate swing of M3.
+An open MODE pin reads 0. PD overrides the code. Each level was run with its code held from
+the start and PD released at 20 ns (level bench, benches/level.sp), at 2.44 GHz and the
+corner's supply (1.8 V at tt, 1.7 V at ss, 1.9 V at ff).
+
+Printed by doc/datasheet_table.py --modes from build/signoff/pa/spec/values.csv of the CI run of commit 22ebefe (make test on a clean clone). Every figure is from the extracted core, at 2.44 GHz and the corner's supply.
+
+====  ========  ==========  ==========  ==========
+Code  Corner    Pout (dBm)  PDC (mW)    PAE (%)
+====  ========  ==========  ==========  ==========
+11    tt        12.75       48.77       36.61
+11    ss_hot    11.01       35.61       32.66
+11    ss_cold   12.37       43.38       37.48
+11    ff_hot    12.75       51.43       34.7
+11    ff_cold   13.83       59.69       38.78
+10    tt        9.923       35.28       25.01
+10    ss_hot    8.264       27.74       20.57
+10    ss_cold   7.405       26.76       16.82
+10    ff_hot    10.99       40.23       28.77
+10    ff_cold   10.81       40.41       27.32
+01    tt        6.932       27.12       14.51
+01    ss_hot    5.736       22.26       12.34
+01    ss_cold   3.991       19.97       7.546
+01    ff_hot    8.726       32.46       19.89
+01    ff_cold   7.721       30.68       16.03
+00    tt        0.5138      14.41       0.8717
+00    ss_hot    -0.8665     11.95       -1.514
+00    ss_cold   -2.379      11.37       -3.711
+00    ff_hot    1.605       15.92       2.808
+00    ff_cold   1.471       16.34       2.467
+====  ========  ==========  ==========  ==========
+
+Spread of Pout over the corners
+
+====  ================  ================  ==========
+Code  Lowest (dBm)      Highest (dBm)     Spread (dB)
+====  ================  ================  ==========
+11    11.01 ss_hot      13.83 ff_cold     2.81
+10    7.405 ss_cold     10.99 ff_hot      3.59
+01    3.991 ss_cold     8.726 ff_hot      4.73
+00    -2.379 ss_cold    1.605 ff_hot      3.98
+====  ================  ================  ==========
+
+The codes lie about 3, 6 and 12 dB below code 11 at tt. Over the corners the steps spread,
+because code 11 is set by the supply divider and the low codes by the replica: each code
+still lies at least 1.5 dB below the one above it (row mode_gap), and code 00 stays between
+-6 and 3 dBm (row mode_pout_00). At the low codes the level settles more slowly after
+release than at code 11: in the boost window VB3 rises toward its code-11 value and settles
+back with about 33 ns, and the code current follows it. Pout at code 00 moves by less than
+0.05 dB between windows 30 ns apart from about 250 ns after release on, and still by about
+0.02 dB per 30 ns at 400 ns (ngspice on the level deck, tt and ss_cold, extracted core).
+PAE at code 00 is near zero or below it, because PAE counts the 1 mW of drive against an
+output of about 1 mW. At code 00 VC2 is held by the replica alone, and after a kick it keeps
+0.14 (ff_cold) to 0.38 (ss_hot) of the kick 20 ns later, against 0.1 in the row mode_ring_00,
+which is not met (README, What is not met).
 
 Ruggedness
 ----------
@@ -88,27 +151,28 @@ releases it again at 150 ns. The voltages are the largest over the whole run, bo
 included, and the powers are taken over the last 10 carrier cycles. The rows rugged_lv,
 rugged_hv_ds and rugged_hv_g hold the voltages to 1.95, 10.5 and 5.5 V at every phase.
 
-Printed by doc/datasheet_table.py --rugged from build/work/rugged/all/spec/values.csv of signoff sim signoff/pa.toml rugged on commit e07199e (make extracted first). Every figure is from the extracted core.
+Printed by doc/datasheet_table.py --rugged from build/signoff/pa/spec/values.csv of the CI run of commit 22ebefe (make test on a clean clone). Every figure is from the extracted core.
 
 =====  ========  ========  ========  ========  ============  ================  ========
 Phase  Load power (dBm)    DC power (mW)       Largest voltage, worse corner (V)
 -----  ------------------  ------------------  ----------------------------------------
 deg    ff_hot    ff_cold   ff_hot    ff_cold   1.8 V device  5 V drain-source  5 V gate
 =====  ========  ========  ========  ========  ============  ================  ========
-0      7.017     8.456     57.99     70.32     1.815         4.527             3.396
-45     5.859     6.732     46.11     51.91     1.815         4.134             3.108
-90     5.478     6.055     35.66     39.53     1.815         3.184             2.45
-135    5.567     6.09      29.78     33.99     1.815         3.19              2.33
-180    7.353     8.077     35.25     37.17     1.815         3.621             2.764
-225    9.462     11.3      62.02     67.64     1.815         3.938             3.06
-270    9.443     12.79     76.31     110.4     1.815         2.811             1.969
-315    8.732     11.15     70.42     95.14     1.815         3.904             2.688
+0      7.279     8.556     60.4      71.05     1.842         4.61              3.483
+45     6.109     6.83      48.22     52.38     1.842         4.202             3.17
+90     5.664     6.17      36.6      40.08     1.842         3.247             2.494
+135    5.688     6.171     29.29     33.69     1.842         3.26              2.389
+180    7.473     8.142     34.77     36.16     1.842         3.699             2.845
+225    9.663     11.37     62.81     66.87     1.842         4.001             3.13
+270    10.12     13.07     84.01     115.9     1.842         2.873             1.962
+315    9.347     11.42     78.02     100.3     1.842         4.063             2.842
 =====  ========  ========  ========  ========  ============  ================  ========
 
-The cascode takes the mismatch. M2 sees at most 4.53 V from drain to source, at ff_cold into
-500 ohm. The largest voltage on a 1.8 V device is 1.81 V on the PD logic just after the first
-release, the same at every phase. The capacitive loads draw the most DC power, up to 110 mW
-at ff_cold and 270 degrees (9.9 - j49 ohm).
+The cascode takes the mismatch. M2 sees at most 4.61 V from drain to source, at ff_cold into
+500 ohm. The largest voltage on a 1.8 V device is 1.84 V, drain to body on a PMOS of the mode
+decoder (xc0p1) 0.3 ns into the run, as the supply comes up, the same at every phase. The
+capacitive loads draw the most DC power, up to 115.9 mW at ff_cold and 270 degrees
+(9.9 - j49 ohm).
 
 Plots
 -----
@@ -125,6 +189,11 @@ Plots
    (pout bench at 1.7 and 1.9 V, and the band bench of extra/datasheet.toml at -40, 27 and
    105 C).
 
+.. figure:: datasheet_modes.png
+
+   Pout and DC power at 2.44 GHz against the code at each corner. Lines are the model with
+   the parameters of that corner, points are the extracted core (level bench).
+
 .. figure:: datasheet_waveforms.png
 
    Drain, MID and switch gate at tt, 1.8 V and 2.44 GHz over three cycles (budget bench of
@@ -132,7 +201,7 @@ Plots
 
 .. figure:: pa_core_layout.png
 
-   The drawn core, 1112 x 377 um (layout/pa_core.tcl).
+   The drawn core, 1146 x 378 um (layout/pa_core.tcl).
 
 Loss budget
 -----------
@@ -146,48 +215,49 @@ series resistance.
 =============================================== ========
 Item                                            mW
 =============================================== ========
-DC power from the supply                        48.06
-Output power at the carrier                     18.13
-Switch pair, gate above threshold (conduction)  1.55
-Switch pair, gate below threshold (switching)   13.97
-Feed coil Lf                                    6.14
-Series coil Lx                                  0.85
-Match coil Lm                                   1.56
-Driver coil Ld                                  0.93
-Driver, rest of its branch                      3.09
-Bias and reference                              0.76
-Drain-to-gate feedback                          0.70
-Supply damping and bond resistors               0.22
-Not assigned (MIM loss, trap, harmonics)        0.17
+DC power from the supply                        48.31
+Output power at the carrier                     18.74
+Switch pair, gate above threshold (conduction)  1.37
+Switch pair, gate below threshold (switching)   13.62
+Feed coil Lf                                    6.27
+Series coil Lx                                  0.89
+Match coil Lm                                   1.61
+Driver coil Ld                                  0.89
+Driver, rest of its branch                      3.13
+Bias and reference                              0.69
+Drain-to-gate feedback                          0.72
+Supply damping and bond resistors               0.23
+Not assigned (MIM loss, trap, harmonics)        0.14
 =============================================== ========
 
-PAE is (18.13 - 1) / 48.06 = 35.7 %, as the run measures it. The switching loss dominates.
-The drain is at 2.92 V when the switch turns on, and the charge on the drain and MID
-capacitance is dumped into M1. Half C V^2 f gives 8.9 mW with the capacitance above the
-drain peak (0.85 pF) and 14.9 mW with the effective capacitance over the whole off interval
-(1.43 pF, which holds the turn-off tail of the channel current). Conduction itself costs
-only 1.5 mW, so a larger M1 would not help.
+PAE is 36.7 % as the run measures it, with 0.96 mW delivered into RFIN. The switching loss
+dominates. The drain is at 2.95 V when the switch turns on, and the charge on the drain and
+MID capacitance is dumped into M1. Half C V^2 f gives 9.3 mW with the capacitance above the
+drain peak (0.88 pF) and 14.9 mW with the effective capacitance over the whole off interval
+(1.40 pF, which holds the turn-off tail of the channel current). Conduction itself costs
+only 1.4 mW, so a larger M1 would not help.
 
-The model's own split differs. Its PDC at tt and 2.44 GHz is 45.6 mW against 48.1 mW on
+The model's own split differs. Its PDC at tt and 2.44 GHz is 47.3 mW against 48.3 mW on
 transistors, because the quasi-static tables of M1 and M2 carry no charge in their channels
-and so miss part of the switching loss (model bench at tt, signoff sim).
+and so miss part of the switching loss (model bench at tt, CI run of 22ebefe).
 
 Input match
 -----------
 
-The return loss at RFIN is 10.8 to 10.9 dB over the band at the quiescent point (s11 bench of
+The return loss at RFIN is 12.5 to 13.0 dB over the band at the quiescent point (s11 bench of
 extra/datasheet.toml, sp analysis, extracted core, make datasheet-runs). Under drive at 2.44 GHz the input
-impedance is 65.5 - j26.5 ohm, 11.7 dB of return loss (budget bench, fundamental of the
+impedance is 47.8 - j20.4 ohm, 13.7 dB of return loss (budget bench, fundamental of the
 voltage and current at RFIN, same run).
 
 Area
 ----
 
-The drawn core is 1112 x 377 um, 0.419 mm2. The MIMs outside the core (23 units in pa_top and
+The drawn core is 1146 x 378 um, 0.433 mm2. The MIMs outside the core (23 units in pa_top and
 pa_outnet) take 0.174 mm2 with 2 um around each plate. The six coils, drawn as square
 top-metal spirals for Q = 10 sized by the modified Wheeler formula with 30 um of clearance
-(outer sides 132 to 243 um), take about 0.346 mm2. The whole IP is about 0.78 mm2 before
-pads and routing (extra/datasheet_area.py, an estimate from the netlists).
+(outer sides 132 to 243 um), take about 0.346 mm2. The whole IP is about 0.95 mm2 before
+pads and routing (extra/datasheet_area.py in make datasheet-runs, an estimate from the
+netlists).
 
 Changes from the 0.13 um original
 ---------------------------------
@@ -210,17 +280,17 @@ spiral coils of Q about 10 and an S11 of -21.8 dB (its section 6.2.5).
 - Bias and power-down on chip. The switch gate has its own replica bias, the driver a mirror
   of IBIAS, and the cascode gates switched dividers. PD releases them in order (biases, then
   the output cascode gate) so that no device is overstressed on either edge. Wake-up takes
-  43 to 86 ns over the corners (func bench, extracted core, CI run of 6401b89).
+  43 to 86 ns over the corners (func bench, extracted core, CI run of 22ebefe).
 - Single-ended output, 0 dBm of drive and a 10 dBm target. The differential version with a
   balun is left for later.
 - Hard switching in place of zero-voltage class E. The table below sets the first cut,
   corrected, against the final values. The first cut follows the class-E equations at 110 ohm
   with phi = -32.48 degrees. With the widths that the current needs, the drain capacitance is
-  1.4 pF effective (0.85 pF with the switch fully off) against the 0.63 pF that 0.685 /
+  1.4 pF effective (0.88 pF with the switch fully off) against the 0.63 pF that 0.685 /
   (omega R) allows at the 71 ohm series load the final drain sees. Zero-voltage switching with
-  1.43 pF would need 31 ohm, which gives 53 mW by 0.5768 VDD^2 / R at 1.7 V (choke feed) or
-  126 mW by 1.365 VDD^2 / R (finite feed), beyond the 90 mW limit on DC power (budget bench,
-  extracted core). The drain peaks at 3.33 V at tt and 1.8 V, 1.85 VDD, not 3.56 VDD.
+  1.40 pF would need 32 ohm, which gives 52 mW by 0.5768 VDD^2 / R at 1.7 V (choke feed) or
+  123 mW by 1.365 VDD^2 / R (finite feed), beyond the 90 mW limit on DC power (budget bench,
+  extracted core). The drain peaks at 3.39 V at tt and 1.8 V, 1.88 VDD, not 3.56 VDD.
 
 ====================== ================================== ====================================
 Item                   First cut at 110 ohm, corrected    Final
@@ -232,8 +302,8 @@ M1, M2                 360 um, 812 um (M2 at most 218 um  750 um, 1600 um
 Feed                   36 nH RF choke, 0.49 V of drop     Lf 4.4 nH finite feed
 Shunt capacitance      109 fF (choke), 406 fF (finite     0.85 to 1.43 pF, from the devices
                        feed)
-Drain waveform         class E, peak 3.56 VDD             hard-switched, 0.17 to 3.33 V at tt
-Pout at ss_hot, 1.7 V  about 6 dBm (estimate)             10.52 dBm (extracted, CI 6401b89)
+Drain waveform         class E, peak 3.56 VDD             hard-switched, 0.13 to 3.39 V at tt
+Pout at ss_hot, 1.7 V  about 6 dBm (estimate)             10.77 dBm (extracted, CI 22ebefe)
 ====================== ================================== ====================================
 
 The first-cut column is the plan's RFC class-E sizing with the corrections that the design
@@ -245,24 +315,25 @@ Model
 
 model/pa_model.sv gives Pout, PAE, DC power and harmonics against VDD, temperature and
 frequency, and follows PD with the measured wake-up. Its parameters come from block runs at
-each corner (README, Model). In the CI run of commit 6401b89 it compares with the extracted
+each corner (README, Model). In the CI run of commit 22ebefe it compares with the extracted
 core as below. At tt the comparison is at the corner's 1.8 V and 2.405, 2.44 and 2.48 GHz
-(model_pout, 0.45 dB against the limit of 1 dB). The other columns compare the model's own
+(model_pout, 0.34 dB against the limit of 1 dB). The other columns compare the model's own
 row at 1.7 V with pout_1v7 and pae on transistors.
 
 =========  ===================  ======================  ================  ==================
 Corner     Pout 1.7 V, model    Pout 1.7 V, extracted   PAE, model        PAE, extracted
 =========  ===================  ======================  ================  ==================
-tt         12.36 dBm            11.78 dBm               40.5 %            34.7 %
-ss_hot     11.24 dBm            10.52 dBm               36.0 %            30.2 %
-ss_cold    12.54 dBm            12.16 dBm               41.0 %            35.7 %
-ff_hot     11.87 dBm            10.94 dBm               38.5 %            31.8 %
-ff_cold    12.90 dBm            12.46 dBm               42.8 %            37.4 %
+tt         12.39 dBm            11.95 dBm               39.3 %            35.9 %
+ss_hot     11.29 dBm            10.77 dBm               35.0 %            32.0 %
+ss_cold    12.55 dBm            12.29 dBm               40.1 %            37.1 %
+ff_hot     11.94 dBm            11.22 dBm               37.3 %            33.0 %
+ff_cold    12.93 dBm            12.57 dBm               41.9 %            38.2 %
 =========  ===================  ======================  ================  ==================
 
-The model reads 0.4 to 0.9 dB high and its PAE 5 to 7 points high. Its tables of M1 and M2
+The model reads 0.3 to 0.7 dB high and its PAE 3 to 4 points high. Its tables of M1 and M2
 are quasi-static, so the charge in M2's channel and the turn-off tail of M1 are missing from
-the switching loss, and the model draws about 2.5 mW less DC power than the transistors. At
+the switching loss, and the model draws about 1.5 mW less DC power than the transistors at tt
+(47.29 against 48.77 mW at 2.44 GHz, model and func benches of the same run). At
 ff_hot and ff_cold the 1.7 V figures are extrapolated from block runs at 1.9 V (the switch-gate
 waveform and the bias currents), which adds to the error at ff_hot. The die ground bond of
 the benches (0.2 nH) is not in the model. The planted fault with M1 drawn at L 0.5 um takes

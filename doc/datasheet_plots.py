@@ -88,6 +88,7 @@ BAND_TAGS = ("2405", "2440", "2480")
 SWEEP_FREQS = np.linspace(2.38e9, 2.50e9, 13)
 SWEEP_SUPPLIES = np.linspace(1.6, 2.0, 9)
 SWEEP_TEMPS = np.linspace(-40.0, 105.0, 8)
+FULL_POWER = model_bench.CODES[0]      # the band and sweep plots are of code 11
 
 
 def printed_figures(path):
@@ -140,7 +141,7 @@ def plot_band(signoff, png, caption, supply=1.7):
         color = f"C{index}"
         params = model_params(signoff, corner)
         temp = float(printed_params(params)["temp_run"])
-        points = [(supply, temp, float(freq)) for freq in SWEEP_FREQS]
+        points = [(supply, temp, float(freq), FULL_POWER) for freq in SWEEP_FREQS]
         model = model_points(params, points)
         pout_axes.plot(SWEEP_FREQS / 1e9, [model[p]["pout_dbm"] for p in points], color=color,
                        linewidth=1.2, label=f"{corner} model")
@@ -174,8 +175,8 @@ def printed_params(path):
 def plot_sweeps(signoff, datasheet, png, caption, freq=2.44e9):
     params = model_params(signoff, "tt")
     temp_run = float(printed_params(params)["temp_run"])
-    supply_points = [(float(v), temp_run, freq) for v in SWEEP_SUPPLIES]
-    temp_points = [(1.8, float(t), freq) for t in SWEEP_TEMPS]
+    supply_points = [(float(v), temp_run, freq, FULL_POWER) for v in SWEEP_SUPPLIES]
+    temp_points = [(1.8, float(t), freq, FULL_POWER) for t in SWEEP_TEMPS]
     model = model_points(params, supply_points + temp_points)
 
     figure, axes = plt.subplots(1, 2, figsize=(7.2, 3.2))

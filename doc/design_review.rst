@@ -236,7 +236,9 @@ with one operating point simulated (the replica, M1 and the mirror diode at ff, 
        extraction, every corner): B1 0.072 to 0.078, K 2.23 to 4.72, worst mismatch
        sample 1.82 at ff_cold.
      - No change to the plan. stab runs at every corner on the m-merged netlist, and at
-       each code at ff_cold.
+       each code at ff_cold. On the core with the power modes: B1 0.078 to 0.084, K 2.17 to
+       4.38, worst mismatch sample 1.94 at ff_cold; at the low codes at ff_cold K 4.5 to 9.4
+       and B1 0.083 to 0.084 (CI run of 22ebefe).
      - own rows stab_k, stab_b1, stab_k_mismatch; mode_stab_k and mode_stab_b1 at each
        code at ff_cold
    * - 27

@@ -521,6 +521,24 @@ figure here is from signoff sim level (or stress) on the schematic, at the corne
   last 400 ns, and read code 00 moving 0.012 dB in the last 30 ns at tt (ngspice on the
   level deck, extracted core). Code 11 still runs 270 ns, as func does.
 
+CI past 30 minutes
+------------------
+
+The clean-clone CI ran for more than 40 minutes on 8 cores once the power modes and the
+ruggedness runs were in, against the 30 minutes allowed. In the CI of 7bc0753 the spec check
+of signoff/pa.toml alone took 2350 s, and the model at ff_cold 1700 s, close to signoff's 30
+minutes for one run. Causes: the model bench ran its decks one after another, with the low
+codes at every corner (about 25 CPU minutes a corner); the level bench runs four transients
+in one deck (about 7.5 minutes a corner); the sixteen rugged runs; and the model's M2 sweeps
+fall back to gmin stepping at most points, up to 4 minutes a sweep. signoff then reruns the
+row of each planted fault at every corner, after the spec check, and m1_length's row is the
+model's. Done: the model's decks run as jobs side by side, the low codes at tt only, and the
+mode rows are scheduled ahead of the rugged rows; the spec check of the CI of 60cf477 took
+1613 s. Not solved: a shunt resistance of 10 Mohm at every node took the M2 sweeps from about
+5 minutes to 71 s, but moved the tables by up to 2 % and was not kept; 1 Gohm on the two
+nodes suspected to float (g3_return and code00_stack) did not stop the gmin stepping. The
+CI time stands in signoff/pending.
+
 Model drain on one node read 0.6 dB high
 ----------------------------------------
 

@@ -143,3 +143,21 @@ def test_mode_plot_refuses_missing_model_runs_and_values(tmp_path):
                       tmp_path / "datasheet", tmp_path / "modes.png")
     assert result.returncode != 0
     assert "no figure for mode_pae_10_sheet at ss_hot" in result.stderr
+
+
+def test_band_plot_asks_the_model_for_code_11(tmp_path, monkeypatch):
+    # the model takes the code as the fourth field of each point
+    plots = load_plots()
+    asked = []
+
+    def fake_model(params, points):
+        asked.extend(points)
+        return {point: {"pout_dbm": 12.0, "pae_pct": 35.0} for point in points}
+
+    monkeypatch.setattr(plots, "model_params", lambda signoff, corner: tmp_path / "p")
+    monkeypatch.setattr(plots, "printed_params", lambda path: {"temp_run": "27"})
+    monkeypatch.setattr(plots, "model_points", fake_model)
+    monkeypatch.setattr(plots, "band_points", lambda log: ([12.0] * 3, [35.0] * 3))
+    plots.plot_band(tmp_path, tmp_path / "band.png", "synthetic")
+    assert asked and all(len(point) == 4 and point[3] == "11" for point in asked)
+    assert (tmp_path / "band.png").exists()
