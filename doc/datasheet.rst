@@ -140,6 +140,11 @@ output of about 1 mW. At code 00 VC2 is held by the replica alone, and after a k
 0.14 (ff_cold) to 0.38 (ss_hot) of the kick 20 ns later, against 0.1 in the row mode_ring_00,
 which is not met (README, What is not met).
 
+The model follows the codes within 0.87 dB at tt, where the row model_code_error judges it
+(CI run of 22ebefe), and within 0.41 dB at ss_hot, 0.69 dB at ss_cold, 0.97 dB at ff_hot
+and 1.32 dB at ff_cold, where nothing judges it (bench model_codes of make datasheet-runs).
+It reads high at every code, most at code 00.
+
 Ruggedness
 ----------
 
@@ -339,5 +344,5 @@ waveform and the bias currents), which adds to the error at ff_hot. The die grou
 the benches (0.2 nH) is not in the model. The planted fault with M1 drawn at L 0.5 um takes
 the model's Pout at 1.7 V to -7.3 dBm at ss_hot, against -7.4 dBm on transistors (signoff sim
 of a faulted copy, model and pout benches, before the harmonic filter went in). In the CI run
-of 6401b89 the fault takes the model's Pout at 1.7 V to -7.40 dBm at ss_hot, and all five
+of 22ebefe the fault takes the model's Pout at 1.7 V to -7.41 dBm at ss_hot, and all five
 corners miss the row.

@@ -62,7 +62,7 @@ schematic.
 | `make test` | builds and extracts the core, runs the merge check and the measurement tests, then `signoff run` on each configuration in signoff/, prints the spread of each power code over the corners and signoff/pending, and closes with one count of passed and failed items |
 | `make crossings` | runs the benches at the crossings of the ranges, with IBIAS open and with both MODE pins open (extra/crossings.toml, outside CI) and prints one table |
 | `make layout-picture` | redraws doc/pa_core_layout.png from the built layout |
-| `make datasheet-runs` | runs the datasheet benches at tt on the extracted core (extra/datasheet.toml), prints their figures and the area estimate, and redraws doc/datasheet_waveforms.png |
+| `make datasheet-runs` | runs the datasheet benches at tt on the extracted core (extra/datasheet.toml) and the model at the low codes at ss_hot, ss_cold, ff_hot and ff_cold, prints their figures and the area estimate, and redraws doc/datasheet_waveforms.png |
 | `make datasheet-plots` | draws the model's curves against the transistor points (doc/datasheet_band.png, doc/datasheet_sweeps.png, doc/datasheet_modes.png) from the sign-off run that `make test` leaves in build/signoff/pa and from `make datasheet-runs` |
 
 The tools needed are ngspice 45, Magic, Icarus Verilog, Python 3 with numpy, pytest and
@@ -147,72 +147,181 @@ An open MODE pin reads 0. The code may change under carrier.
 
 ## Results and sign-off
 
-All figures below come from one `make test` of commit 6401b89 on a clean clone (CI, 11 min
-51 s of wall time on 8 cores). Rows named model_ are figures of the behavioural model, whose parameters come from block runs
-on the extracted core, so their x names that netlist and not a transistor run. Every measured row was simulated on the extracted core (x):
-signoff's extraction of the drawn pa_core with each device's fingers merged back, which the
-run's values.csv lists as the configured netlist, with the coils and the passives of pa_top
-from the schematic. The table was printed by doc/results_table.py from that run's
-build/signoff/pa/spec/values.csv. Where a row has mismatch samples, the worst of its eight
-samples is shown. The verdicts are signoff's own. The release runs below, on the circuit
-and layout of that commit, printed the same values.csv to the last digit.
+All figures below come from one `make test` of commit 22ebefe on a clean clone (CI, 71 min
+16 s of wall time on 8 cores, which is more than the 30 minutes the project allows, and
+during most of which `make datasheet-runs` shared the machine; see below).
+Rows named model_ are figures of the behavioural model, whose parameters come from block
+runs on the extracted core, so their x names that netlist and not a transistor run. Every
+measured row was simulated on the extracted core (x): signoff's extraction of the drawn
+pa_core with each device's identical fingers merged into one instance with m = mult = N,
+which the run's values.csv lists as the configured netlist, with the coils and the
+passives of pa_top from the schematic. The table was printed by doc/results_table.py from
+that run's build/signoff/pa/spec/values.csv. Where a row has mismatch samples, the worst of
+its eight samples is shown. Rows with mode1 and mode0 are taken at that code; the others at
+code 11, full power. The verdicts are signoff's own.
 
 | Row | Limit | Unit | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 |---|---|---|---|---|---|---|---|
-| carrier_tt | >= 10 | dBm | 12.59 x |  |  |  |  |
-| carrier | >= 10 | dBm | 12.59 x | 10.67 x | 12.23 x | 12.52 x | 13.73 x |
-| pout_1v7 (vdd=1.7) | >= 10 | dBm | 11.78 x | 10.52 x | 12.16 x | 10.94 x | 12.46 x |
-| pae (vdd=1.7) | >= 25 | % | 34.7 x | 30.21 x | 35.66 x | 31.78 x | 37.35 x |
-| pae (vdd=1.9) | >= 25 | % | 35.05 x | 32.27 x | 35.31 x | 33.27 x | 37.15 x |
-| pout_low (vdd=1.7) | >= 10 (stretch) | dBm | 11.78 x | 10.52 x | 12.16 x | 10.94 x | 12.46 x |
-| pout_low (vdd=1.9) | >= 10 (stretch) | dBm | 13.15 x | 12.23 x | 13.5 x | 12.45 x | 13.7 x |
-| pout_high (vdd=1.7) | <= 14 (stretch) | dBm | 11.88 x | 10.75 x | 12.27 x | 11 x | 12.49 x |
-| pout_high (vdd=1.9) | <= 14 (stretch) | dBm | 13.27 x | 12.44 x | 13.61 x | 12.54 x | 13.74 x |
-| harmonics | <= -30 (stretch) | dBc | -40.62 x |  |  |  |  |
-| pdc | <= 90 | mW | 48.49 x |  |  |  |  |
-| stress_lv | <= 1.95 | V |  |  |  | 1.807 x |  |
-| stress_hv_ds | <= 10.5 | V |  |  |  | 2.443 x |  |
-| stress_hv_g | <= 5.5 | V |  |  |  | 1.938 x |  |
-| stab_k | >= 1 |  | 3.779 x | 4.843 x | 3.98 x | 3.91 x | 2.352 x |
-| stab_b1 | >= 0 |  | 0.0767 x | 0.07458 x | 0.07421 x | 0.07955 x | 0.07949 x |
-| model_pout | <= 1 | dB | 0.4452 x |  |  |  |  |
-| ring_ratio | <= 0.1 |  | 0.05862 x | 0.09308 x | 0.07995 x | 0.03532 x | 0.02588 x |
-| idle_ma | <= 8 | mA | 3.093 x |  |  |  |  |
-| stab_k_mismatch | >= 1 |  |  |  |  |  | 1.99 x |
-| pd_current | <= 10 | uA | 5.822 x | 4.877 x | 5.157 x | 6.86 x | 7.112 x |
-| model_pout_1v7 | >= 10 | dBm | 12.36 x | 11.24 x | 12.54 x | 11.87 x | 12.9 x |
-| model_pae | >= 25 | % | 40.45 x | 36 x | 41.03 x | 38.47 x | 42.79 x |
+| carrier_tt | >= 10 | dBm | 12.75 x |  |  |  |  |
+| carrier | >= 10 | dBm | 12.75 x | 11.01 x | 12.37 x | 12.75 x | 13.83 x |
+| pout_1v7 (vdd=1.7) | >= 10 | dBm | 11.95 x | 10.77 x | 12.29 x | 11.22 x | 12.57 x |
+| pae (vdd=1.7) | >= 25 | % | 35.86 x | 32.02 x | 37.05 x | 33.01 x | 38.18 x |
+| pae (vdd=1.9) | >= 25 | % | 36.07 x | 33.66 x | 36.78 x | 34.18 x | 37.95 x |
+| pout_low (vdd=1.7) | >= 10 (stretch) | dBm | 11.95 x | 10.77 x | 12.29 x | 11.22 x | 12.57 x |
+| pout_low (vdd=1.9) | >= 10 (stretch) | dBm | 13.28 x | 12.39 x | 13.58 x | 12.65 x | 13.79 x |
+| pout_high (vdd=1.7) | <= 14 (stretch) | dBm | 12.08 x | 11.08 x | 12.41 x | 11.3 x | 12.62 x |
+| pout_high (vdd=1.9) | <= 14 (stretch) | dBm | 13.41 x | 12.63 x | 13.71 x | 12.75 x | 13.84 x |
+| harmonics | <= -30 (stretch) | dBc | -37.32 x |  |  |  |  |
+| pdc | <= 90 | mW | 48.6 x |  |  |  |  |
+| stress_lv | <= 1.95 | V |  |  |  | 1.843 x |  |
+| stress_hv_ds | <= 10.5 | V |  |  |  | 2.767 x |  |
+| stress_hv_g | <= 5.5 | V |  |  |  | 2.027 x |  |
+| stab_k | >= 1 |  | 2.806 x | 4.383 x | 2.905 x | 3.031 x | 2.173 x |
+| stab_b1 | >= 0 |  | 0.0803 x | 0.07815 x | 0.07784 x | 0.08363 x | 0.08335 x |
+| model_pout | <= 1 | dB | 0.3399 x |  |  |  |  |
+| ring_ratio | <= 0.1 |  | 0.05895 x | 0.0948 x | 0.08 x | 0.03575 x | 0.02627 x |
+| idle_ma | <= 8 | mA | 3.068 x |  |  |  |  |
+| stab_k_mismatch | >= 1 |  |  |  |  |  | 1.945 x |
+| pd_current | <= 10 | uA | 5.838 x | 4.905 x | 5.165 x | 7.401 x | 7.123 x |
+| model_pout_1v7 | >= 10 | dBm | 12.39 x | 11.29 x | 12.55 x | 11.94 x | 12.93 x |
+| model_pae | >= 25 | % | 39.27 x | 35 x | 40.07 x | 37.29 x | 41.88 x |
+| mode_step_10 | >= -4.5 and <= -1.5 | dB | -2.83 x |  |  |  |  |
+| mode_step_01 | >= -7.5 and <= -4.5 | dB | -5.821 x |  |  |  |  |
+| mode_step_00 | >= -13.5 and <= -10.5 | dB | -12.24 x |  |  |  |  |
+| mode_gap | >= 1.5 | dB | 2.83 x | 2.528 x | 3.414 x | 1.758 x | 3.022 x |
+| mode_pout_00 | >= -6 and <= 3 | dBm | 0.5138 x | -0.8665 x | -2.379 x | 1.605 x | 1.471 x |
+| mode_pdc_00 | <= 15 | mW | 14.41 x |  |  |  |  |
+| mode_pae_10 | >= 20 | % | 25.01 x |  |  |  |  |
+| mode_vc2_step | <= 1.001 |  |  |  |  | 1 x |  |
+| mode_stab_k (mode0=0 mode1=0) | >= 1 |  |  |  |  |  | 9.372 x |
+| mode_stab_k (mode0=0 mode1=1) | >= 1 |  |  |  |  |  | 4.54 x |
+| mode_stab_k (mode0=1 mode1=0) | >= 1 |  |  |  |  |  | 5.379 x |
+| mode_stab_k (mode0=1 mode1=1) | >= 1 |  |  |  |  |  | 2.173 x |
+| mode_stab_b1 (mode0=0 mode1=0) | >= 0 |  |  |  |  |  | 0.08289 x |
+| mode_stab_b1 (mode0=0 mode1=1) | >= 0 |  |  |  |  |  | 0.08369 x |
+| mode_stab_b1 (mode0=1 mode1=0) | >= 0 |  |  |  |  |  | 0.08384 x |
+| mode_stab_b1 (mode0=1 mode1=1) | >= 0 |  |  |  |  |  | 0.08335 x |
+| mode_ring_00 (mode0=0 mode1=0) | <= 0.1 |  | 0.2569 x | 0.3751 x | 0.2987 x | 0.2339 x | 0.1427 x |
+| mode_pout_11_sheet |  (stretch) | dBm | 12.75 x | 11.01 x | 12.37 x | 12.75 x | 13.83 x |
+| mode_pdc_11_sheet |  (stretch) | mW | 48.77 x | 35.61 x | 43.38 x | 51.43 x | 59.69 x |
+| mode_pae_11_sheet |  (stretch) | % | 36.61 x | 32.66 x | 37.48 x | 34.7 x | 38.78 x |
+| mode_pout_10_sheet |  (stretch) | dBm | 9.923 x | 8.264 x | 7.405 x | 10.99 x | 10.81 x |
+| mode_pdc_10_sheet |  (stretch) | mW | 35.28 x | 27.74 x | 26.76 x | 40.23 x | 40.41 x |
+| mode_pae_10_sheet |  (stretch) | % | 25.01 x | 20.57 x | 16.82 x | 28.77 x | 27.32 x |
+| mode_pout_01_sheet |  (stretch) | dBm | 6.932 x | 5.736 x | 3.991 x | 8.726 x | 7.721 x |
+| mode_pdc_01_sheet |  (stretch) | mW | 27.12 x | 22.26 x | 19.97 x | 32.46 x | 30.68 x |
+| mode_pae_01_sheet |  (stretch) | % | 14.51 x | 12.34 x | 7.546 x | 19.89 x | 16.03 x |
+| mode_pdc_00_sheet |  (stretch) | mW | 14.41 x | 11.95 x | 11.37 x | 15.92 x | 16.34 x |
+| mode_pae_00_sheet |  (stretch) | % | 0.8717 x | -1.514 x | -3.711 x | 2.808 x | 2.467 x |
+| model_pout_code_11_sheet |  (stretch) | dBm | 13.07 x |  |  |  |  |
+| model_pdc_code_11_sheet |  (stretch) | mW | 47.29 x |  |  |  |  |
+| model_pout_code_10_sheet |  (stretch) | dBm | 10.13 x |  |  |  |  |
+| model_pdc_code_10_sheet |  (stretch) | mW | 35.26 x |  |  |  |  |
+| model_pout_code_01_sheet |  (stretch) | dBm | 7.422 x |  |  |  |  |
+| model_pdc_code_01_sheet |  (stretch) | mW | 27.3 x |  |  |  |  |
+| model_pout_code_00_sheet |  (stretch) | dBm | 1.38 x |  |  |  |  |
+| model_pdc_code_00_sheet |  (stretch) | mW | 14.74 x |  |  |  |  |
+| rugged_lv (phase=0) | <= 1.95 | V |  |  |  | 1.842 x | 1.836 x |
+| rugged_lv (phase=135) | <= 1.95 | V |  |  |  | 1.842 x | 1.836 x |
+| rugged_lv (phase=180) | <= 1.95 | V |  |  |  | 1.842 x | 1.836 x |
+| rugged_lv (phase=225) | <= 1.95 | V |  |  |  | 1.842 x | 1.836 x |
+| rugged_lv (phase=270) | <= 1.95 | V |  |  |  | 1.842 x | 1.836 x |
+| rugged_lv (phase=315) | <= 1.95 | V |  |  |  | 1.842 x | 1.836 x |
+| rugged_lv (phase=45) | <= 1.95 | V |  |  |  | 1.842 x | 1.836 x |
+| rugged_lv (phase=90) | <= 1.95 | V |  |  |  | 1.842 x | 1.836 x |
+| rugged_hv_ds (phase=0) | <= 10.5 | V |  |  |  | 3.908 x | 4.61 x |
+| rugged_hv_ds (phase=135) | <= 10.5 | V |  |  |  | 2.99 x | 3.26 x |
+| rugged_hv_ds (phase=180) | <= 10.5 | V |  |  |  | 3.296 x | 3.699 x |
+| rugged_hv_ds (phase=225) | <= 10.5 | V |  |  |  | 3.298 x | 4.001 x |
+| rugged_hv_ds (phase=270) | <= 10.5 | V |  |  |  | 2.291 x | 2.873 x |
+| rugged_hv_ds (phase=315) | <= 10.5 | V |  |  |  | 3.234 x | 4.063 x |
+| rugged_hv_ds (phase=45) | <= 10.5 | V |  |  |  | 3.888 x | 4.202 x |
+| rugged_hv_ds (phase=90) | <= 10.5 | V |  |  |  | 3.034 x | 3.247 x |
+| rugged_hv_g (phase=0) | <= 5.5 | V |  |  |  | 2.826 x | 3.483 x |
+| rugged_hv_g (phase=135) | <= 5.5 | V |  |  |  | 2.23 x | 2.389 x |
+| rugged_hv_g (phase=180) | <= 5.5 | V |  |  |  | 2.514 x | 2.845 x |
+| rugged_hv_g (phase=225) | <= 5.5 | V |  |  |  | 2.463 x | 3.13 x |
+| rugged_hv_g (phase=270) | <= 5.5 | V |  |  |  | 1.933 x | 1.962 x |
+| rugged_hv_g (phase=315) | <= 5.5 | V |  |  |  | 2.057 x | 2.842 x |
+| rugged_hv_g (phase=45) | <= 5.5 | V |  |  |  | 2.916 x | 3.17 x |
+| rugged_hv_g (phase=90) | <= 5.5 | V |  |  |  | 2.359 x | 2.494 x |
+| rugged_pload (phase=0) |  (stretch) | dBm |  |  |  | 7.279 x | 8.556 x |
+| rugged_pload (phase=135) |  (stretch) | dBm |  |  |  | 5.688 x | 6.171 x |
+| rugged_pload (phase=180) |  (stretch) | dBm |  |  |  | 7.473 x | 8.142 x |
+| rugged_pload (phase=225) |  (stretch) | dBm |  |  |  | 9.663 x | 11.37 x |
+| rugged_pload (phase=270) |  (stretch) | dBm |  |  |  | 10.12 x | 13.07 x |
+| rugged_pload (phase=315) |  (stretch) | dBm |  |  |  | 9.347 x | 11.42 x |
+| rugged_pload (phase=45) |  (stretch) | dBm |  |  |  | 6.109 x | 6.83 x |
+| rugged_pload (phase=90) |  (stretch) | dBm |  |  |  | 5.664 x | 6.17 x |
+| rugged_pdc (phase=0) |  (stretch) | mW |  |  |  | 60.4 x | 71.05 x |
+| rugged_pdc (phase=135) |  (stretch) | mW |  |  |  | 29.29 x | 33.69 x |
+| rugged_pdc (phase=180) |  (stretch) | mW |  |  |  | 34.77 x | 36.16 x |
+| rugged_pdc (phase=225) |  (stretch) | mW |  |  |  | 62.81 x | 66.87 x |
+| rugged_pdc (phase=270) |  (stretch) | mW |  |  |  | 84.01 x | 115.9 x |
+| rugged_pdc (phase=315) |  (stretch) | mW |  |  |  | 78.02 x | 100.3 x |
+| rugged_pdc (phase=45) |  (stretch) | mW |  |  |  | 48.22 x | 52.38 x |
+| rugged_pdc (phase=90) |  (stretch) | mW |  |  |  | 36.6 x | 40.08 x |
+| model_code_error | <= 1 | dB | 0.8659 x |  |  |  |  |
 
-The goal pout_spread_db (highest less lowest Pout) came to 3.23 dB against 4 dB in the same
+The goal pout_spread_db (highest less lowest Pout) came to 3.07 dB against 4 dB in the same
 run. The same run also printed these figures, which no row judges:
 
 | Figure | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 |---|---|---|---|---|---|
-| wake_ns, PD release to within 1 dB of the final Pout (func) | 59.8 | 83.6 | 85.2 | 44.7 | 43.0 |
-| pdc_mw at 2.44 GHz after wake-up (func) | 48.1 | 34.6 | 43.4 | 49.8 | 59.4 |
-| drain_peak_v over both band edges and PD edges (stress) | | | | 3.47 | |
+| wake_ns, PD release to within 1 dB of the final Pout (func) | 60.2 | 84.4 | 86.1 | 45.1 | 43.4 |
+| pdc_mw at 2.44 GHz after wake-up (func) | 48.8 | 35.6 | 43.4 | 51.4 | 59.7 |
+| drain_peak_v over both band edges and PD edges (stress) | | | | 3.53 | |
 
-The thinnest margins are pout_1v7 at ss_hot (0.52 dB), the own row ring_ratio at ss_hot
-(0.093 against 0.1) and stress_lv at ff_hot (0.14 V). The merged netlist reads Pout 0.3 to
-0.55 dB lower and K about 0.3 higher than the extraction finger by finger (see
-doc/notes.rst). The crossings of the ranges and the runs with IBIAS open, also on the
-extracted core, are recorded in doc/notes.rst. At slow transistors with low passives
-pout_1v7 comes to 10.31 dBm with the harmonic filter (10.29 dBm before it).
+The spread of each power code over the corners, as the CI prints it
+(doc/datasheet_table.py --modes, same run; the whole table is in the datasheet):
 
-The stage does not reach the ideal class-E drain peak of 3.56 VDD. The drain peaks at 3.33 V at
-tt and 1.8 V, 1.85 VDD (datasheet, budget bench at tt, extracted core), because the cascode's
-output capacitance near 0 V is several times the 406 fF that the equations allow at 110 ohm, so
-the load was lowered to about 70 ohm (see doc/notes.rst).
+| Code | Lowest (dBm) | Highest (dBm) | Spread (dB) |
+|---|---|---|---|
+| 11 | 11.01 ss_hot | 13.83 ff_cold | 2.81 |
+| 10 | 7.405 ss_cold | 10.99 ff_hot | 3.59 |
+| 01 | 3.991 ss_cold | 8.726 ff_hot | 4.73 |
+| 00 | -2.379 ss_cold | 1.605 ff_hot | 3.98 |
 
-Every row and fault of the specification is built and met, and signoff/pending is empty.
-`signoff run signoff/pa.toml --release` and `signoff run signoff/pa_core.toml --release`,
-run on the tree of commit 21be5e1, both ended SIGNOFF PASS: pa with lock, spec (17 of 17),
-goals and faults (2 of 2), pa_core with lock, pex, lvs, drc, spec and faults (1 of 1). Not
-checked: signoff's drc notes that it runs no antenna rules, and runs density rules only on
-a finished tile, which pa_core is not (the coils and most MIMs lie outside it). The
-clean-clone CI of commit 0ab1097 (14 min 25 s) ended SIGNOFF PASS on both configurations,
-with 152 items passed and none failed, and printed the same table. The datasheet is
-doc/datasheet.rst.
+The thinnest margins are the own row ring_ratio at ss_hot (0.0948 against 0.1), mode_gap at
+ff_hot (1.76 dB against 1.5 dB), mode_pdc_00 (14.41 mW against 15 mW), stress_lv at ff_hot
+(1.84 V against 1.95 V, on the mode decoder as the supply comes up) and pout_1v7 at ss_hot
+(0.77 dB). The crossings of the ranges and the runs with IBIAS open are recorded in
+doc/notes.rst; they ran on the extraction of an earlier core, merged with nf, and were not run
+again on this one. The open-MODE runs are recorded there too, on this core.
+
+The stage does not reach the ideal class-E drain peak of 3.56 VDD. The drain peaks at 3.39 V at
+tt and 1.8 V, 1.88 VDD (datasheet, budget bench at tt, extracted core, make datasheet-runs),
+because the cascode's output capacitance near 0 V is several times the 406 fF that the
+equations allow at 110 ohm, so the load was lowered to about 70 ohm (see doc/notes.rst).
+
+### What is not met
+
+- mode_ring_00: at code 00, VC2 settles after a kick through the replica's transconductance
+  alone, and 20 ns later 0.14 (ff_cold) to 0.38 (ss_hot) of the kick is left against 0.1.
+  A replica three times as wide meets it on the schematic (0.057 at ss_hot) but takes
+  mode_pdc_00 to about 15.5 mW against 15 mW; the three sizes are recorded in the design
+  notes (Ringing at code 00). It stands in signoff/pending, so signoff/pa.toml ends SIGNOFF
+  OPEN.
+- The clean-clone CI takes longer than 30 minutes. With the machine to itself, the spec
+  check of signoff/pa.toml alone took 1613 s in the CI of 60cf477; the run of 22ebefe took
+  71 min 16 s in all, 2964 s of it in the spec check and 1014 s in the planted faults,
+  while other runs shared the machine. The faults rerun their rows after the spec check:
+  m1_length reruns the model at every corner, whose M2 sweeps fall back to gmin stepping at
+  most points. It stands in signoff/pending as ci_time.
+
+The CI run of 22ebefe passed: pytest 251 passed, signoff/pa.toml ended SIGNOFF OPEN with
+mode_ring_00 the only open item of spec (31 of 32 passed), the goal and the three planted
+faults caught (the MODE-swap fault by mode_step_10: code 10 lay 5.82 dB below code 11
+instead of about 3), signoff/pa_core.toml ended
+SIGNOFF PASS, and the run printed signoff/pending and closed with 254 passed and 0 failed.
+`signoff run signoff/pa_core.toml --release`, run on the working tree of commit b9af005,
+whose circuit and layout are those of 22ebefe, ended SIGNOFF PASS: lock, pex, lvs, drc,
+spec (2 of 2) and faults (1 of 1). `signoff run signoff/pa.toml --release` was not run: a
+release allows nothing open, and signoff/pending holds mode_ring_00 and ci_time, so
+mode_ring_00 stops it. Not checked: signoff's drc notes that it runs no antenna rules, and
+runs density rules only on a finished tile, which pa_core is not (the coils and most MIMs
+lie outside it).
+The datasheet is doc/datasheet.rst.
 
     bash .ci/run
     signoff run signoff/pa.toml --release && signoff run signoff/pa_core.toml --release
