@@ -28,13 +28,18 @@ FIGURE_SIZE = (6.0, 3.2)          # inches, at DPI keeps a PNG near 40 kB
 DPI = 110
 
 
-def finish(figure, axes, png, caption):
-    axes.grid(True, linewidth=0.4, alpha=0.5)
-    axes.legend(fontsize=8, frameon=False)
+def save(figure, png, caption):
+    # the caption names the run that made the figure
     figure.text(0.01, 0.01, caption, fontsize=6.5, color="0.35")
     figure.tight_layout(rect=(0, 0.04, 1, 1))
     figure.savefig(png, dpi=DPI)
     plt.close(figure)
+
+
+def finish(figure, axes, png, caption):
+    axes.grid(True, linewidth=0.4, alpha=0.5)
+    axes.legend(fontsize=8, frameon=False)
+    save(figure, png, caption)
 
 
 # DRAIN WAVEFORMS
@@ -157,10 +162,7 @@ def plot_band(signoff, png, caption, supply=1.7):
         axes.set_xlabel("frequency (GHz)")
         axes.grid(True, linewidth=0.4, alpha=0.5)
     pout_axes.legend(fontsize=6.5, frameon=False, ncol=2)
-    figure.text(0.01, 0.01, caption, fontsize=6.5, color="0.35")
-    figure.tight_layout(rect=(0, 0.04, 1, 1))
-    figure.savefig(png, dpi=DPI)
-    plt.close(figure)
+    save(figure, png, caption)
 
 
 def printed_params(path):
@@ -211,10 +213,7 @@ def plot_sweeps(signoff, datasheet, png, caption, freq=2.44e9):
         pout_axes.grid(True, linewidth=0.4, alpha=0.5)
     supply_axes.legend(fontsize=6.5, frameon=False, loc="upper left")
     twin_supply.legend(fontsize=6.5, frameon=False, loc="lower right")
-    figure.text(0.01, 0.01, caption, fontsize=6.5, color="0.35")
-    figure.tight_layout(rect=(0, 0.04, 1, 1))
-    figure.savefig(png, dpi=DPI)
-    plt.close(figure)
+    save(figure, png, caption)
 
 
 # POWER MODES
@@ -267,10 +266,7 @@ def plot_modes(values_path, datasheet, png, caption):
         axes.set_xticks(x, [f"code {code}" for code in codes])
         axes.grid(True, linewidth=0.4, alpha=0.5)
     pout_axes.legend(fontsize=6.5, frameon=False)
-    figure.text(0.01, 0.01, caption, fontsize=6.5, color="0.35")
-    figure.tight_layout(rect=(0, 0.04, 1, 1))
-    figure.savefig(png, dpi=DPI)
-    plt.close(figure)
+    save(figure, png, caption)
 
 
 # COMMAND LINE
