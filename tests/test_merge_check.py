@@ -42,7 +42,7 @@ def merged_case(tmp_path):
 
 # KNOWN ANSWERS
 def test_half_a_percent_passes():
-    result = judge("merge_check_pass.log")
+    result = judge("merge_check_pass.txt")
 
     assert result.returncode == 0, result.stderr
     lines = result.stdout.splitlines()
@@ -54,8 +54,8 @@ def test_half_a_percent_passes():
 
 
 @pytest.mark.parametrize("case, worst", [
-    ("merge_check_worst_first.log", "worst: M1 id_0v1, 2 % against 1 %: FAIL"),
-    ("merge_check_worst_last.log", "worst: M2 y_on, 1.99 % against 1 %: FAIL"),
+    ("merge_check_worst_first.txt", "worst: M1 id_0v1, 2 % against 1 %: FAIL"),
+    ("merge_check_worst_last.txt", "worst: M2 y_on, 1.99 % against 1 %: FAIL"),
 ])
 def test_two_percent_fails_first_or_last(case, worst):
     result = judge(case)
@@ -65,8 +65,8 @@ def test_two_percent_fails_first_or_last(case, worst):
 
 
 @pytest.mark.parametrize("case, worst", [
-    ("merge_check_sign.log", "worst: M2 id_1v0, 200 % against 1 %: FAIL"),
-    ("merge_check_sign_complex.log", "worst: M2 y_off, 200 % against 1 %: FAIL"),
+    ("merge_check_sign.txt", "worst: M2 id_1v0, 200 % against 1 %: FAIL"),
+    ("merge_check_sign_complex.txt", "worst: M2 y_off, 200 % against 1 %: FAIL"),
 ])
 def test_swapped_sign_fails(case, worst):
     result = judge(case)
@@ -108,14 +108,14 @@ def test_merged_netlist_matches_its_fingers_in_ngspice(tmp_path):
 
 # MISSING OR GARBLED INPUT
 @pytest.mark.parametrize("case, message", [
-    ("merge_check_does_not_exist.log", "cannot read"),
-    ("merge_check_missing.log", "no value for M2 merged y_off"),
-    ("merge_check_garbled.log", "cannot read '3.0000O00000e-01'"),
-    ("merge_check_real_only.log", "M1 fingers y_on has 1 numbers, not 2"),
-    ("merge_check_zero.log", "M1 id_0v1 of the fingers is zero"),
-    ("merge_check_no_hsa.log", "ngbehavior=hsa"),
-    ("merge_check_unfinished.log", "did not finish"),
-    ("merge_check_error.log", "ngspice reported 'Error: no such vector"),
+    ("merge_check_does_not_exist.txt", "cannot read"),
+    ("merge_check_missing.txt", "no value for M2 merged y_off"),
+    ("merge_check_garbled.txt", "cannot read '3.0000O00000e-01'"),
+    ("merge_check_real_only.txt", "M1 fingers y_on has 1 numbers, not 2"),
+    ("merge_check_zero.txt", "M1 id_0v1 of the fingers is zero"),
+    ("merge_check_no_hsa.txt", "ngbehavior=hsa"),
+    ("merge_check_unfinished.txt", "did not finish"),
+    ("merge_check_error.txt", "ngspice reported 'Error: no such vector"),
     ("merge_check_extracted.spice", "ngbehavior=hsa"),
 ])
 def test_unreadable_output_fails(case, message):
