@@ -52,6 +52,9 @@ Electrical characteristics
 
 Printed by doc/datasheet_table.py from build/signoff/pa/spec/values.csv of the CI run of commit 22ebefe (make test on a clean clone).
 
+That run took 71 min 16 s of wall time on 8 cores, sharing the machine with make
+datasheet-runs for most of it (README, Results and sign-off).
+
 ====================================================  =========  =========  =========  =====  ====================
 Parameter                                             Min        Typ        Max        Unit   Source
 ====================================================  =========  =========  =========  =====  ====================

@@ -400,6 +400,24 @@ still at 0.614 V, falling by 4 mV over the last 330 ns, and the stage still deli
 the boost window the PD edges with IBIAS open are those of the stress bench, because only VB3
 depends on the reference, so they were not run again.
 
+Benches that broke on the power modes
+-------------------------------------
+
+- The stress post refused every run at ff_hot: stress_2405.dat had no column for
+  mode_low_hv, the gate of the code switch, which came with its level-shifting inverter
+  after the decks' save lists were last written (signoff sim stress at ff_hot, extracted
+  core). Fix: the node is saved and written in the stress and rugged decks, and a test now
+  checks that every terminal of the device list is in every save and wrdata list.
+- The model failed at ss_hot in the CI of 7bc0753: the driver transient of a low code was
+  not settled at 270 ns (0.065 dB between the last two windows), for the same slow VB3 as
+  the level runs. Fix: the driver transients of the low codes run to 400 ns, as the level
+  bench.
+- The planted fault inverted_cascode_pulldown no longer applied to the layout script once
+  the VC2 top switch took top_n as its gate, so signoff could not plant it. Fix: the patch
+  was written again against the current files (and mode_swap with it).
+- The datasheet's band and sweep plots failed once the model took the code as a fourth
+  field of each point. Fix: they ask for code 11, with a test.
+
 Ringing at code 00
 ------------------
 
