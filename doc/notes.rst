@@ -413,8 +413,9 @@ Benches that broke on the power modes
   the level runs. Fix: the driver transients of the low codes run to 400 ns, as the level
   bench.
 - The planted fault inverted_cascode_pulldown no longer applied to the layout script once
-  the VC2 top switch took top_n as its gate, so signoff could not plant it. Fix: the patch
-  was written again against the current files (and mode_swap with it).
+  the VC2 top switch took top_n as its gate (patch --dry-run on copies of cells/ and
+  layout/). Fix: the patch was written again against the current files (and mode_swap with
+  it).
 - The datasheet's band and sweep plots failed once the model took the code as a fourth
   field of each point. Fix: they ask for code 11, with a test.
 
