@@ -403,7 +403,8 @@ def main(argv=None):
         code_folders = {code: folder / f"code_{code}" for code in codes[1:]}
         band_folder = folder / "band"
         main_folders = [folder / name for name, _ in MAIN_JOBS]
-        for path in [folder] + main_folders:
+        # core_ac appends to core_caps.txt, so a folder used before starts without it
+        for path in main_folders:
             for name in ("core_caps.txt", "feed.txt"):
                 (path / name).unlink(missing_ok=True)
         jobs = [(decks, folder / name, CODES[0]) for name, decks in MAIN_JOBS]
@@ -441,8 +442,9 @@ def main(argv=None):
             figures.append((f"model_pout_{pameas.frequency_tag(freq)}_dbm", at[vdd][freq]["pout_dbm"]))
 
         # each code at 2.44 GHz against the drive run of the same code on transistors
-        model_codes = {code: results[(vdd, temp, DRIVE_FREQ, code)]["pout_dbm"] for code in codes}
         if len(codes) > 1:
+            model_codes = {code: results[(vdd, temp, DRIVE_FREQ, code)]["pout_dbm"]
+                           for code in codes}
             for code in codes:
                 figures.append((f"model_pout_code_{code}_dbm", model_codes[code]))
                 figures.append((f"model_pdc_code_{code}_mw",
