@@ -1,7 +1,8 @@
-* pipcasc: output power at each mode code, each held from the start, after PD is released
-.include ../cells/pa_top.spice
-.include ../cells/pa_outnet.spice
-.include board.inc
+* pipcasc: output power at one mode code, held from the start, after PD is released
+.include $SIGNOFF_HEADER
+.include $SIGNOFF_NETLIST
+.include $ROOT/cells/pa_top.spice
+.include $ROOT/benches/board.inc
 
 .param freq=2.44e9
 
@@ -20,37 +21,10 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(rfout) v(vsup) i(vsup) i(vpin) v(xdut.xcore.vc2)
-
-* Code 11 runs as long as func. The low codes run to 400 ns: in the boost window VB3 rises
-* toward its code-11 value and then settles to the lower value of the low codes, and the
-* code current, set from VB3 at a low overdrive, follows it. On the extracted core code 00
-* was still moving 0.04 to 0.06 dB in the last 30 ns of a 270 ns run at tt.
-
-alterparam mode1=1
-alterparam mode0=1
+alterparam mode1=$MODE1
+alterparam mode0=$MODE0
 reset
-tran 1p 270n 0 2p
-wrdata level_11.dat v(rfout) v(vsup) i(vsup) i(vpin) v(xdut.xcore.vc2)
-destroy all
-
-alterparam mode1=1
-alterparam mode0=0
-reset
-tran 1p 400n 0 2p
-wrdata level_10.dat v(rfout) v(vsup) i(vsup) i(vpin) v(xdut.xcore.vc2)
-destroy all
-
-alterparam mode1=0
-alterparam mode0=1
-reset
-tran 1p 400n 0 2p
-wrdata level_01.dat v(rfout) v(vsup) i(vsup) i(vpin) v(xdut.xcore.vc2)
-destroy all
-
-alterparam mode1=0
-alterparam mode0=0
-reset
-tran 1p 400n 0 2p
-wrdata level_00.dat v(rfout) v(vsup) i(vsup) i(vpin) v(xdut.xcore.vc2)
+tran 1p $STOP 0 2p
+wrdata level_$MODE1$MODE0.dat v(rfout) v(vsup) i(vsup) i(vpin) v(xdut.xcore.vc2)
 .endc
 .end

@@ -89,8 +89,9 @@ replica of four M2 fingers fed a current that the code sets, so that each level 
 own threshold over the corners; the IBIAS mirror diode is three times as wide, which lowers
 VB3 and the driver current; and at code 00 a second gate shunt halves the gate swing of M3.
 An open MODE pin reads 0. PD overrides the code. Each level was run with its code held from
-the start and PD released at 20 ns (level bench, benches/level.sp), at 2.44 GHz and the
-corner's supply (1.8 V at tt, 1.7 V at ss, 1.9 V at ff).
+the start and PD released at 20 ns (level bench, benches/level_bench.py running
+benches/level.sp), at 2.44 GHz and the corner's supply (1.8 V at tt, 1.7 V at ss, 1.9 V at
+ff).
 
 Printed by doc/datasheet_table.py --modes from build/signoff/pa/spec/values.csv of the CI run of commit 22ebefe (make test on a clean clone). Every figure is from the extracted core, at 2.44 GHz and the corner's supply.
 

@@ -551,12 +551,44 @@ codes at every corner (about 25 CPU minutes a corner); the level bench runs four
 in one deck (about 7.5 minutes a corner); the sixteen rugged runs; and the model's M2 sweeps
 fall back to gmin stepping at most points, up to 4 minutes a sweep. signoff then reruns the
 row of each planted fault at every corner, after the spec check, and m1_length's row is the
-model's. Done: the model's decks run as jobs side by side, the low codes at tt only, and the
-mode rows are scheduled ahead of the rugged rows; the spec check of the CI of 60cf477 took
-1613 s. Not solved: a shunt resistance of 10 Mohm at every node took the M2 sweeps from about
-5 minutes to 71 s, but moved the tables by up to 2 % and was not kept; 1 Gohm on the two
-nodes suspected to float (g3_return and code00_stack) did not stop the gmin stepping. The
-CI time stands in signoff/pending.
+model's. The model's decks were made jobs side by side, the low codes were run at tt only,
+and the mode rows were scheduled ahead of the rugged rows, which brought the spec check of
+the CI of 60cf477 to 1613 s. A shunt resistance of 10 Mohm at every node took the M2 sweeps
+from about 5 minutes to 71 s, but moved the tables by up to 2 % and was not kept, and 1 Gohm
+on the two nodes suspected to float (g3_return and code00_stack) did not stop the gmin
+stepping. The landing CI of 66eae3f still took 2753 s.
+
+The gmin stepping had a plain cause. signoff runs ngspice with HSPICE compatibility
+(ngbehavior=hsa), as the kit needs, and in that mode ngspice solves every point of a dc sweep
+as a new operating point from scratch instead of starting from the point before. A divider of
+a resistor and a diode took 8 iterations a point in that mode and 3 without it. The core,
+whose operating point ngspice finds only by gmin stepping, took about 200 a point. Running the
+sweep decks without the mode was tried and not kept: the M2 table at 1.8 V took 4 s instead of
+207 s, but the kit's models then read differently, and M1's on-current at ff moved by up to
+2.9 % below 25 C against the tables of the CI of 22ebefe. Fix: each sweep deck first runs its
+own circuit's operating point, which model/model_bench.py writes as the nodesets that the
+sweep deck includes, so every point starts next to its solution. At tt the M1 job fell from
+135 s to 13 s and the M2 job from 308 s to 20 s, and the tables equal those of the CI of
+22ebefe within 1.5e-7 of full scale (ngspice on the model's decks, extracted core).
+
+The rest of the time was cut as follows.
+
+- The level bench became a command bench, benches/level_bench.py, which runs the four codes
+  side by side, each in its own folder. At tt it took 2 min 27 s instead of about 10
+  minutes, with every figure equal to the deck's (signoff sim of the level bench at tt).
+- Every configuration sets KLU as the linear solver. A 60 ns func run at tt spent 4.3 s of
+  about 21 s factoring the matrix instead of 6.8 s, and the whole func run at tt gave the same
+  five figures.
+- tests/run_all.sh runs pytest and both configurations side by side, each into its own log.
+- pout, pdc and the model's band runs last 80 ns instead of 100 ns, and the rugged runs 300 ns
+  instead of 330 ns. Over the 11 pout runs of one make test the last 30 ns of an 80 ns run
+  moved Pout by at most 0.013 dB (ss_hot, 1.7 V), and 100 ns runs read within 0.003 dB of it.
+  The sixteen rugged runs put every stress peak within 90 ns of the second PD release, and
+  their last 30 ns before 300 ns move Pout by at most 0.02 dB.
+
+With the nodesets and the first three of these, but before the shorter runs, `make test` in
+the working tree took 1578 s, of which 1218 s were the spec check of signoff/pa.toml and
+331 s its faults.
 
 Model drain on one node read 0.6 dB high
 ----------------------------------------

@@ -2,6 +2,7 @@
 import argparse
 import math
 import os
+import re
 import statistics
 import subprocess
 import sys
@@ -14,6 +15,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 import pameas  # noqa: E402
 from pameas import MeasureError  # noqa: E402
+from level_bench import STOPS as LEVEL_STOPS  # noqa: E402
 
 # CONSTANTS
 SAMPLES = 32                  # samples of one period, as pa_model.sv has them
@@ -29,7 +31,12 @@ MAIN_JOBS = (("m1", ("switch_m1",)), ("m2", ("switch_m2",)),
              ("ac", ("core_ac", "network_ac", "drive_ac")), ("drive", ("drive_tran",)))
 CODES = ("11", "10", "01", "00")   # power codes, full power first
 CODE_DECKS = ("switch_m2", "drive_tran")
-STOPS = {"11": "270n", "10": "400n", "01": "400n", "00": "400n"}   # drive_tran.sp, as level.sp
+STOPS = {code: f"{stop * 1e9:g}n" for code, stop in LEVEL_STOPS.items()}   # drive_tran.sp
+# Under HSPICE compatibility ngspice solves every point of a dc sweep as a new operating point
+# from scratch, mostly by gmin stepping. The sweep decks read their circuit's operating point
+# as nodesets, so that each point starts near its solution.
+SWEEP_DECKS = ("switch_m1", "switch_m2")
+NODESETS = "nodeset.spice"
 SPICEINIT = """set ngbehavior=hsa
 set ng_nomodcheck
 set norefvalue
@@ -69,6 +76,8 @@ def run_jobs(jobs, env):
         folder.mkdir(exist_ok=True)
         (folder / ".spiceinit").write_text(SPICEINIT)
         for name in decks:
+            if name in SWEEP_DECKS:
+                write_nodesets(name, folder, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], code)
             run_ngspice(name, folder, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], code)
 
     with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
@@ -90,8 +99,32 @@ def write_deck(name, folder, header, netlist, code=CODES[0]):
     return deck
 
 
+def write_nodesets(name, folder, header, netlist, code=CODES[0]):
+    """The operating point of a sweep deck's circuit, at its sources' own values, as the
+    nodesets that the sweep deck includes."""
+    (folder / NODESETS).write_text("* none before the operating point\n")
+    text = write_deck(name, folder, header, netlist, code).read_text()
+    point = f"{name}_op"
+    control = f".control\nop\nwrnodev {point}.ic\n.endc"
+    text, found = re.subn(r"(?ms)^\.control\b.*?^\.endc\b", lambda match: control, text)
+    if found != 1:
+        raise MeasureError(f"{name}.sp has {found} control sections, expected one")
+    (folder / f"{point}.sp").write_text(text)
+    run_deck(point, folder)
+    lines = [line for line in pameas.read_text(folder / f"{point}.ic").splitlines()
+             if line.startswith(".ic ")]
+    if not lines:
+        raise MeasureError(f"the operating point of {name}.sp wrote no node voltage")
+    (folder / NODESETS).write_text("".join(".nodeset " + line[4:] + "\n" for line in lines))
+
+
 def run_ngspice(name, folder, header, netlist, code=CODES[0]):
-    deck = write_deck(name, folder, header, netlist, code)
+    write_deck(name, folder, header, netlist, code)
+    return run_deck(name, folder)
+
+
+def run_deck(name, folder):
+    deck = folder / f"{name}.sp"
     log = folder / f"{name}.log"
     with open(log, "w") as out:
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out,

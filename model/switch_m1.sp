@@ -1,6 +1,8 @@
 * pipcasc model: M1 drain current against its gate and drain
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
+* the circuit's own operating point, written by model_bench.py before the sweep
+.include nodeset.spice
 
 * CORE WITH M2 SHORTED
 * D and MID on one forced node, so M2 carries nothing and the current is M1's

@@ -1,6 +1,8 @@
 * pipcasc model: M2 drain current against its drain and source, at three supplies
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
+* the circuit's own operating point, written by model_bench.py before the sweep
+.include nodeset.spice
 
 * CORE WITH THE SWITCH OFF
 * MID and D forced, G1 at 0 V, so the current into D is M2's with its gate at VC2

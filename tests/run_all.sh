@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# Measurement tests, then every sign-off configuration, then one closing count.
+# Measurement tests and every sign-off configuration side by side, then one closing count.
 set -u
 cd "$(dirname "$0")/.."
 mkdir -p build
@@ -7,9 +7,25 @@ python=${PYTHON:-python3}
 passed=0
 failed=0
 
-# MEASUREMENT TESTS
-$python -m pytest -q -p no:cacheprovider tests | tee build/pytest.log
-pytest_status=${PIPESTATUS[0]}
+# MEASUREMENT TESTS AND SIGN-OFF
+# Every configuration and the tests run side by side, each into its own log, which is printed
+# when all have ended. The last runs of signoff/pa.toml leave most cores idle.
+configs=()
+for config in signoff/*.toml; do
+  case $config in *.limits.toml) continue ;; esac
+  configs+=("$config")
+done
+$python -m pytest -q -p no:cacheprovider tests > build/pytest.log 2>&1 &
+pytest_pid=$!
+signoff_pids=()
+for config in "${configs[@]}"; do
+  signoff run "$config" > "build/$(basename "$config" .toml).signoff.log" 2>&1 &
+  signoff_pids+=($!)
+done
+
+wait "$pytest_pid"
+pytest_status=$?
+cat build/pytest.log
 tally=$(tail -n 1 build/pytest.log)
 count() { echo "$tally" | grep -oE "[0-9]+ $1" | grep -oE '[0-9]+' | head -n 1; }
 tests_passed=$(count passed); tests_failed=$(count failed); tests_errors=$(count error)
@@ -25,10 +41,12 @@ if [ "$pytest_status" -ne 0 ] && [ -z "${tests_failed}${tests_errors}" ]; then
   failed=$((failed + 1))
 fi
 
-# SIGN-OFF
-for config in signoff/*.toml; do
-  case $config in *.limits.toml) continue ;; esac
-  if signoff run "$config"; then
+for index in "${!configs[@]}"; do
+  config=${configs[$index]}
+  wait "${signoff_pids[$index]}"
+  status=$?
+  cat "build/$(basename "$config" .toml).signoff.log"
+  if [ "$status" -eq 0 ]; then
     passed=$((passed + 1))
   else
     echo "$config: signoff ended neither PASS nor OPEN"

@@ -258,12 +258,16 @@ def test_jobs_run_their_decks_in_order_each_in_its_own_folder(tmp_path, monkeypa
     ran = []
     monkeypatch.setattr(model_bench, "run_ngspice",
                         lambda name, folder, header, netlist, code: ran.append((folder.name, name, code)))
+    monkeypatch.setattr(model_bench, "write_nodesets",
+                        lambda name, folder, header, netlist, code: ran.append((folder.name, f"{name} nodesets", code)))
     jobs = [(("switch_m1", "drive_tran"), tmp_path / "main", "11"),
             (("switch_m2", "drive_tran"), tmp_path / "code_00", "00")]
     model_bench.run_jobs(jobs, ENV)
-    assert [step for step in ran if step[0] == "main"] == [("main", "switch_m1", "11"),
+    assert [step for step in ran if step[0] == "main"] == [("main", "switch_m1 nodesets", "11"),
+                                                          ("main", "switch_m1", "11"),
                                                           ("main", "drive_tran", "11")]
-    assert [step for step in ran if step[0] == "code_00"] == [("code_00", "switch_m2", "00"),
+    assert [step for step in ran if step[0] == "code_00"] == [("code_00", "switch_m2 nodesets", "00"),
+                                                             ("code_00", "switch_m2", "00"),
                                                              ("code_00", "drive_tran", "00")]
     assert "ngbehavior=hsa" in (tmp_path / "code_00" / ".spiceinit").read_text()
 
@@ -277,6 +281,7 @@ def test_a_failed_job_fails_the_bench_after_the_others_end(tmp_path, monkeypatch
         ran.append(folder.name)
 
     monkeypatch.setattr(model_bench, "run_ngspice", fake)
+    monkeypatch.setattr(model_bench, "write_nodesets", lambda *args: None)
     jobs = [(("switch_m1",), tmp_path / "main", "11"),
             (("switch_m2", "drive_tran"), tmp_path / "code_10", "10"),
             (("switch_m2",), tmp_path / "code_00", "00")]
@@ -322,3 +327,42 @@ def test_gather_refuses_a_name_written_twice_or_nothing(tmp_path):
     (tmp_path / "empty").mkdir()
     with pytest.raises(MeasureError, match="wrote nothing"):
         model_bench.gather([tmp_path / "empty"], tmp_path)
+
+
+# NODESETS OF THE SWEEP DECKS
+@pytest.fixture
+def case_root(tmp_path, monkeypatch):
+    (tmp_path / "model").mkdir()
+    for name in ("model_sweep_case", "model_sweep_no_control"):
+        (tmp_path / "model" / f"{name}.sp").write_text((CASES / f"{name}.sp").read_text())
+    monkeypatch.setattr(model_bench, "ROOT", tmp_path)
+    monkeypatch.setattr(model_bench, "SWEEP_DECKS", ("model_sweep_case", "model_sweep_no_control"))
+    folder = tmp_path / "run"
+    folder.mkdir()
+    (folder / "header.spice").write_text("* no models\n")
+    (folder / "cells.spice").write_text("* no cells\n")
+    return folder
+
+
+def test_sweep_deck_starts_from_its_operating_point(case_root):
+    model_bench.run_jobs([(("model_sweep_case",), case_root, "11")], ENV)
+    nodesets = (case_root / model_bench.NODESETS).read_text().splitlines()
+    values = {line.split()[1]: float(line.split("=")[1]) for line in nodesets}
+    assert values["v(mid)"] == pytest.approx(0.5, abs=1e-9)
+    assert values["v(top)"] == pytest.approx(1.5, abs=1e-9)
+    sweep = np.loadtxt(case_root / "divider.dat")
+    assert sweep[:, 1] == pytest.approx(sweep[:, 0] / 3, abs=1e-9)
+
+
+def test_sweep_deck_without_control_section_is_refused(case_root):
+    with pytest.raises(MeasureError, match="0 control sections"):
+        model_bench.write_nodesets("model_sweep_no_control", case_root, "header.spice", "cells.spice")
+
+
+def test_operating_point_that_writes_nothing_is_refused(case_root, monkeypatch):
+    monkeypatch.setattr(model_bench, "run_deck", lambda name, folder: "")
+    with pytest.raises(MeasureError, match="cannot read"):
+        model_bench.write_nodesets("model_sweep_case", case_root, "header.spice", "cells.spice")
+    (case_root / "model_sweep_case_op.ic").write_text("* Circuit: * case\n")
+    with pytest.raises(MeasureError, match="wrote no node voltage"):
+        model_bench.write_nodesets("model_sweep_case", case_root, "header.spice", "cells.spice")

@@ -1,0 +1,100 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+sys.path.insert(0, str(ROOT / "benches"))
+import level_bench  # noqa: E402
+from pameas import MeasureError  # noqa: E402
+
+
+@pytest.fixture
+def env(tmp_path):
+    (tmp_path / "header.spice").write_text("* no models\n")
+    (tmp_path / "cells.spice").write_text("* no cells\n")
+    return {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_HEADER": str(tmp_path / "header.spice"),
+            "SIGNOFF_NETLIST": str(tmp_path / "cells.spice")}
+
+
+def use_case(monkeypatch, name, stops=None):
+    monkeypatch.setattr(level_bench, "DECK", CASES / name)
+    if stops:
+        monkeypatch.setattr(level_bench, "STOPS", stops)
+
+
+# DECKS
+def test_deck_gets_the_code_and_its_stop(tmp_path):
+    text = level_bench.write_deck(tmp_path, "00", "header.spice", "cells.spice").read_text()
+    assert "alterparam mode1=0\nalterparam mode0=0" in text
+    assert "tran 1p 400n 0 2p" in text
+    assert "wrdata level_00.dat" in text
+    text = level_bench.write_deck(tmp_path, "10", "header.spice", "cells.spice").read_text()
+    assert "alterparam mode1=1\nalterparam mode0=0" in text
+    assert "wrdata level_10.dat" in text
+    text = level_bench.write_deck(tmp_path, "11", "header.spice", "cells.spice").read_text()
+    assert "tran 1p 270n 0 2p" in text
+    assert ".include header.spice\n.include cells.spice" in text
+    assert "$" not in text
+
+
+def test_token_left_in_the_deck_is_refused(tmp_path, monkeypatch):
+    deck = tmp_path / "level.sp"
+    deck.write_text("* case\n.include $SIGNOFF_HEADER\nvs a 0 $VOLTS\n.end\n")
+    monkeypatch.setattr(level_bench, "DECK", deck)
+    with pytest.raises(MeasureError, match=r"\$VOLTS"):
+        level_bench.write_deck(tmp_path, "11", "header.spice", "cells.spice")
+
+
+# RUNS
+def test_code_runs_to_its_stop_and_is_copied(env, monkeypatch):
+    use_case(monkeypatch, "level_case.sp", {"11": 30e-9, "00": 20e-9})
+    folder = Path(env["SIGNOFF_DIR"])
+    level_bench.run_code(folder, "00", env)
+    level_bench.run_code(folder, "11", env)
+    assert level_bench.last_time(folder / "level_00.dat") == pytest.approx(20e-9, abs=1e-15)
+    assert level_bench.last_time(folder / "level_11.dat") == pytest.approx(30e-9, abs=1e-15)
+
+
+def test_run_that_ends_early_is_refused(env, monkeypatch):
+    use_case(monkeypatch, "level_short.sp", {"11": 270e-9})
+    with pytest.raises(MeasureError, match="ends at 100.000 ns, not at 270 ns"):
+        level_bench.run_code(Path(env["SIGNOFF_DIR"]), "11", env)
+    assert not (Path(env["SIGNOFF_DIR"]) / "level_11.dat").exists()
+
+
+def test_ngspice_error_fails_the_code(env, monkeypatch):
+    use_case(monkeypatch, "level_garbled.sp", {"10": 20e-9})
+    with pytest.raises(MeasureError, match="code 10 failed"):
+        level_bench.run_code(Path(env["SIGNOFF_DIR"]), "10", env)
+
+
+def test_failed_code_fails_the_bench_after_the_others_end(env, monkeypatch):
+    ran = []
+
+    def fake(folder, code, env):
+        if code == "01":
+            raise MeasureError("code 01 failed")
+        ran.append(code)
+
+    monkeypatch.setattr(level_bench, "run_code", fake)
+    with pytest.raises(MeasureError, match="code 01 failed"):
+        level_bench.run_codes(Path(env["SIGNOFF_DIR"]), env)
+    assert sorted(ran) == ["00", "10", "11"]
+
+
+def test_trace_without_time_points_is_refused(tmp_path):
+    (tmp_path / "level_11.dat").write_text("")
+    with pytest.raises(MeasureError):
+        level_bench.last_time(tmp_path / "level_11.dat")
+    (tmp_path / "level_11.dat").write_text("time v(rfout)\n")
+    with pytest.raises(MeasureError, match="no last time point"):
+        level_bench.last_time(tmp_path / "level_11.dat")
+
+
+def test_bench_outside_signoff_fails(monkeypatch, capsys):
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        monkeypatch.delenv(name, raising=False)
+    assert level_bench.main([]) == 1
+    assert "not run by signoff" in capsys.readouterr().err

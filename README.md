@@ -139,7 +139,7 @@ An open MODE pin reads 0. The code may change under carrier.
 | cells/ | SPICE subcircuits: pa_core (the drawn core, one flat schematic), pa_outnet (feed, series network, match, harmonic filter and drain feedback), coil (lumped Q = 10 model), pa_top |
 | model/ | the behavioural model, its runner, the model bench and its block decks |
 | layout/ | the Magic script that draws pa_core, the finger merge for its extraction and its ngspice check, and the layout picture script |
-| benches/ | ngspice testbenches (func, pout, pdc, stress, rugged, level, stab, ring, and core for pa_core alone), the shared board fixture, and pameas.py, which measures what the benches write |
+| benches/ | ngspice testbenches (func, pout, pdc, stress, rugged, level, stab, ring, and core for pa_core alone), the shared board fixture, level_bench.py, which runs the four codes of the level bench side by side, and pameas.py, which measures what the benches write |
 | signoff/ | the sign-off configurations (pa and pa_core), the locked limits and the pending list |
 | extra/ | the crossings configuration, its plan, the open-IBIAS deck and the table script, and the datasheet configuration with its decks, measurement and area scripts |
 | tests/ | tests of the measurements and scripts, their inputs in tests/cases/, planted faults in tests/faults/ |
@@ -302,12 +302,6 @@ equations allow at 110 ohm, so the load was lowered to about 70 ohm (see doc/not
   mode_pdc_00 to about 15.5 mW against 15 mW; the three sizes are recorded in the design
   notes (Ringing at code 00). It stands in signoff/pending, so signoff/pa.toml ends SIGNOFF
   OPEN.
-- The clean-clone CI takes longer than 30 minutes. With the machine to itself, the spec
-  check of signoff/pa.toml alone took 1613 s in the CI of 60cf477; the run of 22ebefe took
-  71 min 16 s in all, 2964 s of it in the spec check and 1014 s in the planted faults,
-  while other runs shared the machine. The faults rerun their rows after the spec check:
-  m1_length reruns the model at every corner, whose M2 sweeps fall back to gmin stepping at
-  most points. It stands in signoff/pending as ci_time.
 
 The CI run of 22ebefe passed: pytest 251 passed, signoff/pa.toml ended SIGNOFF OPEN with
 mode_ring_00 the only open item of spec (31 of 32 passed), the goal and the three planted
@@ -317,8 +311,8 @@ SIGNOFF PASS, and the run printed signoff/pending and closed with 254 passed and
 `signoff run signoff/pa_core.toml --release`, run on the working tree of commit b9af005,
 whose circuit and layout are those of 22ebefe, ended SIGNOFF PASS: lock, pex, lvs, drc,
 spec (2 of 2) and faults (1 of 1). `signoff run signoff/pa.toml --release` was not run: a
-release allows nothing open, and signoff/pending holds mode_ring_00 and ci_time, so
-mode_ring_00 stops it. Not checked: signoff's drc notes that it runs no antenna rules, and
+release allows nothing open, and signoff/pending holds mode_ring_00, so it stops the
+release. Not checked: signoff's drc notes that it runs no antenna rules, and
 runs density rules only on a finished tile, which pa_core is not (the coils and most MIMs
 lie outside it).
 The datasheet is doc/datasheet.rst.
