@@ -588,7 +588,8 @@ The rest of the time was cut as follows.
 
 With the nodesets and the first three of these, but before the shorter runs, `make test` in
 the working tree took 1578 s, of which 1218 s were the spec check of signoff/pa.toml and
-331 s its faults.
+331 s its faults. With all of them the clean-clone CI of 45b9dc5 took 1388 s (1024 s in the
+spec check, 339 s in the faults), every row keeping its verdict.
 
 Model drain on one node read 0.6 dB high
 ----------------------------------------

@@ -59,7 +59,7 @@ schematic.
 | `make layout` | draws pa_core into build/layout with Magic |
 | `make extracted` | extracts the drawn core with signoff and merges the fingers into build/merged |
 | `make merge-check` | compares M1 and M2 merged with their extracted fingers at tt (drain current on, drain admittance at 2.44 GHz off and on), each within 1 % |
-| `make test` | builds and extracts the core, runs the merge check and the measurement tests, then `signoff run` on each configuration in signoff/, prints the spread of each power code over the corners and signoff/pending, and closes with one count of passed and failed items |
+| `make test` | builds and extracts the core, runs the merge check, then the measurement tests and `signoff run` on each configuration in signoff/ side by side, prints the spread of each power code over the corners and signoff/pending, and closes with one count of passed and failed items |
 | `make crossings` | runs the benches at the crossings of the ranges, with IBIAS open and with both MODE pins open (extra/crossings.toml, outside CI) and prints one table |
 | `make layout-picture` | redraws doc/pa_core_layout.png from the built layout |
 | `make datasheet-runs` | runs the datasheet benches at tt on the extracted core (extra/datasheet.toml) and the model at the low codes at ss_hot, ss_cold, ff_hot and ff_cold, prints their figures and the area estimate, and redraws doc/datasheet_waveforms.png |
@@ -99,7 +99,9 @@ with that code, and the model's Pout at each code at 2.44 GHz is compared with t
 that transient (code_error_db). The low codes are run at tt, where model_code_error judges
 them; `make datasheet-runs` runs them at the other corners for the datasheet (bench
 model_codes of extra/datasheet.toml). The block decks run as jobs side by side, each in its
-own folder with one ngspice thread. The model's own Pout at 1.7 V and PAE are judged at every
+own folder with one ngspice thread. Each M2 and M1 sweep starts from its circuit's operating
+point, read in as nodesets, because under the HSPICE compatibility that the kit needs ngspice
+solves every point of a dc sweep from scratch. The model's own Pout at 1.7 V and PAE are judged at every
 corner by own rows, and the planted fault with M1 drawn at L 0.5 um fails the first of them.
 tests/pa_model_tb.sv checks the model against a parameter set with a hand-calculated answer.
 
@@ -147,9 +149,10 @@ An open MODE pin reads 0. The code may change under carrier.
 
 ## Results and sign-off
 
-All figures below come from one `make test` of commit 22ebefe on a clean clone (CI, 71 min
-16 s of wall time on 8 cores, which is more than the 30 minutes the project allows, and
-during most of which `make datasheet-runs` shared the machine; see below).
+All figures below come from one `make test` of commit 45b9dc5 on a clean clone (CI, 23 min
+8 s of wall time on 8 cores, with the machine to itself: 1024 s in the spec check of
+signoff/pa.toml and 339 s in its planted faults, with pytest and signoff/pa_core.toml beside
+them).
 Rows named model_ are figures of the behavioural model, whose parameters come from block
 runs on the extracted core, so their x names that netlist and not a transistor run. Every
 measured row was simulated on the extracted core (x): signoff's extraction of the drawn
@@ -165,21 +168,21 @@ code 11, full power. The verdicts are signoff's own.
 | carrier_tt | >= 10 | dBm | 12.75 x |  |  |  |  |
 | carrier | >= 10 | dBm | 12.75 x | 11.01 x | 12.37 x | 12.75 x | 13.83 x |
 | pout_1v7 (vdd=1.7) | >= 10 | dBm | 11.95 x | 10.77 x | 12.29 x | 11.22 x | 12.57 x |
-| pae (vdd=1.7) | >= 25 | % | 35.86 x | 32.02 x | 37.05 x | 33.01 x | 38.18 x |
-| pae (vdd=1.9) | >= 25 | % | 36.07 x | 33.66 x | 36.78 x | 34.18 x | 37.95 x |
+| pae (vdd=1.7) | >= 25 | % | 35.86 x | 32.02 x | 37.06 x | 33.01 x | 38.18 x |
+| pae (vdd=1.9) | >= 25 | % | 36.07 x | 33.66 x | 36.78 x | 34.18 x | 37.94 x |
 | pout_low (vdd=1.7) | >= 10 (stretch) | dBm | 11.95 x | 10.77 x | 12.29 x | 11.22 x | 12.57 x |
 | pout_low (vdd=1.9) | >= 10 (stretch) | dBm | 13.28 x | 12.39 x | 13.58 x | 12.65 x | 13.79 x |
-| pout_high (vdd=1.7) | <= 14 (stretch) | dBm | 12.08 x | 11.08 x | 12.41 x | 11.3 x | 12.62 x |
+| pout_high (vdd=1.7) | <= 14 (stretch) | dBm | 12.08 x | 11.07 x | 12.41 x | 11.3 x | 12.62 x |
 | pout_high (vdd=1.9) | <= 14 (stretch) | dBm | 13.41 x | 12.63 x | 13.71 x | 12.75 x | 13.84 x |
-| harmonics | <= -30 (stretch) | dBc | -37.32 x |  |  |  |  |
+| harmonics | <= -30 (stretch) | dBc | -37.33 x |  |  |  |  |
 | pdc | <= 90 | mW | 48.6 x |  |  |  |  |
 | stress_lv | <= 1.95 | V |  |  |  | 1.843 x |  |
 | stress_hv_ds | <= 10.5 | V |  |  |  | 2.767 x |  |
 | stress_hv_g | <= 5.5 | V |  |  |  | 2.027 x |  |
-| stab_k | >= 1 |  | 2.806 x | 4.383 x | 2.905 x | 3.031 x | 2.173 x |
+| stab_k | >= 1 |  | 2.806 x | 4.383 x | 2.905 x | 3.021 x | 2.173 x |
 | stab_b1 | >= 0 |  | 0.0803 x | 0.07815 x | 0.07784 x | 0.08363 x | 0.08335 x |
-| model_pout | <= 1 | dB | 0.3399 x |  |  |  |  |
-| ring_ratio | <= 0.1 |  | 0.05895 x | 0.0948 x | 0.08 x | 0.03575 x | 0.02627 x |
+| model_pout | <= 1 | dB | 0.3407 x |  |  |  |  |
+| ring_ratio | <= 0.1 |  | 0.05895 x | 0.0948 x | 0.08 x | 0.03574 x | 0.02627 x |
 | idle_ma | <= 8 | mA | 3.068 x |  |  |  |  |
 | stab_k_mismatch | >= 1 |  |  |  |  |  | 1.945 x |
 | pd_current | <= 10 | uA | 5.838 x | 4.905 x | 5.165 x | 7.401 x | 7.123 x |
@@ -201,7 +204,7 @@ code 11, full power. The verdicts are signoff's own.
 | mode_stab_b1 (mode0=0 mode1=1) | >= 0 |  |  |  |  |  | 0.08369 x |
 | mode_stab_b1 (mode0=1 mode1=0) | >= 0 |  |  |  |  |  | 0.08384 x |
 | mode_stab_b1 (mode0=1 mode1=1) | >= 0 |  |  |  |  |  | 0.08335 x |
-| mode_ring_00 (mode0=0 mode1=0) | <= 0.1 |  | 0.2569 x | 0.3751 x | 0.2987 x | 0.2339 x | 0.1427 x |
+| mode_ring_00 (mode0=0 mode1=0) | <= 0.1 |  | 0.2569 x | 0.3751 x | 0.2987 x | 0.2338 x | 0.1427 x |
 | mode_pout_11_sheet |  (stretch) | dBm | 12.75 x | 11.01 x | 12.37 x | 12.75 x | 13.83 x |
 | mode_pdc_11_sheet |  (stretch) | mW | 48.77 x | 35.61 x | 43.38 x | 51.43 x | 59.69 x |
 | mode_pae_11_sheet |  (stretch) | % | 36.61 x | 32.66 x | 37.48 x | 34.7 x | 38.78 x |
@@ -245,22 +248,22 @@ code 11, full power. The verdicts are signoff's own.
 | rugged_hv_g (phase=315) | <= 5.5 | V |  |  |  | 2.057 x | 2.842 x |
 | rugged_hv_g (phase=45) | <= 5.5 | V |  |  |  | 2.916 x | 3.17 x |
 | rugged_hv_g (phase=90) | <= 5.5 | V |  |  |  | 2.359 x | 2.494 x |
-| rugged_pload (phase=0) |  (stretch) | dBm |  |  |  | 7.279 x | 8.556 x |
-| rugged_pload (phase=135) |  (stretch) | dBm |  |  |  | 5.688 x | 6.171 x |
-| rugged_pload (phase=180) |  (stretch) | dBm |  |  |  | 7.473 x | 8.142 x |
-| rugged_pload (phase=225) |  (stretch) | dBm |  |  |  | 9.663 x | 11.37 x |
+| rugged_pload (phase=0) |  (stretch) | dBm |  |  |  | 7.285 x | 8.557 x |
+| rugged_pload (phase=135) |  (stretch) | dBm |  |  |  | 5.691 x | 6.171 x |
+| rugged_pload (phase=180) |  (stretch) | dBm |  |  |  | 7.475 x | 8.142 x |
+| rugged_pload (phase=225) |  (stretch) | dBm |  |  |  | 9.667 x | 11.38 x |
 | rugged_pload (phase=270) |  (stretch) | dBm |  |  |  | 10.12 x | 13.07 x |
-| rugged_pload (phase=315) |  (stretch) | dBm |  |  |  | 9.347 x | 11.42 x |
-| rugged_pload (phase=45) |  (stretch) | dBm |  |  |  | 6.109 x | 6.83 x |
-| rugged_pload (phase=90) |  (stretch) | dBm |  |  |  | 5.664 x | 6.17 x |
-| rugged_pdc (phase=0) |  (stretch) | mW |  |  |  | 60.4 x | 71.05 x |
-| rugged_pdc (phase=135) |  (stretch) | mW |  |  |  | 29.29 x | 33.69 x |
-| rugged_pdc (phase=180) |  (stretch) | mW |  |  |  | 34.77 x | 36.16 x |
-| rugged_pdc (phase=225) |  (stretch) | mW |  |  |  | 62.81 x | 66.87 x |
-| rugged_pdc (phase=270) |  (stretch) | mW |  |  |  | 84.01 x | 115.9 x |
-| rugged_pdc (phase=315) |  (stretch) | mW |  |  |  | 78.02 x | 100.3 x |
-| rugged_pdc (phase=45) |  (stretch) | mW |  |  |  | 48.22 x | 52.38 x |
-| rugged_pdc (phase=90) |  (stretch) | mW |  |  |  | 36.6 x | 40.08 x |
+| rugged_pload (phase=315) |  (stretch) | dBm |  |  |  | 9.353 x | 11.42 x |
+| rugged_pload (phase=45) |  (stretch) | dBm |  |  |  | 6.115 x | 6.831 x |
+| rugged_pload (phase=90) |  (stretch) | dBm |  |  |  | 5.669 x | 6.17 x |
+| rugged_pdc (phase=0) |  (stretch) | mW |  |  |  | 60.49 x | 71.08 x |
+| rugged_pdc (phase=135) |  (stretch) | mW |  |  |  | 29.34 x | 33.71 x |
+| rugged_pdc (phase=180) |  (stretch) | mW |  |  |  | 34.79 x | 36.18 x |
+| rugged_pdc (phase=225) |  (stretch) | mW |  |  |  | 62.83 x | 66.88 x |
+| rugged_pdc (phase=270) |  (stretch) | mW |  |  |  | 84.08 x | 115.9 x |
+| rugged_pdc (phase=315) |  (stretch) | mW |  |  |  | 78.11 x | 100.4 x |
+| rugged_pdc (phase=45) |  (stretch) | mW |  |  |  | 48.32 x | 52.41 x |
+| rugged_pdc (phase=90) |  (stretch) | mW |  |  |  | 36.68 x | 40.1 x |
 | model_code_error | <= 1 | dB | 0.8659 x |  |  |  |  |
 
 The goal pout_spread_db (highest less lowest Pout) came to 3.07 dB against 4 dB in the same
@@ -303,14 +306,13 @@ equations allow at 110 ohm, so the load was lowered to about 70 ohm (see doc/not
   notes (Ringing at code 00). It stands in signoff/pending, so signoff/pa.toml ends SIGNOFF
   OPEN.
 
-The CI run of 22ebefe passed: pytest 251 passed, signoff/pa.toml ended SIGNOFF OPEN with
+The CI run of 45b9dc5 passed: pytest 263 passed, signoff/pa.toml ended SIGNOFF OPEN with
 mode_ring_00 the only open item of spec (31 of 32 passed), the goal and the three planted
 faults caught (the MODE-swap fault by mode_step_10: code 10 lay 5.82 dB below code 11
 instead of about 3), signoff/pa_core.toml ended
-SIGNOFF PASS, and the run printed signoff/pending and closed with 254 passed and 0 failed.
-`signoff run signoff/pa_core.toml --release`, run on the working tree of commit b9af005,
-whose circuit and layout are those of 22ebefe, ended SIGNOFF PASS: lock, pex, lvs, drc,
-spec (2 of 2) and faults (1 of 1). `signoff run signoff/pa.toml --release` was not run: a
+SIGNOFF PASS, and the run printed signoff/pending and closed with 266 passed and 0 failed.
+`signoff run signoff/pa_core.toml --release`, run on the working tree of commit 45b9dc5,
+ended SIGNOFF PASS: lock, pex, lvs, drc, spec (2 of 2) and faults (1 of 1). `signoff run signoff/pa.toml --release` was not run: a
 release allows nothing open, and signoff/pending holds mode_ring_00, so it stops the
 release. Not checked: signoff's drc notes that it runs no antenna rules, and
 runs density rules only on a finished tile, which pa_core is not (the coils and most MIMs
