@@ -568,8 +568,9 @@ sweep decks without the mode was tried and not kept: the M2 table at 1.8 V took 
 2.9 % below 25 C against the tables of the CI of 22ebefe. Fix: each sweep deck first runs its
 own circuit's operating point, which model/model_bench.py writes as the nodesets that the
 sweep deck includes, so every point starts next to its solution. At tt the M1 job fell from
-135 s to 13 s and the M2 job from 308 s to 20 s, and the tables equal those of the CI of
-22ebefe within 1.5e-7 of full scale (ngspice on the model's decks, extracted core).
+135 s to 13 s and the M2 job from 308 s to 20 s (ngspice on the model's decks, extracted
+core). Every M1 and M2 table of the CI of 45b9dc5, at each corner and at each code, equals
+the one of the CI of 22ebefe within 4e-6 of its full scale.
 
 The rest of the time was cut as follows.
 
