@@ -1,16 +1,13 @@
 #!/usr/bin/env python3
 import argparse
-import os
-import re
 import shutil
-import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 import pameas  # noqa: E402
+import spicejobs  # noqa: E402
 from pameas import MeasureError  # noqa: E402
 
 # CONSTANTS
@@ -25,24 +22,12 @@ STOP_TOL = 1e-12    # seconds
 # was still moving 0.04 to 0.06 dB in the last 30 ns of a 270 ns run at tt.
 STOPS = {"11": 270e-9, "10": 400e-9, "01": 400e-9, "00": 400e-9}
 
-FAILURES = re.compile(r"^\s*error|simulation interrupted|aborted|timestep too small|"
-                      r"undefined parameter|unable to open|is not a valid|no such command",
-                      re.IGNORECASE)
-
 
 # RUNNING
 def write_deck(folder, code, header, netlist):
-    text = DECK.read_text()
     tokens = {"$SIGNOFF_HEADER": header, "$SIGNOFF_NETLIST": netlist, "$ROOT": str(ROOT),
               "$MODE1": code[0], "$MODE0": code[1], "$STOP": f"{STOPS[code] * 1e9:g}n"}
-    for token, value in tokens.items():
-        text = text.replace(token, value)
-    left = re.findall(r"\$[A-Z][A-Z0-9_]*", text)
-    if left:
-        raise MeasureError(f"{DECK.name} keeps a token that was not replaced: {left[0]}")
-    deck = folder / DECK.name
-    deck.write_text(text)
-    return deck
+    return spicejobs.fill(DECK, tokens, folder / DECK.name)
 
 
 def last_time(path):
@@ -58,48 +43,31 @@ def run_code(folder, code, env):
     job = folder / f"code_{code}"
     job.mkdir(exist_ok=True)
     deck = write_deck(job, code, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"])
-    log = job / "level.log"
-    with open(log, "w") as out:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=job, stdout=out,
-                              stderr=subprocess.STDOUT)
-    failures = [line for line in log.read_text(errors="replace").splitlines()
-                if FAILURES.search(line)]
-    if done.returncode != 0 or failures:
-        first = failures[0].strip() if failures else f"exit status {done.returncode}"
-        raise MeasureError(f"code {code} failed: {first} (see {log})")
+    try:
+        spicejobs.run_deck(deck)
+    except MeasureError as error:
+        raise MeasureError(f"code {code}: {error}") from None
 
     trace = job / f"level_{code}.dat"
     if not trace.exists():
-        raise MeasureError(f"code {code} wrote no {trace.name} (see {log})")
+        raise MeasureError(f"code {code} wrote no {trace.name} (see {job})")
     stop = last_time(trace)
     if abs(stop - STOPS[code]) > STOP_TOL:
         raise MeasureError(f"code {code} ends at {stop * 1e9:.3f} ns, not at "
-                           f"{STOPS[code] * 1e9:g} ns (see {log})")
+                           f"{STOPS[code] * 1e9:g} ns (see {job})")
     shutil.copyfile(trace, folder / trace.name)
 
 
 def run_codes(folder, env, codes=pameas.MODE_CODES):
-    """The codes side by side, one ngspice thread each. Every code runs to its end; the first
-    error, in the order of the codes, is raised after all have finished."""
-    with ThreadPoolExecutor(max_workers=len(codes)) as pool:
-        futures = [pool.submit(run_code, folder, code, env) for code in codes]
-    for future in futures:
-        future.result()
+    """The codes side by side, one ngspice thread each."""
+    spicejobs.side_by_side(run_code, [(folder, code, env) for code in codes])
 
 
 # MAIN
-def environment():
-    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise MeasureError(f"not run by signoff: {' '.join(missing)} unset")
-    return {name: os.environ[name] for name in names}
-
-
 def main(argv=None):
     argparse.ArgumentParser(description="pipcasc level bench").parse_args(argv)
     try:
-        env = environment()
+        env = spicejobs.signoff_environment(("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"))
         folder = Path(env["SIGNOFF_DIR"])
         for code in pameas.MODE_CODES:
             (folder / f"level_{code}.dat").unlink(missing_ok=True)

@@ -562,10 +562,11 @@ The gmin stepping had a plain cause. signoff runs ngspice with HSPICE compatibil
 (ngbehavior=hsa), as the kit needs, and in that mode ngspice solves every point of a dc sweep
 as a new operating point from scratch instead of starting from the point before. A divider of
 a resistor and a diode took 8 iterations a point in that mode and 3 without it. The core,
-whose operating point ngspice finds only by gmin stepping, took about 200 a point. Running the
-sweep decks without the mode was tried and not kept: the M2 table at 1.8 V took 4 s instead of
-207 s, but the kit's models then read differently, and M1's on-current at ff moved by up to
-2.9 % below 25 C against the tables of the CI of 22ebefe. Fix: each sweep deck first runs its
+whose operating point ngspice finds only by gmin stepping, took about 200 a point (M2 sweep at
+tt, extracted core). Running the sweep decks without the mode was tried and not kept: the M2
+table at tt and 1.8 V took 4 s instead of 207 s, but the kit's models then read differently,
+and M1's on-current at ff_hot and ff_cold moved by up to 2.9 % below 25 C (ngspice on the
+model's decks, extracted core, against the tables of the CI of 22ebefe). Fix: each sweep deck first runs its
 own circuit's operating point, which model/model_bench.py writes as the nodesets that the
 sweep deck includes, so every point starts next to its solution. At tt the M1 job fell from
 135 s to 13 s and the M2 job from 308 s to 20 s (ngspice on the model's decks, extracted
@@ -576,21 +577,31 @@ The rest of the time was cut as follows.
 
 - The level bench became a command bench, benches/level_bench.py, which runs the four codes
   side by side, each in its own folder. At tt it took 2 min 27 s instead of about 10
-  minutes, with every figure equal to the deck's (signoff sim of the level bench at tt).
+  minutes, with every figure equal to the deck's (signoff sim of the level bench at tt,
+  extracted core).
 - Every configuration sets KLU as the linear solver. A 60 ns func run at tt spent 4.3 s of
   about 21 s factoring the matrix instead of 6.8 s, and the whole func run at tt gave the same
-  five figures.
+  five figures (ngspice on the func deck, extracted core).
 - tests/run_all.sh runs pytest and both configurations side by side, each into its own log.
 - pout, pdc and the model's band runs last 80 ns instead of 100 ns, and the rugged runs 300 ns
-  instead of 330 ns. Over the 11 pout runs of one make test the last 30 ns of an 80 ns run
-  moved Pout by at most 0.013 dB (ss_hot, 1.7 V), and 100 ns runs read within 0.003 dB of it.
-  The sixteen rugged runs put every stress peak within 90 ns of the second PD release, and
-  their last 30 ns before 300 ns move Pout by at most 0.02 dB.
+  instead of 330 ns. These figures are from the traces of the make test of 1578 s below,
+  extracted core. Over its 11 pout runs the last 30 ns of an 80 ns run moved Pout by at most
+  0.013 dB (ss_hot, 1.7 V), and the 100 ns runs read within 0.003 dB of it. Its sixteen
+  rugged runs put every stress peak within 90 ns of the second PD release, and their last
+  30 ns before 300 ns move Pout by at most 0.02 dB.
 
 With the nodesets and the first three of these, but before the shorter runs, `make test` in
 the working tree took 1578 s, of which 1218 s were the spec check of signoff/pa.toml and
 331 s its faults. With all of them the clean-clone CI of 45b9dc5 took 1388 s (1024 s in the
-spec check, 339 s in the faults), every row keeping its verdict.
+spec check, 339 s in the faults), every row keeping its verdict. The model and level
+benches were then moved onto one shared runner, benches/spicejobs.py, which fills the deck
+templates, runs ngspice, reads its log for failures as signoff does and runs jobs side by
+side.
+
+The first model run with nodesets failed once its jobs had ended: the nodesets were written as nodeset.txt
+in the folders of both the M1 and the M2 job, and the bench copies every .txt of its jobs
+into one folder and refuses a name written twice. Fix: the nodesets are nodeset.spice and
+the operating point's node voltages a .ic file, which the bench does not copy.
 
 Model drain on one node read 0.6 dB high
 ----------------------------------------

@@ -1,12 +1,10 @@
 #!/usr/bin/env python3
 import argparse
 import math
-import os
 import re
 import statistics
 import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -14,6 +12,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 import pameas  # noqa: E402
+import spicejobs  # noqa: E402
 from pameas import MeasureError  # noqa: E402
 from level_bench import STOPS as LEVEL_STOPS  # noqa: E402
 
@@ -70,72 +69,46 @@ def codes_run(corner, compare_at, codes_at=None):
 
 def run_jobs(jobs, env):
     """Run each job, a list of decks in its own folder, one after another within the job and
-    the jobs side by side, one ngspice thread each. Every job runs to its end; the first
-    error, in the order of the jobs, is raised after all have finished."""
+    the jobs side by side, one ngspice thread each."""
     def run_job(decks, folder, code):
         folder.mkdir(exist_ok=True)
         (folder / ".spiceinit").write_text(SPICEINIT)
         for name in decks:
-            if name in SWEEP_DECKS:
-                write_nodesets(name, folder, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], code)
             run_ngspice(name, folder, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], code)
 
-    with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
-        futures = [pool.submit(run_job, *job) for job in jobs]
-    for future in futures:
-        future.result()
+    spicejobs.side_by_side(run_job, jobs)
 
 
 def write_deck(name, folder, header, netlist, code=CODES[0]):
-    text = (ROOT / "model" / f"{name}.sp").read_text()
-    text = text.replace("$SIGNOFF_HEADER", header).replace("$SIGNOFF_NETLIST", netlist)
-    text = text.replace("$ROOT", str(ROOT))
-    text = text.replace("$MODE1", code[0]).replace("$MODE0", code[1])
-    text = text.replace("$STOP", STOPS[code])
-    if "$SIGNOFF" in text or "$ROOT" in text or "$MODE" in text or "$STOP" in text:
-        raise MeasureError(f"{name}.sp keeps a token that was not replaced")
-    deck = folder / f"{name}.sp"
-    deck.write_text(text)
-    return deck
+    tokens = {"$SIGNOFF_HEADER": header, "$SIGNOFF_NETLIST": netlist, "$ROOT": str(ROOT),
+              "$MODE1": code[0], "$MODE0": code[1], "$STOP": STOPS[code]}
+    return spicejobs.fill(ROOT / "model" / f"{name}.sp", tokens, folder / f"{name}.sp")
 
 
-def write_nodesets(name, folder, header, netlist, code=CODES[0]):
+def write_nodesets(deck):
     """The operating point of a sweep deck's circuit, at its sources' own values, as the
-    nodesets that the sweep deck includes."""
-    (folder / NODESETS).write_text("* none before the operating point\n")
-    text = write_deck(name, folder, header, netlist, code).read_text()
-    point = f"{name}_op"
-    control = f".control\nop\nwrnodev {point}.ic\n.endc"
-    text, found = re.subn(r"(?ms)^\.control\b.*?^\.endc\b", lambda match: control, text)
+    nodesets that the deck includes."""
+    (deck.parent / NODESETS).write_text("* none before the operating point\n")
+    point = deck.with_name(f"{deck.stem}_op.sp")
+    control = f".control\nop\nwrnodev {point.stem}.ic\n.endc"
+    text, found = re.subn(r"(?ms)^\.control\b.*?^\.endc\b", lambda match: control,
+                          deck.read_text())
     if found != 1:
-        raise MeasureError(f"{name}.sp has {found} control sections, expected one")
-    (folder / f"{point}.sp").write_text(text)
-    run_deck(point, folder)
-    lines = [line for line in pameas.read_text(folder / f"{point}.ic").splitlines()
+        raise MeasureError(f"{deck.name} has {found} control sections, expected one")
+    point.write_text(text)
+    spicejobs.run_deck(point)
+    lines = [line for line in pameas.read_text(point.with_suffix(".ic")).splitlines()
              if line.startswith(".ic ")]
     if not lines:
-        raise MeasureError(f"the operating point of {name}.sp wrote no node voltage")
-    (folder / NODESETS).write_text("".join(".nodeset " + line[4:] + "\n" for line in lines))
+        raise MeasureError(f"the operating point of {deck.name} wrote no node voltage")
+    (deck.parent / NODESETS).write_text("".join(".nodeset " + line[4:] + "\n" for line in lines))
 
 
 def run_ngspice(name, folder, header, netlist, code=CODES[0]):
-    write_deck(name, folder, header, netlist, code)
-    return run_deck(name, folder)
-
-
-def run_deck(name, folder):
-    deck = folder / f"{name}.sp"
-    log = folder / f"{name}.log"
-    with open(log, "w") as out:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out,
-                              stderr=subprocess.STDOUT)
-    text = log.read_text(errors="replace")
-    errors = [line for line in text.splitlines()
-              if line.lstrip().lower().startswith("error") or "simulation interrupted" in line.lower()]
-    if done.returncode != 0 or errors:
-        first = errors[0] if errors else f"exit status {done.returncode}"
-        raise MeasureError(f"{name}.sp failed: {first} (see {log})")
-    return text
+    deck = write_deck(name, folder, header, netlist, code)
+    if name in SWEEP_DECKS:
+        write_nodesets(deck)
+    return spicejobs.run_deck(deck)
 
 
 # READING
@@ -408,12 +381,8 @@ def worst_error(model, transistor):
 
 # MAIN
 def environment():
-    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_TEMP",
-             "SIGNOFF_CORNER")
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise MeasureError(f"not run by signoff: {' '.join(missing)} unset")
-    return {name: os.environ[name] for name in names}
+    return spicejobs.signoff_environment(("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST",
+                                          "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_CORNER"))
 
 
 def main(argv=None):

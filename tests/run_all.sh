@@ -9,7 +9,8 @@ failed=0
 
 # MEASUREMENT TESTS AND SIGN-OFF
 # Every configuration and the tests run side by side, each into its own log, which is printed
-# when all have ended. The last runs of signoff/pa.toml leave most cores idle.
+# when all have ended, so that pytest and signoff/pa_core.toml overlap the long sign-off of
+# signoff/pa.toml.
 configs=()
 for config in signoff/*.toml; do
   case $config in *.limits.toml) continue ;; esac

@@ -39,14 +39,6 @@ def test_deck_gets_the_code_and_its_stop(tmp_path):
     assert "$" not in text
 
 
-def test_token_left_in_the_deck_is_refused(tmp_path, monkeypatch):
-    deck = tmp_path / "level.sp"
-    deck.write_text("* case\n.include $SIGNOFF_HEADER\nvs a 0 $VOLTS\n.end\n")
-    monkeypatch.setattr(level_bench, "DECK", deck)
-    with pytest.raises(MeasureError, match=r"\$VOLTS"):
-        level_bench.write_deck(tmp_path, "11", "header.spice", "cells.spice")
-
-
 # RUNS
 def test_code_runs_to_its_stop_and_is_copied(env, monkeypatch):
     use_case(monkeypatch, "level_case.sp", {"11": 30e-9, "00": 20e-9})
@@ -66,7 +58,7 @@ def test_run_that_ends_early_is_refused(env, monkeypatch):
 
 def test_ngspice_error_fails_the_code(env, monkeypatch):
     use_case(monkeypatch, "level_garbled.sp", {"10": 20e-9})
-    with pytest.raises(MeasureError, match="code 10 failed"):
+    with pytest.raises(MeasureError, match="code 10: .*failed: Error: unknown subckt"):
         level_bench.run_code(Path(env["SIGNOFF_DIR"]), "10", env)
 
 

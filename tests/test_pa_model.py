@@ -258,16 +258,12 @@ def test_jobs_run_their_decks_in_order_each_in_its_own_folder(tmp_path, monkeypa
     ran = []
     monkeypatch.setattr(model_bench, "run_ngspice",
                         lambda name, folder, header, netlist, code: ran.append((folder.name, name, code)))
-    monkeypatch.setattr(model_bench, "write_nodesets",
-                        lambda name, folder, header, netlist, code: ran.append((folder.name, f"{name} nodesets", code)))
     jobs = [(("switch_m1", "drive_tran"), tmp_path / "main", "11"),
             (("switch_m2", "drive_tran"), tmp_path / "code_00", "00")]
     model_bench.run_jobs(jobs, ENV)
-    assert [step for step in ran if step[0] == "main"] == [("main", "switch_m1 nodesets", "11"),
-                                                          ("main", "switch_m1", "11"),
+    assert [step for step in ran if step[0] == "main"] == [("main", "switch_m1", "11"),
                                                           ("main", "drive_tran", "11")]
-    assert [step for step in ran if step[0] == "code_00"] == [("code_00", "switch_m2 nodesets", "00"),
-                                                             ("code_00", "switch_m2", "00"),
+    assert [step for step in ran if step[0] == "code_00"] == [("code_00", "switch_m2", "00"),
                                                              ("code_00", "drive_tran", "00")]
     assert "ngbehavior=hsa" in (tmp_path / "code_00" / ".spiceinit").read_text()
 
@@ -281,7 +277,6 @@ def test_a_failed_job_fails_the_bench_after_the_others_end(tmp_path, monkeypatch
         ran.append(folder.name)
 
     monkeypatch.setattr(model_bench, "run_ngspice", fake)
-    monkeypatch.setattr(model_bench, "write_nodesets", lambda *args: None)
     jobs = [(("switch_m1",), tmp_path / "main", "11"),
             (("switch_m2", "drive_tran"), tmp_path / "code_10", "10"),
             (("switch_m2",), tmp_path / "code_00", "00")]
@@ -355,14 +350,16 @@ def test_sweep_deck_starts_from_its_operating_point(case_root):
 
 
 def test_sweep_deck_without_control_section_is_refused(case_root):
+    deck = model_bench.write_deck("model_sweep_no_control", case_root, "header.spice", "cells.spice")
     with pytest.raises(MeasureError, match="0 control sections"):
-        model_bench.write_nodesets("model_sweep_no_control", case_root, "header.spice", "cells.spice")
+        model_bench.write_nodesets(deck)
 
 
 def test_operating_point_that_writes_nothing_is_refused(case_root, monkeypatch):
-    monkeypatch.setattr(model_bench, "run_deck", lambda name, folder: "")
+    deck = model_bench.write_deck("model_sweep_case", case_root, "header.spice", "cells.spice")
+    monkeypatch.setattr(model_bench.spicejobs, "run_deck", lambda deck: "")
     with pytest.raises(MeasureError, match="cannot read"):
-        model_bench.write_nodesets("model_sweep_case", case_root, "header.spice", "cells.spice")
+        model_bench.write_nodesets(deck)
     (case_root / "model_sweep_case_op.ic").write_text("* Circuit: * case\n")
     with pytest.raises(MeasureError, match="wrote no node voltage"):
-        model_bench.write_nodesets("model_sweep_case", case_root, "header.spice", "cells.spice")
+        model_bench.write_nodesets(deck)

@@ -141,7 +141,7 @@ An open MODE pin reads 0. The code may change under carrier.
 | cells/ | SPICE subcircuits: pa_core (the drawn core, one flat schematic), pa_outnet (feed, series network, match, harmonic filter and drain feedback), coil (lumped Q = 10 model), pa_top |
 | model/ | the behavioural model, its runner, the model bench and its block decks |
 | layout/ | the Magic script that draws pa_core, the finger merge for its extraction and its ngspice check, and the layout picture script |
-| benches/ | ngspice testbenches (func, pout, pdc, stress, rugged, level, stab, ring, and core for pa_core alone), the shared board fixture, level_bench.py, which runs the four codes of the level bench side by side, and pameas.py, which measures what the benches write |
+| benches/ | ngspice testbenches (func, pout, pdc, stress, rugged, level, stab, ring, and core for pa_core alone), the shared board fixture, level_bench.py, which runs the four codes of the level bench side by side, spicejobs.py, which fills deck templates and runs ngspice for the level and model benches, and pameas.py, which measures what the benches write |
 | signoff/ | the sign-off configurations (pa and pa_core), the locked limits and the pending list |
 | extra/ | the crossings configuration, its plan, the open-IBIAS deck and the table script, and the datasheet configuration with its decks, measurement and area scripts |
 | tests/ | tests of the measurements and scripts, their inputs in tests/cases/, planted faults in tests/faults/ |
