@@ -50,10 +50,10 @@ IBIAS  input     50 uA into the pin                reference of the driver mirro
 Electrical characteristics
 --------------------------
 
-Printed by doc/datasheet_table.py from build/signoff/pa/spec/values.csv of the CI run of commit 22ebefe (make test on a clean clone).
+Printed by doc/datasheet_table.py from build/signoff/pa/spec/values.csv of the CI run of commit 0646d0a (make test on a clean clone).
 
-That run took 71 min 16 s of wall time on 8 cores, sharing the machine with make
-datasheet-runs for most of it (README, Results and sign-off).
+That run took 24 min 20 s of wall time on 8 cores, with the machine to itself (README,
+Results and sign-off).
 
 ====================================================  =========  =========  =========  =====  ====================
 Parameter                                             Min        Typ        Max        Unit   Source
@@ -62,10 +62,10 @@ Pout, VDD 1.7 V, 2.405 to 2.48 GHz                    10.77      11.95      12.5
 Pout, VDD 1.9 V, lowest over the band                 12.39      13.28      13.79      dBm    extracted core
 Pout, VDD 1.9 V, highest over the band                12.63      13.41      13.84      dBm    extracted core
 PAE, VDD 1.7 V                                        32.02      35.86      38.18      %      extracted core
-PAE, VDD 1.9 V                                        33.66      36.07      37.95      %      extracted core
+PAE, VDD 1.9 V                                        33.66      36.07      37.94      %      extracted core
 Pout at 2.44 GHz after PD release, corner supply      11.01      12.75      13.83      dBm    extracted core
-Second and third harmonics                            -37.32     -37.32     -37.32     dBc    extracted core
-DC power, 1.8 V, 2.44 GHz (8 samples)                 47.95      48.33      48.6       mW     extracted core
+Second and third harmonics                            -37.33     -37.33     -37.33     dBc    extracted core
+DC power, 1.8 V, 2.44 GHz (8 samples)                 47.96      48.33      48.6       mW     extracted core
 Supply current without drive (8 samples)              2.797      2.961      3.068      mA     extracted core
 Supply current in power-down                          4.905      5.838      7.401      uA     extracted core
 Rollett K, 1 to 10 GHz, quiescent                     2.173      2.806      4.383             extracted core
@@ -77,7 +77,7 @@ Largest gate voltage on a 5 V device, ff_hot          2.027                 2.02
 Ringing left 20 ns after a kick                       0.02627    0.05895    0.0948            extracted core
 Model Pout, VDD 1.7 V, over the band                  11.29      12.39      12.93      dBm    model
 Model PAE                                             35         39.27      41.88      %      model
-Model Pout against the extracted netlist, tt          0.3399     0.3399     0.3399     dB     model
+Model Pout against the extracted netlist, tt          0.3407     0.3407     0.3407     dB     model
 ====================================================  =========  =========  =========  =====  ====================
 
 Power modes
@@ -93,7 +93,7 @@ the start and PD released at 20 ns (level bench, benches/level_bench.py running
 benches/level.sp), at 2.44 GHz and the corner's supply (1.8 V at tt, 1.7 V at ss, 1.9 V at
 ff).
 
-Printed by doc/datasheet_table.py --modes from build/signoff/pa/spec/values.csv of the CI run of commit 22ebefe (make test on a clean clone). Every figure is from the extracted core, at 2.44 GHz and the corner's supply.
+Printed by doc/datasheet_table.py --modes from build/signoff/pa/spec/values.csv of the CI run of commit 0646d0a (make test on a clean clone). Every figure is from the extracted core, at 2.44 GHz and the corner's supply.
 
 ====  ========  ==========  ==========  ==========
 Code  Corner    Pout (dBm)  PDC (mW)    PAE (%)
@@ -160,21 +160,21 @@ releases it again at 150 ns. The voltages are the largest over the whole run, bo
 included, and the powers are taken over the last 10 carrier cycles. The rows rugged_lv,
 rugged_hv_ds and rugged_hv_g hold the voltages to 1.95, 10.5 and 5.5 V at every phase.
 
-Printed by doc/datasheet_table.py --rugged from build/signoff/pa/spec/values.csv of the CI run of commit 22ebefe (make test on a clean clone). Every figure is from the extracted core.
+Printed by doc/datasheet_table.py --rugged from build/signoff/pa/spec/values.csv of the CI run of commit 0646d0a (make test on a clean clone). Every figure is from the extracted core.
 
 =====  ========  ========  ========  ========  ============  ================  ========
 Phase  Load power (dBm)    DC power (mW)       Largest voltage, worse corner (V)
 -----  ------------------  ------------------  ----------------------------------------
 deg    ff_hot    ff_cold   ff_hot    ff_cold   1.8 V device  5 V drain-source  5 V gate
 =====  ========  ========  ========  ========  ============  ================  ========
-0      7.279     8.556     60.4      71.05     1.842         4.61              3.483
-45     6.109     6.83      48.22     52.38     1.842         4.202             3.17
-90     5.664     6.17      36.6      40.08     1.842         3.247             2.494
-135    5.688     6.171     29.29     33.69     1.842         3.26              2.389
-180    7.473     8.142     34.77     36.16     1.842         3.699             2.845
-225    9.663     11.37     62.81     66.87     1.842         4.001             3.13
-270    10.12     13.07     84.01     115.9     1.842         2.873             1.962
-315    9.347     11.42     78.02     100.3     1.842         4.063             2.842
+0      7.285     8.557     60.49     71.08     1.842         4.61              3.483
+45     6.115     6.831     48.32     52.41     1.842         4.202             3.17
+90     5.669     6.17      36.68     40.1      1.842         3.247             2.494
+135    5.691     6.171     29.34     33.71     1.842         3.26              2.389
+180    7.475     8.142     34.79     36.18     1.842         3.699             2.845
+225    9.667     11.38     62.83     66.88     1.842         4.001             3.13
+270    10.12     13.07     84.08     115.9     1.842         2.873             1.962
+315    9.353     11.42     78.11     100.4     1.842         4.063             2.842
 =====  ========  ========  ========  ========  ============  ================  ========
 
 The cascode takes the mismatch. M2 sees at most 4.61 V from drain to source, at ff_cold into

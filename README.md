@@ -149,9 +149,9 @@ An open MODE pin reads 0. The code may change under carrier.
 
 ## Results and sign-off
 
-All figures below come from one `make test` of commit 45b9dc5 on a clean clone (CI, 23 min
-8 s of wall time on 8 cores, with the machine to itself: 1024 s in the spec check of
-signoff/pa.toml and 339 s in its planted faults, with pytest and signoff/pa_core.toml beside
+All figures below come from one `make test` of commit 0646d0a on a clean clone (CI, 24 min
+20 s of wall time on 8 cores, with the machine to itself: 1094 s in the spec check of
+signoff/pa.toml and 336 s in its planted faults, with pytest and signoff/pa_core.toml beside
 them).
 Rows named model_ are figures of the behavioural model, whose parameters come from block
 runs on the extracted core, so their x names that netlist and not a transistor run. Every
@@ -306,11 +306,11 @@ equations allow at 110 ohm, so the load was lowered to about 70 ohm (see doc/not
   notes (Ringing at code 00). It stands in signoff/pending, so signoff/pa.toml ends SIGNOFF
   OPEN.
 
-The CI run of 45b9dc5 passed: pytest 263 passed, signoff/pa.toml ended SIGNOFF OPEN with
+The CI run of 0646d0a passed: pytest 268 passed, signoff/pa.toml ended SIGNOFF OPEN with
 mode_ring_00 the only open item of spec (31 of 32 passed), the goal and the three planted
 faults caught (the MODE-swap fault by mode_step_10: code 10 lay 5.82 dB below code 11
 instead of about 3), signoff/pa_core.toml ended
-SIGNOFF PASS, and the run printed signoff/pending and closed with 266 passed and 0 failed.
+SIGNOFF PASS, and the run printed signoff/pending and closed with 271 passed and 0 failed.
 `signoff run signoff/pa_core.toml --release`, run on the working tree of commit 45b9dc5,
 ended SIGNOFF PASS: lock, pex, lvs, drc, spec (2 of 2) and faults (1 of 1). `signoff run signoff/pa.toml --release` was not run: a
 release allows nothing open, and signoff/pending holds mode_ring_00, so it stops the
