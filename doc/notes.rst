@@ -596,12 +596,14 @@ the working tree took 1578 s, of which 1218 s were the spec check of signoff/pa.
 spec check, 339 s in the faults), every row keeping its verdict. The model and level
 benches were then moved onto one shared runner, benches/spicejobs.py, which fills the deck
 templates, runs ngspice, reads its log for failures as signoff does and runs jobs side by
-side.
+side. The clean-clone CI of 0646d0a, with that runner, took 1460 s (1094 s in the spec check,
+336 s in the faults) and printed the same results table as the CI of 45b9dc5.
 
-The first model run with nodesets failed once its jobs had ended: the nodesets were written as nodeset.txt
-in the folders of both the M1 and the M2 job, and the bench copies every .txt of its jobs
-into one folder and refuses a name written twice. Fix: the nodesets are nodeset.spice and
-the operating point's node voltages a .ic file, which the bench does not copy.
+The first model run with nodesets failed once its jobs had ended: the nodesets were written
+as nodeset.txt in the folders of both the M1 and the M2 job, and the bench copies every .txt
+of its jobs into one folder and refuses a name written twice. Fix: the nodesets are
+nodeset.spice and the operating point's node voltages a .ic file, which the bench does not
+copy.
 
 Model drain on one node read 0.6 dB high
 ----------------------------------------
