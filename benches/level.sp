@@ -24,7 +24,7 @@ save v(rfout) v(vsup) i(vsup) i(vpin) v(xdut.xcore.vc2)
 alterparam mode1=$MODE1
 alterparam mode0=$MODE0
 reset
-tran 1p $STOP 0 2p
+tran 1p $STOP 0 5p
 wrdata level_$MODE1$MODE0.dat v(rfout) v(vsup) i(vsup) i(vpin) v(xdut.xcore.vc2)
 .endc
 .end

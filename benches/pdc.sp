@@ -17,7 +17,7 @@ rpd pd_open pd 1k
 .control
 set num_threads=1
 save v(rfout) v(vsup) i(vsup) i(vpin)
-tran 1p 80n 0 2p
+tran 1p 80n 0 5p
 set wr_singlescale
 set wr_vecnames
 wrdata pdc.dat v(rfout) v(vsup) i(vsup) i(vpin)

@@ -26,19 +26,19 @@ save v(rfout) v(vsup) i(vsup) i(vpin)
 
 alterparam freq=2.405e9
 reset
-tran 1p 80n 0 2p
+tran 1p 80n 0 5p
 wrdata pout_2405.dat v(rfout) v(vsup) i(vsup) i(vpin)
 destroy all
 
 alterparam freq=2.44e9
 reset
-tran 1p 80n 0 2p
+tran 1p 80n 0 5p
 wrdata pout_2440.dat v(rfout) v(vsup) i(vsup) i(vpin)
 destroy all
 
 alterparam freq=2.48e9
 reset
-tran 1p 80n 0 2p
+tran 1p 80n 0 5p
 wrdata pout_2480.dat v(rfout) v(vsup) i(vsup) i(vpin)
 .endc
 .end

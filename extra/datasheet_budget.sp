@@ -44,7 +44,7 @@ save v(rfout) v(vsup) i(vsup) i(vpin) v(rf_open) v(rfin) i(vrf) v(vdd) v(vss) i(
 + @r.xdut.xrd.rhead[i] @r.xdut.xrdamp1.rhead[i] @r.xdut.xrdamp2.rhead[i]
 + @r.xdut.xrdamp3.rhead[i] v(load_d) i(vload_drive) i(l.xload.xlf.l1)
 
-tran 1p 100n 60n 2p
+tran 1p 100n 60n 5p
 wrdata budget.dat v(rfout) v(vsup) i(vsup) i(vpin) v(rf_open) v(rfin) i(vrf) v(vdd) v(vss)
 + i(lgnd) v(xdut.d) v(xdut.mid) v(xdut.g1)
 + i(l.xdut.xout.xlf.l1) i(l.xdut.xout.xlx.l1) i(l.xdut.xout.xlm.l1) i(l.xdut.xld.l1)

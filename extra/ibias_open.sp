@@ -21,7 +21,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(rfout) v(vsup) i(vsup) i(vpin) v(vss) v(ibias) v(xdut.d) v(xdut.drv) v(xdut.g1) v(xdut.g3) v(xdut.mid) v(xdut.xcore.vb3) v(xdut.xcore.vc2) v(xdut.xcore.vc4) v(xdut.xcore.bias_charge) v(xdut.xcore.bias_late) v(xdut.xcore.bias_off) v(xdut.xcore.bias_on) v(xdut.xcore.bias_ramp) v(xdut.xcore.boost_n) v(xdut.xcore.boost_stack) v(xdut.xcore.driver_boost) v(xdut.xcore.driver_boost_top) v(xdut.xcore.pd_slow) v(xdut.xcore.pdb) v(xdut.xcore.pdn) v(xdut.xcore.switch_bias) v(xdut.xcore.switch_boost_top) v(xdut.xcore.switch_clamp) v(xdut.xcore.switch_feed) v(xdut.xcore.vc2_pull) v(xdut.xcore.vc2_stack) v(xdut.xcore.vc2_top) v(xdut.xcore.vc4_charge) v(xdut.xcore.vc4_late) v(xdut.xcore.vc4_off) v(xdut.xcore.vc4_on) v(xdut.xcore.vc4_ramp) v(xdut.xcore.vc4_top) v(xdut.xcore.vddf) v(xdut.xcore.vddl) v(xdut.xcore.n3) 
-tran 1p 2u 1.67u 2p
+tran 1p 2u 1.67u 5p
 wrdata pdc.dat v(rfout) v(vsup) i(vsup) i(vpin)
 wrdata stress_2440.dat v(rfout) v(vsup) i(vsup) i(vpin) v(vss) v(ibias) v(xdut.d) v(xdut.drv) v(xdut.g1) v(xdut.g3) v(xdut.mid) v(xdut.xcore.vb3) v(xdut.xcore.vc2) v(xdut.xcore.vc4) v(xdut.xcore.bias_charge) v(xdut.xcore.bias_late) v(xdut.xcore.bias_off) v(xdut.xcore.bias_on) v(xdut.xcore.bias_ramp) v(xdut.xcore.boost_n) v(xdut.xcore.boost_stack) v(xdut.xcore.driver_boost) v(xdut.xcore.driver_boost_top) v(xdut.xcore.pd_slow) v(xdut.xcore.pdb) v(xdut.xcore.pdn) v(xdut.xcore.switch_bias) v(xdut.xcore.switch_boost_top) v(xdut.xcore.switch_clamp) v(xdut.xcore.switch_feed) v(xdut.xcore.vc2_pull) v(xdut.xcore.vc2_stack) v(xdut.xcore.vc2_top) v(xdut.xcore.vc4_charge) v(xdut.xcore.vc4_late) v(xdut.xcore.vc4_off) v(xdut.xcore.vc4_on) v(xdut.xcore.vc4_ramp) v(xdut.xcore.vc4_top) v(xdut.xcore.vddf) v(xdut.xcore.vddl) v(xdut.xcore.n3)
 .endc

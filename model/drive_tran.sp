@@ -23,7 +23,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(rfout) v(vsup) i(vsup) i(vpin) v(xdut.g1) @l.xdut.xout.xlf.l1[i] @l.xdut.xld.l1[i]
-tran 1p $STOP 0 2p
+tran 1p $STOP 0 5p
 wrdata drive_tran.dat v(rfout) v(vsup) i(vsup) i(vpin) v(xdut.g1) @l.xdut.xout.xlf.l1[i] @l.xdut.xld.l1[i]
 .endc
 .end

@@ -28,13 +28,13 @@ def use_case(monkeypatch, name, stops=None):
 def test_deck_gets_the_code_and_its_stop(tmp_path):
     text = level_bench.write_deck(tmp_path, "00", "header.spice", "cells.spice").read_text()
     assert "alterparam mode1=0\nalterparam mode0=0" in text
-    assert "tran 1p 400n 0 2p" in text
+    assert "tran 1p 400n 0 5p" in text
     assert "wrdata level_00.dat" in text
     text = level_bench.write_deck(tmp_path, "10", "header.spice", "cells.spice").read_text()
     assert "alterparam mode1=1\nalterparam mode0=0" in text
     assert "wrdata level_10.dat" in text
     text = level_bench.write_deck(tmp_path, "11", "header.spice", "cells.spice").read_text()
-    assert "tran 1p 270n 0 2p" in text
+    assert "tran 1p 270n 0 5p" in text
     assert ".include header.spice\n.include cells.spice" in text
     assert "$" not in text
 

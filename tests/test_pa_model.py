@@ -295,9 +295,9 @@ def test_low_codes_run_at_the_compare_corner_or_where_asked():
 
 def test_deck_gets_the_stop_of_its_code(tmp_path):
     deck = model_bench.write_deck("drive_tran", tmp_path, "header.spice", "cells.spice", "00")
-    assert "tran 1p 400n 0 2p" in deck.read_text()
+    assert "tran 1p 400n 0 5p" in deck.read_text()
     deck = model_bench.write_deck("drive_tran", tmp_path, "header.spice", "cells.spice", "11")
-    assert "tran 1p 270n 0 2p" in deck.read_text()
+    assert "tran 1p 270n 0 5p" in deck.read_text()
     assert ".param mode1=1 mode0=1" in deck.read_text()
 
 
