@@ -2,19 +2,22 @@ PYTHON ?= python3
 
 .PHONY: sim test unit layout extracted merge-check layout-picture stress-devices crossings datasheet-runs datasheet-plots clean
 
-# func bench at the typical corner
-sim:
+# func bench at the typical corner, on the extracted core
+sim: extracted
 	signoff sim signoff/pa.toml func --corner tt
 
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-# pa_core drawn from the kit's device generators into build/layout
+# pa_core drawn from the kit's device generators into build/layout, with its LEF abstract
 layout:
 	rm -rf build/layout
 	mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/pa_core.tcl < /dev/null > magic.log 2>&1 \
 		|| { tail -n 20 magic.log; exit 1; }
 	test -f build/layout/pa_core.mag
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/pa_core_lef.tcl < /dev/null > lef.log 2>&1 \
+		|| { tail -n 20 lef.log; exit 1; }
+	test -f build/layout/pa_core.lef
 
 # signoff's extraction of the drawn core, with each device's identical fingers merged back
 # into one instance of one finger's size with m = mult = N, because finger by finger a
