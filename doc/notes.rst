@@ -669,3 +669,58 @@ In the first whole sign-off run with the model, the bench failed at ff_cold with
 the capacitance lines that core_ac.sp echoed into its log. Fix: the capacitance readings and
 the feed resistance are echoed into files of their own (signoff sim of the model bench at
 ff_cold, extracted core).
+
+Step dependence of the extracted core
+-------------------------------------
+
+With ngspice's default reltol of 1e-3 the figures of the extracted core moved with the
+largest time step, with no trend. The cause shows at the switch gate G1. Its only DC path is
+Rg (800 ohm) to the switch bias, so in a periodic steady state the averages of G1 and of the
+switch bias must be equal. At reltol 1e-3 G1 sat 14 mV above the switch bias at tt, about
+17 uA of DC that no device carries. Each time point is accepted once Newton's update is
+within reltol of the solution, and the errors in the charges at G1 (the 1 pF gate of M1,
+swung by about 1.5 V every cycle, and the extracted coupling to DRV and D) do not average
+out. The size and sign of that false current follow the sequence of steps, so Pout and PDC
+moved with the step, and the switch drive with G1. The schematic core read within 0.01 dB
+between 2 and 5 ps at the default. We did not split which of the extracted capacitances makes
+the difference.
+
+Fix: every configuration runs at reltol 1e-4, and every transient deck takes a largest step
+of 5 ps instead of 2 ps. reltol 1e-5 served as the reference, and its figures do not move
+with the step.
+
+The runs below are ngspice on the pdc deck that signoff sim wrote at ss_hot, set to 2.48 GHz,
+80 ns, code 11, extracted core (the same core as the CI of 0646d0a). G1 and the switch bias
+are averages over the last 10 cycles.
+
+===========  =====  ==========  =========  =======  ================  ========
+reltol       step   Pout (dBm)  PDC (mW)   G1 (mV)  switch bias (mV)  CPU (s)
+===========  =====  ==========  =========  =======  ================  ========
+1e-3         1 ps   10.687      33.46      683.0    668.0             90
+1e-3         2 ps   10.770      34.17      697.2    673.0             39
+1e-3         5 ps   10.561      32.68      668.5    662.7             38
+1e-4         1 ps   10.578      32.73      669.3    663.0             78
+1e-4         2 ps   10.505      32.24      659.9    659.4             51
+1e-4         5 ps   10.490      32.14      658.9    659.0             26
+1e-5         1 ps   10.499      32.18      658.9    659.0             93
+1e-5         2 ps   10.497      32.17      658.8    659.0             50
+1e-5         5 ps   10.495      32.15      658.9    659.0             36
+===========  =====  ==========  =========  =======  ================  ========
+
+At reltol 1e-4 the error comes back below 2 ps (0.5 ps read 10.582 dBm), because many small
+steps add up more of it, so the decks keep 5 ps and a note in each configuration says why.
+The same comparison at two more corners, with the pdc deck at tt (2.44 GHz, 1.8 V) and at
+ff_cold (2.405 GHz, 1.9 V):
+
+=========  ====================  ====================  ====================
+Corner     1e-3 at 2 ps          1e-4 at 5 ps          1e-5 at 5 ps
+=========  ====================  ====================  ====================
+tt         12.728 dBm, 48.31 mW  12.661 dBm, 47.09 mW  12.664 dBm, 47.08 mW
+ff_cold    13.826 dBm, 58.58 mW  13.800 dBm, 57.91 mW  13.801 dBm, 57.83 mW
+=========  ====================  ====================  ====================
+
+G1 less the switch bias went from 13.7 mV (tt) and 8.2 mV (ff_cold) at the old settings to
+0.0 and 0.2 mV. So reltol 1e-4 at 5 ps holds the reference within 0.01 dB and 0.1 mW at the
+three corners, and takes 22 to 28 s of CPU against 38 to 39 s for the old settings. The old
+figures read up to 0.28 dB and 2 mW high. Every figure in the results tables from the CI of
+0646d0a and before was made at the old settings.
