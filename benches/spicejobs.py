@@ -46,10 +46,11 @@ def run_deck(deck):
 
 
 # JOBS
-def side_by_side(function, calls):
-    """Call the function once for each argument tuple, all at once. Every call runs to its
-    end; the first error, in the order of the calls, is raised after all have finished."""
-    with ThreadPoolExecutor(max_workers=len(calls)) as pool:
+def side_by_side(function, calls, workers=None):
+    """Call the function once for each argument tuple, all at once or at most workers at a
+    time. Every call runs to its end; the first error, in the order of the calls, is raised
+    after all have finished."""
+    with ThreadPoolExecutor(max_workers=workers or len(calls)) as pool:
         futures = [pool.submit(function, *arguments) for arguments in calls]
     return [future.result() for future in futures]
 

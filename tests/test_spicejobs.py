@@ -1,4 +1,6 @@
 import sys
+import threading
+import time
 from pathlib import Path
 
 import pytest
@@ -67,3 +69,24 @@ def test_missing_signoff_variables_are_named(monkeypatch):
     monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
     with pytest.raises(MeasureError, match="not run by signoff: SIGNOFF_NETLIST unset"):
         spicejobs.signoff_environment(("SIGNOFF_DIR", "SIGNOFF_NETLIST"))
+
+
+def test_workers_bound_the_calls_at_once():
+    lock = threading.Lock()
+    running = [0]
+    most = [0]
+
+    def call(number):
+        with lock:
+            running[0] += 1
+            most[0] = max(most[0], running[0])
+        time.sleep(0.05)
+        with lock:
+            running[0] -= 1
+        return number
+
+    assert spicejobs.side_by_side(call, [(n,) for n in range(5)], workers=2) == [0, 1, 2, 3, 4]
+    assert most[0] == 2
+    most[0] = 0
+    spicejobs.side_by_side(call, [(n,) for n in range(5)])
+    assert most[0] == 5
