@@ -24,7 +24,7 @@ module pa_model #(
     localparam int NAMES = 64;
     localparam real PI = 3.14159265358979;
     localparam real LOAD_OHM = 50.0;
-    localparam real PIN_W = 1.0e-3;      // 0 dBm available from the source
+    localparam real PIN_W = 1.0e-3;      // 0 dBm available from each source
     localparam real POUT_OFF_DBM = -200.0;
     localparam real STEP_LIMIT_V = 0.3;  // Newton step clamp
     localparam real CONVERGED_V = 1.0e-7;
@@ -42,6 +42,7 @@ module pa_model #(
     real starts [0:NAMES-1];
     real steps [0:NAMES-1];
     integer known = 0;
+    integer halves = 1;                  // 2 in the differential mode
 
     function automatic integer find(input reg [8*24:1] name);
         integer i, slot;
@@ -123,6 +124,11 @@ module pa_model #(
                 end
             end
             $fclose(fd);
+            halves = 1;
+            if (find("halves") >= 0) begin
+                if (scalar("halves") == 2.0) halves = 2;
+                else if (scalar("halves") != 1.0) $fatal(1, "pa_model: halves in %0s is neither 1 nor 2", PARAMS);
+            end
             check_sizes;
         end
     endtask
@@ -137,14 +143,33 @@ module pa_model #(
             same("ion2", counts[need("temp", 2)]);
             same("cdrain", counts[need("vdrain", 2)]);
             same("cmid", counts[need("vmid", 2)]);
-            same("ydd_re", counts[need("freq", 2)]);
-            same("ydd_im", counts[need("freq", 2)]);
-            same("ydg_re", counts[need("freq", 2)]);
-            same("ydg_im", counts[need("freq", 2)]);
-            same("hd_re", counts[need("freq", 2)]);
-            same("hd_im", counts[need("freq", 2)]);
-            same("hg_re", counts[need("freq", 2)]);
-            same("hg_im", counts[need("freq", 2)]);
+            if (halves == 1) begin
+                same("ydd_re", counts[need("freq", 2)]);
+                same("ydd_im", counts[need("freq", 2)]);
+                same("ydg_re", counts[need("freq", 2)]);
+                same("ydg_im", counts[need("freq", 2)]);
+                same("hd_re", counts[need("freq", 2)]);
+                same("hd_im", counts[need("freq", 2)]);
+                same("hg_re", counts[need("freq", 2)]);
+                same("hg_im", counts[need("freq", 2)]);
+            end else begin
+                same("ydd_odd_re", counts[need("freq", 2)]);
+                same("ydd_odd_im", counts[need("freq", 2)]);
+                same("ydd_even_re", counts[need("freq", 2)]);
+                same("ydd_even_im", counts[need("freq", 2)]);
+                same("ydg_odd_re", counts[need("freq", 2)]);
+                same("ydg_odd_im", counts[need("freq", 2)]);
+                same("ydg_even_re", counts[need("freq", 2)]);
+                same("ydg_even_im", counts[need("freq", 2)]);
+                same("hd_odd_re", counts[need("freq", 2)]);
+                same("hd_odd_im", counts[need("freq", 2)]);
+                same("hd_even_re", counts[need("freq", 2)]);
+                same("hd_even_im", counts[need("freq", 2)]);
+                same("hg_odd_re", counts[need("freq", 2)]);
+                same("hg_odd_im", counts[need("freq", 2)]);
+                same("hg_even_re", counts[need("freq", 2)]);
+                same("hg_even_im", counts[need("freq", 2)]);
+            end
             same("g1", N);
             code_sizes("i2_10", "g1_10", "i_drv_10", "i_bias_10");
             code_sizes("i2_01", "g1_01", "i_drv_01", "i_bias_01");
@@ -274,6 +299,40 @@ module pa_model #(
         end
     endtask
 
+    // RESPONSE AT A HARMONIC
+    // Two halves in antiphase: the odd harmonics of a half are differential and the even ones
+    // common mode, so each parity has its own measured response.
+    localparam int DRAIN_ADMITTANCE = 0;
+    localparam int GATE_ADMITTANCE = 1;
+    localparam int DRAIN_TRANSFER = 2;
+    localparam int GATE_TRANSFER = 3;
+    task automatic response(input integer which, input integer k, input real f);
+        begin
+            if (halves == 1) begin
+                case (which)
+                    DRAIN_ADMITTANCE: network("ydd_re", "ydd_im", f);
+                    GATE_ADMITTANCE: network("ydg_re", "ydg_im", f);
+                    DRAIN_TRANSFER: network("hd_re", "hd_im", f);
+                    default: network("hg_re", "hg_im", f);
+                endcase
+            end else if (k % 2 == 1) begin
+                case (which)
+                    DRAIN_ADMITTANCE: network("ydd_odd_re", "ydd_odd_im", f);
+                    GATE_ADMITTANCE: network("ydg_odd_re", "ydg_odd_im", f);
+                    DRAIN_TRANSFER: network("hd_odd_re", "hd_odd_im", f);
+                    default: network("hg_odd_re", "hg_odd_im", f);
+                endcase
+            end else begin
+                case (which)
+                    DRAIN_ADMITTANCE: network("ydd_even_re", "ydd_even_im", f);
+                    GATE_ADMITTANCE: network("ydg_even_re", "ydg_even_im", f);
+                    DRAIN_TRANSFER: network("hd_even_re", "hd_even_im", f);
+                    default: network("hg_even_re", "hg_even_im", f);
+                endcase
+            end
+        end
+    endtask
+
     // SWITCH CURRENTS
     // M1 from its gate and MID, M2 from D and MID at the supply, both scaled with temperature
     real i1, di1_mid, i2, di2_drain, di2_mid;
@@ -380,7 +439,7 @@ module pa_model #(
             end
             kernel_term(0, scalar("feed_ohm"), 0.0, 0);
             for (k = 1; k <= N / 2; k = k + 1) begin
-                network("ydd_re", "ydd_im", k * f);
+                response(DRAIN_ADMITTANCE, k, k * f);
                 mag = net_re * net_re + net_im * net_im;
                 z_re = net_re / mag;
                 z_im = -net_im / mag;
@@ -391,7 +450,7 @@ module pa_model #(
                     kernel_term(k, -w * z_im, w * z_re, 1);
                     kernel_term(k, 0.0, w, 2);
                     // -Z * Ydg * Vg
-                    network("ydg_re", "ydg_im", k * f);
+                    response(GATE_ADMITTANCE, k, k * f);
                     phasor(k, 1);
                     g_re = net_re * ph_re - net_im * ph_im;
                     g_im = net_re * ph_im + net_im * ph_re;
@@ -527,11 +586,11 @@ module pa_model #(
             // output: each harmonic of D and of the gate through the network to RFOUT
             for (k = 1; k <= 3; k = k + 1) begin
                 phasor(k, 0);
-                network("hd_re", "hd_im", k * f);
+                response(DRAIN_TRANSFER, k, k * f);
                 vout_re = net_re * ph_re - net_im * ph_im;
                 vout_im = net_re * ph_im + net_im * ph_re;
                 phasor(k, 1);
-                network("hg_re", "hg_im", k * f);
+                response(GATE_TRANSFER, k, k * f);
                 vout_re = vout_re + net_re * ph_re - net_im * ph_im;
                 vout_im = vout_im + net_re * ph_im + net_im * ph_re;
                 harmonic_w = (vout_re * vout_re + vout_im * vout_im) / (2.0 * LOAD_OHM);
@@ -540,7 +599,7 @@ module pa_model #(
                 else h3_dbc = 10.0 * $log10(harmonic_w / pout_w);
             end
 
-            // DC power: output stage from the solution, driver as measured, bias with the supply
+            // DC power: output stages from the solution, drivers as measured, bias with the supply
             iout_a = 0.0;
             drain_dc_v = 0.0;
             drain_peak_v = x[0];
@@ -549,11 +608,11 @@ module pa_model #(
                 drain_dc_v = drain_dc_v + x[n] / N;
                 if (x[n] > drain_peak_v) drain_peak_v = x[n];
             end
-            pdc_w = supply * (iout_a + scalar(drv_name))
+            pdc_w = supply * (halves * iout_a + scalar(drv_name))
                   + supply * supply / scalar("vdd_run") * scalar(bias_name);
             pout_dbm = 10.0 * $log10(pout_w / 1.0e-3);
             pdc_mw = pdc_w * 1.0e3;
-            pae_pct = 100.0 * (pout_w - PIN_W) / pdc_w;
+            pae_pct = 100.0 * (pout_w - halves * PIN_W) / pdc_w;
         end
     endtask
 
