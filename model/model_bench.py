@@ -67,16 +67,16 @@ def codes_run(corner, compare_at, codes_at=None):
     return CODES if wanted in ("all", corner) else CODES[:1]
 
 
-def run_jobs(jobs, env):
+def run_jobs(jobs, env, workers=None):
     """Run each job, a list of decks in its own folder, one after another within the job and
-    the jobs side by side, one ngspice thread each."""
+    the jobs side by side (at most workers at a time), one ngspice thread each."""
     def run_job(decks, folder, code):
         folder.mkdir(exist_ok=True)
         (folder / ".spiceinit").write_text(SPICEINIT)
         for name in decks:
             run_ngspice(name, folder, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], code)
 
-    spicejobs.side_by_side(run_job, jobs)
+    spicejobs.side_by_side(run_job, jobs, workers)
 
 
 def write_deck(name, folder, header, netlist, code=CODES[0]):
@@ -198,9 +198,11 @@ def capacitance_tables(log):
     return (drain[:, 0], to_ground), (mid[:, 0], mid_ground), cross
 
 
-def drive_parameters(folder):
-    columns = ("v(rfout)", "v(vsup)", "i(vsup)", "i(vpin)", "v(xdut.g1)",
-               "@l.xdut.xout.xlf.l1[i]", "@l.xdut.xld.l1[i]")
+def drive_parameters(folder, gate="v(xdut.g1)", outputs=("@l.xdut.xout.xlf.l1[i]",),
+                     drivers=("@l.xdut.xld.l1[i]",)):
+    """Gate wave, supply split, wake-up and power-down current of a drive run. The output
+    coils feed the output stages and the driver coils the drivers."""
+    columns = ("v(rfout)", "v(vsup)", "i(vsup)", "i(vpin)", gate) + tuple(outputs) + tuple(drivers)
     trace = pameas.load_transient(folder / "drive_tran.dat", columns)
     pout, _ = pameas.settled_pout(trace, DRIVE_FREQ)
     time = trace["time"]
@@ -212,8 +214,8 @@ def drive_parameters(folder):
         return sign * pameas.window_mean(time, trace[name], *window, trace.source)
 
     # The inner coils run from D and DRV towards the supply, so the supply currents are negative.
-    i_out = mean("@l.xdut.xout.xlf.l1[i]", -1.0)
-    i_drv = mean("@l.xdut.xld.l1[i]", -1.0)
+    i_out = sum(mean(name, -1.0) for name in outputs)
+    i_drv = sum(mean(name, -1.0) for name in drivers)
     i_total = mean("i(vsup)", -1.0)
     i_bias = i_total - i_out - i_drv
     if not (i_out > 0 and i_drv > 0 and i_bias > 0):
@@ -222,9 +224,9 @@ def drive_parameters(folder):
     wake = pameas.wake_time(trace, DRIVE_FREQ, RELEASE, pameas.to_dbm(pout))
     i_pd, _, _ = pameas.powerdown_current(trace, DRIVE_FREQ, RELEASE)
     phases = stop - period + np.arange(SAMPLES) * period / SAMPLES
-    gate = np.interp(phases, time, trace["v(xdut.g1)"])
+    wave = np.interp(phases, time, trace[gate])
     return {"i_out": i_out, "i_drv": i_drv, "i_bias": i_bias, "wake_ns": wake * 1e9,
-            "i_pd": i_pd, "g1": gate, "pout_dbm": pameas.to_dbm(pout)}
+            "i_pd": i_pd, "g1": wave, "pout_dbm": pameas.to_dbm(pout)}
 
 
 def m2_tables(folder):
@@ -252,9 +254,12 @@ def collect_code(params, folder, code):
     return drive
 
 
-def collect(folder, logs, vdd, temp):
-    params = {"scalar": {}, "grid": {}, "array": {}}
+def new_params():
+    return {"scalar": {}, "grid": {}, "array": {}}
 
+
+def core_tables(params, folder, logs):
+    """M1 and M2 tables, their temperature curves and the core's capacitances."""
     m1 = read_columns(folder / "switch_m1.dat", 3)
     mid1, vg1, i1 = sweep_table(m1, 0, 2, 1, "M1 table")
     params["grid"].update(vg1=vg1, mid1=mid1)
@@ -281,33 +286,58 @@ def collect(folder, logs, vdd, temp):
     params["array"].update(cdrain=cdrain, cmid=cmid)
     params["scalar"]["ccross"] = cross
 
-    drain_run = read_columns(folder / "network_drain.dat", 5)
-    gate_run = read_columns(folder / "network_gate.dat", 5)
-    if not np.array_equal(drain_run[:, 0], gate_run[:, 0]):
-        raise MeasureError("the two network sweeps differ in frequency")
-    params["grid"]["freq"] = uniform_grid(drain_run[:, 0], "network frequencies")
-    # admittance into the network from D, and the transfer to RFOUT
-    params["array"].update(ydd_re=-drain_run[:, 1], ydd_im=-drain_run[:, 2],
-                           hd_re=drain_run[:, 3], hd_im=drain_run[:, 4],
-                           ydg_re=-gate_run[:, 1], ydg_im=-gate_run[:, 2],
-                           hg_re=gate_run[:, 3], hg_im=gate_run[:, 4])
-    feeds = echo_lines(logs["network_ac"], "feed_ohm", 1, least=1)
+
+def network_run(folder, name, suffix=""):
+    """Admittance into the network and transfer to RFOUT of one AC run, under the model's
+    names with the suffix (the drain run as ydd and hd, the gate run as ydg and hg)."""
+    tag = f"_{suffix}" if suffix else ""
+    data = read_columns(folder / f"network_{name}{tag}.dat", 5)
+    key = "d" if name == "drain" else "g"
+    arrays = {f"yd{key}{tag}_re": -data[:, 1], f"yd{key}{tag}_im": -data[:, 2],
+              f"h{key}{tag}_re": data[:, 3], f"h{key}{tag}_im": data[:, 4]}
+    return data[:, 0], arrays
+
+
+def network_tables(params, folder, log, suffixes=("",)):
+    """Every AC run of the network on one frequency grid, and the feed resistance."""
+    grid = None
+    for suffix in suffixes:
+        for name in ("drain", "gate"):
+            freq, arrays = network_run(folder, name, suffix)
+            if grid is None:
+                grid = freq
+            elif not np.array_equal(grid, freq):
+                raise MeasureError("the network sweeps differ in frequency")
+            params["array"].update(arrays)
+    params["grid"]["freq"] = uniform_grid(grid, "network frequencies")
+    feeds = echo_lines(log, "feed_ohm", 1, least=1)
     if len(feeds) != 1:
-        raise MeasureError("network_ac.sp printed more than one feed resistance")
+        raise MeasureError("the network deck printed more than one feed resistance")
     feed = feeds[0, 0]
     if not feed > 0:
         raise MeasureError(f"feed resistance is {feed:g} ohm")
     params["scalar"]["feed_ohm"] = feed
 
+
+def drive_tables(params, folder, vdd, temp, **columns):
+    """Drive gain over the band and the drive run's gate wave and currents."""
     band = read_columns(folder / "drive_ac.dat", 3)
     params["grid"]["band"] = uniform_grid(band[:, 0], "drive band")
     params["array"]["gain"] = np.hypot(band[:, 1], band[:, 2])
 
-    drive = drive_parameters(folder)
+    drive = drive_parameters(folder, **columns)
     params["array"]["g1"] = drive["g1"]
     params["scalar"].update(drive_freq=DRIVE_FREQ, vdd_run=vdd, temp_run=temp,
                             i_drv=drive["i_drv"], i_bias=drive["i_bias"], i_pd=drive["i_pd"],
                             wake_ns=drive["wake_ns"])
+    return drive
+
+
+def collect(folder, logs, vdd, temp):
+    params = new_params()
+    core_tables(params, folder, logs)
+    network_tables(params, folder, logs["network_ac"])
+    drive = drive_tables(params, folder, vdd, temp)
     return params, drive
 
 
@@ -363,11 +393,12 @@ def run_model(folder, points):
     return {point: results[rounded(point)] for point in points}
 
 
-def transistor_band(folder):
+def transistor_band(folder, name="band_{tag}.dat"):
+    """Settled Pout of each band run, the file of each named by its frequency tag."""
     pout = {}
     for freq in BAND:
         tag = pameas.frequency_tag(freq)
-        trace = pameas.load_transient(folder / f"band_{tag}.dat", pameas.STANDARD_COLUMNS)
+        trace = pameas.load_transient(folder / name.format(tag=tag), pameas.STANDARD_COLUMNS)
         watts, _ = pameas.settled_pout(trace, freq)
         pout[freq] = pameas.to_dbm(watts)
     return pout
