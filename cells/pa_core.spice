@@ -345,6 +345,20 @@ xtnn2 top_stack top_hold VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.4
 xrep2 VC2 VC2 rep2_source VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5 nf=4 ad=5.8 as=7.25 pd=41.16 ps=51.45
 xrsw rep2_source mode_low VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=22.32 ps=33.48
 
+* VC2 SENSE AT CODE 00
+* One more finger of M2 senses VC2, and its current, mirrored twice as large, is fed into the
+* code mirror's diode, so a rise of VC2 cuts the replica feed by 12.5 times the finger's
+* change. VC2's 36 pF then settle through about 2.5 times the replica's own transconductance,
+* which the four fingers alone could reach only with four times the code current.
+xsns sense_mirror VC2 sense_source VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* one finger of the replica switch, at its current density
+xsnw sense_source code00 VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* the density of the code mirror diode, so the pair matches it in threshold and drop
+xsnd sense_mirror sense_mirror vddf vddf sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+* twice the diode: a ratio of 2 with one finger gives the loop gain of 3, more only raises
+* the current
+xsno code_sum sense_mirror vddf vddf sky130_fd_pr__pfet_g5v0d10v5 w=80 l=0.5 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
+
 * DRIVER CUT
 * At code 00 a second shunt halves the gate swing of M3, which sets most of the driver current.
 * The switch drive of M1 then falls too, which the higher codes cannot spare. At every low code
@@ -364,11 +378,15 @@ xdls diode_low mode_low VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45
 * CODE CURRENT
 * Fingers of the mirror diode's finger, about 5 uA each at the low codes: eleven always,
 * fifteen more at code 01 and thirty-four more at code 10, mirrored 6.25 times into the replica.
+* At code 00 thirty-two more make up for the current that the VC2 sense feeds back, with
+* code 00 about 0.15 dB lower than before, which pays for the sense branch.
 xcm00 code_base IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=22 l=0.15 nf=11 ad=3.48 as=3.48 pd=27.48 ps=27.48
 xcm01 code_a IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=15 ad=4.64 as=4.64 pd=36.64 ps=36.64
 xcm10 code_b IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=68 l=0.15 nf=34 ad=9.86 as=10.44 pd=77.86 ps=82.44
+xcm0s code_c IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=64 l=0.15 nf=32 ad=9.28 as=9.86 pd=73.28 ps=77.86
 xcsa code_a mode0_b code_base VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xcsb code_b mode1_b code_base VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
+xcsc code_c code00 code_base VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
 * Thick oxide, because with the code current off code_sum rises to the filtered supply. Wide,
 * so that it stays in triode: as a cascode its gate on the slow logic supply would set the
 * drain voltage of the short mirror fingers, and with it the code current.

@@ -98,6 +98,8 @@ set thick_devices {
 set code_mirror {
     xcpdi  pfet_g5v0d10v5  40   0.5  4  code_sum         code_sum   vddf
     xcpo   pfet_g5v0d10v5  250  0.5  25 VC2              code_sum   vddf
+    xsnd   pfet_g5v0d10v5  40   0.5  4  sense_mirror     sense_mirror vddf
+    xsno   pfet_g5v0d10v5  80   0.5  8  code_sum         sense_mirror vddf
 }
 
 set cascode_devices {
@@ -112,6 +114,7 @@ set driver_devices {
     xcm00  nfet_01v8       22   0.15 11 code_base        IBIAS      VSS
     xcm01  nfet_01v8       30   0.15 15 code_a           IBIAS      VSS
     xcm10  nfet_01v8       68   0.15 34 code_b           IBIAS      VSS
+    xcm0s  nfet_01v8       64   0.15 32 code_c           IBIAS      VSS
     xdil   nfet_01v8       12   0.15 6  IBIAS            IBIAS      diode_low
     xpdi   nfet_01v8       1    0.15 1  IBIAS            bias_off   VSS
     xbdr   nfet_01v8       72   0.15 36 VB3              VB3        driver_boost
@@ -127,16 +130,19 @@ set mode_switches {
     xdls   nfet_01v8       10   0.15 2  diode_low        mode_low   VSS
     xcsa   nfet_01v8       4    0.15 1  code_a           mode0_b    code_base
     xcsb   nfet_01v8       8    0.15 2  code_b           mode1_b    code_base
+    xcsc   nfet_01v8       8    0.15 2  code_c           code00     code_base
 }
 
 # xrep2d is the M2 replica's dummy, every terminal on VSS like xrepd.
 set replica_devices {
     xrep2d nfet_g5v0d10v5  10   0.5  1  VSS              VSS        VSS
     xrep2  nfet_g5v0d10v5  40   0.5  4  VC2              VC2        rep2_source
+    xsns   nfet_g5v0d10v5  10   0.5  1  sense_mirror     VC2        sense_source
 }
 
 set replica_switch {
     xrsw   nfet_01v8       20   0.15 4  rep2_source      mode_low   VSS
+    xsnw   nfet_01v8       5    0.15 1  sense_source     code00     VSS
 }
 
 # Resistors: name, width, l, first node, second node.
@@ -223,7 +229,8 @@ set track_order {
     hold_stack top_hold run top_stack top_n
     vc2_top vc2_pull vc2_stack VC2 vc4_top VC4 switch_feed switch_bias
     switch_boost_top switch_clamp driver_boost_top driver_boost
-    rep2_source mode_low_hv code_sum code_base code_a code_b diode_low VB3 IBIAS G3
+    rep2_source sense_source mode_low_hv code_sum sense_mirror code_base code_a code_b
+    code_c diode_low VB3 IBIAS G3
     g3_shunt g3_return n3 DRV G1
 }
 
