@@ -41,8 +41,8 @@ rpd pd_open pd 1k
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(rfout) v(vsup) i(vsup) i(vpin) v(xdut.mid) v(xdut.g1) v(vss) v(xdut.d) v(xdut.xcore.vc2) v(xdut.xcore.n3) v(xdut.g3) v(xdut.drv) v(xdut.xcore.vc4) v(xdut.xcore.pdn) v(xdut.xcore.pd_slow) v(xdut.xcore.vddl) v(xdut.xcore.pdb) v(xdut.xcore.bias_charge) v(xdut.xcore.bias_ramp) v(xdut.xcore.bias_late) v(xdut.xcore.bias_on) v(xdut.xcore.bias_off) v(xdut.xcore.vc4_charge) v(xdut.xcore.vc4_ramp) v(xdut.xcore.vc4_late) v(xdut.xcore.vc4_on) v(xdut.xcore.vc4_off) v(xdut.xcore.boost_n) v(xdut.xcore.boost_stack) v(xdut.xcore.vc2_top) v(xdut.xcore.top_n) v(xdut.xcore.vddf) v(xdut.xcore.vc2_foot) v(xdut.xcore.code11) v(xdut.xcore.vc2_pull) v(xdut.xcore.vc2_stack) v(xdut.xcore.vc4_top) v(xdut.xcore.switch_feed) v(xdut.xcore.switch_bias) v(xdut.xcore.switch_boost_top) v(xdut.xcore.switch_clamp) v(ibias) v(xdut.xcore.vb3) v(xdut.xcore.driver_boost_top) v(xdut.xcore.driver_boost) v(xdut.xcore.mode1_n) v(xdut.xcore.mode1_slow) v(xdut.xcore.mode1_b) v(xdut.xcore.mode0_n) v(xdut.xcore.mode0_slow) v(xdut.xcore.mode0_b) v(xdut.xcore.mode_low) v(xdut.xcore.low_stack) v(xdut.xcore.code00) v(xdut.xcore.code00_stack) v(xdut.xcore.top_hold) v(xdut.xcore.hold_stack) v(xdut.xcore.run) v(xdut.xcore.top_stack) v(xdut.xcore.rep2_source) v(xdut.xcore.g3_return) v(xdut.xcore.diode_low) v(xdut.xcore.code_base) v(xdut.xcore.code_a) v(xdut.xcore.code_b) v(xdut.xcore.mode_low_hv) v(xdut.xcore.code_sum) v(nload) i(vload)
+save v(rfout) v(vsup) i(vsup) i(vpin) v(xdut.mid) v(xdut.g1) v(vss) v(xdut.d) v(xdut.xcore.vc2) v(xdut.xcore.n3) v(xdut.g3) v(xdut.drv) v(xdut.xcore.vc4) v(xdut.xcore.pdn) v(xdut.xcore.pd_slow) v(xdut.xcore.vddl) v(xdut.xcore.pdb) v(xdut.xcore.bias_charge) v(xdut.xcore.bias_ramp) v(xdut.xcore.bias_late) v(xdut.xcore.bias_on) v(xdut.xcore.bias_off) v(xdut.xcore.vc4_charge) v(xdut.xcore.vc4_ramp) v(xdut.xcore.vc4_late) v(xdut.xcore.vc4_on) v(xdut.xcore.vc4_off) v(xdut.xcore.boost_n) v(xdut.xcore.boost_stack) v(xdut.xcore.vc2_top) v(xdut.xcore.top_n) v(xdut.xcore.vddf) v(xdut.xcore.vc2_foot) v(xdut.xcore.code11) v(xdut.xcore.vc2_pull) v(xdut.xcore.vc2_stack) v(xdut.xcore.vc4_top) v(xdut.xcore.switch_feed) v(xdut.xcore.switch_bias) v(xdut.xcore.switch_boost_top) v(xdut.xcore.switch_clamp) v(ibias) v(xdut.xcore.vb3) v(xdut.xcore.driver_boost_top) v(xdut.xcore.driver_boost) v(xdut.xcore.mode1_n) v(xdut.xcore.mode1_slow) v(xdut.xcore.mode1_b) v(xdut.xcore.mode0_n) v(xdut.xcore.mode0_slow) v(xdut.xcore.mode0_b) v(xdut.xcore.mode_low) v(xdut.xcore.low_stack) v(xdut.xcore.code00) v(xdut.xcore.code00_stack) v(xdut.xcore.top_hold) v(xdut.xcore.hold_stack) v(xdut.xcore.run) v(xdut.xcore.top_stack) v(xdut.xcore.rep2_source) v(xdut.xcore.g3_return) v(xdut.xcore.diode_low) v(xdut.xcore.code_base) v(xdut.xcore.code_a) v(xdut.xcore.code_b) v(xdut.xcore.mode_low_hv) v(xdut.xcore.code_sum) v(xdut.xcore.code_c) v(xdut.xcore.sense_mirror) v(xdut.xcore.sense_source) v(nload) i(vload)
 tran 1p 300n 0 5p
-wrdata rugged.dat v(rfout) v(vsup) i(vsup) i(vpin) v(xdut.mid) v(xdut.g1) v(vss) v(xdut.d) v(xdut.xcore.vc2) v(xdut.xcore.n3) v(xdut.g3) v(xdut.drv) v(xdut.xcore.vc4) v(xdut.xcore.pdn) v(xdut.xcore.pd_slow) v(xdut.xcore.vddl) v(xdut.xcore.pdb) v(xdut.xcore.bias_charge) v(xdut.xcore.bias_ramp) v(xdut.xcore.bias_late) v(xdut.xcore.bias_on) v(xdut.xcore.bias_off) v(xdut.xcore.vc4_charge) v(xdut.xcore.vc4_ramp) v(xdut.xcore.vc4_late) v(xdut.xcore.vc4_on) v(xdut.xcore.vc4_off) v(xdut.xcore.boost_n) v(xdut.xcore.boost_stack) v(xdut.xcore.vc2_top) v(xdut.xcore.top_n) v(xdut.xcore.vddf) v(xdut.xcore.vc2_foot) v(xdut.xcore.code11) v(xdut.xcore.vc2_pull) v(xdut.xcore.vc2_stack) v(xdut.xcore.vc4_top) v(xdut.xcore.switch_feed) v(xdut.xcore.switch_bias) v(xdut.xcore.switch_boost_top) v(xdut.xcore.switch_clamp) v(ibias) v(xdut.xcore.vb3) v(xdut.xcore.driver_boost_top) v(xdut.xcore.driver_boost) v(xdut.xcore.mode1_n) v(xdut.xcore.mode1_slow) v(xdut.xcore.mode1_b) v(xdut.xcore.mode0_n) v(xdut.xcore.mode0_slow) v(xdut.xcore.mode0_b) v(xdut.xcore.mode_low) v(xdut.xcore.low_stack) v(xdut.xcore.code00) v(xdut.xcore.code00_stack) v(xdut.xcore.top_hold) v(xdut.xcore.hold_stack) v(xdut.xcore.run) v(xdut.xcore.top_stack) v(xdut.xcore.rep2_source) v(xdut.xcore.g3_return) v(xdut.xcore.diode_low) v(xdut.xcore.code_base) v(xdut.xcore.code_a) v(xdut.xcore.code_b) v(xdut.xcore.mode_low_hv) v(xdut.xcore.code_sum) v(nload) i(vload)
+wrdata rugged.dat v(rfout) v(vsup) i(vsup) i(vpin) v(xdut.mid) v(xdut.g1) v(vss) v(xdut.d) v(xdut.xcore.vc2) v(xdut.xcore.n3) v(xdut.g3) v(xdut.drv) v(xdut.xcore.vc4) v(xdut.xcore.pdn) v(xdut.xcore.pd_slow) v(xdut.xcore.vddl) v(xdut.xcore.pdb) v(xdut.xcore.bias_charge) v(xdut.xcore.bias_ramp) v(xdut.xcore.bias_late) v(xdut.xcore.bias_on) v(xdut.xcore.bias_off) v(xdut.xcore.vc4_charge) v(xdut.xcore.vc4_ramp) v(xdut.xcore.vc4_late) v(xdut.xcore.vc4_on) v(xdut.xcore.vc4_off) v(xdut.xcore.boost_n) v(xdut.xcore.boost_stack) v(xdut.xcore.vc2_top) v(xdut.xcore.top_n) v(xdut.xcore.vddf) v(xdut.xcore.vc2_foot) v(xdut.xcore.code11) v(xdut.xcore.vc2_pull) v(xdut.xcore.vc2_stack) v(xdut.xcore.vc4_top) v(xdut.xcore.switch_feed) v(xdut.xcore.switch_bias) v(xdut.xcore.switch_boost_top) v(xdut.xcore.switch_clamp) v(ibias) v(xdut.xcore.vb3) v(xdut.xcore.driver_boost_top) v(xdut.xcore.driver_boost) v(xdut.xcore.mode1_n) v(xdut.xcore.mode1_slow) v(xdut.xcore.mode1_b) v(xdut.xcore.mode0_n) v(xdut.xcore.mode0_slow) v(xdut.xcore.mode0_b) v(xdut.xcore.mode_low) v(xdut.xcore.low_stack) v(xdut.xcore.code00) v(xdut.xcore.code00_stack) v(xdut.xcore.top_hold) v(xdut.xcore.hold_stack) v(xdut.xcore.run) v(xdut.xcore.top_stack) v(xdut.xcore.rep2_source) v(xdut.xcore.g3_return) v(xdut.xcore.diode_low) v(xdut.xcore.code_base) v(xdut.xcore.code_a) v(xdut.xcore.code_b) v(xdut.xcore.mode_low_hv) v(xdut.xcore.code_sum) v(xdut.xcore.code_c) v(xdut.xcore.sense_mirror) v(xdut.xcore.sense_source) v(nload) i(vload)
 .endc
 .end
