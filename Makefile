@@ -1,6 +1,6 @@
 PYTHON ?= python3
 
-.PHONY: sim test unit layout extracted merge-check layout-picture stress-devices crossings datasheet-runs datasheet-plots clean
+.PHONY: sim test unit layout extracted merge-check layout-picture stress-devices crossings diff-corners datasheet-runs datasheet-plots clean
 
 # func bench at the typical corner, on the extracted core
 sim: extracted
@@ -47,6 +47,7 @@ unit:
 # regenerate the device list that the stress bench scans
 stress-devices:
 	$(PYTHON) benches/stress_devices.py > benches/stress.devices
+	$(PYTHON) benches/stress_devices.py --top pa_diff_top > benches/diff_stress.devices
 
 # every bench of the crossing plan, three at once, then one table of the figures
 CROSSINGS = build/crossings
@@ -66,6 +67,21 @@ crossings: extracted
 	$(PYTHON) extra/crossings_table.py $(CROSSINGS_SPEC) table --rows signoff/pa.toml --runs $(CROSSINGS) \
 		> $(CROSSINGS)/table.md || status=1; \
 	cat $(CROSSINGS)/table.md; \
+	exit $$status
+
+# DIFFERENTIAL IP AT EVERY CORNER
+# pout and pdc at every corner and both supplies, the rugged phases at ff_hot and ff_cold,
+# the drive returned at the board and the second balun geometry (extra/diff_corners.toml),
+# outside CI. The table is printed whether or not every row held.
+DIFF_CORNERS = build/diff_corners
+
+diff-corners: extracted
+	rm -rf $(DIFF_CORNERS)
+	status=0; \
+	signoff run extra/diff_corners.toml --out $(DIFF_CORNERS) > $(DIFF_CORNERS).log 2>&1 || status=1; \
+	grep -E '^(PASS|FAIL|OPEN|N/A) |^ +(fail|open) |^SIGNOFF' $(DIFF_CORNERS).log; \
+	test -f $(DIFF_CORNERS)/spec/table.md || { echo "no table in $(DIFF_CORNERS)"; exit 1; }; \
+	cat $(DIFF_CORNERS)/spec/table.md; \
 	exit $$status
 
 # DATASHEET

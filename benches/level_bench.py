@@ -24,10 +24,11 @@ STOPS = {"11": 270e-9, "10": 400e-9, "01": 400e-9, "00": 400e-9}
 
 
 # RUNNING
-def write_deck(folder, code, header, netlist):
+def write_deck(folder, code, header, netlist, deck=None):
+    deck = Path(deck or DECK)
     tokens = {"$SIGNOFF_HEADER": header, "$SIGNOFF_NETLIST": netlist, "$ROOT": str(ROOT),
               "$MODE1": code[0], "$MODE0": code[1], "$STOP": f"{STOPS[code] * 1e9:g}n"}
-    return spicejobs.fill(DECK, tokens, folder / DECK.name)
+    return spicejobs.fill(deck, tokens, folder / deck.name)
 
 
 def last_time(path):
@@ -38,11 +39,11 @@ def last_time(path):
         raise MeasureError(f"{path} has no last time point") from None
 
 
-def run_code(folder, code, env):
+def run_code(folder, code, env, template=None):
     """One code in its own folder; its trace is copied into the bench folder."""
     job = folder / f"code_{code}"
     job.mkdir(exist_ok=True)
-    deck = write_deck(job, code, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"])
+    deck = write_deck(job, code, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], template)
     try:
         spicejobs.run_deck(deck)
     except MeasureError as error:
@@ -58,24 +59,30 @@ def run_code(folder, code, env):
     shutil.copyfile(trace, folder / trace.name)
 
 
-def run_codes(folder, env, codes=pameas.MODE_CODES):
+def run_codes(folder, env, codes=pameas.MODE_CODES, template=None):
     """The codes side by side, one ngspice thread each."""
-    spicejobs.side_by_side(run_code, [(folder, code, env) for code in codes])
+    spicejobs.side_by_side(run_code, [(folder, code, env, template) for code in codes])
 
 
 # MAIN
 def main(argv=None):
-    argparse.ArgumentParser(description="pipcasc level bench").parse_args(argv)
+    parser = argparse.ArgumentParser(description="pipcasc level bench")
+    parser.add_argument("--deck", type=Path, default=DECK, help="deck template")
+    parser.add_argument("--codes", type=pameas.code_list, default=list(pameas.MODE_CODES))
+    parser.add_argument("--vc2", default=VC2, help="the VC2 vector of the runs")
+    parser.add_argument("--pin-mw", default="1", help="available input power")
+    args = parser.parse_args(argv)
     try:
         env = spicejobs.signoff_environment(("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"))
         folder = Path(env["SIGNOFF_DIR"])
         for code in pameas.MODE_CODES:
             (folder / f"level_{code}.dat").unlink(missing_ok=True)
-        run_codes(folder, env)
+        run_codes(folder, env, args.codes, args.deck)
     except MeasureError as error:
         pameas.note(f"level_bench: error: {error}")
         return 1
-    return pameas.main(["level", "--dir", str(folder), "--freq", f"{FREQ:g}", "--vc2", VC2])
+    return pameas.main(["level", "--dir", str(folder), "--freq", f"{FREQ:g}", "--vc2", args.vc2,
+                        "--codes", ",".join(args.codes), "--pin-mw", args.pin_mw])
 
 
 if __name__ == "__main__":

@@ -457,10 +457,7 @@ def measure_pout(args, folder):
         trace = load_transient(folder / f"pout_{tag}.dat", STANDARD_COLUMNS)
         pout, drift = settled_pout(trace, freq)
         pdc = supply_power(trace, freq)
-        stop = trace["time"][-1]
-        levels = [to_dbc(harmonic_power(trace["time"], trace["v(rfout)"], stop, freq,
-                                        SETTLE_CYCLES, order, source=trace.source), pout)
-                  for order in (2, 3)]
+        levels = harmonic_levels(trace, freq, pout)
         pae = pae_percent(pout, args.pin_mw * 1e-3, pdc)
         rows.append((tag, to_dbm(pout), pae, levels))
         note(f"{tag} MHz: pout {to_dbm(pout):.3f} dBm, pdc {pdc * 1e3:.3f} mW, "
@@ -479,17 +476,42 @@ def measure_pout(args, folder):
     return figures
 
 
+def harmonic_levels(trace, freq, pout, orders=(2, 3)):
+    """Harmonics of v(rfout) over the settle window, in dBc against the carrier power."""
+    stop = trace["time"][-1]
+    return [to_dbc(harmonic_power(trace["time"], trace["v(rfout)"], stop, freq, SETTLE_CYCLES,
+                                  order, source=trace.source), pout)
+            for order in orders]
+
+
 def measure_pdc(args, folder):
     trace = load_transient(folder / "pdc.dat", STANDARD_COLUMNS)
     pout, drift = settled_pout(trace, args.freq)
     pdc = supply_power(trace, args.freq)
     note(f"settle drift {drift:+.4f} dB")
-    return [("pdc_mw", pdc * 1e3), ("pout_dbm", to_dbm(pout))]
+    figures = [("pdc_mw", pdc * 1e3), ("pout_dbm", to_dbm(pout))]
+    if args.harmonics:
+        levels = harmonic_levels(trace, args.freq, pout)
+        note(f"h2 {levels[0]:.2f} dBc, h3 {levels[1]:.2f} dBc")
+        figures += [("h2_dbc", levels[0]), ("harmonic_max_dbc", max(levels))]
+    return figures
+
+
+def code_list(text):
+    """Codes from full power down, as the level runs are named: 11 first, then any of the
+    lower codes in their order."""
+    codes = [item.strip() for item in text.split(",")]
+    if (len(codes) < 2 or codes[0] != MODE_CODES[0] or len(set(codes)) != len(codes)
+            or any(code not in MODE_CODES for code in codes)
+            or codes != sorted(codes, key=MODE_CODES.index)):
+        raise argparse.ArgumentTypeError(f"'{text}' is not 11 followed by lower codes in order")
+    return codes
 
 
 def measure_level(args, folder):
+    codes = args.codes
     rows = {}
-    for code in MODE_CODES:
+    for code in codes:
         trace = load_transient(folder / f"level_{code}.dat", STANDARD_COLUMNS + (args.vc2,))
         pout, drift = settled_pout(trace, args.freq)
         pdc = supply_power(trace, args.freq)
@@ -504,10 +526,10 @@ def measure_level(args, folder):
     for code, (pout_dbm, pdc, pae, vc2) in rows.items():
         figures += [(f"pout_{code}_dbm", pout_dbm), (f"pdc_{code}_mw", pdc * 1e3),
                     (f"pae_{code}_pct", pae), (f"vc2_{code}_v", vc2)]
-    full = rows[MODE_CODES[0]][0]
-    for code in MODE_CODES[1:]:
+    full = rows[codes[0]][0]
+    for code in codes[1:]:
         figures.append((f"step_{code}_db", rows[code][0] - full))
-    gaps = [rows[above][0] - rows[code][0] for above, code in zip(MODE_CODES, MODE_CODES[1:])]
+    gaps = [rows[above][0] - rows[code][0] for above, code in zip(codes, codes[1:])]
     figures.append(("gap_min_db", min(gaps)))
     return figures
 
@@ -749,11 +771,15 @@ def parse_args(argv):
 
     pdc = benches.add_parser("pdc", parents=[shared], help="DC power")
     pdc.add_argument("--freq", type=positive_float, required=True)
+    pdc.add_argument("--harmonics", action="store_true",
+                     help="also the second harmonic and the larger of the second and third")
 
     level = benches.add_parser("level", parents=[shared], help="output power at each mode code")
     level.add_argument("--freq", type=positive_float, required=True)
     level.add_argument("--vc2", required=True)
     level.add_argument("--pin-mw", type=positive_float, default=1.0)
+    level.add_argument("--codes", type=code_list, default=list(MODE_CODES),
+                       help="the codes run, 11 first (default all four)")
 
     stress = benches.add_parser("stress", parents=[shared], help="device voltage stress")
     stress.add_argument("--freqs", type=float_list, required=True)

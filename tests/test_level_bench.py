@@ -65,7 +65,7 @@ def test_ngspice_error_fails_the_code(env, monkeypatch):
 def test_failed_code_fails_the_bench_after_the_others_end(env, monkeypatch):
     ran = []
 
-    def fake(folder, code, env):
+    def fake(folder, code, env, template):
         if code == "01":
             raise MeasureError("code 01 failed")
         ran.append(code)
@@ -90,3 +90,36 @@ def test_bench_outside_signoff_fails(monkeypatch, capsys):
         monkeypatch.delenv(name, raising=False)
     assert level_bench.main([]) == 1
     assert "not run by signoff" in capsys.readouterr().err
+
+
+# CODE SUBSETS
+def test_two_codes_give_their_step_and_gap(tmp_path):
+    import pameas
+    write = lambda code, amplitude: (tmp_path / f"level_{code}.dat").write_text(
+        level_trace(amplitude))
+    write("11", 1.0)
+    write("00", 0.25)
+    figures = dict(pameas.measure_level(pameas.parse_args(
+        ["level", "--dir", str(tmp_path), "--freq", "1e9", "--vc2", "v(vc2)",
+         "--codes", "11,00"]), tmp_path))
+    assert figures["step_00_db"] == pytest.approx(-12.04, abs=0.01)
+    assert figures["gap_min_db"] == pytest.approx(12.04, abs=0.01)
+    assert "pout_10_dbm" not in figures
+
+
+@pytest.mark.parametrize("codes", ["00,11", "11", "11,10,10", "11,01,10", "11,02", ""])
+def test_code_list_out_of_order_or_unknown_is_refused(codes):
+    import pameas
+    with pytest.raises(SystemExit):
+        pameas.parse_args(["level", "--freq", "1e9", "--vc2", "v(vc2)", "--codes", codes])
+
+
+def level_trace(amplitude):
+    """A settled sine at 1 GHz into 50 ohm with 2 mA from the supply, 60 ns long."""
+    import numpy as np
+    time = np.arange(0, 60e-9 + 1e-15, 1e-11)
+    lines = ["time v(rfout) v(vsup) i(vsup) i(vpin) v(vc2)"]
+    for moment in time:
+        lines.append(f"{moment:.6e} {amplitude * np.sin(2 * np.pi * 1e9 * moment):.9e} 1.8 "
+                     f"-2e-3 -2e-3 1.0")
+    return "\n".join(lines) + "\n"

@@ -266,6 +266,26 @@ def test_pdc_on_ragged_grid_with_repeated_breakpoints_and_harmonics(tmp_path, ca
     assert figures["pdc_mw"] == pytest.approx(54.0, abs=0.01)
 
 
+@pytest.mark.parametrize("levels, h2, largest", [
+    ((0.01, 0.003), -40.0, -40.0),
+    ((0.003, 0.02), 20 * math.log10(0.003), 20 * math.log10(0.02)),
+], ids=["second_larger", "third_larger"])
+def test_pdc_harmonics_in_dbc(tmp_path, capsys, levels, h2, largest):
+    time = uniform_time(40e-9)
+    rfout = carrier(time, harmonics=[(2, levels[0]), (3, levels[1])])
+    write_dat(tmp_path / "pdc.dat", standard_run(time, rfout))
+    figures, _ = expect_figures(capsys, "pdc", "--dir", tmp_path, "--freq", CARRIER,
+                                "--harmonics")
+    assert figures["h2_dbc"] == pytest.approx(h2, abs=0.05)
+    assert figures["harmonic_max_dbc"] == pytest.approx(largest, abs=0.05)
+
+
+def test_pdc_prints_no_harmonics_unless_asked(tmp_path, capsys):
+    pdc_run(tmp_path)
+    figures, _ = expect_figures(capsys, "pdc", "--dir", tmp_path, "--freq", CARRIER)
+    assert set(figures) == {"pdc_mw", "pout_dbm"}
+
+
 def test_reversed_supply_current_is_refused(tmp_path, capsys):
     pdc_run(tmp_path, isup=0.02)
     err = expect_failure(capsys, "pdc", "--dir", tmp_path, "--freq", CARRIER)
