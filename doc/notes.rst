@@ -441,9 +441,34 @@ Replica (fingers, mirror ratio)     ring_ratio  Cost
 (ngspice on the ring deck of the CI at ss_hot and on the level deck at tt, code 00,
 schematic.) The 12-finger replica meets the ring row but takes PDC at code 00 from 14.41 to
 about 15.5 mW on the extracted core, against mode_pdc_00's 15 mW, and its 750 um PMOS
-mirror would widen the core by some 300 um. The row stays unmet, with its best figure, in
-signoff/pending. The next step would lower code 00 towards -13 dB, which frees about 1 mW,
-and draw the larger replica.
+mirror would widen the core by some 300 um. The row stayed unmet, with its best figure, in
+signoff/pending of the CI of 0646d0a.
+
+Fix, a fourth attempt: at code 00 the replica's transconductance is multiplied by a loop
+instead of by width. One more finger of M2 (xsns, switched in by code00 through xsnw) senses
+VC2, and its current, mirrored twice as large by a thick PMOS pair (xsnd, xsno), is fed into
+the diode of the code mirror. A rise of VC2 then cuts the replica's feed by 12.5 times the
+sense finger's change, a loop gain of about 3, so VC2's 36 pF settle about three times
+faster, for 0.55 mW more at tt. 32 more code fingers at code 00 (xcm0s with xcsc) make up the
+current that the loop takes from the mirror. Codes 10 and 01 are untouched. The core grew to
+1167 x 383 um. On the extracted core (signoff sim ring and level of signoff/pa.toml, reltol
+1e-4):
+
+=========  =============  ==============================
+Corner     mode_ring_00   ring_ratio at code 11
+=========  =============  ==============================
+tt         0.034          0.060
+ss_hot     0.054          0.095
+ss_cold    0.042          0.081
+ff_hot     0.022          0.036
+ff_cold    0.009          0.027
+=========  =============  ==============================
+
+At tt code 00 reads 0.30 dBm at 14.27 mW (step -12.36 dB), against 0.17 dBm and 13.72 mW
+before, with the other codes unchanged within 0.01 dB. At ss_hot the steps are -3.13, -5.56
+and -12.09 dB. K at ff_cold is 2.18 at code 11 and 9.31 at code 00, and the worst of eight
+mismatch samples 1.94. A version with 30 code-00 fingers gave -12.66 dB and 13.95 mW at tt
+and was not kept, because it moved code 00 further from the model's reading.
 
 MODE pins open
 --------------
@@ -724,3 +749,30 @@ G1 less the switch bias went from 13.7 mV (tt) and 8.2 mV (ff_cold) at the old s
 three corners, and takes 22 to 28 s of CPU against 38 to 39 s for the old settings. The old
 figures read up to 0.28 dB and 2 mW high. Every figure in the results tables from the CI of
 0646d0a and before was made at the old settings.
+
+Model read the low codes more than 1 dB high
+--------------------------------------------
+
+Once the simulator settings were tightened, model_code_error read 1.02 dB at tt against its
+1 dB (signoff run of signoff/pa.toml on the working tree after the step-dependence fix,
+extracted core), and 1.15 dB once code 00 had its VC2 sense. The model read every low code
+high, and more so the lower the code: code 10 by 0.63, code 01 by 0.78 and code 00 by 1.15
+dB, code 11 by 0.34 dB. Three causes were tried on the parameters of that run, each by
+running the model alone on an edited parameter file:
+
+- Capacitance tables taken at code 00 instead of code 11 (the MID capacitance at 0.4 to
+  1.2 V is up to 0.75 pF smaller with VC2 at 1.03 V). Code 00 moved by 0.001 dB, so this
+  was not the cause.
+- M2's table on a 0.1 V grid of MID. At code 00 M2 turns off within 0.3 V of MID, and the
+  bilinear interpolation over a convex current overstates it. On a 25 mV grid code 00 read
+  0.29 dB lower, on a 50 mV grid 0.24 dB lower.
+- M1's gate-drain capacitance (0.21 to 0.59 pF with the gate from 0 to 1.8 V, MID at 0.3 V,
+  tt) was counted in MID's capacitance to ground, while the gate swings about 1.5 V and feeds
+  charge into MID. Counted as a charge that the gate drives, it took code 00 down 0.09 dB
+  and code 11 by 0.04 dB.
+
+Fix: the M2 sweeps step MID by 50 mV, and core_ac.sp reads the gate-to-MID capacitance
+against the gate bias, which the model counts in MID's charge balance. The model bench at tt
+then read code_error 0.77 dB (code 10 0.54, code 01 0.60, code 00 0.77 dB high) and
+pout_error 0.32 dB (signoff sim of the model bench at tt, extracted core). The finer sweep
+takes the bench from 777 to 927 s of CPU at tt.

@@ -12,7 +12,7 @@ ibias vdd ibias 50u
 vdrv drv 0 {vdd}
 vd d 0 dc 0 ac 0
 vm mid 0 dc 0 ac 0
-vg1 g1 0 0
+vg1 g1 0 dc 0 ac 0
 xcore vdd 0 pd mode1 mode0 ibias g3 drv d g1 mid pa_core
 
 * The readings go to their own file, because ngspice's notes on gmin stepping can land in
@@ -47,6 +47,22 @@ while bias < 2.05
   ac lin 1 2.44e9 2.44e9
   let cmid = -imag(i(vm))/omega
   echo "mid $&bias $&cmid" >> core_caps.txt
+  setplot const
+  let bias = bias + 0.1
+end
+
+* SWITCH GATE TO MID, MID LOW
+* M1's gate swings about 1.5 V and feeds charge into MID through its gate-drain capacitance,
+* which the MID readings above count as capacitance to ground.
+alter vm ac = 0
+alter vm dc = 0.3
+alter vg1 ac = 1
+let bias = 0
+while bias < 1.85
+  alter vg1 dc = bias
+  ac lin 1 2.44e9 2.44e9
+  let cgate = imag(i(vm))/omega
+  echo "gate $&bias $&cgate" >> core_caps.txt
   setplot const
   let bias = bias + 0.1
 end

@@ -285,6 +285,16 @@ def core_tables(params, folder, logs):
                           vmid=uniform_grid(vmid, "MID bias"))
     params["array"].update(cdrain=cdrain, cmid=cmid)
     params["scalar"]["ccross"] = cross
+    params["grid"]["vgate"], params["array"]["cgate"] = gate_table(logs["core_ac"])
+
+
+
+def gate_table(log):
+    """The switch gate's capacitance to MID against the gate bias, from core_ac's readings."""
+    gate = echo_lines(log, "gate", 2)
+    if np.any(gate[:, 1] <= 0):
+        raise MeasureError("the switch gate to MID capacitance is not positive")
+    return uniform_grid(gate[:, 0], "switch gate bias"), gate[:, 1]
 
 
 def network_run(folder, name, suffix=""):

@@ -143,6 +143,7 @@ module pa_model #(
             same("ion2", counts[need("temp", 2)]);
             same("cdrain", counts[need("vdrain", 2)]);
             same("cmid", counts[need("vmid", 2)]);
+            same("cgate", counts[need("vgate", 2)]);
             if (halves == 1) begin
                 same("ydd_re", counts[need("freq", 2)]);
                 same("ydd_im", counts[need("freq", 2)]);
@@ -475,7 +476,9 @@ module pa_model #(
                 d2d[n] = di2_drain;
                 d2m[n] = di2_mid;
                 qd[n] = charge("vdrain", "cdrain", x[n]) + coupling * (x[n] - x[N + n]);
-                qm[n] = charge("vmid", "cmid", x[N + n]) + coupling * (x[N + n] - x[n]);
+                // M1's gate drives charge into MID through its gate-drain capacitance
+                qm[n] = charge("vmid", "cmid", x[N + n]) + coupling * (x[N + n] - x[n])
+                        - charge("vgate", "cgate", gate_wave[n]);
                 cdv[n] = curve("vdrain", "cdrain", x[n]);
                 cmv[n] = curve("vmid", "cmid", x[N + n]);
             end

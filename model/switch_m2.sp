@@ -22,18 +22,20 @@ set num_threads=1
 set wr_singlescale
 
 * TABLES
-* VC2 follows the supply, so M2 is taken at the low, middle and high supply
+* VC2 follows the supply, so M2 is taken at the low, middle and high supply. MID steps by
+* 50 mV: at code 00 M2 turns off within 0.3 V of MID, and a 0.1 V grid, interpolated, read
+* code 00 0.29 dB high.
 alter vsup dc = 1.7
 alter vdrv dc = 1.7
-dc vd 0 4.6 0.1 vm 0 2 0.1
+dc vd 0 4.6 0.1 vm 0 2 0.05
 wrdata switch_m2_1v7.dat -i(vd) v(mid)
 alter vsup dc = 1.8
 alter vdrv dc = 1.8
-dc vd 0 4.6 0.1 vm 0 2 0.1
+dc vd 0 4.6 0.1 vm 0 2 0.05
 wrdata switch_m2_1v8.dat -i(vd) v(mid)
 alter vsup dc = 1.9
 alter vdrv dc = 1.9
-dc vd 0 4.6 0.1 vm 0 2 0.1
+dc vd 0 4.6 0.1 vm 0 2 0.05
 wrdata switch_m2_1v9.dat -i(vd) v(mid)
 
 * ON CURRENT AGAINST TEMPERATURE

@@ -54,6 +54,7 @@ GARBLED = {
     "grid and table disagree": lambda text: text.replace("grid mid1 5 0 0.5", "grid mid1 4 0 0.5"),
     "name given twice": lambda text: text.replace("scalar i_pd 5e-6", "scalar i_pd 5e-6\nscalar i_pd 5e-6"),
     "falling grid": lambda text: text.replace("grid band 2 2e9 1e9", "grid band 2 2e9 -1e9"),
+    "no gate capacitance": lambda text: text.replace("array cgate 2\n1e-18 1e-18\n", ""),
 }
 
 
@@ -141,6 +142,24 @@ def test_capacitance_tables_refuse_bad_readings():
         model_bench.capacitance_tables(capacitance_log([(0.0, 1e-12, 0.1e-12)], mid))
     with pytest.raises(MeasureError):
         model_bench.capacitance_tables("drain 0 1e-12\nmid 0 1e-12\n")
+
+
+def test_gate_table():
+    log = "gate 0 2.1e-13\ngate 0.1 2.2e-13\ngate 0.2 2.5e-13\n"
+    grid, values = model_bench.gate_table(log)
+    assert grid[0] == 3 and grid[1] == 0.0 and grid[2] == pytest.approx(0.1)
+    assert list(values) == [2.1e-13, 2.2e-13, 2.5e-13]
+
+
+@pytest.mark.parametrize("log, message", [
+    ("gate 0 2.1e-13\ngate 0.1 -2.2e-13\n", "not positive"),
+    ("gate 0 2.1e-13\ngate 0.1\n", "garbled"),
+    ("gate 0 2.1e-13\ngate 0.1 2.2e-13\ngate 0.3 2.5e-13\n", "uniform"),
+    ("drain 0 1e-12 1e-13\n", "fewer than"),
+])
+def test_gate_table_refuses_bad_readings(log, message):
+    with pytest.raises(MeasureError, match=message):
+        model_bench.gate_table(log)
 
 
 def test_worst_error_takes_the_worst_in_either_order():
