@@ -92,7 +92,7 @@ DATASHEET_BENCHES = budget s11
 # the model at the low codes, at the corners where signoff/pa.toml does not run them
 MODEL_CORNERS = ss_hot ss_cold ff_hot ff_cold
 DATASHEET_WAVES = $(DATASHEET)/budget/spec/budget/tt/waveforms.dat
-CORE_UM = 1146 378
+CORE_UM = 1167 382
 
 datasheet-runs: extracted
 	rm -rf $(DATASHEET)
@@ -113,7 +113,8 @@ datasheet-runs: extracted
 	printf '%s\n' $(MODEL_CORNERS) | xargs -P4 -I{} sh -c 'signoff sim extra/datasheet.toml model_codes --corner {} -j 1 --out $(DATASHEET)/model_{} > $(DATASHEET)/model_{}.txt 2>&1 || { cat $(DATASHEET)/model_{}.txt; exit 255; }'
 
 # The model's curves against the transistor points of a whole sign-off run of signoff/pa.toml
-# (make test leaves it in build/signoff/pa) and of make datasheet-runs.
+# (make test leaves it in build/signoff/pa) and of make datasheet-runs, and both variants over
+# the band from that run and make diff-corners.
 SIGNOFF_RUN = build/signoff/pa
 datasheet-plots:
 	test -d $(SIGNOFF_RUN)/spec/model || { echo "no sign-off run in $(SIGNOFF_RUN)"; exit 1; }
@@ -123,6 +124,9 @@ datasheet-plots:
 		--caption "lines: model at tt, 2.44 GHz; points: extracted core ($(SIGNOFF_RUN), $(DATASHEET))"
 	$(PYTHON) doc/datasheet_plots.py modes $(SIGNOFF_RUN)/spec/values.csv $(DATASHEET) doc/datasheet_modes.png \
 		--caption "lines: model at each code ($(SIGNOFF_RUN) at tt, $(DATASHEET)/model_* elsewhere); points: extracted core, level bench ($(SIGNOFF_RUN))"
+	test -d $(DIFF_CORNERS)/spec/diff_pout || { echo "no run of make diff-corners in $(DIFF_CORNERS)"; exit 1; }
+	$(PYTHON) doc/datasheet_plots.py variants $(SIGNOFF_RUN) $(DIFF_CORNERS) doc/datasheet_variants.png \
+		--caption "extracted core: single-ended pout bench ($(SIGNOFF_RUN)), differential diff_pout ($(DIFF_CORNERS))"
 
 clean:
 	rm -rf build

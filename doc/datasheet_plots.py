@@ -165,6 +165,35 @@ def plot_band(signoff, png, caption, supply=1.7):
     save(figure, png, caption)
 
 
+# BOTH VARIANTS
+VARIANT_CORNERS = ("tt", "ss_hot")
+
+
+def variant_points(run, bench, corner, supply):
+    return band_points(Path(run) / "spec" / bench / f"{corner}_vdd_{supply}" / "post.log")
+
+
+def plot_variants(single, differential, png, caption, supply=1.7):
+    """Pout and PAE over the band of the single-ended IP (pout bench of a signoff run of
+    signoff/pa.toml) and of the differential IP (diff_pout of make diff-corners)."""
+    freqs_ghz = [float(tag) / 1e3 for tag in BAND_TAGS]
+    figure, (pout_axes, pae_axes) = plt.subplots(1, 2, figsize=(7.2, 3.2))
+    for index, corner in enumerate(VARIANT_CORNERS):
+        for run, bench, label, style in ((single, "pout", "single-ended", "o-"),
+                                         (differential, "diff_pout", "differential", "s--")):
+            pout, pae = variant_points(run, bench, corner, supply)
+            pout_axes.plot(freqs_ghz, pout, style, color=f"C{index}", markersize=4,
+                           linewidth=1.2, label=f"{label}, {corner}")
+            pae_axes.plot(freqs_ghz, pae, style, color=f"C{index}", markersize=4, linewidth=1.2)
+    pout_axes.set_ylabel(f"Pout at {supply} V (dBm)")
+    pae_axes.set_ylabel(f"PAE at {supply} V (%)")
+    for axes in (pout_axes, pae_axes):
+        axes.set_xlabel("frequency (GHz)")
+        axes.grid(True, linewidth=0.4, alpha=0.5)
+    pout_axes.legend(fontsize=6.5, frameon=False)
+    save(figure, png, caption)
+
+
 def printed_params(path):
     words = Path(path).read_text().split()
     values = {}
@@ -292,9 +321,16 @@ def main(argv=None):
     mode_plot.add_argument("datasheet", type=Path, help="the folder of make datasheet-runs")
     mode_plot.add_argument("png", type=Path)
     mode_plot.add_argument("--caption", default="")
+    variants = plots.add_parser("variants", help="Pout and PAE over the band of both variants")
+    variants.add_argument("single", type=Path, help="a signoff run folder of signoff/pa.toml")
+    variants.add_argument("differential", type=Path, help="the folder of make diff-corners")
+    variants.add_argument("png", type=Path)
+    variants.add_argument("--caption", default="")
     args = parser.parse_args(argv)
     try:
-        if args.plot == "waveforms":
+        if args.plot == "variants":
+            plot_variants(args.single, args.differential, args.png, args.caption)
+        elif args.plot == "waveforms":
             plot_waveforms(args.data, args.png, args.caption)
         elif args.plot == "modes":
             plot_modes(args.values, args.datasheet, args.png, args.caption)

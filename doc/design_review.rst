@@ -7,7 +7,9 @@ the specification added three more cases. Each row gives the failing case, its s
 fix that is now in the circuit or the benches, and the test or run that covers it. Rows 12 to
 14 come from the second reading. Rows 23 to 29 come from a review of the plan for the power
 modes, the ruggedness rows and the merged netlist against the released circuit; row 26 was
-run by that review and did not hold.
+run by that review and did not hold. Rows 30 to 35 come from a review of the plan for the
+differential version, worked through with short runs of a first-cut pa_diff_top on the
+schematic core.
 
 .. list-table::
    :header-rows: 1
@@ -263,3 +265,51 @@ with one operating point simulated (the replica, M1 and the mirror diode at ff, 
      - Rugged rows at ff_hot and ff_cold, 2.44 GHz, one run per phase so that the phases
        run side by side.
      - own rows rugged_lv, rugged_hv_ds and rugged_hv_g at ff_hot and ff_cold
+   * - 30
+     - serious
+     - Budget of the differential IP: Lf's DC loss had been counted as carrier, so +3 dB was a
+       ceiling. The single-ended network passes 78 % and the balun at best 77 %. First cut,
+       untuned, at the single-ended load: 14.45 dBm and 29.4 % at tt, 12.1 to 12.9 dBm and
+       22.5 to 24.5 % at ss_hot and 1.7 V.
+     - Rows set from the first cut (13 dBm at tt, 12 dBm and 25 % over the band at 1.7 V).
+       The load per half was lowered and the tap network and the traps designed, then tuned
+       at ss_hot and 1.7 V (design notes, Differential stage).
+     - own rows diff_carrier_tt, diff_pout_1v7 and diff_pae of signoff/pa_diff.toml
+   * - 31
+     - serious
+     - The secondary's cold end on die VSS and both sources returned at the board: the load
+       current crosses the ground bond, 85 mV of carrier on die VSS drives one half harder,
+       and H2 is -21.5 dBc at tt.
+     - The drive is returned to die VSS in every bench, as an on-chip pre-driver would drive
+       it, and the secondary's cold end is the port RFGND on its own bond.
+     - own rows diff_h2 and diff_h2_mismatch; the board-returned drive in make diff-corners
+   * - 32
+     - serious
+     - The tap capacitor alone cannot set the 2 f0 termination: each half's common-mode
+       inductance L1 (1 - k12) resonates with the drain's 1.4 pF near 2 f0, the drain's 2 f0
+       reached 0.50 V and k12 of -0.1 against +0.3 moved tt by 0.6 dB and 2.6 points.
+     - The tap feed coil and capacitor make each half's common-mode path series resonant at
+       2 f0. The balun's geometry and k12 are stated in cells/balun.spice, and k12 = +0.3 is
+       a recorded run at tt and ss_hot.
+     - diff_pae, diff_carrier_tt; corners tt_k12 and ss_hot_k12 of make diff-corners
+   * - 33
+     - minor
+     - The balun passes the third harmonic, -16 to -19 dBc at tt.
+     - A series 3 f0 trap from RFOUT to the cold end. The interwinding capacitance then
+       left the second harmonic at -39 dBc at tt, which a series 2 f0 trap across the drains
+       takes to -54 dBc (design notes, Differential stage).
+     - own row diff_harmonics and diff_h2
+   * - 34
+     - minor
+     - Rugged rows at ff_hot only repeat row 29, and sixteen two-core runs of 300 ns would
+       cost about half an hour of CI.
+     - Ruggedness of pa_diff at ff_hot and ff_cold, eight phases, run by make diff-corners
+       and recorded in the datasheet. The CI rows of pa_diff run at the corners where each
+       binds.
+     - make diff-corners (rugged rows of extra/diff_corners.toml)
+   * - 35
+     - minor
+     - A planted fault that swaps the phase of the bench sources tests the stimulus, not
+       the new parts.
+     - The fault reverses half B's primary winding in cells/balun.spice.
+     - fault balun_half_b_reversed, caught by diff_carrier_tt

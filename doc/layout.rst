@@ -7,7 +7,7 @@ contact every finger. The script paints every strap between fingers, devices and
 The device sizes are in tables at the top of the script, one line per device, so a change
 of width or finger count in the schematic is a one-line edit there.
 
-The cell is 1,146.3 um wide and 378.4 um tall (433,730 um2 in the signoff figure).
+The cell is 1,167.3 um wide and 382.5 um tall (the size in its LEF abstract).
 
 Floorplan
 ---------
@@ -22,7 +22,7 @@ The transistors and resistors stand in one row along the bottom edge. From left 
   boost feeds and the bias clamps), then the code switch xcsl with its inverter on the
   filtered supply (xlhp, xlhn) and the VC2 foot switch xsb2
 - the driver inside a ring of substrate taps: M4, Cc (xcc1, xcc2), then M3 with the mirror
-  diode xdio, the code mirror fingers xcm00, xcm01 and xcm10 and the low-code diode xdil
+  diode xdio, the code mirror fingers xcm00, xcm01, xcm10 and xcm0s and the low-code diode xdil
   right after it, the other 2 um and 5 um finger devices, the dummy xrepd and the replica xrep
 - the switch pair, whose drain strap D forms the right edge of the cell
 
@@ -33,11 +33,12 @@ it takes pdb and boost_n from there.
 A few devices stand in short second rows, 3 um above the row, where the columns below are
 sparse:
 
-- the PMOS code mirror (its diode and xcpo) above xsw2
-- the mode switches (xssh, xdls, xcsa, xcsb) above the mirror diode, inside the
+- the PMOS code mirror (its diode and xcpo) and the VC2 sense pair (xsnd, xsno) above xsw2
+- the mode switches (xssh, xdls, xcsa, xcsb, xcsc) above the mirror diode, inside the
   driver ring
-- the M2 replica xrep2 with its dummy xrep2d above the middle of M2, and the replica
-  switch xrsw above M1, both outside the pair's tap ring
+- the M2 replica xrep2 with its dummy xrep2d and the VC2 sense finger xsns above the middle
+  of M2, and the replica switch xrsw with the sense switch xsnw above M1, all outside the
+  pair's tap ring
 
 The risers of a row pass up through the rows above it, so every column in the cell is
 kept at least one riser pitch from every other. Over the PD logic the columns of two rows

@@ -776,3 +776,53 @@ against the gate bias, which the model counts in MID's charge balance. The model
 then read code_error 0.77 dB (code 10 0.54, code 01 0.60, code 00 0.77 dB high) and
 pout_error 0.32 dB (signoff sim of the model bench at tt, extracted core). The finer sweep
 takes the bench from 777 to 927 s of CPU at tt.
+
+Differential stage
+------------------
+
+The differential IP started from the design review's first cut: the balun sized at the
+single-ended drain's load (1.75 nH a primary half, 1.6 nH of secondary, 0.3 pF across the
+drains, 3.2 pF at the tap, 1.8 pF across the secondary). On the extracted core at ss 105 C
+and 1.7 V it gave 12.72 to 13.50 dBm over the band and PAE down to 23.5 % at 2.48 GHz, with
+0.31 V of 2 f0 on the drains. The figures in this section before the last list come from
+exploration decks (the pdc deck of signoff/pa_diff.toml with the balun's values as
+parameters, 80 ns, extracted core, not committed).
+
+- PAE below 25 % at ss_hot. Cause: the load per half was that of the single-ended stage,
+  where the stage has room for more current, and the tap left each half's common-mode path
+  resonant near 2 f0. Fix: a larger primary (2 to 2.5 nH a half), no capacitor across the
+  drains, and the tap capacitor chosen for a series resonance of each half's common-mode
+  path at 2 f0 (2.45 to 3.0 pF with the 0.5 nH tap feed). With 2.5 nH, 29.1 % and 13.18 dBm
+  at 2.48 GHz and ss_hot, and the drains' 2 f0 fell to 0.04 V.
+- Second harmonic at -34 dBc at ss_hot and -39 dBc at tt, against the 40 dBc of diff_h2.
+  Cause: the interwinding capacitance lies at SOUT on half A's side and at the cold end on
+  half B's, so the drains' common-mode 2 f0 reaches RFOUT through half A's 75 fF alone.
+  Without that capacitance the same deck read -77 dBc. Fix: 6 nH and 177 fF across the
+  drains, series resonant at 2 f0, which short the differential 2 f0 that the imbalance
+  makes. H2 at tt went to -52 to -54 dBc.
+- The third harmonic, with the 3 f0 trap at RFOUT, rose to -29 dBc at ss_hot and 2.48 GHz as
+  the primary grew, and is -38 to -40 dBc at tt, where diff_harmonics judges it.
+- The final values (2 nH a half, 1.4 nH of secondary, 1.4 pF across the secondary, 2.7 pF at
+  the tap) gave 13.17 dBm and 29.5 % at 2.48 GHz and ss_hot in the exploration deck.
+
+On the committed cells (signoff sim of signoff/pa_diff.toml, extracted core): 15.26 dBm at
+2.44 GHz and tt after PD release, code 00 12.19 dB below it, PDC 88.0 mW, H2 -54.3 dBc and
+H3 -40.3 dBc at tt; 13.15 to 13.49 dBm and 29.5 to 31.3 % over the band at ss_hot and 1.7 V;
+1.84, 2.81 and 2.01 V of stress at ff_hot; the model within 0.35 dB at tt.
+
+Failures met on the way:
+
+- signoff refused every run over several corners with "the schematic of pa_diff_outnet has
+  no .subckt balun", though a single corner ran. The output network was listed as a cell and
+  the balun only included by the decks. Fix: the balun and the coil are the listed cells,
+  and the decks include pa_diff_top and pa_diff_outnet above them.
+- diff_ring read 0.159 at ss_hot on half A's VC2 after the kick on half B's. Cause: the VC2
+  kicks were 30 ns apart, and VC2 settles with about 9 ns at ss 105 C, so the tail of half
+  A's own kick was still moving when half B was kicked. Fix: half B is kicked 50 ns after
+  half A. The row then read 0.097, on half B's own kick, the same as the single-ended
+  ring_ratio at ss_hot.
+- The stress run at ff_hot was refused at 2.48 GHz: Pout still moved 0.059 dB in the last
+  30 ns of a 260 ns run. Fix: the run lasts 300 ns, as the rugged runs do.
+- A two-core run of 80 ns took 82 s of CPU, 2.5 times a single-ended one, not the 1.75
+  times that the plan assumed, so the differential rows keep to the corners where each
+  binds.

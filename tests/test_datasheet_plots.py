@@ -161,3 +161,36 @@ def test_band_plot_asks_the_model_for_code_11(tmp_path, monkeypatch):
     plots.plot_band(tmp_path, tmp_path / "band.png", "synthetic")
     assert asked and all(len(point) == 4 and point[3] == "11" for point in asked)
     assert (tmp_path / "band.png").exists()
+
+
+# BOTH VARIANTS
+def write_band_log(folder, pout, pae):
+    folder.mkdir(parents=True)
+    (folder / "post.log").write_text("".join(
+        f"pout_{tag}_dbm = {level}\npae_{tag}_pct = {share}\n"
+        for tag, level, share in zip(("2405", "2440", "2480"), pout, pae)))
+
+
+def test_variant_plot_reads_both_runs_at_tt_and_ss_hot(tmp_path):
+    for corner in ("tt", "ss_hot"):
+        write_band_log(tmp_path / "single" / "spec" / "pout" / f"{corner}_vdd_1.7",
+                       (12, 11.9, 11.8), (36, 35, 34))
+        write_band_log(tmp_path / "diff" / "spec" / "diff_pout" / f"{corner}_vdd_1.7",
+                       (14.7, 14.6, 14.5), (34, 33, 32))
+    plots = load_plots()
+    assert plots.variant_points(tmp_path / "diff", "diff_pout", "ss_hot", 1.7) == (
+        [14.7, 14.6, 14.5], [34, 33, 32])
+    result = run_plot("variants", tmp_path / "single", tmp_path / "diff",
+                      tmp_path / "variants.png", "--caption", "synthetic")
+    assert result.returncode == 0, result.stderr
+    assert (tmp_path / "variants.png").read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+
+
+def test_variant_plot_refuses_a_missing_corner(tmp_path):
+    write_band_log(tmp_path / "single" / "spec" / "pout" / "tt_vdd_1.7", (12, 12, 12), (36,) * 3)
+    write_band_log(tmp_path / "diff" / "spec" / "diff_pout" / "tt_vdd_1.7", (14, 14, 14), (33,) * 3)
+    result = run_plot("variants", tmp_path / "single", tmp_path / "diff",
+                      tmp_path / "variants.png")
+    assert result.returncode != 0
+    assert "ss_hot_vdd_1.7" in result.stderr
+    assert not (tmp_path / "variants.png").exists()

@@ -1,15 +1,24 @@
 # pipcasc
 
 pipcasc is a 2.4 GHz cascode class-E power amplifier for the IEEE 802.15.4 transmitter of a
-low-power radio on SKY130. It takes the carrier from a 50 ohm source at 0 dBm available power
-and delivers at least 10 dBm into 50 ohm from 2.405 to 2.48 GHz, from one supply of 1.7 to
-1.9 V, at -40 to 105 C. A power-down pin turns it off, and a static two-bit code sets four
-output levels, full power and about 3, 6 and 12 dB below it.
+low-power radio on SKY130. It comes in two variants on the same drawn core, pa_core:
+
+- the single-ended IP, pa_top, which takes the carrier from a 50 ohm source at 0 dBm
+  available power and delivers at least 10 dBm into 50 ohm from 2.405 to 2.48 GHz;
+- the differential IP, pa_diff_top, two cores in antiphase with an integrated transformer
+  balun, which takes 0 dBm available on each of two inputs and delivers at least 13 dBm
+  into a single-ended 50 ohm port.
+
+Both run from one supply of 1.7 to 1.9 V, at -40 to 105 C. A power-down pin turns them off,
+and a static two-bit code sets four output levels, full power and about 3, 6 and 12 dB below
+it.
 
 The output stage is a Yoo-Huang cascode: a thin-oxide nfet_01v8 switch (M1) under a
 thick-oxide nfet_g5v0d10v5 in common gate (M2), which takes the drain swing. A tuned cascode
 driver (M3 under M4) switches it. Every coil is a lumped model with Q = 10 outside the core,
 and every resistor and capacitor is the PDK's (res_high_po, cap_mim_m3_1).
+
+### Single-ended IP
 
 ```
   VDD ─┬─ Rd ─┬── Ld ──┐             ┌── Lf ──┐
@@ -27,40 +36,64 @@ and every resistor and capacitor is the PDK's (res_high_po, cap_mim_m3_1).
                                                                            ├─ code switches
      IBIAS mirror fingers ─ code switches ─ thick PMOS mirror (x6.25) ─ M2 replica ─ VC2 at codes 10, 01, 00
      IBIAS diode x3 at codes 10, 01, 00 (VB3 lower); second gate shunt Rsh2 + 3.2 pF at code 00
+     VC2 sense at code 00: one M2 finger, its current mirrored x2 into the PMOS mirror's diode
   pa_outnet: Lf, Lx, C0, the L-match Cm and Lm with the 3 f0 tank Ct, the 2 f0 trap Ctrap
            and Ltrap, and the 3 kohm drain-to-gate feedback
   rest of pa_top: Lin, Ld, Cin, Cp, Cd, the supply decoupling and 2.4 ohm + 200 pF of
            damping for the bond-wire resonance
 ```
 
+### Differential IP
+
+```
+ RFINP ─ Cin ─ Lin ─┬─ pa_core A ── DA ──┬──────── Lp1 ═╗      ┌── RFOUT ─┬─ 3 f0 trap ─┐
+                    Cp                   ├ 2 f0 trap    ║   Ls ═╣         1.4 pF         │
+ VDD ─ 0.5 nH ─┬─ CT (2.7 pF to VSS) ────┤ (6 nH,       ║      │         │              │
+              9 pF                       │  177 fF)     ║      └── RFGND ─┴──────────────┘
+ RFINN ─ Cin ─ Lin ─┬─ pa_core B ── DB ──┴──────── Lp2 ═╝          (own bond to the board)
+                    Cp
+ each half: driver tank and 3 kohm drain-to-gate feedback as in pa_top
+ PD, MODE1, MODE0, IBIAS (100 uA, joined), VDD and VSS shared by both cores
+```
+
+The balun (cells/balun.spice) has a one-turn primary split at its far side by the centre tap
+CT, 2 nH a half with the halves coupled at -0.1, and a one-turn secondary of 1.4 nH stacked
+under it, coupled 0.75 to the whole primary, with 150 fF between the windings. Its cold end
+RFGND is a port of its own, bonded to the board's ground and never joined to VSS on the die.
+
 ## Layout
 
-pa_core is drawn by layout/pa_core.tcl from the PDK's device generators, 1146 x 378 um, with
+pa_core is drawn by layout/pa_core.tcl from the PDK's device generators, 1167 x 382 um, with
 the switch pair at the right edge and the PD logic furthest from it (doc/layout.rst). The
 picture was made by layout/plot_layout.py from the built layout (`make layout-picture`).
+`make layout` also writes the core's LEF abstract, build/layout/pa_core.lef, with Magic's
+`lef write -hide` (layout/pa_core_lef.tcl): its eleven pins on their metal and the rest of
+the cell as obstructions, so that the core can be placed.
 
 ![pa_core as drawn](doc/pa_core_layout.png)
 
-signoff/pa_core.toml passes DRC (the KLayout deck and Magic), LVS and the extraction, and its
-planted fault (the MID strap left out) fails LVS. Every row of signoff/pa.toml is simulated
+signoff/pa_core.toml passes DRC (the KLayout deck and Magic), LVS, the extraction and the
+check of the LEF, and its planted fault (the MID strap left out) fails LVS. Every row of signoff/pa.toml is simulated
 on signoff's extraction of this layout, with each device's identical fingers merged back
 into one instance by layout/merge_fingers.py. The merged instance keeps one finger's w and l
 and takes m = mult = N for its N fingers, with the drain and source junctions per finger, so
 that every finger keeps its own body resistance and the mismatch is that of the whole device.
 `make merge-check` compares M1 and M2 merged and finger by finger in ngspice, and the design
-notes compare the whole stage. The coils and the passives outside the core are judged on the
-schematic.
+notes compare the whole stage. signoff/pa_diff.toml simulates both cores of the differential
+IP on the same merged extraction. The coils, the balun and the passives outside the core are
+judged on the schematic.
 
 ## Use
 
 | Command | What it does |
 |---|---|
-| `make sim` | runs the func bench at tt and prints Pout, PDC and PAE |
-| `make layout` | draws pa_core into build/layout with Magic |
+| `make sim` | builds and extracts the core, then runs the func bench of the single-ended IP at tt and prints Pout, PDC and PAE |
+| `make layout` | draws pa_core into build/layout with Magic and writes its LEF abstract |
 | `make extracted` | extracts the drawn core with signoff and merges the fingers into build/merged |
 | `make merge-check` | compares M1 and M2 merged with their extracted fingers at tt (drain current on, drain admittance at 2.44 GHz off and on), each within 1 % |
 | `make test` | builds and extracts the core, runs the merge check, then the measurement tests and `signoff run` on each configuration in signoff/ side by side, prints the spread of each power code over the corners and signoff/pending, and closes with one count of passed and failed items |
 | `make crossings` | runs the benches at the crossings of the ranges, with IBIAS open and with both MODE pins open (extra/crossings.toml, outside CI) and prints one table |
+| `make diff-corners` | runs the differential IP's pout and pdc benches at every corner and both supplies, the eight rugged phases at ff_hot and ff_cold, the drive returned at the board and the balun with k12 = +0.3 (extra/diff_corners.toml, outside CI), and prints its table |
 | `make layout-picture` | redraws doc/pa_core_layout.png from the built layout |
 | `make datasheet-runs` | runs the datasheet benches at tt on the extracted core (extra/datasheet.toml) and the model at the low codes at ss_hot, ss_cold, ff_hot and ff_cold, prints their figures and the area estimate, and redraws doc/datasheet_waveforms.png |
 | `make datasheet-plots` | draws the model's curves against the transistor points (doc/datasheet_band.png, doc/datasheet_sweeps.png, doc/datasheet_modes.png) from the sign-off run that `make test` leaves in build/signoff/pa and from `make datasheet-runs` |
@@ -104,6 +137,20 @@ point, read in as nodesets, because under the HSPICE compatibility that the kit 
 solves every point of a dc sweep from scratch. The model's own Pout at 1.7 V and PAE are judged at every
 corner by own rows, and the planted fault with M1 drawn at L 0.5 um fails the first of them.
 tests/pa_model_tb.sv checks the model against a parameter set with a hand-calculated answer.
+The M2 sweeps step MID by 50 mV, and core_ac.sp also reads M1's gate-to-MID capacitance
+against the gate bias, which the model counts as charge that the switch gate drives into MID.
+
+The model has a differential mode for pa_diff_top, set by `halves 2` in its parameter file.
+In balance the odd harmonics of the drains are differential and the even ones common mode,
+so one half is solved by harmonic balance against half the primary's differential impedance
+at odd harmonics and its common-mode impedance at even ones. Both come from AC runs of
+pa_diff_outnet alone, with the drains driven in antiphase and in phase
+(model/network_diff_ac.sp), and Pout is the fundamental through the balun's transfer measured
+in antiphase. PDC is both halves, both drivers and the bias, and PAE takes Pin = 2 mW. Its
+command bench, model/model_diff.py, imports the block runs of model/model_bench.py, runs the
+differential network, drive and band decks, and prints pout_error_db for diff_model_pout,
+the largest difference from pa_diff_top on transistors at tt over the band.
+tests/pa_model_diff_tb.sv checks the mode against a hand-calculated answer.
 
 ## Ports
 
@@ -134,16 +181,33 @@ specification is judged) except in the benches of the low codes.
 
 An open MODE pin reads 0. The code may change under carrier.
 
+The differential IP has these ports:
+
+| Port | Direction | Level | Function |
+|---|---|---|---|
+| RFINP, RFINN | input | 0 dBm available from 50 ohm on each, in antiphase, referred to the cores' VSS | carrier, 2.405 to 2.48 GHz |
+| RFOUT | output | at least 13 dBm into 50 ohm at tt | the balun's secondary, to the antenna |
+| RFGND | output return | its own bond to the board's ground | the secondary's cold end, never joined to VSS on the die |
+| VDD, VSS | supply, ground | 1.7 to 1.9 V, 0 V | both cores and the balun's centre tap |
+| PD, MODE1, MODE0 | input | 1.8 V CMOS | as the single-ended IP, to both cores |
+| IBIAS | input | 100 uA into the pin | the two cores' IBIAS pins joined, each mirror takes half |
+
+Its benches (benches/diff_board.inc) drive each input from a sine behind 50 ohm with 0.632 V
+open-circuit amplitude, the two in antiphase and returned to die VSS, as an on-chip
+pre-driver would drive them. RFGND reaches the board through 1 nH and 0.1 ohm of its own.
+The rest of the fixture is that of the single-ended benches. `make diff-corners` also runs
+the drive returned at the board.
+
 ## Files
 
 | Folder | Contents |
 |---|---|
-| cells/ | SPICE subcircuits: pa_core (the drawn core, one flat schematic), pa_outnet (feed, series network, match, harmonic filter and drain feedback), coil (lumped Q = 10 model), pa_top |
-| model/ | the behavioural model, its runner, the model bench and its block decks |
-| layout/ | the Magic script that draws pa_core, the finger merge for its extraction and its ngspice check, and the layout picture script |
-| benches/ | ngspice testbenches (func, pout, pdc, stress, rugged, level, stab, ring, and core for pa_core alone), the shared board fixture, level_bench.py, which runs the four codes of the level bench side by side, spicejobs.py, which fills deck templates and runs ngspice for the level and model benches, and pameas.py, which measures what the benches write |
-| signoff/ | the sign-off configurations (pa and pa_core), the locked limits and the pending list |
-| extra/ | the crossings configuration, its plan, the open-IBIAS deck and the table script, and the datasheet configuration with its decks, measurement and area scripts |
+| cells/ | SPICE subcircuits: pa_core (the drawn core, one flat schematic), pa_outnet (feed, series network, match, harmonic filter and drain feedback), coil (lumped Q = 10 model), pa_top; for the differential IP balun (the transformer with its geometry), pa_diff_outnet (balun, tap network, traps and drain feedback) and pa_diff_top |
+| model/ | the behavioural model, its runner, the model benches (single-ended and differential) and their block decks |
+| layout/ | the Magic scripts that draw pa_core and write its LEF, the finger merge for its extraction and its ngspice check, and the layout picture script |
+| benches/ | ngspice testbenches (func, pout, pdc, stress, rugged, level, stab, ring, and core for pa_core alone), the shared board fixture, level_bench.py, which runs the four codes of the level bench side by side, spicejobs.py, which fills deck templates and runs ngspice for the level and model benches, and pameas.py, which measures what the benches write; the diff_ benches of the differential IP with their fixture and device list, and mixed_mode.py, which turns its three-port S-parameters into differential and common-mode K and B1 |
+| signoff/ | the sign-off configurations (pa, pa_core and pa_diff), the locked limits and the pending list |
+| extra/ | the crossings configuration, its plan, the open-IBIAS deck and the table script, the datasheet configuration with its decks, measurement and area scripts, and the differential IP's corner configuration with its board-returned deck |
 | tests/ | tests of the measurements and scripts, their inputs in tests/cases/, planted faults in tests/faults/ |
 | doc/ | the datasheet, the design review table, the design notes, the layout notes, the results table script and the datasheet plot script |
 
