@@ -3,6 +3,7 @@
 .include $SIGNOFF_NETLIST
 .include $ROOT/cells/pa_diff_top.spice
 .include $ROOT/cells/pa_diff_outnet.spice
+.include $ROOT/cells/pa_diff_midnet.spice
 .include $ROOT/benches/diff_board.inc
 
 .param freq=2.44e9

@@ -1,6 +1,7 @@
 * pipcasc differential: ringing after kicks on the supply, the centre tap and both VC2, no drive
 .include ../cells/pa_diff_top.spice
 .include ../cells/pa_diff_outnet.spice
+.include ../cells/pa_diff_midnet.spice
 .include ../cells/balun.spice
 .include diff_board.inc
 

@@ -1,6 +1,7 @@
 * pipcasc differential: mixed-mode stability at the quiescent point without drive
 .include ../cells/pa_diff_top.spice
 .include ../cells/pa_diff_outnet.spice
+.include ../cells/pa_diff_midnet.spice
 .include ../cells/balun.spice
 .include diff_board.inc
 

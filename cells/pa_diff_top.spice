@@ -40,6 +40,9 @@ xcdb2 dfeedb vssb pa_diff_bank
 * OUTPUT NETWORK
 xout DA DB G1A G1B RFOUT RFGND VDD VSS pa_diff_outnet k12={k12}
 
+* MID NETWORK
+xmid MIDA MIDB VSS pa_diff_midnet
+
 * DIE SUPPLY DECOUPLING
 * 80 pF undamped
 xcf1 VDD VSS pa_diff_bank

@@ -25,6 +25,10 @@ xcd2 dfeed VSS sky130_fd_pr__cap_mim_m3_1 w=99.9 l=99.9
 * model can run every passive at the drain alone
 xout D G1 RFOUT VDD VSS pa_outnet
 
+* MID NETWORK
+* coil and DC block from the cascode's middle node, outside the core
+xmid MID VSS pa_midnet
+
 * DIE SUPPLY DECOUPLING
 * 80 pF undamped at the foot of Lf, which is the die supply: 0.8 ohm at 2.44 GHz, 71 pF at the low MIM corner
 xcf1 VDD VSS sky130_fd_pr__cap_mim_m3_1 w=99.9 l=99.9

@@ -1,6 +1,7 @@
 * pipcasc differential: DC power, output power and harmonics at 2.44 GHz, drive returned at the board
 .include ../cells/pa_diff_top.spice
 .include ../cells/pa_diff_outnet.spice
+.include ../cells/pa_diff_midnet.spice
 .include ../cells/balun.spice
 .include ../benches/diff_board.inc
 

@@ -4,6 +4,7 @@
 * The configuration lists either of the next two cells. ngspice keeps the first definition
 * of a subcircuit and ignores the other with a warning, so the configured one is used.
 .include $ROOT/cells/pa_diff_outnet.spice
+.include $ROOT/cells/pa_diff_midnet.spice
 .include $ROOT/cells/pa_diff_top.spice
 
 * NETWORK WITH ITS ROUTING
