@@ -12,8 +12,10 @@
 
 * WINDINGS
 * series R for Q = 10 at 2.44 GHz, held constant over frequency as in the coil model
-* 2 nH a half and 1.4 nH of secondary, chosen at ss 105 C and 1.7 V, where PAE binds
-.param lhalf = 2n
+* 1.8 nH a half and 1.4 nH of secondary. The halves were shortened from 2 nH for PAE at tt
+* with the MID coil in place. A lower load than this widens the step to code 00 beyond
+* 13 dB, because at code 00 the stage is a current source.
+.param lhalf = 1.8n
 .param lsec = 1.4n
 .param qloss = {2*3.14159265*2.44e9/10}
 

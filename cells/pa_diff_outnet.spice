@@ -10,10 +10,9 @@ xcs RFOUT RFGND sky130_fd_pr__cap_mim_m3_1 w=26.3 l=26.3
 * CENTRE TAP
 * The even harmonics of the drains are common mode and reach the tap through each half's
 * L1 (1 - k12). A tap held at ground leaves that inductance against the drain's 1.4 pF,
-* which resonates just below 2 f0. The feed coil and the tap capacitor are sized instead so
-* that each half's common-mode path is series resonant at 2 f0, which holds the drains' 2 f0
-* near 50 mV.
-xlt ct VDD coil l=0.5n ; 0.77 ohm, 40 mV at both halves' 52 mA
+* which resonates just below 2 f0. The feed coil and the tap capacitor set each half's
+* common-mode path near series resonance at 2 f0 instead, which holds the drains' 2 f0 low.
+xlt ct VDD coil l=0.3n ; short, because the output stages' DC crosses its 0.46 ohm
 xct1 ct VSS sky130_fd_pr__cap_mim_m3_1 w=25.8 l=25.8 ; 2.7 pF with xct2
 xct2 ct VSS sky130_fd_pr__cap_mim_m3_1 w=25.8 l=25.8
 

@@ -1,18 +1,19 @@
 .subckt pa_outnet D G1 RFOUT VDD VSS
 
 * FEED
-* 4.4 nH finite feed, chosen in simulation at ss 105 C and 1.7 V
-xlf D VDD coil l=4.4n
+* 4.0 nH finite feed, retuned at tt with the MID coil in place and checked at ss 105 C and
+* 1.7 V and at ff -40 C and 1.9 V
+xlf D VDD coil l=4.0n
 
 * SERIES NETWORK
-* 1.57 nH and 6 pF, resonant below the carrier, so the drain load is slightly inductive
+* 1.57 nH and 9.8 pF, resonant below the carrier, so the drain load is slightly inductive
 xlx D nx coil l=1.57n
-xc0 nx nm sky130_fd_pr__cap_mim_m3_1 w=54.6 l=54.6
+xc0 nx nm sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 
 * MATCH AND HARMONIC FILTER
 * The second harmonic is trapped at RFOUT, behind the series network, and not at nm. A trap at
 * nm leaves only Lx from the drain to ground at 2 f0, which cost 0.6 dB at ss 105 C and 1.7 V.
-xcm nm VSS sky130_fd_pr__cap_mim_m3_1 w=18.1 l=18.1 ; 0.67 pF, about 70 ohm at the drain
+xcm nm VSS sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5 ; 0.49 pF
 xlm nm RFOUT coil l=2.13n ; 2.4 nH at the carrier with xctank
 xctank nm RFOUT sky130_fd_pr__cap_mim_m3_1 w=10.4 l=10.4 ; 0.22 pF, opens the series arm at 3 f0
 xctrap RFOUT ntrap sky130_fd_pr__cap_mim_m3_1 w=7.3 l=7.3 ; 0.11 pF, 0.15 pF of shunt at the carrier
