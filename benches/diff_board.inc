@@ -12,8 +12,9 @@ rgnd gnd_bond 0 0.05
 
 * BALUN COLD END
 * one bond wire of its own, as the supply's, so the load current never crosses die VSS
-lrfgnd rfgnd rfgnd_bond 1n
-rrfgnd rfgnd_bond 0 0.1
+.param rfgnd_l=1n rfgnd_r=0.1
+lrfgnd rfgnd rfgnd_bond {rfgnd_l}
+rrfgnd rfgnd_bond 0 {rfgnd_r}
 
 * REFERENCE
 * both cores' IBIAS pins are joined, and each mirror takes half

@@ -31,6 +31,9 @@ RING_MIN_FIRST = 1e-3
 IDLE_SPAN = 5e-9
 IDLE_SPREAD = 0.1e-3    # largest swing of a quiescent current over its window
 REFLECTION_TOL = 0.01   # measured load against the asked-for reflection
+VTH_SPREAD = 1e-3       # largest drift of the threshold finger's vth over its window
+DRIVE_DB_TOL = 0.01     # measured drive imbalance against the asked-for one
+DRIVE_DEG_TOL = 0.1
 
 MODE_CODES = ("11", "10", "01", "00")   # from full power down
 
@@ -485,16 +488,138 @@ def harmonic_levels(trace, freq, pout, orders=(2, 3)):
 
 
 def measure_pdc(args, folder):
-    trace = load_transient(folder / "pdc.dat", STANDARD_COLUMNS)
+    halves = switch_halves(args)
+    drive = drive_columns(args)
+    extra = [name for half in halves for name in half] + ([args.vth] if halves else [])
+    extra += list(drive) + ([args.mid] if args.mid else [])
+    trace = load_transient(folder / "pdc.dat", STANDARD_COLUMNS + tuple(extra))
     pout, drift = settled_pout(trace, args.freq)
     pdc = supply_power(trace, args.freq)
     note(f"settle drift {drift:+.4f} dB")
+    if drive:
+        check_drive(trace, args.freq, drive, args.weaker_db, args.late_deg)
+
     figures = [("pdc_mw", pdc * 1e3), ("pout_dbm", to_dbm(pout))]
     if args.harmonics:
         levels = harmonic_levels(trace, args.freq, pout)
         note(f"h2 {levels[0]:.2f} dBc, h3 {levels[1]:.2f} dBc")
         figures += [("h2_dbc", levels[0]), ("harmonic_max_dbc", max(levels))]
+    if halves:
+        figures += switch_figures(trace, args.freq, halves, args.vth)
+    if args.mid:
+        stop = trace["time"][-1]
+        current = window_mean(trace["time"], trace[args.mid], stop - SETTLE_CYCLES / args.freq,
+                              stop, trace.source)
+        figures.append(("mid_dc_ma", current * 1e3))
     return figures
+
+
+# SWITCH GATE
+def switch_halves(args):
+    """(gate, bias, drain) columns of each half, or none when the switch is not measured."""
+    lists = (args.gate, args.bias, args.drain)
+    if all(item is None for item in lists) and args.vth is None:
+        return []
+    if any(item is None for item in lists) or args.vth is None:
+        raise MeasureError("--gate, --bias, --drain and --vth go together")
+    if len({len(item) for item in lists}) != 1:
+        raise MeasureError(f"--gate, --bias and --drain name {len(args.gate)}, "
+                           f"{len(args.bias)} and {len(args.drain)} columns, one for each half")
+    return list(zip(*lists))
+
+
+def threshold(trace, column, start, stop):
+    _, samples = window_points(trace["time"], trace[column], start, stop)
+    spread = float(np.max(samples) - np.min(samples))
+    if spread > VTH_SPREAD:
+        raise MeasureError(f"{trace.source}: {column} moves {spread * 1e3:.3f} mV over the last "
+                           f"{SETTLE_CYCLES} cycles, so its finger is not on a fixed bias")
+    volts = float(np.mean(samples))
+    if not volts > 0:
+        raise MeasureError(f"{trace.source}: {column} is {volts:.4g} V, expected a positive "
+                           f"threshold")
+    return volts
+
+
+def rising_crossings(time, values, level):
+    """Times at which values pass upward through level, linearly interpolated."""
+    above = values >= level
+    index = np.flatnonzero(~above[:-1] & above[1:])
+    fraction = (level - values[index]) / (values[index + 1] - values[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def turn_on_drain(trace, freq, gate, drain, level):
+    """Highest drain voltage where the gate rises through level, and its time, over the
+    settle window; every cycle must hold a crossing."""
+    time = trace["time"]
+    period = 1.0 / freq
+    stop = time[-1]
+    start = stop - SETTLE_CYCLES * period
+    check_span(time, start, stop, trace.source)
+    points, samples = window_points(time, trace[gate], start, stop)
+    crossings = rising_crossings(points, samples, level)
+
+    cycles = np.floor((crossings - start) / period + TIME_TOL / period).astype(int)
+    missing = sorted(set(range(SETTLE_CYCLES)) - set(cycles.tolist()))
+    if missing:
+        raise MeasureError(f"{trace.source}: {gate} does not rise through {level:.4f} V in "
+                           f"{len(missing)} of the last {SETTLE_CYCLES} cycles (first from "
+                           f"{ns(start + missing[0] * period)})")
+    volts = np.interp(crossings, time, trace[drain])
+    index = int(np.argmax(volts))
+    return float(volts[index]), float(crossings[index])
+
+
+def switch_figures(trace, freq, halves, vth):
+    """G1 offset from its bias (the one of larger magnitude, signed) and the drain voltage
+    at switch turn-on (the higher), over the halves."""
+    time = trace["time"]
+    stop = time[-1]
+    start = stop - SETTLE_CYCLES / freq
+    level = threshold(trace, vth, start, stop)
+    note(f"switch threshold {level:.4f} V from {vth}")
+
+    offsets = []
+    turn_on = []
+    for gate, bias, drain in halves:
+        offset = window_mean(time, trace[gate] - trace[bias], start, stop, trace.source)
+        volts, instant = turn_on_drain(trace, freq, gate, drain, level)
+        note(f"{gate}: {offset * 1e3:+.4f} mV from {bias}; {drain} {volts:.4f} V at the "
+             f"turn-on at {ns(instant)}")
+        offsets.append(offset)
+        turn_on.append(volts)
+    offset = offsets[int(np.argmax(np.abs(offsets)))]
+    return [("g1_offset_mv", offset * 1e3), ("v_on_v", max(turn_on))]
+
+
+# DRIVE
+def drive_columns(args):
+    given = (args.drive, args.weaker_db, args.late_deg)
+    if all(item is None for item in given):
+        return ()
+    if any(item is None for item in given):
+        raise MeasureError("--drive, --weaker-db and --late-deg go together")
+    return tuple(args.drive)
+
+
+def check_drive(trace, freq, drive, weaker_db, late_deg):
+    """The negative source must be weaker and later than the antiphase of the positive one by
+    what was asked, or the deck did not get its parameters."""
+    time = trace["time"]
+    positive, negative = (harmonic_phasor(time, trace[name], time[-1], freq, SETTLE_CYCLES,
+                                          source=trace.source) for name in drive)
+    if abs(positive) == 0 or abs(negative) == 0:
+        raise MeasureError(f"{trace.source}: no carrier in {drive[0]} or {drive[1]}")
+    ratio = -positive / negative
+    found_db = 20 * math.log10(abs(ratio))
+    found_deg = math.degrees(cmath.phase(ratio))
+    note(f"drive: {drive[1]} {found_db:.4f} dB weaker and {found_deg:.3f} degrees later than "
+         f"the antiphase of {drive[0]}")
+    if abs(found_db - weaker_db) > DRIVE_DB_TOL or abs(found_deg - late_deg) > DRIVE_DEG_TOL:
+        raise MeasureError(f"{trace.source}: the drive is {found_db:.4f} dB weaker and "
+                           f"{found_deg:.3f} degrees later, not {weaker_db:g} dB and "
+                           f"{late_deg:g} degrees")
 
 
 def code_list(text):
@@ -773,6 +898,15 @@ def parse_args(argv):
     pdc.add_argument("--freq", type=positive_float, required=True)
     pdc.add_argument("--harmonics", action="store_true",
                      help="also the second harmonic and the larger of the second and third")
+    pdc.add_argument("--gate", type=name_list, help="switch gate of each half")
+    pdc.add_argument("--bias", type=name_list, help="switch-gate bias node of each half")
+    pdc.add_argument("--drain", type=name_list, help="drain of each half")
+    pdc.add_argument("--vth", help="threshold of the separate switch finger")
+    pdc.add_argument("--mid", help="current through the MID coil")
+    pdc.add_argument("--drive", nargs=2, metavar=("POSITIVE", "NEGATIVE"),
+                     help="drive sources, each across itself")
+    pdc.add_argument("--weaker-db", type=finite_float)
+    pdc.add_argument("--late-deg", type=finite_float)
 
     level = benches.add_parser("level", parents=[shared], help="output power at each mode code")
     level.add_argument("--freq", type=positive_float, required=True)

@@ -292,6 +292,205 @@ def test_reversed_supply_current_is_refused(tmp_path, capsys):
     assert "i(vsup) sign" in err
 
 
+# SWITCH GATE
+VTH = "@m.xvth.msky130_fd_pr__nfet_01v8[vth]"
+SWITCH_BIAS = 0.6
+SWITCH_SWING = 0.9
+DRAIN_PHASE = 1.2      # radians the drain leads the gate by
+HALVES = {"a": ("v(g1a)", "v(biasa)", "v(da)"), "b": ("v(g1b)", "v(biasb)", "v(db)")}
+
+
+def switch_crossings(time, level, offset, phase=0.0):
+    """Times at which a gate of bias plus offset plus a sine of phase rises through level."""
+    angle = math.asin((level - SWITCH_BIAS - offset) / SWITCH_SWING)
+    cycles = np.arange(0, math.ceil(time[-1] * CARRIER) + 1)
+    return (angle - phase + 2 * np.pi * cycles) / (2 * np.pi * CARRIER)
+
+
+def switch_run(folder, offsets, level=0.7, bumps=(), vth=None, left_out=(), ripple=0.0):
+    """pdc.dat with a gate, a bias and a drain for each half (b in antiphase), plus the
+    threshold column; each bump is (half, index of a turn-on crossing, volts on the drain).
+    The ripple at the third harmonic rides on both gate and bias."""
+    time = uniform_time(40e-9)
+    run = standard_run(time, carrier(time))
+    ripple = ripple * np.sin(2 * np.pi * 3 * CARRIER * time)
+    for (half, (gate, bias, drain)), offset in zip(HALVES.items(), offsets):
+        phase = 0.0 if half == "a" else np.pi
+        angle = 2 * np.pi * CARRIER * time + phase
+        run[bias] = SWITCH_BIAS + ripple
+        run[gate] = SWITCH_BIAS + ripple + offset + SWITCH_SWING * np.sin(angle)
+        run[drain] = 2.0 + np.sin(angle + DRAIN_PHASE)
+        for which, index, height in bumps:
+            if which == half:
+                center = switch_crossings(time, level, offset, phase)[index]
+                run[drain] = run[drain] + pulse(time, center, height, width=100e-12)
+    run[VTH] = np.full_like(time, level) if vth is None else vth(time)
+    for name in left_out:
+        del run[name]
+    write_dat(folder / "pdc.dat", run)
+    return time
+
+
+def switch_command(folder, halves=("a", "b")):
+    gates, biases, drains = (",".join(HALVES[half][index] for half in halves)
+                             for index in range(3))
+    return ("pdc", "--dir", folder, "--freq", CARRIER, "--gate", gates, "--bias", biases,
+            "--drain", drains, "--vth", VTH)
+
+
+def turn_on_volts(level, offset):
+    return 2.0 + math.sin(math.asin((level - SWITCH_BIAS - offset) / SWITCH_SWING)
+                          + DRAIN_PHASE)
+
+
+@pytest.mark.parametrize("offset", [1.3e-3, -0.4e-3], ids=["above_bias", "below_bias"])
+def test_switch_offset_and_turn_on_drain_of_one_half(tmp_path, capsys, offset):
+    switch_run(tmp_path, [offset], ripple=0.01)
+    figures, err = expect_figures(capsys, *switch_command(tmp_path, ["a"]))
+    assert figures["g1_offset_mv"] == pytest.approx(offset * 1e3, abs=0.005)
+    assert figures["v_on_v"] == pytest.approx(turn_on_volts(0.7, offset), abs=2e-3)
+    assert "switch threshold 0.7000 V" in err
+
+
+# 2 + sin(asin((level - 0.6) / 0.9) + 1.2); the falling edge at 0.7 V would read 1.11 V
+@pytest.mark.parametrize("level, volts", [(0.7, 2.966), (0.4, 2.828)])
+def test_turn_on_follows_the_threshold_column(tmp_path, capsys, level, volts):
+    switch_run(tmp_path, [0.0], level=level)
+    figures, _ = expect_figures(capsys, *switch_command(tmp_path, ["a"]))
+    assert figures["v_on_v"] == pytest.approx(volts, abs=2e-3)
+
+
+# The last 10 cycles of 40 ns at 2.44 GHz hold crossings 88 to 97; 87 is before the window.
+@pytest.mark.parametrize("bumps", [
+    [("a", 88, 0.5), ("a", 87, 1.0)],
+    [("a", 97, 0.5), ("a", 87, 1.0)],
+], ids=["worst_cycle_first", "worst_cycle_last"])
+def test_turn_on_drain_is_highest_of_the_last_10_cycles(tmp_path, capsys, bumps):
+    time = switch_run(tmp_path, [0.0], bumps=bumps)
+    start = time[-1] - 10 / CARRIER
+    crossings = switch_crossings(time, 0.7, 0.0)
+    assert crossings[87] < start < crossings[88] and crossings[97] < time[-1] < crossings[98]
+    figures, _ = expect_figures(capsys, *switch_command(tmp_path, ["a"]))
+    assert figures["v_on_v"] == pytest.approx(turn_on_volts(0.7, 0.0) + 0.5, abs=2e-3)
+
+
+@pytest.mark.parametrize("halves", [("a", "b"), ("b", "a")], ids=["a_first", "b_first"])
+@pytest.mark.parametrize("offsets, worst", [
+    ((0.5e-3, -1.2e-3), -1.2),
+    ((-1.2e-3, 0.5e-3), -1.2),
+    ((-0.5e-3, 1.2e-3), 1.2),
+], ids=["b_negative_larger", "a_negative_larger", "b_positive_larger"])
+def test_worst_half_offset_keeps_its_sign(tmp_path, capsys, halves, offsets, worst):
+    switch_run(tmp_path, offsets, ripple=0.01)
+    figures, _ = expect_figures(capsys, *switch_command(tmp_path, halves))
+    assert figures["g1_offset_mv"] == pytest.approx(worst, abs=0.005)
+
+
+@pytest.mark.parametrize("halves", [("a", "b"), ("b", "a")], ids=["a_first", "b_first"])
+@pytest.mark.parametrize("bumps, height", [
+    ([("a", 90, 0.3), ("b", 92, 0.6)], 0.6),
+    ([("a", 90, 0.6), ("b", 92, 0.3)], 0.6),
+], ids=["b_higher", "a_higher"])
+def test_turn_on_drain_is_the_higher_half(tmp_path, capsys, halves, bumps, height):
+    switch_run(tmp_path, [0.0, 0.0], bumps=bumps)
+    figures, _ = expect_figures(capsys, *switch_command(tmp_path, halves))
+    assert figures["v_on_v"] == pytest.approx(turn_on_volts(0.7, 0.0) + height, abs=2e-3)
+
+
+def test_gate_never_reaching_the_threshold_is_refused(tmp_path, capsys):
+    switch_run(tmp_path, [0.0], level=1.6)
+    err = expect_failure(capsys, *switch_command(tmp_path, ["a"]))
+    assert "v(g1a) does not rise through 1.6000 V in 10 of the last 10 cycles" in err
+
+
+def test_drifting_or_negative_threshold_is_refused(tmp_path, capsys):
+    switch_run(tmp_path, [0.0], vth=lambda time: 0.7 + 0.1 * time / time[-1])
+    err = expect_failure(capsys, *switch_command(tmp_path, ["a"]))
+    assert "not on a fixed bias" in err
+
+    switch_run(tmp_path, [0.0], vth=lambda time: np.full_like(time, -0.7))
+    err = expect_failure(capsys, *switch_command(tmp_path, ["a"]))
+    assert "expected a positive threshold" in err
+
+
+@pytest.mark.parametrize("column", [VTH, "v(biasb)", "v(db)"])
+def test_switch_missing_column_is_refused(tmp_path, capsys, column):
+    switch_run(tmp_path, [0.0, 0.0], left_out=[column])
+    err = expect_failure(capsys, *switch_command(tmp_path))
+    assert f"no column {column}" in err
+
+
+def test_switch_garbled_threshold_is_refused(tmp_path, capsys):
+    switch_run(tmp_path, [0.0])
+    lines = (tmp_path / "pdc.dat").read_text().splitlines()
+    fields = lines[7].split()
+    fields[-1] = "nan"
+    lines[7] = " ".join(fields)
+    (tmp_path / "pdc.dat").write_text("\n".join(lines) + "\n")
+    err = expect_failure(capsys, *switch_command(tmp_path, ["a"]))
+    assert f"line 8: column {VTH} is nan" in err
+
+
+def test_switch_options_must_come_together_and_match(tmp_path, capsys):
+    switch_run(tmp_path, [0.0, 0.0])
+    command = switch_command(tmp_path)
+    err = expect_failure(capsys, *command[:-2])
+    assert "go together" in err
+
+    unequal = list(command)
+    unequal[unequal.index("--drain") + 1] = "v(da)"
+    err = expect_failure(capsys, *unequal)
+    assert "one for each half" in err
+
+
+# MID COIL AND DRIVE
+def unbalanced_run(folder, mid_ma=3.2, weaker_db=1.0, late_deg=10.0):
+    time = uniform_time(40e-9)
+    run = standard_run(time, carrier(time))
+    angle = 2 * np.pi * CARRIER * time
+    run["i(lmid)"] = mid_ma * 1e-3 + 0.04 * np.sin(angle)
+    run["v(rfp,vss)"] = 0.632 * np.sin(angle)
+    run["v(rfn,vss)"] = (0.632 * 10 ** (-weaker_db / 20)
+                     * np.sin(angle + math.radians(180 - late_deg)))
+    write_dat(folder / "pdc.dat", run)
+
+
+def unbalanced_command(folder, weaker_db=1, late_deg=10):
+    return ("pdc", "--dir", folder, "--freq", CARRIER, "--harmonics", "--mid", "i(lmid)",
+            "--drive", "v(rfp,vss)", "v(rfn,vss)", "--weaker-db", weaker_db,
+            "--late-deg", late_deg)
+
+
+@pytest.mark.parametrize("mid_ma", [3.2, -0.7])
+def test_mid_coil_dc_current_keeps_its_sign(tmp_path, capsys, mid_ma):
+    unbalanced_run(tmp_path, mid_ma)
+    figures, err = expect_figures(capsys, *unbalanced_command(tmp_path))
+    assert figures["mid_dc_ma"] == pytest.approx(mid_ma, abs=1e-3)
+    assert "v(rfn,vss) 1.0000 dB weaker and 10.000 degrees later" in err
+
+
+@pytest.mark.parametrize("weaker_db, late_deg", [(1, -10), (-1, 10), (2, 10), (1, 20)],
+                         ids=["early", "stronger", "twice_weaker", "twice_late"])
+def test_drive_of_another_imbalance_is_refused(tmp_path, capsys, weaker_db, late_deg):
+    unbalanced_run(tmp_path, weaker_db=weaker_db, late_deg=late_deg)
+    err = expect_failure(capsys, *unbalanced_command(tmp_path))
+    assert "not 1 dB and 10 degrees" in err
+
+
+def test_drive_options_must_come_together(tmp_path, capsys):
+    unbalanced_run(tmp_path)
+    err = expect_failure(capsys, *unbalanced_command(tmp_path)[:-2])
+    assert "go together" in err
+
+
+def test_missing_mid_column_is_refused(tmp_path, capsys):
+    unbalanced_run(tmp_path)
+    command = list(unbalanced_command(tmp_path))
+    command[command.index("--mid") + 1] = "i(l.xdut.xmid.xlmid.l1)"
+    err = expect_failure(capsys, *command)
+    assert "no column i(l.xdut.xmid.xlmid.l1)" in err
+
+
 # FUNC
 def func_run(folder, envelope=None, stop=60e-9):
     time = uniform_time(stop)
