@@ -25,9 +25,12 @@ BAND = (2.405e9, 2.44e9, 2.48e9)
 LOW_SUPPLY = 1.7
 CROSS_TOLERANCE = 0.05        # share of the D to MID capacitance that marks M2 off
 GRID_TOLERANCE = 1e-6         # share of a step
+PASSIVE_TOLERANCE = 1e-6      # negative conductance allowed, as a share of the admittance
+OPEN_SIEMENS = 1e-12          # a DC conductance within ngspice's gmin of zero is an open
 # the block decks of code 11, as jobs that run side by side, each in its own folder
 MAIN_JOBS = (("m1", ("switch_m1",)), ("m2", ("switch_m2",)),
-             ("ac", ("core_ac", "network_ac", "drive_ac")), ("drive", ("drive_tran",)))
+             ("ac", ("core_ac", "network_ac", "network_mid_ac", "drive_ac")),
+             ("drive", ("drive_tran",)))
 CODES = ("11", "10", "01", "00")   # power codes, full power first
 CODE_DECKS = ("switch_m2", "drive_tran")
 STOPS = {code: f"{stop * 1e9:g}n" for code, stop in LEVEL_STOPS.items()}   # drive_tran.sp
@@ -35,6 +38,7 @@ STOPS = {code: f"{stop * 1e9:g}n" for code, stop in LEVEL_STOPS.items()}   # dri
 # from scratch, mostly by gmin stepping. The sweep decks read their circuit's operating point
 # as nodesets, so that each point starts near its solution.
 SWEEP_DECKS = ("switch_m1", "switch_m2")
+LOGS = {"core_ac": "core_caps.txt", "network_ac": "feed.txt", "network_mid_ac": "mid_dc.txt"}
 NODESETS = "nodeset.spice"
 SPICEINIT = """set ngbehavior=hsa
 set ng_nomodcheck
@@ -112,6 +116,10 @@ def run_ngspice(name, folder, header, netlist, code=CODES[0]):
 
 
 # READING
+def read_logs(folder):
+    return {deck: pameas.read_text(Path(folder) / name) for deck, name in LOGS.items()}
+
+
 def read_columns(path, width):
     path = Path(path)
     lines = [line.split() for line in pameas.read_text(path).splitlines() if line.strip()]
@@ -329,6 +337,34 @@ def network_tables(params, folder, log, suffixes=("",)):
     params["scalar"]["feed_ohm"] = feed
 
 
+def mid_tables(params, folder, log, suffixes=("",)):
+    """Admittance of the MID network from MID to ground on the drain network's grid, under
+    the model's names with the suffix, and its conductance at DC."""
+    for suffix in suffixes:
+        tag = f"_{suffix}" if suffix else ""
+        data = read_columns(folder / f"network_mid{tag}.dat", 3)
+        grid = uniform_grid(data[:, 0], "MID network frequencies")
+        count, start, step = params["grid"]["freq"]
+        if grid[0] != count or not (math.isclose(grid[1], start, rel_tol=1e-9)
+                                    and math.isclose(grid[2], step, rel_tol=1e-9)):
+            raise MeasureError("the MID network sweep differs in frequency from the drain's")
+        # ngspice's source current flows from MID into the source, so the network takes -i
+        admittance = -data[:, 1] - 1j * data[:, 2]
+        if np.any(admittance.real < -PASSIVE_TOLERANCE * np.abs(admittance)):
+            raise MeasureError(f"the MID network{tag} has a negative conductance, so it is not "
+                               "passive or its current has the wrong sign")
+        params["array"][f"ymid{tag}_re"] = admittance.real
+        params["array"][f"ymid{tag}_im"] = admittance.imag
+
+    readings = echo_lines(log, "mid_dc_siemens", 1, least=1)
+    if len(readings) != 1:
+        raise MeasureError("the MID network deck printed more than one DC conductance")
+    conductance = readings[0, 0]
+    if conductance < -OPEN_SIEMENS:
+        raise MeasureError(f"the MID network's DC conductance is {conductance:g} S")
+    params["scalar"]["gmid_dc"] = max(conductance, 0.0)
+
+
 def drive_tables(params, folder, vdd, temp, **columns):
     """Drive gain over the band and the drive run's gate wave and currents."""
     band = read_columns(folder / "drive_ac.dat", 3)
@@ -347,6 +383,7 @@ def collect(folder, logs, vdd, temp):
     params = new_params()
     core_tables(params, folder, logs)
     network_tables(params, folder, logs["network_ac"])
+    mid_tables(params, folder, logs["network_mid_ac"])
     drive = drive_tables(params, folder, vdd, temp)
     return params, drive
 
@@ -446,9 +483,9 @@ def main(argv=None):
         code_folders = {code: folder / f"code_{code}" for code in codes[1:]}
         band_folder = folder / "band"
         main_folders = [folder / name for name, _ in MAIN_JOBS]
-        # core_ac appends to core_caps.txt, so a folder used before starts without it
+        # a folder used before starts without its readings, which core_ac appends to
         for path in main_folders:
-            for name in ("core_caps.txt", "feed.txt"):
+            for name in LOGS.values():
                 (path / name).unlink(missing_ok=True)
         jobs = [(decks, folder / name, CODES[0]) for name, decks in MAIN_JOBS]
         jobs += [(CODE_DECKS, code_folders[code], code) for code in codes[1:]]
@@ -457,8 +494,7 @@ def main(argv=None):
         run_jobs(jobs, env)
         gather(main_folders, folder)
 
-        logs = {"core_ac": pameas.read_text(folder / "core_caps.txt"),
-                "network_ac": pameas.read_text(folder / "feed.txt")}
+        logs = read_logs(folder)
         params, drive = collect(folder, logs, vdd, temp)
         transistor_codes = {CODES[0]: drive["pout_dbm"]}
         for code in codes[1:]:

@@ -19,7 +19,7 @@ LOW_SUPPLY = model_bench.LOW_SUPPLY
 HALVES = 2
 PARITIES = ("odd", "even")    # network runs, drains in antiphase and in phase
 MAIN_JOBS = (("m1", ("switch_m1",)), ("m2", ("switch_m2",)),
-             ("ac", ("core_ac", "network_diff_ac", "drive_diff_ac")),
+             ("ac", ("core_ac", "network_diff_ac", "network_mid_diff_ac", "drive_diff_ac")),
              ("drive", ("drive_diff_tran",)))
 BAND_DECK = "band_diff_tran"
 BAND_FREQ = "band_freq.spice"  # included by band_diff_tran.sp
@@ -54,6 +54,7 @@ def collect(folder, logs, vdd, temp):
     params["scalar"]["halves"] = HALVES
     model_bench.core_tables(params, folder, logs)
     model_bench.network_tables(params, folder, logs["network_ac"], PARITIES)
+    model_bench.mid_tables(params, folder, logs["network_mid_ac"], PARITIES)
     drive = model_bench.drive_tables(params, folder, vdd, temp, **DRIVE_COLUMNS)
     return params, drive
 
@@ -93,16 +94,15 @@ def main(argv=None):
         (folder / ".spiceinit").write_text(model_bench.SPICEINIT)
         compare = env["SIGNOFF_CORNER"] == args.compare_at
 
-        # core_ac appends to core_caps.txt, so a folder used before starts without it
+        # a folder used before starts without its readings, which core_ac appends to
         main_folders = [folder / name for name, _ in MAIN_JOBS]
         for path in main_folders:
-            for name in ("core_caps.txt", "feed.txt"):
+            for name in model_bench.LOGS.values():
                 (path / name).unlink(missing_ok=True)
         model_bench.run_jobs(jobs_for(folder, compare), env, args.workers)
         model_bench.gather(main_folders, folder)
 
-        logs = {"core_ac": pameas.read_text(folder / "core_caps.txt"),
-                "network_ac": pameas.read_text(folder / "feed.txt")}
+        logs = model_bench.read_logs(folder)
         params, drive = collect(folder, logs, vdd, temp)
         model_bench.write_params(folder / "pa_model.params", params)
 

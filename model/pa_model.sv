@@ -153,6 +153,8 @@ module pa_model #(
                 same("hd_im", counts[need("freq", 2)]);
                 same("hg_re", counts[need("freq", 2)]);
                 same("hg_im", counts[need("freq", 2)]);
+                same("ymid_re", counts[need("freq", 2)]);
+                same("ymid_im", counts[need("freq", 2)]);
             end else begin
                 same("ydd_odd_re", counts[need("freq", 2)]);
                 same("ydd_odd_im", counts[need("freq", 2)]);
@@ -170,6 +172,10 @@ module pa_model #(
                 same("hg_odd_im", counts[need("freq", 2)]);
                 same("hg_even_re", counts[need("freq", 2)]);
                 same("hg_even_im", counts[need("freq", 2)]);
+                same("ymid_odd_re", counts[need("freq", 2)]);
+                same("ymid_odd_im", counts[need("freq", 2)]);
+                same("ymid_even_re", counts[need("freq", 2)]);
+                same("ymid_even_im", counts[need("freq", 2)]);
             end
             same("g1", N);
             code_sizes("i2_10", "g1_10", "i_drv_10", "i_bias_10");
@@ -178,7 +184,8 @@ module pa_model #(
             same("gain", counts[need("band", 2)]);
             present = scalar("feed_ohm") + scalar("ccross") + scalar("drive_freq")
                     + scalar("vdd_run") + scalar("temp_run") + scalar("i_drv")
-                    + scalar("i_bias") + scalar("i_pd") + scalar("wake_ns");
+                    + scalar("i_bias") + scalar("i_pd") + scalar("wake_ns")
+                    + scalar("gmid_dc");
         end
     endtask
 
@@ -307,6 +314,7 @@ module pa_model #(
     localparam int GATE_ADMITTANCE = 1;
     localparam int DRAIN_TRANSFER = 2;
     localparam int GATE_TRANSFER = 3;
+    localparam int MID_ADMITTANCE = 4;
     task automatic response(input integer which, input integer k, input real f);
         begin
             if (halves == 1) begin
@@ -314,6 +322,7 @@ module pa_model #(
                     DRAIN_ADMITTANCE: network("ydd_re", "ydd_im", f);
                     GATE_ADMITTANCE: network("ydg_re", "ydg_im", f);
                     DRAIN_TRANSFER: network("hd_re", "hd_im", f);
+                    MID_ADMITTANCE: network("ymid_re", "ymid_im", f);
                     default: network("hg_re", "hg_im", f);
                 endcase
             end else if (k % 2 == 1) begin
@@ -321,6 +330,7 @@ module pa_model #(
                     DRAIN_ADMITTANCE: network("ydd_odd_re", "ydd_odd_im", f);
                     GATE_ADMITTANCE: network("ydg_odd_re", "ydg_odd_im", f);
                     DRAIN_TRANSFER: network("hd_odd_re", "hd_odd_im", f);
+                    MID_ADMITTANCE: network("ymid_odd_re", "ymid_odd_im", f);
                     default: network("hg_odd_re", "hg_odd_im", f);
                 endcase
             end else begin
@@ -328,6 +338,7 @@ module pa_model #(
                     DRAIN_ADMITTANCE: network("ydd_even_re", "ydd_even_im", f);
                     GATE_ADMITTANCE: network("ydg_even_re", "ydg_even_im", f);
                     DRAIN_TRANSFER: network("hd_even_re", "hd_even_im", f);
+                    MID_ADMITTANCE: network("ymid_even_re", "ymid_even_im", f);
                     default: network("hg_even_re", "hg_even_im", f);
                 endcase
             end
@@ -365,11 +376,13 @@ module pa_model #(
     endtask
 
     // HARMONIC BALANCE
-    // Unknowns are N samples each of D and MID. The network acts on the core's current
-    // through circulant kernels built from its measured impedance at each harmonic.
+    // Unknowns are N samples each of D and MID. The networks act through circulant kernels
+    // built from their measured responses at each harmonic: the drain network on the core's
+    // current through its impedance, the MID network on MID through its admittance.
     real kern_z [0:N-1];       // impedance at the drain
     real kern_zs [0:N-1];      // impedance times j k omega (charge into volts)
     real kern_s [0:N-1];       // j k omega alone
+    real kern_ym [0:N-1];      // admittance from MID to ground
     real gate_wave [0:N-1];
     real feedback [0:N-1];     // drain voltage driven by the switch gate through the network
     real x [0:M-1];
@@ -399,7 +412,8 @@ module pa_model #(
                 if (which == 0) kern_z[m] = kern_z[m] + value;
                 else if (which == 1) kern_zs[m] = kern_zs[m] + value;
                 else if (which == 2) kern_s[m] = kern_s[m] + value;
-                else feedback[m] = feedback[m] + value;
+                else if (which == 3) feedback[m] = feedback[m] + value;
+                else kern_ym[m] = kern_ym[m] + value;
             end
         end
     endtask
@@ -436,9 +450,11 @@ module pa_model #(
                 kern_z[n] = 0.0;
                 kern_zs[n] = 0.0;
                 kern_s[n] = 0.0;
+                kern_ym[n] = 0.0;
                 feedback[n] = 0.0;
             end
             kernel_term(0, scalar("feed_ohm"), 0.0, 0);
+            kernel_term(0, scalar("gmid_dc"), 0.0, 4);
             for (k = 1; k <= N / 2; k = k + 1) begin
                 response(DRAIN_ADMITTANCE, k, k * f);
                 mag = net_re * net_re + net_im * net_im;
@@ -459,13 +475,16 @@ module pa_model #(
                     t_im = -(z_re * g_im + z_im * g_re) * N / 2.0;
                     kernel_term(k, t_re, t_im, 3);
                 end
+                response(MID_ADMITTANCE, k, k * f);
+                if (k == N / 2) net_im = 0.0;
+                kernel_term(k, net_re, net_im, 4);
             end
         end
     endtask
 
     task automatic residual(input real supply);
         integer n, m, j;
-        real coupling, sum_z, sum_zs, sum_s;
+        real coupling, sum_z, sum_zs, sum_s, sum_y;
         begin
             coupling = scalar("ccross");
             for (n = 0; n < N; n = n + 1) begin
@@ -486,14 +505,17 @@ module pa_model #(
                 sum_z = 0.0;
                 sum_zs = 0.0;
                 sum_s = 0.0;
+                sum_y = 0.0;
                 for (m = 0; m < N; m = m + 1) begin
                     j = (n - m + N) % N;
                     sum_z = sum_z + kern_z[j] * cur2[m];
                     sum_zs = sum_zs + kern_zs[j] * qd[m];
                     sum_s = sum_s + kern_s[j] * qm[m];
+                    sum_y = sum_y + kern_ym[j] * x[N + m];
                 end
+                // drain voltage, and the current balance at MID
                 f_vec[n] = x[n] - supply + sum_z + sum_zs - feedback[n];
-                f_vec[N + n] = MID_ROW_OHM * (cur1[n] - cur2[n] + sum_s);
+                f_vec[N + n] = MID_ROW_OHM * (cur1[n] - cur2[n] + sum_s + sum_y);
             end
             for (n = 0; n < N; n = n + 1) begin
                 for (m = 0; m < N; m = m + 1) begin
@@ -502,7 +524,8 @@ module pa_model #(
                     jac[n * M + N + m] = kern_z[j] * d2m[m] - kern_zs[j] * coupling;
                     jac[(N + n) * M + m] = MID_ROW_OHM * ((n == m ? -d2d[n] : 0.0) - kern_s[j] * coupling);
                     jac[(N + n) * M + N + m] = MID_ROW_OHM * ((n == m ? d1m[n] - d2m[n] : 0.0)
-                                                              + kern_s[j] * (cmv[m] + coupling));
+                                                              + kern_s[j] * (cmv[m] + coupling)
+                                                              + kern_ym[j]);
                 end
             end
         end
@@ -603,11 +626,12 @@ module pa_model #(
             end
 
             // DC power: output stages from the solution, drivers as measured, bias with the supply
+            // The supply feeds M2, which also carries any DC that the MID network returns.
             iout_a = 0.0;
             drain_dc_v = 0.0;
             drain_peak_v = x[0];
             for (n = 0; n < N; n = n + 1) begin
-                iout_a = iout_a + cur1[n] / N;
+                iout_a = iout_a + cur2[n] / N;
                 drain_dc_v = drain_dc_v + x[n] / N;
                 if (x[n] > drain_peak_v) drain_peak_v = x[n];
             end

@@ -26,16 +26,40 @@ module pa_model_diff_tb;
     localparam real POUT_TOL_DB = 0.01;
     localparam real PAE_TOL_PCT = 0.05;
 
+    // MID NETWORK
+    // model_diff_mid_cap.params is the known set with 1 pF more in MID's own capacitance, and
+    // model_diff_mid_net.params the known set with the same 1 pF as the MID network of one
+    // half at the odd and at the even harmonics, open at DC. Both must give the same answer,
+    // and the capacitance must move Pout by more than 0.5 dB.
+    localparam real SAME_TOL = 1.0e-6;
+    localparam real MID_EFFECT_DB = 0.5;
+
     logic pd;
     real vdd, temp, freq;
     real pout_dbm, pae_pct, pdc_mw, h2_dbc, h3_dbc;
     logic on;
     integer errors = 0;
+    real mid_vdd;
+    real cap_pout_dbm, cap_pae_pct, cap_pdc_mw, cap_h2_dbc, cap_h3_dbc;
+    real net_pout_dbm, net_pae_pct, net_pdc_mw, net_h2_dbc, net_h3_dbc;
+    logic cap_on, net_on;
 
     pa_model #(.PARAMS("model_diff_known.params")) dut (
         .pd(pd), .vdd(vdd), .temp(temp), .freq(freq), .mode(2'b11),
         .pout_dbm(pout_dbm), .pae_pct(pae_pct), .pdc_mw(pdc_mw),
         .h2_dbc(h2_dbc), .h3_dbc(h3_dbc), .on(on)
+    );
+
+    pa_model #(.PARAMS("model_diff_mid_cap.params")) dut_cap (
+        .pd(pd), .vdd(mid_vdd), .temp(temp), .freq(freq), .mode(2'b11),
+        .pout_dbm(cap_pout_dbm), .pae_pct(cap_pae_pct), .pdc_mw(cap_pdc_mw),
+        .h2_dbc(cap_h2_dbc), .h3_dbc(cap_h3_dbc), .on(cap_on)
+    );
+
+    pa_model #(.PARAMS("model_diff_mid_net.params")) dut_net (
+        .pd(pd), .vdd(mid_vdd), .temp(temp), .freq(freq), .mode(2'b11),
+        .pout_dbm(net_pout_dbm), .pae_pct(net_pae_pct), .pdc_mw(net_pdc_mw),
+        .h2_dbc(net_h2_dbc), .h3_dbc(net_h3_dbc), .on(net_on)
     );
 
     function automatic real switch_current(input real supply);
@@ -94,8 +118,27 @@ module pa_model_diff_tb;
         end
     endtask
 
+    task automatic check_mid_network;
+        begin
+            if (cap_on !== 1'b1 || net_on !== 1'b1) begin
+                $display("FAIL the MID network cases have no carrier");
+                errors = errors + 1;
+            end
+            expect_near("MID network: Pout (dBm)", net_pout_dbm, cap_pout_dbm, SAME_TOL);
+            expect_near("MID network: PAE (%)", net_pae_pct, cap_pae_pct, SAME_TOL);
+            expect_near("MID network: PDC (mW)", net_pdc_mw, cap_pdc_mw, SAME_TOL);
+            expect_near("MID network: second harmonic (dBc)", net_h2_dbc, cap_h2_dbc, SAME_TOL);
+            expect_near("MID network: third harmonic (dBc)", net_h3_dbc, cap_h3_dbc, SAME_TOL);
+            if (cap_pout_dbm - pout_dbm < MID_EFFECT_DB && pout_dbm - cap_pout_dbm < MID_EFFECT_DB) begin
+                $display("FAIL 1 pF at MID moved Pout by %g dB only", cap_pout_dbm - pout_dbm);
+                errors = errors + 1;
+            end
+        end
+    endtask
+
     initial begin
         vdd = 1.8;
+        mid_vdd = 1.8;
         temp = 27.0;
         freq = 2.44e9;
         pd = 1'b1;
@@ -103,6 +146,8 @@ module pa_model_diff_tb;
         pd = 1'b0;
         @(posedge on);
         check_point(1.8);
+        #1;
+        check_mid_network;
 
         vdd = 1.7;
         #10;

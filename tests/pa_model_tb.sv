@@ -19,17 +19,41 @@ module pa_model_tb;
     localparam real POUT_TOL_DB = 0.05;
     localparam real PAE_TOL_PCT = 0.5;
 
+    // MID NETWORK
+    // model_mid_cap.params is the known set with 1 pF more in MID's own capacitance, and
+    // model_mid_net.params the known set with the same 1 pF as the MID network, an admittance
+    // j omega C that is open at DC. Both must give the same answer, and the capacitance must
+    // move Pout by more than 1 dB, so that the comparison is not between two open networks.
+    localparam real SAME_TOL = 1.0e-6;
+    localparam real MID_EFFECT_DB = 1.0;
+
     logic pd;
     real vdd, temp, freq;
     real pout_dbm, pae_pct, pdc_mw, h2_dbc, h3_dbc;
     logic on;
     integer errors = 0;
     real released;
+    real mid_vdd;
+    real cap_pout_dbm, cap_pae_pct, cap_pdc_mw, cap_h2_dbc, cap_h3_dbc;
+    real net_pout_dbm, net_pae_pct, net_pdc_mw, net_h2_dbc, net_h3_dbc;
+    logic cap_on, net_on;
 
     pa_model #(.PARAMS("model_known.params")) dut (
         .pd(pd), .vdd(vdd), .temp(temp), .freq(freq), .mode(2'b11),
         .pout_dbm(pout_dbm), .pae_pct(pae_pct), .pdc_mw(pdc_mw),
         .h2_dbc(h2_dbc), .h3_dbc(h3_dbc), .on(on)
+    );
+
+    pa_model #(.PARAMS("model_mid_cap.params")) dut_cap (
+        .pd(pd), .vdd(mid_vdd), .temp(temp), .freq(freq), .mode(2'b11),
+        .pout_dbm(cap_pout_dbm), .pae_pct(cap_pae_pct), .pdc_mw(cap_pdc_mw),
+        .h2_dbc(cap_h2_dbc), .h3_dbc(cap_h3_dbc), .on(cap_on)
+    );
+
+    pa_model #(.PARAMS("model_mid_net.params")) dut_net (
+        .pd(pd), .vdd(mid_vdd), .temp(temp), .freq(freq), .mode(2'b11),
+        .pout_dbm(net_pout_dbm), .pae_pct(net_pae_pct), .pdc_mw(net_pdc_mw),
+        .h2_dbc(net_h2_dbc), .h3_dbc(net_h3_dbc), .on(net_on)
     );
 
     function automatic real hand_pout_w(input real supply);
@@ -77,8 +101,27 @@ module pa_model_tb;
         end
     endtask
 
+    task automatic check_mid_network;
+        begin
+            if (cap_on !== 1'b1 || net_on !== 1'b1) begin
+                $display("FAIL the MID network cases have no carrier");
+                errors = errors + 1;
+            end
+            expect_near("MID network: Pout (dBm)", net_pout_dbm, cap_pout_dbm, SAME_TOL);
+            expect_near("MID network: PAE (%)", net_pae_pct, cap_pae_pct, SAME_TOL);
+            expect_near("MID network: PDC (mW)", net_pdc_mw, cap_pdc_mw, SAME_TOL);
+            expect_near("MID network: second harmonic (dBc)", net_h2_dbc, cap_h2_dbc, SAME_TOL);
+            expect_near("MID network: third harmonic (dBc)", net_h3_dbc, cap_h3_dbc, SAME_TOL);
+            if (cap_pout_dbm - pout_dbm < MID_EFFECT_DB && pout_dbm - cap_pout_dbm < MID_EFFECT_DB) begin
+                $display("FAIL 1 pF at MID moved Pout by %g dB only", cap_pout_dbm - pout_dbm);
+                errors = errors + 1;
+            end
+        end
+    endtask
+
     initial begin
         vdd = 1.8;
+        mid_vdd = 1.8;
         temp = 27.0;
         freq = 2.44e9;
 
@@ -102,6 +145,8 @@ module pa_model_tb;
         @(posedge on);
         expect_near("wake-up (ns)", ($realtime - released) / 1.0e3, WAKE_PS / 1.0e3, 0.001);
         check_point(1.8);
+        #1;
+        check_mid_network;
 
         // SUPPLY FOLLOWED WHILE ON
         vdd = 1.7;

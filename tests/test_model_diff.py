@@ -7,6 +7,7 @@ import numpy as np
 import pytest
 
 from runfiles import write_dat
+from test_pa_model import C_MID, more_mid_capacitance, with_mid_network
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -17,8 +18,14 @@ import model_diff  # noqa: E402
 import pameas  # noqa: E402
 from pameas import MeasureError  # noqa: E402
 
-KNOWN = (CASES / "model_known.params").read_text()
-DIFF_KNOWN = (CASES / "model_diff_known.params").read_text()
+KNOWN = with_mid_network((CASES / "model_known.params").read_text())
+DIFF_BASE = (CASES / "model_diff_known.params").read_text()
+DIFF_KNOWN = with_mid_network(DIFF_BASE, parities=model_diff.PARITIES)
+MID_CASES = {
+    "model_diff_mid_cap.params": with_mid_network(more_mid_capacitance(DIFF_BASE, C_MID),
+                                                  parities=model_diff.PARITIES),
+    "model_diff_mid_net.params": with_mid_network(DIFF_BASE, C_MID, parities=model_diff.PARITIES),
+}
 FULL = (1.8, 27.0, 2.44e9, "11")
 
 
@@ -31,8 +38,10 @@ def testbench(tmp_path_factory):
     return binary
 
 
-def run_testbench(binary, folder, params):
+def run_testbench(binary, folder, params, mid_cases=MID_CASES):
     (folder / "model_diff_known.params").write_text(params)
+    for name, text in mid_cases.items():
+        (folder / name).write_text(text)
     return subprocess.run(["vvp", "-n", str(binary)], cwd=folder, capture_output=True, text=True)
 
 
@@ -51,8 +60,27 @@ def test_parities_exchanged_fail_the_known_answer(testbench, tmp_path):
     assert "FAIL pa_model_diff_tb" in run.stdout
 
 
+def test_mid_network_of_one_parity_fails_the_known_answer(testbench, tmp_path):
+    wrong = dict(MID_CASES)
+    wrong["model_diff_mid_net.params"] = with_mid_network(DIFF_BASE, {"odd": C_MID, "even": 0.0})
+    run = run_testbench(testbench, tmp_path, DIFF_KNOWN, wrong)
+    assert "FAIL pa_model_diff_tb" in run.stdout
+    assert "FAIL MID network: Pout" in run.stdout
+
+
+def test_mid_network_takes_each_parity(tmp_path):
+    # 1 pF at the odd harmonics alone, then at the even ones alone
+    results = []
+    for odd, even in ((C_MID, 0.0), (0.0, C_MID)):
+        text = with_mid_network(DIFF_BASE, {"odd": odd, "even": even})
+        (tmp_path / "pa_model.params").write_text(text)
+        results.append(model_bench.run_model(tmp_path, [FULL])[FULL]["pout_dbm"])
+    assert abs(results[0] - results[1]) > 0.1
+
+
 GARBLED = {
     "three halves": lambda text: text.replace("scalar halves 2", "scalar halves 3"),
+    "no even MID admittance": lambda text: text.replace("array ymid_even_re 2\n0 0\n", ""),
     "no even drain admittance": lambda text: text.replace("array ydd_even_re 2\n0.1 0.1\n", ""),
     "short odd transfer": lambda text: text.replace("array hd_odd_re 2\n2 2", "array hd_odd_re 1\n2"),
 }
@@ -149,6 +177,57 @@ def test_missing_network_run_or_feed_is_refused(tmp_path):
     with pytest.raises(MeasureError, match="cannot read"):
         model_bench.network_tables(model_bench.new_params(), tmp_path, "feed_ohm 4.2\n",
                                    model_diff.PARITIES)
+
+
+def test_mid_tables_name_each_parity(tmp_path):
+    freqs = np.linspace(25e6, 40e9, 5)
+    for name, admittance in (("mid_odd", 0.01 - 0.03j), ("mid_even", 2e-4 + 0.004j)):
+        current = -admittance * np.ones(len(freqs))
+        np.savetxt(tmp_path / f"network_{name}.dat",
+                   np.column_stack([freqs, current.real, current.imag]))
+    params = model_bench.new_params()
+    params["grid"]["freq"] = model_bench.uniform_grid(freqs, "network frequencies")
+    model_bench.mid_tables(params, tmp_path, "mid_dc_siemens 0\n", model_diff.PARITIES)
+    arrays = params["array"]
+    assert arrays["ymid_odd_re"] == pytest.approx([0.01] * 5)
+    assert arrays["ymid_odd_im"] == pytest.approx([-0.03] * 5)
+    assert arrays["ymid_even_re"] == pytest.approx([2e-4] * 5)
+    assert arrays["ymid_even_im"] == pytest.approx([0.004] * 5)
+    assert "ymid_re" not in arrays
+    (tmp_path / "network_mid_even.dat").unlink()
+    with pytest.raises(MeasureError, match="cannot read"):
+        model_bench.mid_tables(params, tmp_path, "mid_dc_siemens 0\n", model_diff.PARITIES)
+
+
+def test_mid_deck_gives_each_half_its_share(tmp_path, monkeypatch):
+    # 200 ohm from MIDA to MIDB and 1 pF from each to VSS in place of pa_diff_midnet: per
+    # half 100 ohm and 1 pF in antiphase, 1 pF alone in phase, and nothing at DC
+    (tmp_path / "model").mkdir()
+    (tmp_path / "cells").mkdir()
+    deck = "network_mid_diff_ac.sp"
+    (tmp_path / "model" / deck).write_text((ROOT / "model" / deck).read_text())
+    (tmp_path / "cells" / "pa_diff_midnet.spice").write_text(
+        ".subckt pa_diff_midnet MIDA MIDB VSS\nrab MIDA MIDB 200\nca MIDA VSS 1p\n"
+        "cb MIDB VSS 1p\n.ends pa_diff_midnet\n")
+    monkeypatch.setattr(model_bench, "ROOT", tmp_path)
+    folder = tmp_path / "run"
+    folder.mkdir()
+    (folder / "header.spice").write_text("* no models\n")
+    (folder / "cells.spice").write_text("* no cells\n")
+    env = {"SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "cells.spice"}
+    model_bench.run_jobs([((deck[:-3],), folder, "11")], env)
+    freqs = np.linspace(25e6, 40e9, 1600)
+    params = model_bench.new_params()
+    params["grid"]["freq"] = model_bench.uniform_grid(freqs, "network frequencies")
+    model_bench.mid_tables(params, folder, (folder / "mid_dc.txt").read_text(),
+                           model_diff.PARITIES)
+    arrays = params["array"]
+    susceptance = 2 * np.pi * freqs * 1e-12
+    assert arrays["ymid_odd_re"] == pytest.approx(np.full(1600, 0.01), rel=1e-6)
+    assert arrays["ymid_odd_im"] == pytest.approx(susceptance, rel=1e-6)
+    assert arrays["ymid_even_re"] == pytest.approx(np.zeros(1600), abs=1e-12)
+    assert arrays["ymid_even_im"] == pytest.approx(susceptance, rel=1e-6)
+    assert params["scalar"]["gmid_dc"] == pytest.approx(0.0, abs=1e-12)
 
 
 # DRIVE RUN

@@ -1,3 +1,5 @@
+import math
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -12,7 +14,39 @@ sys.path.insert(0, str(ROOT / "benches"))
 import model_bench  # noqa: E402
 from pameas import MeasureError  # noqa: E402
 
-KNOWN = (CASES / "model_known.params").read_text()
+C_MID = 1e-12                 # pa_model_tb.sv
+
+
+# PARAMETER SETS
+def with_mid_network(text, capacitance=0.0, parities=("",)):
+    """The parameter set with a MID network that is a pure capacitance, open at DC, one value
+    for every parity or a value for each."""
+    if not isinstance(capacitance, dict):
+        capacitance = dict.fromkeys(parities, capacitance)
+    count, start, step = re.search(r"(?m)^grid freq (\S+) (\S+) (\S+)$", text).groups()
+    freqs = [float(start) + index * float(step) for index in range(int(count))]
+    lines = ["scalar gmid_dc 0"]
+    for parity, value in capacitance.items():
+        tag = f"_{parity}" if parity else ""
+        lines += [f"array ymid{tag}_re {len(freqs)}", " ".join("0" for _ in freqs),
+                  f"array ymid{tag}_im {len(freqs)}",
+                  " ".join(f"{2 * math.pi * freq * value:.12e}" for freq in freqs)]
+    body = text.rstrip()
+    assert body.endswith("\nend")
+    return body[:-3] + "\n".join(lines) + "\nend\n"
+
+
+def more_mid_capacitance(text, capacitance):
+    old = "array cmid 2\n1e-18 1e-18\n"
+    assert old in text
+    value = 1e-18 + capacitance
+    return text.replace(old, f"array cmid 2\n{value:.12e} {value:.12e}\n")
+
+
+BASE = (CASES / "model_known.params").read_text()
+KNOWN = with_mid_network(BASE)
+MID_CASES = {"model_mid_cap.params": with_mid_network(more_mid_capacitance(BASE, C_MID)),
+             "model_mid_net.params": with_mid_network(BASE, C_MID)}
 
 
 @pytest.fixture(scope="module")
@@ -23,9 +57,11 @@ def testbench(tmp_path_factory):
     return binary
 
 
-def run_testbench(binary, folder, params):
+def run_testbench(binary, folder, params, mid_cases=MID_CASES):
     if params is not None:
         (folder / "model_known.params").write_text(params)
+    for name, text in mid_cases.items():
+        (folder / name).write_text(text)
     return subprocess.run(["vvp", "-n", str(binary)], cwd=folder, capture_output=True, text=True)
 
 
@@ -43,6 +79,15 @@ def test_missing_parameter_file(testbench, tmp_path):
     assert "cannot open" in run.stdout + run.stderr
 
 
+@pytest.mark.parametrize("scale", [0.0, 2.0, -1.0])
+def test_other_mid_network_fails_the_known_answer(testbench, tmp_path, scale):
+    wrong = dict(MID_CASES)
+    wrong["model_mid_net.params"] = with_mid_network(BASE, scale * C_MID)
+    run = run_testbench(testbench, tmp_path, KNOWN, wrong)
+    assert "FAIL pa_model_tb" in run.stdout
+    assert "FAIL MID network: Pout" in run.stdout
+
+
 GARBLED = {
     "short array": lambda text: text.replace("1.0 1.0 1.0 1.0 1.0 1.0 1.0 1.0 1.0 1.0 1.0 1.0 1.0 1.0 1.0 1.0 ",
                                              "1.0 1.0 1.0 1.0 1.0 1.0 1.0 1.0 1.0 1.0 1.0 1.0 1.0 1.0 1.0 ", 1),
@@ -55,6 +100,9 @@ GARBLED = {
     "name given twice": lambda text: text.replace("scalar i_pd 5e-6", "scalar i_pd 5e-6\nscalar i_pd 5e-6"),
     "falling grid": lambda text: text.replace("grid band 2 2e9 1e9", "grid band 2 2e9 -1e9"),
     "no gate capacitance": lambda text: text.replace("array cgate 2\n1e-18 1e-18\n", ""),
+    "no MID admittance": lambda text: re.sub(r"array ymid_im 2\n.*\n", "", text),
+    "no DC conductance at MID": lambda text: text.replace("scalar gmid_dc 0\n", ""),
+    "short MID admittance": lambda text: text.replace("array ymid_re 2\n0 0", "array ymid_re 1\n0"),
 }
 
 
@@ -382,3 +430,67 @@ def test_operating_point_that_writes_nothing_is_refused(case_root, monkeypatch):
     (case_root / "model_sweep_case_op.ic").write_text("* Circuit: * case\n")
     with pytest.raises(MeasureError, match="wrote no node voltage"):
         model_bench.write_nodesets(deck)
+
+
+# MID NETWORK
+MID_FREQS = np.linspace(25e6, 40e9, 5)
+
+
+def mid_file(folder, name, admittance, freqs=MID_FREQS):
+    # ngspice's source current flows from the node into the source, against the network's
+    current = -admittance * np.ones(len(freqs))
+    np.savetxt(folder / f"network_{name}.dat", np.column_stack([freqs, current.real, current.imag]))
+
+
+def grid_params(freqs=MID_FREQS):
+    params = model_bench.new_params()
+    params["grid"]["freq"] = model_bench.uniform_grid(freqs, "network frequencies")
+    return params
+
+
+def test_mid_tables(tmp_path):
+    mid_file(tmp_path, "mid", 2e-3 - 0.02j)
+    params = grid_params()
+    model_bench.mid_tables(params, tmp_path, "x\nmid_dc_siemens 1e-9\n")
+    assert params["array"]["ymid_re"] == pytest.approx([2e-3] * 5)
+    assert params["array"]["ymid_im"] == pytest.approx([-0.02] * 5)
+    assert params["scalar"]["gmid_dc"] == pytest.approx(1e-9)
+    # a coil across MIDA and MIDB reads a few 1e-17 S either side of zero in phase
+    model_bench.mid_tables(params, tmp_path, "mid_dc_siemens -1.3e-17\n")
+    assert params["scalar"]["gmid_dc"] == 0.0
+
+
+@pytest.mark.parametrize("admittance, log, message", [
+    (-2e-3 + 0.02j, "mid_dc_siemens 0\n", "negative conductance"),
+    (2e-3 - 0.02j, "mid_dc_siemens -1e-3\n", "DC conductance is"),
+    (2e-3 - 0.02j, "mid_dc_siemens 0\nmid_dc_siemens 0\n", "more than one"),
+    (2e-3 - 0.02j, "mid_dc_siemens zero\n", "garbled"),
+    (2e-3 - 0.02j, "feed_ohm 4.2\n", "fewer than 1"),
+])
+def test_mid_tables_refuse_bad_readings(tmp_path, admittance, log, message):
+    mid_file(tmp_path, "mid", admittance)
+    with pytest.raises(MeasureError, match=message):
+        model_bench.mid_tables(grid_params(), tmp_path, log)
+
+
+def test_mid_tables_refuse_another_grid_or_no_run(tmp_path):
+    mid_file(tmp_path, "mid", 2e-3, freqs=np.linspace(25e6, 20e9, 5))
+    with pytest.raises(MeasureError, match="differs in frequency"):
+        model_bench.mid_tables(grid_params(), tmp_path, "mid_dc_siemens 0\n")
+    (tmp_path / "network_mid.dat").unlink()
+    with pytest.raises(MeasureError, match="cannot read"):
+        model_bench.mid_tables(grid_params(), tmp_path, "mid_dc_siemens 0\n")
+
+
+def test_mid_deck_reads_a_known_network(tmp_path):
+    # 100 ohm and 1 pF from MID to VSS in place of pa_midnet
+    (tmp_path / "header.spice").write_text("* no models\n")
+    (tmp_path / "cells.spice").write_text(
+        ".subckt pa_midnet MID VSS\nrmid MID VSS 100\ncmid MID VSS 1p\n.ends pa_midnet\n")
+    model_bench.run_jobs([(("network_mid_ac",), tmp_path, "11")], ENV)
+    params = grid_params(np.linspace(25e6, 40e9, 1600))
+    model_bench.mid_tables(params, tmp_path, (tmp_path / "mid_dc.txt").read_text())
+    freqs = np.linspace(25e6, 40e9, 1600)
+    assert params["array"]["ymid_re"] == pytest.approx(np.full(1600, 0.01), rel=1e-6)
+    assert params["array"]["ymid_im"] == pytest.approx(2 * np.pi * freqs * 1e-12, rel=1e-6)
+    assert params["scalar"]["gmid_dc"] == pytest.approx(0.01, rel=1e-6)

@@ -115,15 +115,17 @@ frequency, the power code and PD, and gives Pout, PAE, DC power and the second a
 asserted gives no carrier and the power-down current. After PD is released the carrier
 appears after the wake-up time measured on transistors. The model solves the drain and MID
 over one carrier period by harmonic balance: M1 and M2 as current tables, the capacitance of
-D and MID, and every passive at the drain (pa_outnet) through its measured response at each
-harmonic, driven by the switch-gate waveform of the driver. DC power is the output stage's
-current from that solution plus the driver and bias currents.
+D and MID, every passive at the drain (pa_outnet) through its measured response at each
+harmonic, and the network at MID (pa_midnet) as its measured admittance from MID to ground
+at each harmonic, driven by the switch-gate waveform of the driver. DC power is the output
+stage's current from that solution plus the driver and bias currents.
 
 The sign-off bench model (model/model_bench.py, a command bench of signoff/pa.toml) makes the
 parameters at each corner from block runs through signoff's header and netlist, so that pa_core
 is its extraction: DC sweeps of M1 and M2 with MID forced, an AC run of the core's capacitance,
-an AC run of pa_outnet alone, an AC run of the carrier to the switch gate, and a transient of
-the driver into the switch gate from power-down. It writes pa_model.params into the run
+an AC run of pa_outnet alone, an AC run of pa_midnet alone with an operating point for its
+DC conductance (model/network_mid_ac.sp), an AC run of the carrier to the switch gate, and a
+transient of the driver into the switch gate from power-down. It writes pa_model.params into the run
 folder, runs the model in Icarus at 2.405, 2.44 and 2.48 GHz at the corner's supply and at
 1.7 V, and at tt also runs pa_top on transistors at the three frequencies and prints the
 largest difference (pout_error_db). Each low code has its own M2 table (VC2 from the
@@ -136,7 +138,9 @@ own folder with one ngspice thread. Each M2 and M1 sweep starts from its circuit
 point, read in as nodesets, because under the HSPICE compatibility that the kit needs ngspice
 solves every point of a dc sweep from scratch. The model's own Pout at 1.7 V and PAE are judged at every
 corner by own rows, and the planted fault with M1 drawn at L 0.5 um fails the first of them.
-tests/pa_model_tb.sv checks the model against a parameter set with a hand-calculated answer.
+tests/pa_model_tb.sv checks the model against a parameter set with a hand-calculated answer,
+and checks that a capacitance entered as the MID network gives the same answer as the same
+capacitance added to MID's own.
 The M2 sweeps step MID by 50 mV, and core_ac.sp also reads M1's gate-to-MID capacitance
 against the gate bias, which the model counts as charge that the switch gate drives into MID.
 
@@ -145,12 +149,17 @@ In balance the odd harmonics of the drains are differential and the even ones co
 so one half is solved by harmonic balance against half the primary's differential impedance
 at odd harmonics and its common-mode impedance at even ones. Both come from AC runs of
 pa_diff_outnet alone, with the drains driven in antiphase and in phase
-(model/network_diff_ac.sp), and Pout is the fundamental through the balun's transfer measured
-in antiphase. PDC is both halves, both drivers and the bias, and PAE takes Pin = 2 mW. Its
-command bench, model/model_diff.py, imports the block runs of model/model_bench.py, runs the
-differential network, drive and band decks, and prints pout_error_db for diff_model_pout,
-the largest difference from pa_diff_top on transistors at tt over the band.
-tests/pa_model_diff_tb.sv checks the mode against a hand-calculated answer.
+(model/network_diff_ac.sp). pa_diff_midnet is run alone in the same way
+(model/network_mid_diff_ac.sp). With MIDA and MIDB in antiphase each half sees half the
+differential impedance, which serves the odd harmonics, and with both in phase the common-mode
+admittance, which serves the even harmonics and DC. Pout is the fundamental through the
+balun's transfer measured in antiphase. PDC is both halves, both drivers and the bias, and
+PAE takes Pin = 2 mW. Its command bench, model/model_diff.py, imports the block runs of
+model/model_bench.py, runs the differential network, drive and band decks, and prints
+pout_error_db for diff_model_pout, the largest difference from pa_diff_top on transistors at
+tt over the band.
+tests/pa_model_diff_tb.sv checks the mode against a hand-calculated answer and the MID
+network as the single-ended testbench does.
 
 ## Ports
 
