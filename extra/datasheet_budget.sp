@@ -31,8 +31,9 @@ vthr_drain thr_d 0 0.05
 xthr thr_d thr_g 0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * Every current at D outside the core is saved (both coils, the routing capacitor and the
-* feedback resistor with its parasitic), so that the power into the core's D pin can be found
-* without probing the renumbered devices of the extraction.
+* feedback resistor with its parasitic), and every current at MID outside it, so that the
+* power into the core's D pin less that out of its MID pin can be found without probing the
+* renumbered devices of the extraction.
 .control
 set num_threads=1
 set wr_singlescale
@@ -41,6 +42,7 @@ save v(rfout) v(vsup) i(vsup) i(vpin) v(rf_open) v(rfin) i(vrf) v(vdd) v(vss) i(
 + v(xdut.d) v(xdut.mid) v(xdut.g1)
 + i(l.xdut.xout.xlf.l1) i(l.xdut.xout.xlx.l1) i(l.xdut.xout.xlm.l1) i(l.xdut.xld.l1)
 + i(l.xdut.xlin.l1) @c.xdut.xroute.cd[i] @r.xdut.xout.xrfb.rhead[i] @c.xdut.xout.xrfb.xc0.c0[i]
++ i(l.xdut.xmid.xlmid.l1) @c.xdut.xmid.cmid[i]
 + @r.xdut.xrd.rhead[i] @r.xdut.xrdamp1.rhead[i] @r.xdut.xrdamp2.rhead[i]
 + @r.xdut.xrdamp3.rhead[i] v(load_d) i(vload_drive) i(l.xload.xlf.l1)
 
@@ -49,6 +51,7 @@ wrdata budget.dat v(rfout) v(vsup) i(vsup) i(vpin) v(rf_open) v(rfin) i(vrf) v(v
 + i(lgnd) v(xdut.d) v(xdut.mid) v(xdut.g1)
 + i(l.xdut.xout.xlf.l1) i(l.xdut.xout.xlx.l1) i(l.xdut.xout.xlm.l1) i(l.xdut.xld.l1)
 + i(l.xdut.xlin.l1) @c.xdut.xroute.cd[i] @r.xdut.xout.xrfb.rhead[i] @c.xdut.xout.xrfb.xc0.c0[i]
++ i(l.xdut.xmid.xlmid.l1) @c.xdut.xmid.cmid[i]
 + @r.xdut.xrd.rhead[i] @r.xdut.xrdamp1.rhead[i] @r.xdut.xrdamp2.rhead[i]
 + @r.xdut.xrdamp3.rhead[i]
 
@@ -59,6 +62,7 @@ let r_lx = @r.xdut.xout.xlx.r1[resistance]
 let r_lm = @r.xdut.xout.xlm.r1[resistance]
 let r_ld = @r.xdut.xld.r1[resistance]
 let r_lin = @r.xdut.xlin.r1[resistance]
+let r_lmid = @r.xdut.xmid.xlmid.r1[resistance]
 let r_bond = @rbond[resistance]
 let r_gnd = @rgnd[resistance]
 echo "lf $&r_lf" > elements.txt
@@ -66,6 +70,7 @@ echo "lx $&r_lx" >> elements.txt
 echo "lm $&r_lm" >> elements.txt
 echo "ld $&r_ld" >> elements.txt
 echo "lin $&r_lin" >> elements.txt
+echo "lmid $&r_lmid" >> elements.txt
 echo "bond $&r_bond" >> elements.txt
 echo "gnd $&r_gnd" >> elements.txt
 let vth_m1 = @m.xthr.msky130_fd_pr__nfet_01v8[vth]

@@ -22,7 +22,7 @@ ZVS_C = 0.685                    # finite-feed class E: C = 0.685 / (omega R)
 ZVS_POWER_RFC = 0.5768           # P = 0.5768 VDD^2 / R with an RF choke
 ZVS_POWER_FEED = 1.365           # P = 1.365 VDD^2 / R with the finite feed of ZVS_C
 
-COILS = ("lf", "lx", "lm", "ld", "lin")
+COILS = ("lf", "lx", "lm", "ld", "lin", "lmid")
 ELEMENTS = COILS + ("bond", "gnd", "m1_vth")
 COIL_COLUMNS = {
     "lf": "i(l.xdut.xout.xlf.l1)",
@@ -30,6 +30,7 @@ COIL_COLUMNS = {
     "lm": "i(l.xdut.xout.xlm.l1)",
     "ld": "i(l.xdut.xld.l1)",
     "lin": "i(l.xdut.xlin.l1)",
+    "lmid": "i(l.xdut.xmid.xlmid.l1)",
 }
 DRAIN = "v(xdut.d)"
 MID = "v(xdut.mid)"
@@ -37,11 +38,12 @@ GATE = "v(xdut.g1)"
 DIE_GROUND = "v(vss)"
 FEEDBACK = ("@r.xdut.xout.xrfb.rhead[i]", "@c.xdut.xout.xrfb.xc0.c0[i]")
 ROUTING = "@c.xdut.xroute.cd[i]"
+MID_ROUTING = "@c.xdut.xmid.cmid[i]"
 DRIVER = "@r.xdut.xrd.rhead[i]"
 DAMPING = ("@r.xdut.xrdamp1.rhead[i]", "@r.xdut.xrdamp2.rhead[i]", "@r.xdut.xrdamp3.rhead[i]")
 BUDGET_COLUMNS = (pameas.STANDARD_COLUMNS
                   + ("v(rf_open)", "v(rfin)", "i(vrf)", "v(vdd)", DIE_GROUND, "i(lgnd)",
-                     DRAIN, MID, GATE, ROUTING, DRIVER)
+                     DRAIN, MID, GATE, ROUTING, MID_ROUTING, DRIVER)
                   + tuple(COIL_COLUMNS.values()) + FEEDBACK + DAMPING)
 LOAD_COLUMNS = ("frequency", "v(load_d)", "i(vload_drive)", "i(l.xload.xlf.l1)")
 
@@ -142,6 +144,7 @@ def switch_pair(trace, threshold, freq, cycles=CYCLES):
     source = trace.source
     ground = trace[DIE_GROUND]
     drain = trace[DRAIN] - ground
+    mid = trace[MID] - ground
     gate = trace[GATE] - ground
 
     # Current into the core's D pin, by KCL on every element at D outside the core. Each
@@ -149,7 +152,11 @@ def switch_pair(trace, threshold, freq, cycles=CYCLES):
     outside = (trace[COIL_COLUMNS["lf"]] + trace[COIL_COLUMNS["lx"]] + trace[ROUTING]
                + trace[FEEDBACK[0]] + trace[FEEDBACK[1]])
     current = -outside
-    power = drain * current
+
+    # What leaves the core's MID pin into the MID network is the coil's loss, not the
+    # switch pair's, so it is taken off. The MID coil's l1 starts at MID.
+    mid_out = trace[COIL_COLUMNS["lmid"]] + trace[MID_ROUTING]
+    power = drain * current - mid * mid_out
 
     stop = float(time[-1])
     start = stop - cycles / freq
@@ -280,6 +287,7 @@ def budget(trace, elements, freq, pin):
         ("budget_lf_mw", coils["lf"]),
         ("budget_lx_mw", coils["lx"]),
         ("budget_lm_mw", coils["lm"]),
+        ("budget_lmid_mw", coils["lmid"]),
         ("budget_ld_mw", coils["ld"]),
         ("budget_driver_mw", driver_supply - coils["ld"]),
         ("budget_bias_mw", bias),

@@ -47,7 +47,8 @@ def switch_trace(cycles=12, **shape):
     zero = np.zeros_like(time)
     columns = {"time": time, meas.DIE_GROUND: zero, meas.DRAIN: drain, meas.GATE: gate,
                meas.COIL_COLUMNS["lf"]: -0.75 * current, meas.COIL_COLUMNS["lx"]: -0.25 * current,
-               meas.ROUTING: zero, meas.FEEDBACK[0]: zero, meas.FEEDBACK[1]: zero}
+               meas.ROUTING: zero, meas.FEEDBACK[0]: zero, meas.FEEDBACK[1]: zero,
+               meas.MID: zero, meas.COIL_COLUMNS["lmid"]: zero, meas.MID_ROUTING: zero}
     return meas.pameas.Trace(columns, "synthetic")
 
 
@@ -74,6 +75,20 @@ def test_switch_pair_reads_the_drain_against_die_ground():
     trace[meas.GATE] = trace[meas.GATE] + 0.1
     shifted = meas.switch_pair(trace, 0.7, CARRIER)
     assert shifted["total_w"] == pytest.approx(base["total_w"], rel=1e-9)
+
+
+def test_switch_pair_takes_off_the_power_out_of_mid():
+    # 0.4 V on MID and 5 mA out of it through the coil, 1 mA through the route: 2.4 mW
+    # leaves the core at MID, whatever the gate does
+    trace = switch_trace()
+    base = meas.switch_pair(trace, 0.7, CARRIER)
+    trace[meas.MID] = np.full_like(trace["time"], 0.4)
+    trace[meas.COIL_COLUMNS["lmid"]] = np.full_like(trace["time"], 5e-3)
+    trace[meas.MID_ROUTING] = np.full_like(trace["time"], 1e-3)
+    shifted = meas.switch_pair(trace, 0.7, CARRIER)
+    assert shifted["total_w"] == pytest.approx(base["total_w"] - 2.4e-3, rel=1e-6)
+    assert shifted["on_w"] == pytest.approx(base["on_w"] - 1.2e-3, rel=1e-3)
+    assert shifted["off_w"] == pytest.approx(base["off_w"] - 1.2e-3, rel=1e-3)
 
 
 def test_switch_pair_refuses_a_gate_that_never_switches():
