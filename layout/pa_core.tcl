@@ -11,6 +11,9 @@ set vss_strap_width 10.0   ;# M1 source strap, met3
 set mid_strap_width 6.0    ;# MID strap, met3
 set d_strap_width 10.0     ;# M2 drain strap, met3
 
+set m2_row_strap_width 2.0  ;# M2 row straps, met2 and met3, each net
+set m2_stripe_cover 70     ;# percent of each M2 stripe under met1
+
 # Row devices: name, model, total w, l, nf, drain, gate, source.
 # The body is VSS for an nfet and the source for a pfet, except for the
 # pfets listed in pfet_bodies.
@@ -573,10 +576,11 @@ proc cap_array {prefix units side rows top_net bottom_net ax ay side_of_bar} {
 # SWITCH ROW
 # Straps one generated row of the switch pair: drain stripes carry via1 in the upper half
 # and source stripes in the lower half, each half collected by a met2 bar doubled in met3.
-# The drain bar runs right to drain_end and the source bar left to source_end. The gate
-# bars reach out to gate_left or gate_right where given. Returns the gate bars' top and
-# bottom edges.
-proc switch_row {model cx cy finger l count drain_end source_end gate_left gate_right} {
+# With strap given, each bar is that wide and lies at the outer end of the fingers, away
+# from the other. The drain bar runs right to drain_end and the source bar left to
+# source_end. The gate bars reach out to gate_left or gate_right where given. Returns the
+# gate bars' top and bottom edges.
+proc switch_row {model cx cy finger l count drain_end source_end gate_left gate_right {strap ""}} {
     set pitch [pitch_of $l]
     set first [expr {$cx - $count * $pitch / 2.0}]
     set last [expr {$cx + $count * $pitch / 2.0}]
@@ -584,6 +588,10 @@ proc switch_row {model cx cy finger l count drain_end source_end gate_left gate_
     set d1 [expr {$cy + $finger / 2.0 - 0.05}]
     set s0 [expr {$cy - $finger / 2.0 + 0.05}]
     set s1 [expr {$cy - 0.2}]
+    if {$strap ne ""} {
+        set d0 [expr {$d1 - $strap}]
+        set s1 [expr {$s0 + $strap}]
+    }
     for {set i 0} {$i <= $count} {incr i} {
         set sx [expr {$first + $i * $pitch}]
         if {$i % 2 == 0} {stripe_via $sx $d0 $d1} else {stripe_via $sx $s0 $s1}
@@ -607,6 +615,7 @@ proc switch_row {model cx cy finger l count drain_end source_end gate_left gate_
 # strap joins M1's drain straps to M2's source straps and nothing else does.
 proc switch_pair {bx} {
     global m1_rows m1_finger m1_nf m2_rows m2_finger m2_nf
+    global m2_row_strap_width m2_stripe_cover
     global vss_strap_width mid_strap_width d_strap_width
     global vss_strap mid_strap d_strap
 
@@ -652,11 +661,16 @@ proc switch_pair {bx} {
     }
 
     # M2 rows
+    # Met1 covers only the upper part of each drain stripe and the lower part of each source
+    # stripe, so that adjacent D and MID stripes face each other in met1 over a short length
+    # only. Local interconnect carries the rest of the stripe, about 0.08 ohm more at D and at
+    # MID, which the C-only extraction does not show.
     set m2_right 0
     for {set r 0} {$r < $m2_rows} {incr r} {
         set y [expr {$base + $r * $m2_pitch}]
         lassign [place sky130_fd_pr__nfet_g5v0d10v5 xm2_$r $m2_x $y w $m2_finger l 0.5 \
-            nf $m2_count guard 1 topc 1 botc 1] x0 y0 x1 y1
+            nf $m2_count guard 1 topc 1 botc 1 \
+            viadrn -$m2_stripe_cover viasrc +$m2_stripe_cover] x0 y0 x1 y1
         lappend m2_centres [expr {($x0 + $x1) / 2.0}] [expr {($y0 + $y1) / 2.0}]
         set m2_right $x1
     }
@@ -667,7 +681,7 @@ proc switch_pair {bx} {
 
     foreach {cx cy} $m2_centres {
         lassign [switch_row nfet_g5v0d10v5 $cx $cy $m2_finger 0.5 $m2_count \
-            $d_x1 $mid_x1 "" $spine2_x1] top bottom
+            $d_x1 $mid_x1 "" $spine2_x1 $m2_row_strap_width] top bottom
         set gate_low [expr {min($gate_low, $bottom - 0.36)}]
         set gate_high [expr {max($gate_high, $top + 0.36)}]
     }
