@@ -85,6 +85,11 @@ M1 rows, the MID strap, the M2 rows, the M2 gate strap (VC2) and the M2 drain st
 - In every row the source stripes carry via1 in the lower half of the finger and the drain
   stripes in the upper half. Each half is collected by a met2 row strap, doubled by met3
   with a via2 array over the whole row.
+- In M2 the row straps are 2 um wide and lie at the outer ends of the fingers, the drain
+  strap at the top and the source strap at the bottom, 5.9 um apart. The generator's met1
+  covers the upper 70 % of each drain stripe and the lower 70 % of each source stripe, so
+  drain and source met1 face each other over the middle 40 % of the finger only. The
+  stripes' local interconnect carries the rest (see Drain capacitance).
 - M1's source row straps run left into the M1 source strap. M1's drain row straps end at
   the left edge of the MID strap, and M2's source row straps start at its right edge, so
   MID passes through that one strap only.
@@ -124,26 +129,127 @@ of the end-to-end resistance of each piece). Stripes, contacts and vias are left
      - 0.10 ohm (0.083 in the strap, 0.016 in the rows)
    * - MID
      - met3, 6.0 um wide, 51.0 um long
-     - 6 M1 drain rows (2.25 um) and 4 M2 source rows (4.75 um)
-     - 546 via1 and 900 via2 from M1, 1,120 via1 and 3,476 via2 from M2
-     - 0.040 ohm (0.006 across the strap, 0.013 in the M1 rows, 0.021 in the M2 rows)
+     - 6 M1 drain rows (2.25 um) and 4 M2 source rows (2.0 um)
+     - 546 via1 and 900 via2 from M1, 480 via1 and 1,580 via2 from M2
+     - 0.067 ohm (0.006 across the strap, 0.013 in the M1 rows, 0.048 in the M2 rows)
    * - M2 drain (D)
      - met3, 10.0 um wide, 51.0 um long
-     - 4, met2 and met3 4.75 um wide over 31.6 um of fingers
-     - 1,176 via1, 3,476 via2 (about 2,400 mcon)
-     - 0.10 ohm (0.080 in the strap, 0.023 in the rows)
+     - 4, met2 and met3 2.0 um wide over 31.6 um of fingers
+     - 504 via1, 1,580 via2 (about 1,600 mcon)
+     - 0.14 ohm (0.080 in the strap, 0.056 in the rows)
 
 If the level above takes VSS and D along the whole length of their straps instead of at
 one end, the strap part of the figure nearly vanishes and we are left with the rows.
 
-signoff's extraction of the drawn core (make extracted, commit 622a7df) gives MID 549 fF of
-wiring capacitance (261 fF to D, 185 fF to VSS, 81 fF to
-VC2). Of the 261 fF to D, about 148 fF lies between the source and drain stripes that the
-generator draws (0.93 fF per 10 um finger of M2 in a Magic extraction of one generated row, not
-committed), and thinner row straps without the met3 doubling saved only 46 fF in a trial
-layout extracted the same way, so we keep the straps for the electromigration margin. This
-coupling made the stage unstable at ff -40 C until the feedback network of pa_top was added
-(see the design notes).
+Drain capacitance
+-----------------
+
+The charge on D at the switch's turn-on is lost every cycle, so M2 is drawn for the least
+fixed capacitance at D. The table gives the wiring capacitance that signoff's extraction
+finds at D (build/extracted, finger by finger, every C element touching D summed by its
+other node), before and after the M2 rows were redrawn. The route outside the core adds
+about 50 fF in the schematic of pa_top, and the junctions come on top.
+
+.. list-table::
+   :header-rows: 1
+
+   * - D to
+     - Full stripes, 4.75 um row straps (fF)
+     - 70 % stripes, 2 um row straps (fF)
+   * - MID
+     - 261.1
+     - 122.1
+   * - VC2
+     - 88.5
+     - 83.1
+   * - VSS
+     - 29.8
+     - 25.2
+   * - Total in the core
+     - 379.5
+     - 230.4
+
+Most of the coupling to MID lay between the drain and source stripes themselves, where
+the generator's met1 ran along the whole finger on both, and under the row straps, where
+each strap crossed the other net's met1 stripes. We took the measures one at a time on the
+whole core:
+
+- Met1 on 50 % of each stripe alone took D to MID from 261 to 122 fF. With 2 um straps it
+  gave 96 fF at 50 %, 112 fF at 60 %, 133 fF at 70 % and 162 fF at 80 %.
+- 3 um row straps at the far ends of the fingers alone gave 215 fF, and 2 um instead of
+  3 um took another 11 fF off at 70 %.
+- A D strap of 6 um instead of 10 um saved only 4 fF to VSS for 0.05 ohm more in the strap,
+  and moving the row straps 0.6 um in from the finger ends traded 4 fF to VC2 for 2 fF more
+  to MID. Neither was kept.
+
+The stripes' local interconnect (about 12.8 ohm/sq, 0.17 um wide) carries the current of
+the part of each stripe without met1. For 70 % met1 this adds about 0.08 ohm at D and at
+MID each, and the resistance grows with the cube of the bare length (0.19 ohm at 60 %,
+0.37 ohm at 50 %). The extraction is C-only and does not show it. We stopped at 70 %,
+where the last 10 % took 29 fF off for 0.06 ohm, because the next 10 % would have taken
+21 fF off for 0.11 ohm more on each side.
+
+The coupling to VC2 stayed between 76 and 89 fF in every trial (76 fF with met1 on 30 %
+of each stripe), so most of it does not depend on the straps. We did not break down the remaining 122 fF
+to MID further.
+
+The D to MID coupling made the stage unstable at ff -40 C until the feedback network of
+pa_top was added (see the design notes).
+
+The benches below ran one corner at a time on the merged extraction (signoff sim of
+signoff/pa.toml), first on the drawing of commit 1d1e174 and then on the redrawn M2. PDC
+and Pout at tt are the means of the pdc bench's 8 mismatch samples.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Before
+     - After
+   * - PDC at tt, 1.8 V, 2.44 GHz
+     - 44.61 mW
+     - 45.28 mW
+   * - Pout at tt, 1.8 V, 2.44 GHz
+     - 12.70 dBm
+     - 12.83 dBm
+   * - pout_1v7 at ss_hot (2.48 GHz)
+     - 10.45 dBm
+     - 10.70 dBm
+   * - Least PAE at ss_hot, 1.7 V
+     - 34.1 %
+     - 34.9 %
+   * - Highest Pout at ff_cold, 1.9 V (2.405 GHz)
+     - 13.81 dBm
+     - 13.90 dBm
+   * - stab_k_mismatch at ff_cold (least of 8)
+     - 1.49
+     - 1.87
+   * - mode_stab_k at ff_cold
+     - 1.70
+     - 2.14
+   * - Harmonics at tt (pout bench, worst over the band)
+     - -38.4 dBc
+     - -34.3 dBc
+   * - Drain peak at ff_hot (stress bench)
+     - 3.62 V
+     - 3.78 V
+   * - stress_hv_ds and stress_hv_g at ff_hot
+     - 2.57 V, 2.11 V
+     - 2.88 V, 2.20 V
+   * - stress_lv at ff_hot
+     - 1.836 V
+     - 1.836 V
+
+The output network was not retuned, so the charge saved at D shows up as more Pout and a
+higher efficiency (Pout 41.7 % of PDC at tt before, 42.3 % after) rather than as less DC
+power. The highest Pout at ff_cold keeps 0.10 dB to its 14 dBm limit. With less shunt
+capacitance the drain swings higher and carries more of its harmonics, so the harmonics
+row at tt lost 4 dB of its margin (limit -30 dBc).
+
+To see the stripes' resistance, we ran the merged extraction once more with 0.11 ohm in
+series with M2's drain and 0.10 ohm with its source (the local interconnect and the
+narrower row straps, against the old drawing). pout_1v7 at ss_hot then read 10.65 dBm and
+the least PAE 34.6 %, and PDC at tt 45.12 mW with 12.77 dBm.
 
 Electromigration sizing
 -----------------------
@@ -188,13 +294,18 @@ that are sized:
   part of the drain capacitance that hurts most.
 - M1 row straps, met2 and met3 2.25 um each: 2.8 x 2.25 + 6.8 x 2.25 = 21.6 mA average
   and 47 mA RMS, against one sixth of the current, 4.6 mA and 6.7 mA (4.7 and 7.0 times).
-- M2 row straps, met2 and met3 4.75 um each: 45.6 mA average and 100 mA RMS, against one
-  quarter of the current, 6.9 mA and 10.4 mA (6.7 and 9.6 times).
+- M2 row straps (D and MID), met2 and met3 2.0 um each: 2.8 x 2 + 6.8 x 2 = 19.2 mA
+  average and 42 mA RMS, against one quarter of the current, 6.9 mA and 10.4 mA (2.8 and
+  4.0 times). A row's peak is about 20 mA.
 - Vias of the M1 source: 546 via1 carry 546 x 0.29 = 158 mA and 900 via2 carry 432 mA,
   against 27.4 mA (5.8 and 16 times). Per source stripe, 7 via1 carry 2.0 mA against
   0.35 mA.
-- Vias of the M2 drain: 1,176 via1 carry 341 mA and 3,476 via2 carry 1,670 mA (12 and 61
-  times). MID has at least as many vias as the M1 source on each side.
+- Vias of the M2 drain: 504 via1 carry 146 mA, 1,580 via2 carry 758 mA and about 1,600
+  mcon carry 576 mA (5.3, 28 and 21 times). Per drain stripe, 6 via1 carry 1.7 mA against
+  0.34 mA. MID has 480 via1 (139 mA, 5.1 times) and 1,580 via2 into M2's source rows, and
+  the M1 source's counts into M1's drain rows.
+- The local interconnect of an M2 stripe carries at most 30 % of the stripe's current, about
+  0.1 mA average. The technology LEF gives no limit for li1.
 
 The level above must meet the straps with no less width, because the straps are rated at
 their full width.
@@ -226,8 +337,9 @@ Every port is labelled on metal in the top cell.
 Checks
 ------
 
-The run `signoff run signoff/pa_core.toml --out build/signoff/pa_core_layout` of the
-power-mode schematic (not yet committed, on top of commit da104e9) passed drc (the KLayout
-deck and Magic's rules), lvs (225 devices and 11 ports) and pex (11,729 fF of wiring
-capacitance), and its own row output_idle_ma (at most 3.00 mA against 5 mA, at tt, ss_hot
-and ff_cold). The planted fault missing_mid_strap failed lvs, as it must.
+The run `signoff run signoff/pa_core.toml --out build/signoff/pa_core_layout` of commit
+917c429 (the redrawn M2) passed drc (the KLayout deck and Magic's rules), lvs (236 devices
+and 11 ports), pex (12,201 fF of wiring capacitance), the LEF abstract and its own row
+output_idle_ma (at most 3.00 mA against 5 mA, at tt, ss_hot and ff_cold). The planted fault
+missing_mid_strap failed lvs, as it must. make merge-check passed (worst 0.0019 % on M2's
+drain admittance off).
