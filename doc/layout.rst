@@ -239,12 +239,16 @@ and Pout at tt are the means of the pdc bench's 8 mismatch samples.
    * - stress_lv at ff_hot
      - 1.836 V
      - 1.836 V
+   * - Differential IP at tt (diff_pdc of signoff/pa_diff.toml): PDC, Pout, H2
+     - 83.8 mW, 15.25 dBm, -53.7 dBc
+     - 85.3 mW, 15.35 dBm, -48.3 dBc
 
 The output network was not retuned, so the charge saved at D shows up as more Pout and a
 higher efficiency (Pout 41.7 % of PDC at tt before, 42.3 % after) rather than as less DC
 power. The highest Pout at ff_cold keeps 0.10 dB to its 14 dBm limit. With less shunt
 capacitance the drain swings higher and carries more of its harmonics, so the harmonics
-row at tt lost 4 dB of its margin (limit -30 dBc).
+row at tt lost 4 dB of its margin (limit -30 dBc), and the differential IP's H2 5 dB of
+its margin (limit -40 dBc).
 
 To see the stripes' resistance, we ran the merged extraction once more with 0.11 ohm in
 series with M2's drain and 0.10 ohm with its source (the local interconnect and the
