@@ -12,10 +12,10 @@
 
 * WINDINGS
 * series R for Q = 10 at 2.44 GHz, held constant over frequency as in the coil model
-* 1.8 nH a half and 1.4 nH of secondary. The halves were shortened from 2 nH for PAE at tt
-* with the MID coil in place. A lower load than this widens the step to code 00 beyond
+* 1.9 nH a half and 1.4 nH of secondary. The halves were shortened from 2 nH for PAE at tt
+* with the MID coil and the redrawn M2 in place. A lower load than this widens the step to code 00 beyond
 * 13 dB, because at code 00 the stage is a current source.
-.param lhalf = 1.8n
+.param lhalf = 1.9n
 .param lsec = 1.4n
 .param qloss = {2*3.14159265*2.44e9/10}
 

@@ -9,6 +9,6 @@ cmidb MIDB VSS 30f
 * One coil across the two MID nodes returns the charge of their differential swing, as the
 * coil to ground does in the single-ended stage. Its centre is a virtual ground, so each half
 * sees half of it.
-xlmid MIDA MIDB coil l=5.4n
+xlmid MIDA MIDB coil l=4.4n
 
 .ends pa_diff_midnet

@@ -12,17 +12,18 @@ xcs RFOUT RFGND sky130_fd_pr__cap_mim_m3_1 w=26.3 l=26.3
 * L1 (1 - k12). A tap held at ground leaves that inductance against the drain's 1.4 pF,
 * which resonates just below 2 f0. The feed coil and the tap capacitor set each half's
 * common-mode path near series resonance at 2 f0 instead, which holds the drains' 2 f0 low.
-xlt ct VDD coil l=0.3n ; short, because the output stages' DC crosses its 0.46 ohm
+xlt ct VDD coil l=0.2n ; short, because the output stages' DC crosses its 0.31 ohm
 xct1 ct VSS sky130_fd_pr__cap_mim_m3_1 w=25.8 l=25.8 ; 2.7 pF with xct2
 xct2 ct VSS sky130_fd_pr__cap_mim_m3_1 w=25.8 l=25.8
 
 * DIFFERENTIAL 2 F0 TRAP
 * The interwinding capacitance sits at SOUT on half A's side and at the cold end on half B's,
-* so part of the drains' common-mode 2 f0 turns differential and reaches RFOUT. 6 nH and
-* 177 fF across the drains are series resonant at 2 f0 and short it, and at the carrier they
-* add 0.24 pF of tuning across the drains.
-xldm DA ndm coil l=6n
-xcdm ndm DB sky130_fd_pr__cap_mim_m3_1 w=9.27 l=9.27
+* so part of the drains' common-mode 2 f0 turns differential and reaches RFOUT. 8 nH and
+* 147 fF across the drains are series resonant near 2 f0 and short it, and at the carrier
+* they add 0.2 pF of tuning across the drains. A larger MIM with a shorter coil traps as well
+* but loads the carrier more, which cost PAE once M2 was redrawn with less drain capacitance.
+xldm DA ndm coil l=8n
+xcdm ndm DB sky130_fd_pr__cap_mim_m3_1 w=8.4 l=8.4
 
 * TAP FEED DECOUPLING
 * 9 pF at the feed's supply end
