@@ -2,6 +2,7 @@
 import argparse
 import math
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -48,8 +49,131 @@ BUDGET_COLUMNS = (pameas.STANDARD_COLUMNS
 LOAD_COLUMNS = ("frequency", "v(load_d)", "i(vload_drive)", "i(l.xload.xlf.l1)")
 
 
+# STAGES
+@dataclass(frozen=True)
+class Half:
+    label: str
+    drain: str
+    mid: str
+    gate: str
+    ground: str
+    drain_out: tuple      # (column, sign) of each current that leaves the drain outside the core
+    mid_out: tuple        # the same at MID
+    feedback: tuple       # currents from the drain into its drain-to-gate feedback
+
+    def columns(self):
+        return ((self.drain, self.mid, self.gate, self.ground)
+                + tuple(column for column, _ in self.drain_out + self.mid_out) + self.feedback)
+
+
+@dataclass(frozen=True)
+class Input:
+    label: str
+    volts: str
+    source: str           # current of the drive source, which flows into the pin when negative
+    ground: str           # reference of the drive, "" for board ground
+    coil: str
+
+
+@dataclass(frozen=True)
+class Stage:
+    halves: tuple
+    coils: dict           # coil name and the current through its series resistance
+    lines: tuple          # (figure, coil names) of the coil lines, in budget order
+    driver_coils: tuple
+    driver_feeds: tuple   # currents from VDD into each driver feed resistor
+    supply_coils: tuple   # coils whose l1 ends at VDD and carry core DC out of VDD
+    bonds: tuple          # (figure, ((current, element), ...)) of the series resistors
+    inputs: tuple
+    elements: tuple
+
+    def columns(self):
+        names = list(pameas.STANDARD_COLUMNS) + ["v(vdd)", DIE_GROUND]
+        for half in self.halves:
+            names += half.columns()
+        names += list(self.coils.values()) + list(self.driver_feeds) + list(DAMPING)
+        for _, pairs in self.bonds:
+            names += [column for column, _ in pairs]
+        for source in self.inputs:
+            names += [source.volts, source.source] + ([source.ground] if source.ground else [])
+        return tuple(dict.fromkeys(names))
+
+
+# Each coil's l1 starts at D or MID, so its current leaves the pin.
+SINGLE_HALF = Half("", DRAIN, MID, GATE, DIE_GROUND,
+                   ((COIL_COLUMNS["lf"], 1), (COIL_COLUMNS["lx"], 1), (ROUTING, 1),
+                    (FEEDBACK[0], 1), (FEEDBACK[1], 1)),
+                   ((COIL_COLUMNS["lmid"], 1), (MID_ROUTING, 1)), FEEDBACK)
+
+SINGLE = Stage(
+    halves=(SINGLE_HALF,),
+    coils=COIL_COLUMNS,
+    lines=(("budget_lf_mw", ("lf",)), ("budget_lx_mw", ("lx",)), ("budget_lm_mw", ("lm",)),
+           ("budget_lmid_mw", ("lmid",)), ("budget_ld_mw", ("ld",))),
+    driver_coils=("ld",),
+    driver_feeds=(DRIVER,),
+    supply_coils=("lf",),
+    bonds=(("budget_bonds_mw", (("i(vpin)", "bond"), ("i(lgnd)", "gnd"))),),
+    inputs=(Input("", "v(rfin)", "i(vrf)", "", "lin"),),
+    elements=ELEMENTS,
+)
+
+# Differential IP. Half B's winding lpb runs from the tap to DB, the 2 f0 trap from DA to DB
+# and the MID coil from MIDA to MIDB, so those currents enter half B's pins.
+DIFF_COILS = {
+    "lpa": "i(l.xdut.xout.xbal.lpa)",
+    "lpb": "i(l.xdut.xout.xbal.lpb)",
+    "ls": "i(l.xdut.xout.xbal.ls)",
+    "lt": "i(l.xdut.xout.xlt.l1)",
+    "ldm": "i(l.xdut.xout.xldm.l1)",
+    "ltrap": "i(l.xdut.xout.xltrap.l1)",
+    "lmid": "i(l.xdut.xmid.xlmid.l1)",
+    "lda": "i(l.xdut.xlda.l1)",
+    "ldb": "i(l.xdut.xldb.l1)",
+    "lina": "i(l.xdut.xlina.l1)",
+    "linb": "i(l.xdut.xlinb.l1)",
+}
+
+
+def diff_half(side, winding_sign):
+    letter = side.lower()
+    feedback = (f"@r.xdut.xout.xrfb{letter}.rhead[i]", f"@c.xdut.xout.xrfb{letter}.xc0.c0[i]")
+    return Half(
+        side, f"v(xdut.d{letter})", f"v(xdut.mid{letter})", f"v(xdut.g1{letter})",
+        f"v(xdut.vss{letter})",
+        ((DIFF_COILS[f"lp{letter}"], winding_sign), (f"@c.xdut.xout.xbal.cw{letter}[i]", 1),
+         (DIFF_COILS["ldm"], winding_sign), (f"@c.xdut.xroute.cd{letter}[i]", 1))
+        + tuple((column, 1) for column in feedback),
+        ((DIFF_COILS["lmid"], winding_sign), (f"@c.xdut.xmid.cmid{letter}[i]", 1)),
+        feedback)
+
+
+DIFF = Stage(
+    halves=(diff_half("A", 1), diff_half("B", -1)),
+    coils=DIFF_COILS,
+    lines=(("budget_balun_primary_mw", ("lpa", "lpb")), ("budget_balun_secondary_mw", ("ls",)),
+           ("budget_lt_mw", ("lt",)), ("budget_ldm_mw", ("ldm",)),
+           ("budget_ltrap_mw", ("ltrap",)), ("budget_lmid_mw", ("lmid",)),
+           ("budget_ld_mw", ("lda", "ldb"))),
+    driver_coils=("lda", "ldb"),
+    driver_feeds=("@r.xdut.xrda.rhead[i]", "@r.xdut.xrdb.rhead[i]"),
+    supply_coils=("lt",),
+    bonds=(("budget_bonds_mw", (("i(vpin)", "bond"), ("i(lgnd)", "gnd"),
+                                ("i(lrfgnd)", "rfgnd"))),
+           ("budget_strap_mw", (("i(l.xdut.lvssa)", "strapa"), ("i(l.xdut.lvssb)", "strapb")))),
+    inputs=(Input("A", "v(rfinp)", "i(vrfp)", DIE_GROUND, "lina"),
+            Input("B", "v(rfinn)", "i(vrfn)", DIE_GROUND, "linb")),
+    elements=("lpa", "lpb", "ls", "lt", "ldm", "ltrap", "lmid", "lda", "ldb", "lina", "linb",
+              "bond", "gnd", "rfgnd", "strapa", "strapb", "m1_vth"),
+)
+
+
+def labelled(name, label, unit):
+    return f"{name}_{label.lower()}_{unit}" if label else f"{name}_{unit}"
+
+
 # READING
-def read_elements(path):
+def read_elements(path, names=ELEMENTS):
     path = Path(path)
     text = pameas.read_text(path)
 
@@ -70,10 +194,10 @@ def read_elements(path):
             raise MeasureError(f"{path.name} line {number}: {name} is {field}")
         values[name] = value
 
-    missing = [name for name in ELEMENTS if name not in values]
+    missing = [name for name in names if name not in values]
     if missing:
         raise MeasureError(f"{path.name} lacks {', '.join(missing)}")
-    for name in ELEMENTS:
+    for name in names:
         if name != "m1_vth" and not values[name] > 0:
             raise MeasureError(f"{path.name}: resistance {name} is {values[name]:g} ohm")
     return values
@@ -139,23 +263,24 @@ def switch_cycles(time, gate, threshold, start, stop, source=""):
     return cycles
 
 
-def switch_pair(trace, threshold, freq, cycles=CYCLES):
-    time = trace["time"]
-    source = trace.source
-    ground = trace[DIE_GROUND]
-    drain = trace[DRAIN] - ground
-    mid = trace[MID] - ground
-    gate = trace[GATE] - ground
+def kcl(trace, terms):
+    return sum(sign * trace[column] for column, sign in terms)
 
-    # Current into the core's D pin, by KCL on every element at D outside the core. Each
-    # coil's l1 starts at D, so its current leaves D.
-    outside = (trace[COIL_COLUMNS["lf"]] + trace[COIL_COLUMNS["lx"]] + trace[ROUTING]
-               + trace[FEEDBACK[0]] + trace[FEEDBACK[1]])
-    current = -outside
+
+def switch_pair(trace, threshold, freq, cycles=CYCLES, half=SINGLE_HALF):
+    time = trace["time"]
+    source = f"{trace.source} half {half.label}" if half.label else trace.source
+    ground = trace[half.ground]
+    drain = trace[half.drain] - ground
+    mid = trace[half.mid] - ground
+    gate = trace[half.gate] - ground
+
+    # Current into the core's D pin, by KCL on every element at D outside the core
+    current = -kcl(trace, half.drain_out)
 
     # What leaves the core's MID pin into the MID network is the coil's loss, not the
-    # switch pair's, so it is taken off. The MID coil's l1 starts at MID.
-    mid_out = trace[COIL_COLUMNS["lmid"]] + trace[MID_ROUTING]
+    # switch pair's, so it is taken off.
+    mid_out = kcl(trace, half.mid_out)
     power = drain * current - mid * mid_out
 
     stop = float(time[-1])
@@ -221,17 +346,18 @@ def coil_loss(trace, column, resistance, start, stop):
                                            trace.source)
 
 
-def input_match(trace, freq, cycles=CYCLES):
+def input_match(trace, freq, cycles=CYCLES, drive=SINGLE.inputs[0]):
     time = trace["time"]
     stop = float(time[-1])
-    current = -trace["i(vrf)"]
-    volts = fundamental(time, trace["v(rfin)"], stop, freq, cycles, trace.source)
+    current = -trace[drive.source]
+    pin = trace[drive.volts] - (trace[drive.ground] if drive.ground else 0.0)
+    volts = fundamental(time, pin, stop, freq, cycles, trace.source)
     amps = fundamental(time, current, stop, freq, cycles, trace.source)
     if abs(amps) == 0:
-        raise MeasureError(f"{trace.source}: no carrier current into RFIN")
+        raise MeasureError(f"{trace.source}: no carrier current into {drive.volts}")
     impedance = volts / amps
-    delivered = pameas.window_mean(time, trace["v(rfin)"] * current, stop - cycles / freq,
-                                   stop, trace.source)
+    delivered = pameas.window_mean(time, pin * current, stop - cycles / freq, stop,
+                                   trace.source)
     return impedance, delivered
 
 
@@ -245,7 +371,7 @@ def drain_load(table, freq):
     return volts / amps, volts / series
 
 
-def budget(trace, elements, freq, pin):
+def budget(trace, elements, freq, pin, stage=SINGLE):
     time = trace["time"]
     source = trace.source
     stop = float(time[-1])
@@ -256,68 +382,89 @@ def budget(trace, elements, freq, pin):
     def mean(values):
         return pameas.window_mean(time, values, start, stop, source)
 
+    def loss(pairs):
+        return sum(coil_loss(trace, column, elements[name], start, stop)
+                   for column, name in pairs)
+
     pout, drift = pameas.settled_pout(trace, freq)
     pdc = pameas.supply_power(trace, freq)
     load = mean(trace["v(rfout)"] ** 2) / pameas.LOAD_OHM
-    switch = switch_pair(trace, elements["m1_vth"], freq)
+    switches = [switch_pair(trace, elements["m1_vth"], freq, half=half)
+                for half in stage.halves]
 
-    coils = {name: coil_loss(trace, COIL_COLUMNS[name], elements[name], start, stop)
-             for name in COILS}
-    driver_supply = mean(supply * trace[DRIVER])
-    feedback = mean((trace[DRAIN] - ground) * (trace[FEEDBACK[0]] + trace[FEEDBACK[1]]))
+    coils = {name: loss([(column, name)]) for name, column in stage.coils.items()}
+    driver_supply = sum(mean(supply * trace[column]) for column in stage.driver_feeds)
+    driver_coils = sum(coils[name] for name in stage.driver_coils)
+    feedback = sum(mean((trace[half.drain] - trace[half.ground])
+                        * sum(trace[column] for column in half.feedback))
+                   for half in stage.halves)
     damping = mean(supply * sum(trace[column] for column in DAMPING))
 
-    # The core's VDD pin current is found from the means at the die supply node, where
-    # the decoupling and damping carry no DC. The feed coil's l1 ends at VDD.
-    core_current = (mean(trace["i(vpin)"]) - mean(trace[DRIVER])
-                    + mean(trace[COIL_COLUMNS["lf"]]))
+    # The cores' VDD pin current is found from the means at the die supply node, where the
+    # decoupling and damping carry no DC. The supply coils' l1 ends at VDD.
+    core_current = (mean(trace["i(vpin)"])
+                    - sum(mean(trace[column]) for column in stage.driver_feeds)
+                    + sum(mean(trace[stage.coils[name]]) for name in stage.supply_coils))
     reference = mean((trace["v(vsup)"] - ground) * (-trace["i(vsup)"] - trace["i(vpin)"]))
     bias = mean(supply) * core_current + reference
-    bonds = (coil_loss(trace, "i(vpin)", elements["bond"], start, stop)
-             + coil_loss(trace, "i(lgnd)", elements["gnd"], start, stop))
 
-    impedance, delivered = input_match(trace, freq)
-
-    # Lin carries only the carrier from RFIN, so its loss is left out of the DC split.
+    # The input coils carry only the carrier from the inputs, so their loss is left out of
+    # the DC split.
     parts = [
         ("budget_pout_mw", pout),
         ("budget_harmonics_mw", load - pout),
-        ("budget_switch_on_mw", switch["on_w"]),
-        ("budget_switch_off_mw", switch["off_w"]),
-        ("budget_lf_mw", coils["lf"]),
-        ("budget_lx_mw", coils["lx"]),
-        ("budget_lm_mw", coils["lm"]),
-        ("budget_lmid_mw", coils["lmid"]),
-        ("budget_ld_mw", coils["ld"]),
-        ("budget_driver_mw", driver_supply - coils["ld"]),
+        ("budget_switch_on_mw", sum(switch["on_w"] for switch in switches)),
+        ("budget_switch_off_mw", sum(switch["off_w"] for switch in switches)),
+    ]
+    parts += [(figure, sum(coils[name] for name in names)) for figure, names in stage.lines]
+    parts += [
+        ("budget_driver_mw", driver_supply - driver_coils),
         ("budget_bias_mw", bias),
         ("budget_feedback_mw", feedback),
         ("budget_damping_mw", damping),
-        ("budget_bonds_mw", bonds),
     ]
+    parts += [(figure, loss(pairs)) for figure, pairs in stage.bonds]
     residual = pdc - sum(value for _, value in parts)
 
-    note(f"settle drift {drift:+.4f} dB, {switch['cycles']} switching cycles at a gate "
-         f"threshold of {switch['threshold_v']:.4f} V")
-    note(f"switch pair {switch['total_w'] * 1e3:.3f} mW into the D pin, turn-on at "
-         f"{switch['turnon_v']:.4f} V, turn-off at {switch['turnoff_v']:.4f} V")
-    note(f"input {delivered * 1e3:.4f} mW delivered, Lin {coils['lin'] * 1e3:.4f} mW of it")
+    note(f"settle drift {drift:+.4f} dB")
+    for half, switch in zip(stage.halves, switches):
+        name = f"switch pair {half.label}" if half.label else "switch pair"
+        note(f"{name}: {switch['cycles']} switching cycles at a gate threshold of "
+             f"{switch['threshold_v']:.4f} V, {switch['total_w'] * 1e3:.3f} mW into the D pin, "
+             f"turn-on at {switch['turnon_v']:.4f} V, turn-off at {switch['turnoff_v']:.4f} V")
 
     figures = [("pdc_mw", pdc * 1e3)]
     figures += [(name, value * 1e3) for name, value in parts]
     figures += [
         ("budget_residual_mw", residual * 1e3),
         ("budget_residual_pct", 100 * residual / pdc),
-        ("switch_pair_mw", switch["total_w"] * 1e3),
-        ("lin_mw", coils["lin"] * 1e3),
-        ("pin_delivered_mw", delivered * 1e3),
+        ("switch_pair_mw", sum(switch["total_w"] for switch in switches) * 1e3),
+    ]
+    if len(switches) > 1:
+        figures += [(labelled("switch_pair", half.label, "mw"), switch["total_w"] * 1e3)
+                    for half, switch in zip(stage.halves, switches)]
+        figures += [(labelled("drain_turnon", half.label, "v"), switch["turnon_v"])
+                    for half, switch in zip(stage.halves, switches)]
+
+    inputs = []
+    for drive in stage.inputs:
+        impedance, delivered = input_match(trace, freq, drive=drive)
+        inputs.append((drive, impedance, delivered, coils[drive.coil]))
+        note(f"input {drive.volts}: {delivered * 1e3:.4f} mW delivered, {drive.coil} "
+             f"{coils[drive.coil] * 1e3:.4f} mW of it")
+    figures += [
+        ("lin_mw", sum(item[3] for item in inputs) * 1e3),
+        ("pin_delivered_mw", sum(item[2] for item in inputs) * 1e3),
         ("pout_dbm", pameas.to_dbm(pout)),
         ("pae_pct", pameas.pae_percent(pout, pin, pdc)),
-        ("zin_real_ohm", impedance.real),
-        ("zin_imag_ohm", impedance.imag),
-        ("s11_drive_db", reflection_db(impedance)),
     ]
-    return figures, switch
+    for drive, impedance, _, _ in inputs:
+        figures += [
+            (labelled("zin_real", drive.label, "ohm"), impedance.real),
+            (labelled("zin_imag", drive.label, "ohm"), impedance.imag),
+            (labelled("s11_drive", drive.label, "db"), reflection_db(impedance)),
+        ]
+    return figures, switches
 
 
 def class_e(switch, resistance, freq, supply):
@@ -373,12 +520,19 @@ def measure_budget(args, folder):
     for name in LOAD_COLUMNS[1:]:
         load.complex(name)
 
-    figures, switch = budget(trace, elements, args.freq, args.pin_mw * 1e-3)
+    figures, switches = budget(trace, elements, args.freq, args.pin_mw * 1e-3)
     network, series = drain_load(load, args.freq)
     figures += [("r_drain_ohm", network.real), ("x_drain_ohm", network.imag),
                 ("r_series_ohm", series.real), ("x_series_ohm", series.imag)]
-    figures += class_e(switch, series.real, args.freq, args.supply)
+    figures += class_e(switches[0], series.real, args.freq, args.supply)
     write_waveforms(trace, args.freq, folder / "waveforms.dat")
+    return figures
+
+
+def measure_budget_diff(args, folder):
+    trace = pameas.load_transient(folder / "diff_budget.dat", DIFF.columns())
+    elements = read_elements(folder / "elements.txt", DIFF.elements)
+    figures, _ = budget(trace, elements, args.freq, args.pin_mw * 1e-3, DIFF)
     return figures
 
 
@@ -393,7 +547,7 @@ def measure_s11(args, folder):
     return figures
 
 
-MEASURES = {"budget": measure_budget, "s11": measure_s11}
+MEASURES = {"budget": measure_budget, "budget-diff": measure_budget_diff, "s11": measure_s11}
 
 
 # COMMAND LINE
@@ -410,6 +564,12 @@ def parse_args(argv):
     budget_parser.add_argument("--pin-mw", type=pameas.positive_float, default=1.0)
     budget_parser.add_argument("--supply", type=pameas.positive_float, default=1.7,
                                help="supply of the zero-voltage class-E estimate")
+
+    diff = benches.add_parser("budget-diff", parents=[shared],
+                              help="loss budget of the differential IP")
+    diff.add_argument("--freq", type=pameas.positive_float, required=True)
+    diff.add_argument("--pin-mw", type=pameas.positive_float, default=2.0,
+                      help="input power of both sides together")
 
     s11 = benches.add_parser("s11", parents=[shared], help="quiescent input reflection")
     s11.add_argument("--freqs", type=pameas.float_list, required=True)

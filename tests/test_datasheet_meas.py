@@ -192,3 +192,214 @@ def test_elements_are_read():
     values = meas.read_elements(CASES / "datasheet_elements.txt")
     assert values["lf"] == pytest.approx(6.74563)
     assert values["m1_vth"] == pytest.approx(0.707854)
+
+
+# DIFFERENTIAL BUDGET
+def on_off_watts(low, high, capacitance=1e-12, r_on=1e3):
+    return ((high ** 2 + high * low + low ** 2) / 3 / r_on * 0.5,
+            0.5 * capacitance * (high ** 2 - low ** 2) * CARRIER)
+
+
+def diff_trace(cycles=12, high_a=2.5, high_b=2.0):
+    # Half B switches half a cycle after half A. Each half's drain current reaches its D pin
+    # through its balun winding (three quarters) and its routing capacitor (one quarter).
+    # Winding lpb and the trap coil ldm enter DB, so their currents at B carry the other sign.
+    time = uniform_time(cycles)
+    zero = np.zeros_like(time)
+    columns = {name: zero for name in meas.DIFF.columns()}
+    columns["time"] = time
+    half_a, half_b = meas.DIFF.halves
+    for half, high, shift, sign in ((half_a, high_a, 0.0, 1), (half_b, high_b, 0.5 * PERIOD, -1)):
+        gate, drain, current = switched_drain(time - shift, high=high)
+        columns[half.gate] = gate
+        columns[half.drain] = drain
+        winding = meas.DIFF_COILS["lpa" if sign > 0 else "lpb"]
+        columns[winding] = -sign * 0.75 * current
+        columns[f"@c.xdut.xroute.cd{half.label.lower()}[i]"] = -0.25 * current
+    return meas.pameas.Trace(columns, "synthetic")
+
+
+def test_diff_halves_read_their_own_pins():
+    half_a, half_b = meas.DIFF.halves
+    assert (half_a.drain, half_a.gate, half_a.ground) == (
+        "v(xdut.da)", "v(xdut.g1a)", "v(xdut.vssa)")
+    assert (half_b.drain, half_b.mid, half_b.ground) == (
+        "v(xdut.db)", "v(xdut.midb)", "v(xdut.vssb)")
+    assert dict(half_a.drain_out)["i(l.xdut.xout.xbal.lpa)"] == 1
+    assert dict(half_b.drain_out)["i(l.xdut.xout.xbal.lpb)"] == -1
+    assert dict(half_b.drain_out)["@c.xdut.xout.xbal.cwb[i]"] == 1
+
+
+def test_diff_switch_pairs_follow_their_halves():
+    trace = diff_trace()
+    half_a, half_b = meas.DIFF.halves
+    first = meas.switch_pair(trace, 0.7, CARRIER, half=half_a)
+    second = meas.switch_pair(trace, 0.7, CARRIER, half=half_b)
+    for switch, high in ((first, 2.5), (second, 2.0)):
+        on_watts, off_watts = on_off_watts(0.3, high)
+        assert switch["on_w"] == pytest.approx(on_watts, rel=1e-2)
+        assert switch["off_w"] == pytest.approx(off_watts, rel=1e-2)
+        assert switch["turnon_v"] == pytest.approx(high, abs=2e-3)
+
+
+def test_diff_mid_coil_leaves_one_half_and_enters_the_other():
+    # 5 mA from MIDA to MIDB at 0.4 V on both: 2 mW leaves half A and enters half B
+    trace = diff_trace()
+    half_a, half_b = meas.DIFF.halves
+    base = [meas.switch_pair(trace, 0.7, CARRIER, half=half)["total_w"] for half in (half_a, half_b)]
+    trace[half_a.mid] = np.full_like(trace["time"], 0.4)
+    trace[half_b.mid] = np.full_like(trace["time"], 0.4)
+    trace[meas.DIFF_COILS["lmid"]] = np.full_like(trace["time"], 5e-3)
+    shifted = [meas.switch_pair(trace, 0.7, CARRIER, half=half)["total_w"]
+               for half in (half_a, half_b)]
+    assert shifted[0] == pytest.approx(base[0] - 2e-3, rel=1e-6)
+    assert shifted[1] == pytest.approx(base[1] + 2e-3, rel=1e-6)
+
+
+def budget_trace(high_a=2.5, high_b=2.0):
+    # 90 cycles, so that the settling check finds its earlier window
+    trace = diff_trace(cycles=90, high_a=high_a, high_b=high_b)
+    time = trace["time"]
+    half_a, half_b = meas.DIFF.halves
+
+    def steady(value):
+        return np.full_like(time, value)
+
+    def carrier(amplitude, order=1):
+        return amplitude * np.cos(2 * np.pi * order * CARRIER * time)
+
+    trace["v(rfout)"] = carrier(1.0) + carrier(0.1, 2)
+    trace["v(vsup)"] = steady(1.8)
+    trace["i(vsup)"] = steady(-50.1e-3)
+    trace["i(vpin)"] = steady(50e-3)
+    trace["v(vdd)"] = steady(1.79)
+    for name, amplitude in (("lpa", 0.2), ("ls", 0.3), ("ldm", 0.05), ("ltrap", 0.02),
+                            ("lmid", 0.04), ("lda", 0.03), ("ldb", 0.01), ("lina", 0.01)):
+        column = meas.DIFF_COILS[name]
+        trace[column] = trace[column] + carrier(amplitude)
+    # the routing capacitors take the carrier that lpa and ldm add, so both D pins keep
+    # their current
+    trace["@c.xdut.xroute.cda[i]"] = trace["@c.xdut.xroute.cda[i]"] - carrier(0.25)
+    trace["@c.xdut.xroute.cdb[i]"] = trace["@c.xdut.xroute.cdb[i]"] + carrier(0.05)
+    trace[meas.DIFF_COILS["lt"]] = steady(-40e-3)
+    trace["@r.xdut.xrda.rhead[i]"] = steady(3e-3)
+    trace["@r.xdut.xrdb.rhead[i]"] = steady(1e-3)
+    trace[half_a.feedback[0]] = steady(1e-3)
+    trace[meas.DIFF_COILS["lpa"]] = trace[meas.DIFF_COILS["lpa"]] - 1e-3
+    trace[meas.DAMPING[0]] = steady(1e-3)
+    trace["i(lgnd)"] = carrier(0.2)
+    trace["i(lrfgnd)"] = carrier(0.1)
+    trace["i(l.xdut.lvssa)"] = steady(20e-3)
+    trace["v(rfinp)"] = carrier(0.4)
+    trace["i(vrfp)"] = -carrier(0.4 / 100)
+    trace["v(rfinn)"] = -carrier(0.4)
+    trace["i(vrfn)"] = carrier(0.4 / 100)
+    return trace
+
+
+def test_diff_budget_known_answer():
+    elements = meas.read_elements(CASES / "datasheet_diff_elements.txt", meas.DIFF.elements)
+    figures = dict(meas.budget(budget_trace(), elements, CARRIER, 2e-3, meas.DIFF)[0])
+
+    def coil(name, amplitude):
+        return elements[name] * amplitude ** 2 / 2 * 1e3
+
+    on_a, off_a = on_off_watts(0.3, 2.5)
+    on_b, off_b = on_off_watts(0.3, 2.0)
+    pdc = 1.8 * 50.1
+    # the winding lpa also carries 1 mA of DC to the feedback, and the tap coil 40 mA
+    expected = {
+        "pdc_mw": pdc,
+        "budget_pout_mw": 10.0,
+        "budget_harmonics_mw": 0.1,
+        "budget_switch_on_mw": (on_a + on_b) * 1e3,
+        "budget_switch_off_mw": (off_a + off_b) * 1e3,
+        "budget_balun_secondary_mw": coil("ls", 0.3),
+        "budget_lt_mw": elements["lt"] * 40e-3 ** 2 * 1e3,
+        "budget_ldm_mw": coil("ldm", 0.05),
+        "budget_ltrap_mw": coil("ltrap", 0.02),
+        "budget_lmid_mw": coil("lmid", 0.04),
+        "budget_ld_mw": coil("lda", 0.03) + coil("ldb", 0.01),
+        "budget_driver_mw": 1.79 * 4 - coil("lda", 0.03) - coil("ldb", 0.01),
+        "budget_bias_mw": 1.79 * (50 - 4 - 40) + 1.8 * 0.1,
+        "budget_feedback_mw": (0.3 + 2.5) / 2 + 1 / math.pi,
+        "budget_damping_mw": 1.79,
+        "budget_bonds_mw": (0.1 * 50e-3 ** 2 + 0.05 * 0.2 ** 2 / 2 + 0.1 * 0.1 ** 2 / 2) * 1e3,
+        "budget_strap_mw": 0.075 * 20e-3 ** 2 * 1e3,
+        "lin_mw": coil("lina", 0.01),
+        "pin_delivered_mw": 1.6,
+        "pout_dbm": 10.0,
+        "pae_pct": 100 * (10 - 2) / pdc,
+        "zin_real_a_ohm": 100.0,
+        "zin_real_b_ohm": 100.0,
+        "drain_turnon_a_v": 2.5,
+        "drain_turnon_b_v": 2.0,
+    }
+    # the switch edges fall between samples, which costs the split about 1 %
+    for name, value in expected.items():
+        assert figures[name] == pytest.approx(value, rel=2e-2, abs=1e-4), name
+    assert figures["budget_balun_primary_mw"] > coil("lpa", 0.2)
+    parts = [value for name, value in figures.items()
+             if name.startswith("budget_") and name.endswith("_mw") and name != "budget_residual_mw"]
+    assert figures["budget_residual_mw"] == pytest.approx(pdc - sum(parts), rel=1e-9)
+    assert figures["budget_residual_pct"] == pytest.approx(
+        100 * figures["budget_residual_mw"] / pdc, rel=1e-9)
+
+
+def test_diff_budget_sums_both_halves_in_either_order():
+    elements = meas.read_elements(CASES / "datasheet_diff_elements.txt", meas.DIFF.elements)
+    one = dict(meas.budget(budget_trace(2.5, 2.0), elements, CARRIER, 2e-3, meas.DIFF)[0])
+    other = dict(meas.budget(budget_trace(2.0, 2.5), elements, CARRIER, 2e-3, meas.DIFF)[0])
+    for name in ("budget_switch_on_mw", "budget_switch_off_mw", "switch_pair_mw"):
+        assert one[name] == pytest.approx(other[name], rel=1e-3), name
+    assert one["drain_turnon_a_v"] == pytest.approx(other["drain_turnon_b_v"], abs=2e-3)
+    assert one["drain_turnon_b_v"] == pytest.approx(other["drain_turnon_a_v"], abs=2e-3)
+    assert one["switch_pair_a_mw"] == pytest.approx(other["switch_pair_b_mw"], rel=1e-2)
+    assert one["switch_pair_b_mw"] == pytest.approx(other["switch_pair_a_mw"], rel=1e-2)
+    assert one["switch_pair_a_mw"] != pytest.approx(one["switch_pair_b_mw"], rel=1e-2)
+
+
+def test_diff_elements_are_read_and_checked():
+    values = meas.read_elements(CASES / "datasheet_diff_elements.txt", meas.DIFF.elements)
+    assert values["lpa"] == pytest.approx(2.75957)
+    assert values["strapb"] == pytest.approx(0.075)
+    with pytest.raises(meas.MeasureError, match="lacks lpa"):
+        meas.read_elements(CASES / "datasheet_elements.txt", meas.DIFF.elements)
+
+
+def test_budget_diff_command_line(tmp_path):
+    trace = budget_trace()
+    columns = {"time": trace["time"]}
+    columns.update((name, trace[name]) for name in meas.DIFF.columns() if name != "time")
+    write_dat(tmp_path / "diff_budget.dat", columns)
+    shutil.copy(CASES / "datasheet_diff_elements.txt", tmp_path / "elements.txt")
+    result = run_script("budget-diff", "--dir", tmp_path, "--freq", "2.44e9")
+    assert result.returncode == 0, result.stderr
+    figures = {name: float(value) for name, value in
+               (line.split(" = ") for line in result.stdout.splitlines())}
+    assert figures["budget_pout_mw"] == pytest.approx(10.0, rel=1e-3)
+    assert figures["pae_pct"] == pytest.approx(100 * 8 / (1.8 * 50.1), rel=1e-3)
+    parts = [value for name, value in figures.items()
+             if name.startswith("budget_") and name.endswith("_mw") and name != "budget_residual_mw"]
+    assert figures["budget_residual_mw"] == pytest.approx(figures["pdc_mw"] - sum(parts),
+                                                          abs=2e-3)
+
+
+@pytest.mark.parametrize("drop, message", [
+    ("data", "diff_budget.dat"),
+    ("column", "no column i(l.xdut.xout.xbal.lpb)"),
+    ("elements", "elements.txt"),
+])
+def test_budget_diff_missing_input_fails(tmp_path, drop, message):
+    trace = diff_trace(cycles=20)
+    columns = {"time": trace["time"]}
+    columns.update((name, trace[name]) for name in meas.DIFF.columns()
+                   if name != "time" and not (drop == "column" and name.endswith("xbal.lpb)")))
+    if drop != "data":
+        write_dat(tmp_path / "diff_budget.dat", columns)
+    if drop != "elements":
+        shutil.copy(CASES / "datasheet_diff_elements.txt", tmp_path / "elements.txt")
+    result = run_script("budget-diff", "--dir", tmp_path, "--freq", "2.44e9")
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert message in result.stderr
