@@ -311,6 +311,48 @@ that are sized:
 - The local interconnect of an M2 stripe carries at most 30 % of the stripe's current, about
   0.1 mA average. The technology LEF gives no limit for li1.
 
+Currents at the worst rugged point
+----------------------------------
+
+The figures above are for a matched load. Into a 10:1 mismatch the current grows, so we
+ran the worst rugged point of each IP again with the currents at the core's pins saved
+(exploration decks made from the rugged run folders, not committed, at ff, -40 C, 1.9 V,
+2.44 GHz, the last 10 cycles of 300 ns, merged extraction of the redrawn core with the MID
+networks). The worst point is the phase with the highest DC power: 270 degrees
+single-ended (103 mW) and 225 degrees differential (215 mW for both cores). The D pin
+current is found by KCL on every element at D outside the core, and the MID pin current
+on the MID network.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Strap
+     - Limit (average / RMS)
+     - Single-ended (average / RMS / peak)
+     - Differential, worse core (average / RMS / peak)
+   * - M2 drain strap (D pin), met3 10 um
+     - 68 / 149 mA
+     - 51.0 / 90.1 / 165 mA
+     - 55.0 / 87.2 / 157 mA
+   * - M2 row straps, one of four rows
+     - 19.2 / 42 mA
+     - 12.8 / 22.5 mA
+     - 13.8 / 21.8 mA
+   * - M1 source strap (the core's VSS current, differential)
+     - 68 / 149 mA
+     - about the D pin's
+     - 57.8 / 92.1 / 159 mA
+   * - MID pin into the MID network
+     - 41 / 89 mA along the MID strap
+     - 0.0 / 7.4 / 12 mA
+     - 0.05 / 9.1 / 14 mA
+
+Every strap stays within its limit at the worst rugged point, the D strap with 1.24 times
+margin on the average current (differential) and the M1 source strap with 1.18 times. The
+row straps take a quarter of the pin current each, which assumes that the four rows share
+it evenly. The MID pin carries only the MID coil's current, about 9 mA RMS, which enters
+the MID strap at its end and spreads along it.
+
 The level above must meet the straps with no less width, because the straps are rated at
 their full width.
 
