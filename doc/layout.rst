@@ -311,6 +311,9 @@ that are sized:
 - The local interconnect of an M2 stripe carries at most 30 % of the stripe's current, about
   0.1 mA average. The technology LEF gives no limit for li1.
 
+The level above must meet the straps with no less width, because the straps are rated at
+their full width.
+
 Currents at the worst rugged point
 ----------------------------------
 
@@ -352,9 +355,6 @@ margin on the average current (differential) and the M1 source strap with 1.18 t
 row straps take a quarter of the pin current each, which assumes that the four rows share
 it evenly. The MID pin carries only the MID coil's current, about 9 mA RMS, which enters
 the MID strap at its end and spreads along it.
-
-The level above must meet the straps with no less width, because the straps are rated at
-their full width.
 
 Ports
 -----
