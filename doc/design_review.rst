@@ -9,7 +9,8 @@ fix that is now in the circuit or the benches, and the test or run that covers i
 modes, the ruggedness rows and the merged netlist against the released circuit; row 26 was
 run by that review and did not hold. Rows 30 to 35 come from a review of the plan for the
 differential version, worked through with short runs of a first-cut pa_diff_top on the
-schematic core.
+schematic core. Rows 36 to 41 come from a review of the plan for efficiency at full power, with
+runs on the merged extraction of the first drawn M2.
 
 .. list-table::
    :header-rows: 1
@@ -313,3 +314,50 @@ with one operating point simulated (the replica, M1 and the mirror diode at ff, 
        the new parts.
      - The fault reverses half B's primary winding in cells/balun.spice.
      - fault balun_half_b_reversed, caught by diff_carrier_tt
+   * - 36
+     - serious
+     - Tuning MID at the carrier does not give zero-voltage switching. With a MID coil the
+       drain at turn-on fell only from 2.90 to 2.85 V at tt, because M2 is at or below
+       threshold over the quarter cycle before turn-on and the charge dumped is D's own.
+     - The MID coil stays as a way to return MID's charge (about 2.5 mW at tt), with its own
+       line in the loss budget. The drain voltage at turn-on is printed at every corner and
+       judges nothing.
+     - pae_tt, diff_pae_tt; v_on_sheet, diff_v_on_sheet; the loss budgets of both variants
+   * - 37
+     - serious
+     - Zero-voltage switching with D's 0.88 pF needs about 51 ohm, 87 mW at 1.8 V and about
+       18.8 dBm at ff_cold and 1.9 V, against pdc, pout_high and the spread. Holding
+       14 dBm allows at most 0.29 pF at D, and the core alone had 0.43 pF.
+     - The load is not lowered. M2 is redrawn instead for less fixed capacitance at D
+       (0.38 to 0.23 pF in the core, layout notes), and the network is retuned within the
+       window.
+     - pdc, pout_high and the spread goal in every CI; v_on_sheet
+   * - 38
+     - serious
+     - A 45 % PAE target at tt has no budget: everything but switching sums to about
+       16 mW, so 45 % needs the switching loss cut by about 69 %.
+     - pae_tt and diff_pae_tt at 40 %, from a line-by-line budget. 45 % stays beyond this
+       step.
+     - pae_tt, diff_pae_tt; the loss budgets of both variants
+   * - 39
+     - minor
+     - With the coil MID is no longer held at VC2 less a threshold, and MID less G1 rose to
+       1.32 V at tt and 1.65 V at ff_hot and 1.9 V in the first try.
+     - MID's swing enters the stress scan of M1, through PD edges and code changes and into
+       the rugged loads.
+     - stress_lv, rugged_lv, diff_stress_lv
+   * - 40
+     - minor
+     - MID leaves the core and carries about 10 mA RMS of coil current, with no route
+       estimate and no strap check.
+     - 30 fF of route at each MID pin in the MID network cells, and the MID strap checked
+       against the pin current at the worst rugged point of both variants.
+     - cells/pa_midnet.spice and cells/pa_diff_midnet.spice; layout notes, Currents at the
+       worst rugged point
+   * - 41
+     - minor
+     - The coil from MIDA to MIDB has no DC block, so an unbalanced drive may push DC between
+       the halves.
+     - The unbalanced run prints the DC through the coil: 0.6 mA at tt with RFINN 1 dB weaker
+       and 10 degrees late, against the 51 mA that the IP draws. No MIM was added.
+     - diff_mid_dc_sheet of the diff_unbalanced bench
