@@ -826,3 +826,60 @@ Failures met on the way:
 - A two-core run of 80 ns took 82 s of CPU, 2.5 times a single-ended one, not the 1.75
   times that the plan assumed, so the differential rows keep to the corners where each
   binds.
+
+Efficiency at full power
+------------------------
+
+The stage switched hard, with the drain near 2.9 V when the switch turned on, and PAE at tt
+was 37 % single-ended and 36 % differential. Two levers and a retune took it to 41.5 % and
+40.7 % (signoff sim of the level and diff_level benches at tt on the final cells, extracted
+core). Unless a run is named, the figures below come from an exploration deck (not
+committed): pa_top or pa_diff_top around the merged extraction, nominal devices, PD released
+from the start, 80 ns, reltol 1e-4 and a 5 ps step, the last 10 cycles measured. PAE there
+takes the available input power, as the benches do.
+
+- MID coil. A coil of Q 10 from MID through a 7.3 pF MIM to VSS took the single-ended PDC
+  at tt from 47.06 to 44.60 mW at 12.66 and 12.70 dBm, PAE 37.0 to 39.5 %, on the first
+  drawn core. Over 2.6 to 4.4 nH PAE stayed within 39.1 and 39.6 %, so 3.4 nH was kept.
+  Across the differential cores a coil of 6.8 nH took PDC from 88.1 to 83.8 mW at
+  15.25 dBm, and 4.4 to 5.4 nH did slightly better once the rest was retuned.
+- Less charge at D. M2 was redrawn with met1 on 70 % of each stripe and 2 um row straps at
+  the finger ends, which took D's fixed capacitance in the core from 380 to 230 fF (layout
+  notes, Drain capacitance).
+- Constant-Q coils lose at DC too. The coil model's series resistance is its loss at the
+  carrier and carries the DC as well, so the tap feed of the balun cost 0.77 ohm of DC path
+  at 0.5 nH. At 0.2 nH PAE at tt rose by about 0.5 points.
+
+Failures met on the way:
+
+- The redrawn M2 alone raised PDC at tt from 44.61 to 45.28 mW. Cause: the network was
+  tuned for the larger drain capacitance, so the saved charge showed up as more Pout
+  (12.70 to 12.83 dBm) and not as less DC power. Fix: the network was retuned on the new
+  core (below).
+- With a 4.0 nH feed and the redrawn core, the highest Pout at ff_cold and 1.9 V reached
+  13.94 dBm, 0.06 dB inside pout_high, and H2 at tt and 2.405 GHz reached -30.0 dBc, at the
+  harmonics row's limit. Cause: with less shunt capacitance the drain carries more of its
+  harmonics, and the 2 f0 trap at RFOUT (9.45 nH with 0.11 pF, Q 10) left the band edge on
+  its flank. Fix: a trap of 4.75 nH with 0.22 pF, half the resistance at resonance, which
+  brought H2 to -35 to -37 dBc over the band, with the feed back at 4.4 nH, a 2.2 nH match
+  coil and a 14.5 pF series MIM. That gave 41.6 % at tt and 2.405 GHz, 10.74 dBm at ss_hot,
+  1.7 V and 2.48 GHz, and 13.81 dBm at ff_cold, 1.9 V and 2.405 GHz.
+- diff_mode_step_00 read -13.42 dB against its -13.5 dB limit (signoff sim of diff_level at
+  tt) once the balun halves were shortened to 1.8 nH with a 1.6 nH secondary. Cause: at
+  code 00 the stage is a current source, so a lower load lowers its Pout while it raises
+  that of code 11. Fix: the secondary stays at 1.4 nH, and the halves are 1.9 nH on the
+  redrawn core. The row then read -13.19 dB.
+- H2 of the differential IP rose from -53.7 to -38.4 dBc at tt on the redrawn core, above
+  diff_h2's -40 dBc. Cause: the 2 f0 trap across the drains (6 nH with 177 fF) was tuned
+  with the old drain capacitance and is sharp. A larger MIM traps as well but adds carrier
+  capacitance across the drains, which cost up to 0.6 points of PAE. Fix: 8 nH with 147 fF.
+  diff_h2 read -42.7 dBc and the worst of 8 mismatch samples -42.3 dBc (signoff sim of
+  diff_pdc at tt).
+- The loss budget counted the MID coil's loss in the switch pair, because the pair was
+  measured as the power into the core's D pin. Fix: the power out of the MID pin is taken
+  off, and the MID coil has its own line.
+- model_code_error rose from 0.43 to 0.70 dB when the MID network entered the model (model
+  bench at tt). Cause: the model reads 0.3 to 0.7 dB high at every code, partly because its
+  block runs take VSS as ideal ground while die VSS swings about 80 mV on the 0.2 nH ground
+  bond. Leaving out the MID network had hidden part of that at the low codes. The row holds,
+  and the cause is left for the model's next revision.
