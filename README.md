@@ -15,8 +15,16 @@ it.
 
 The output stage is a Yoo-Huang cascode: a thin-oxide nfet_01v8 switch (M1) under a
 thick-oxide nfet_g5v0d10v5 in common gate (M2), which takes the drain swing. A tuned cascode
-driver (M3 under M4) switches it. Every coil is a lumped model with Q = 10 outside the core,
-and every resistor and capacitor is the PDK's (res_high_po, cap_mim_m3_1).
+driver (M3 under M4) switches it. A coil at the cascode's middle node MID returns the charge
+that MID would otherwise dump into the switch each cycle. Every coil is a lumped model with
+Q = 10 outside the core, and every resistor and capacitor is the PDK's (res_high_po,
+cap_mim_m3_1).
+
+The stage switches hard. The drain is still at about 2.7 V (tt, single-ended) when the
+switch turns on, because zero-voltage switching with the cascode's drain capacitance would
+need a load that delivers far more than the 14 dBm that the specification's spread allows
+(datasheet, Changes from the 0.13 um original). PAE at full power is 41.5 % single-ended and
+40.7 % differential at tt.
 
 ### Single-ended IP
 
@@ -28,6 +36,7 @@ and every resistor and capacitor is the PDK's (res_high_po, cap_mim_m3_1).
                   Cp   │     VC4       │      VC2      │        Cm  ║Ct  Ctrap
             Rsh to VB3 │          Rg to switch bias    │        │        Ltrap
                        VSS             └── Cfb ─ Rfb ──┘        VSS      VSS
+                                          MID ─ Lmid 3.4 nH ─ Cmid 7.3 pF ─ VSS
       ╰──────────────── pa_core (drawn): M1 to M4, Cc, Rsh, Rg and the bias ───────╯
   bias in pa_core: supply RC filter, logic supply, PD buffer and release delays, switched
            cascode dividers (VC2, VC4), replica switch bias, IBIAS mirror for M3
@@ -39,6 +48,7 @@ and every resistor and capacitor is the PDK's (res_high_po, cap_mim_m3_1).
      VC2 sense at code 00: one M2 finger, its current mirrored x2 into the PMOS mirror's diode
   pa_outnet: Lf, Lx, C0, the L-match Cm and Lm with the 3 f0 tank Ct, the 2 f0 trap Ctrap
            and Ltrap, and the 3 kohm drain-to-gate feedback
+  pa_midnet: the MID coil and its DC block, with the route of MID
   rest of pa_top: Lin, Ld, Cin, Cp, Cd, the supply decoupling and 2.4 ohm + 200 pF of
            damping for the bond-wire resonance
 ```
@@ -48,23 +58,28 @@ and every resistor and capacitor is the PDK's (res_high_po, cap_mim_m3_1).
 ```
  RFINP ─ Cin ─ Lin ─┬─ pa_core A ── DA ──┬──────── Lp1 ═╗      ┌── RFOUT ─┬─ 3 f0 trap ─┐
                     Cp                   ├ 2 f0 trap    ║   Ls ═╣         1.4 pF         │
- VDD ─ 0.5 nH ─┬─ CT (2.7 pF to VSS) ────┤ (6 nH,       ║      │         │              │
-              9 pF                       │  177 fF)     ║      └── RFGND ─┴──────────────┘
+ VDD ─ 0.2 nH ─┬─ CT (2.7 pF to VSS) ────┤ (8 nH,       ║      │         │              │
+              9 pF                       │  147 fF)     ║      └── RFGND ─┴──────────────┘
  RFINN ─ Cin ─ Lin ─┬─ pa_core B ── DB ──┴──────── Lp2 ═╝          (own bond to the board)
                     Cp
  each half: driver tank and 3 kohm drain-to-gate feedback as in pa_top
+ MIDA ─ Lmid 4.4 nH ─ MIDB (pa_diff_midnet): returns the charge of MID's differential swing
  PD, MODE1, MODE0, IBIAS (100 uA, joined), VDD and VSS shared by both cores
 ```
 
 The balun (cells/balun.spice) has a one-turn primary split at its far side by the centre tap
-CT, 2 nH a half with the halves coupled at -0.1, and a one-turn secondary of 1.4 nH stacked
+CT, 1.9 nH a half with the halves coupled at -0.1, and a one-turn secondary of 1.4 nH stacked
 under it, coupled 0.75 to the whole primary, with 150 fF between the windings. Its cold end
 RFGND is a port of its own, bonded to the board's ground and never joined to VSS on the die.
+The design assumes 1 nH and 0.1 ohm for that bond. With 0.2 nH and 0.05 ohm the second
+harmonic rises by several dB (datasheet, Differential version).
 
 ## Layout
 
 pa_core is drawn by layout/pa_core.tcl from the PDK's device generators, 1167 x 382 um, with
-the switch pair at the right edge and the PD logic furthest from it (doc/layout.rst). The
+the switch pair at the right edge and the PD logic furthest from it (doc/layout.rst).
+M2's stripes carry met1 over 70 % of their length only, drain and source from opposite ends,
+which keeps D's fixed capacitance in the core at 230 fF (380 fF with full stripes). The
 picture was made by layout/plot_layout.py from the built layout (`make layout-picture`).
 `make layout` also writes the core's LEF abstract, build/layout/pa_core.lef, with Magic's
 `lef write -hide` (layout/pa_core_lef.tcl): its eleven pins on their metal and the rest of
@@ -211,7 +226,7 @@ the drive returned at the board.
 
 | Folder | Contents |
 |---|---|
-| cells/ | SPICE subcircuits: pa_core (the drawn core, one flat schematic), pa_outnet (feed, series network, match, harmonic filter and drain feedback), coil (lumped Q = 10 model), pa_top; for the differential IP balun (the transformer with its geometry), pa_diff_outnet (balun, tap network, traps and drain feedback) and pa_diff_top |
+| cells/ | SPICE subcircuits: pa_core (the drawn core, one flat schematic), pa_outnet (feed, series network, match, harmonic filter and drain feedback), pa_midnet (the MID coil and its DC block), coil (lumped Q = 10 model), pa_top; for the differential IP balun (the transformer with its geometry), pa_diff_outnet (balun, tap network, traps and drain feedback), pa_diff_midnet (the coil from MIDA to MIDB) and pa_diff_top |
 | model/ | the behavioural model, its runner, the model benches (single-ended and differential) and their block decks |
 | layout/ | the Magic scripts that draw pa_core and write its LEF, the finger merge for its extraction and its ngspice check, and the layout picture script |
 | benches/ | ngspice testbenches (func, pout, pdc, stress, rugged, level, stab, ring, and core for pa_core alone), the shared board fixture, level_bench.py, which runs the four codes of the level bench side by side, spicejobs.py, which fills deck templates and runs ngspice for the level and model benches, and pameas.py, which measures what the benches write; the diff_ benches of the differential IP with their fixture and device list, and mixed_mode.py, which turns its three-port S-parameters into differential and common-mode K and B1 |
