@@ -108,7 +108,7 @@ judged on the schematic.
 | `make merge-check` | compares M1 and M2 merged with their extracted fingers at tt (drain current on, drain admittance at 2.44 GHz off and on), each within 1 % |
 | `make test` | builds and extracts the core, runs the merge check, then the measurement tests and `signoff run` on each configuration in signoff/ side by side, prints the spread of each power code over the corners and signoff/pending, and closes with one count of passed and failed items |
 | `make crossings` | runs the benches at the crossings of the ranges, with IBIAS open and with both MODE pins open (extra/crossings.toml, outside CI) and prints one table |
-| `make diff-corners` | runs the differential IP's pout and pdc benches at every corner and both supplies, the eight rugged phases at ff_hot and ff_cold, the drive returned at the board and the balun with k12 = +0.3 (extra/diff_corners.toml, outside CI), and prints its table |
+| `make diff-corners` | runs the differential IP's pout and pdc benches at every corner and both supplies, the eight rugged phases at ff_hot and ff_cold, the drive returned at the board, the balun with k12 = +0.3, the RFGND bond at 0.2 nH, the unbalanced drive and a sweep of the imbalance, and the differential loss budget (extra/diff_corners.toml, outside CI), and prints its table |
 | `make layout-picture` | redraws doc/pa_core_layout.png from the built layout |
 | `make datasheet-runs` | runs the datasheet benches at tt on the extracted core (extra/datasheet.toml) and the model at the low codes at ss_hot, ss_cold, ff_hot and ff_cold, prints their figures and the area estimate, and redraws doc/datasheet_waveforms.png |
 | `make datasheet-plots` | draws the model's curves against the transistor points (doc/datasheet_band.png, doc/datasheet_sweeps.png, doc/datasheet_modes.png) from the sign-off run that `make test` leaves in build/signoff/pa and from `make datasheet-runs` |
