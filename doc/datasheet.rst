@@ -11,8 +11,9 @@ cascode driver (M3 under M4) switches M1 from a DC-blocked sine on one supply. T
 chip: a replica of M1 sets the switch-gate level, a mirror of the 50 uA reference biases M3,
 and switched res_high_po dividers bypassed by MIMs set the cascode gates. PD turns the stage
 off in order. The output network (pa_outnet) holds a 4.4 nH finite feed, a series network, an
-L-match to 50 ohm, a tank at 3 f0 across the match coil and a trap at 2 f0 at RFOUT. Every
-coil is a lumped model with Q = 10 outside the drawn core.
+L-match to 50 ohm, a tank at 3 f0 across the match coil and a trap at 2 f0 at RFOUT. A coil
+from the cascode's middle node MID through a MIM to ground (pa_midnet) returns MID's charge
+each cycle. Every coil is a lumped model with Q = 10 outside the drawn core.
 
 Block diagram
 -------------
@@ -26,10 +27,12 @@ Block diagram
                     Cp   │     VC4       │      VC2      │        Cm  ║Ct  Ctrap
               Rsh to VB3 │          Rg to switch bias    │        │        Ltrap
                          VSS             └── Cfb ─ Rfb ──┘        VSS      VSS
+                                            MID ─ Lmid ─ Cmid ─ VSS (pa_midnet)
         ╰──────────────── pa_core (drawn) ───────────────────╯╰──── pa_outnet ────╯
 
-Ct is the 0.22 pF across Lm that opens the series arm at 3 f0. Ctrap (0.11 pF) and Ltrap
-(9.45 nH) short RFOUT at 2 f0. The feedback Rfb and Cfb (3 kohm, 2 pF) is part of pa_outnet.
+Ct is the 0.22 pF across Lm that opens the series arm at 3 f0. Ctrap (0.22 pF) and Ltrap
+(4.75 nH) short RFOUT at 2 f0. Lmid (3.4 nH) and Cmid (7.3 pF) sit outside the core, with
+30 fF of route at MID. The feedback Rfb and Cfb (3 kohm, 2 pF) is part of pa_outnet.
 
 Ports
 -----
@@ -210,7 +213,7 @@ Plots
 
 .. figure:: pa_core_layout.png
 
-   The drawn core, 1146 x 378 um (layout/pa_core.tcl).
+   The drawn core, 1167 x 382 um (layout/pa_core.tcl).
 
 Loss budget
 -----------
@@ -290,8 +293,8 @@ spiral coils of Q about 10 and an S11 of -21.8 dB (its section 6.2.5).
   of IBIAS, and the cascode gates switched dividers. PD releases them in order (biases, then
   the output cascode gate) so that no device is overstressed on either edge. Wake-up takes
   43 to 86 ns over the corners (func bench, extracted core, CI run of 22ebefe).
-- Single-ended output, 0 dBm of drive and a 10 dBm target. The differential version with a
-  balun is left for later.
+- Single-ended output, 0 dBm of drive and a 10 dBm target. A differential version with an
+  integrated balun is built on the same drawn core (Differential version).
 - Hard switching in place of zero-voltage class E. The table below sets the first cut,
   corrected, against the final values. The first cut follows the class-E equations at 110 ohm
   with phi = -32.48 degrees. With the widths that the current needs, the drain capacitance is
@@ -300,6 +303,19 @@ spiral coils of Q about 10 and an S11 of -21.8 dB (its section 6.2.5).
   1.40 pF would need 32 ohm, which gives 52 mW by 0.5768 VDD^2 / R at 1.7 V (choke feed) or
   123 mW by 1.365 VDD^2 / R (finite feed), beyond the 90 mW limit on DC power (budget bench,
   extracted core). The drain peaks at 3.39 V at tt and 1.8 V, 1.88 VDD, not 3.56 VDD.
+- Why zero-voltage switching is out of reach. Tuning MID at the carrier does not bring it
+  either. Over the quarter cycle before turn-on the drain sits near 2.9 V and MID near 1 V,
+  so M2 is at or below threshold and MID's capacitance is not on the drain then. The charge
+  that the switch dumps is the drain's own, about 0.88 pF at 2.85 V on the first drawn core.
+  With the finite feed, zero-voltage switching needs C = 0.685 / (omega R), so 0.88 pF asks
+  for 51 ohm. That is an ideal 87 mW at 1.8 V and about 18.8 dBm at ff_cold and 1.9 V,
+  against the 90 mW limit on DC power and the 14 dBm that the 4 dB spread allows above the
+  10 dBm floor. Holding 14 dBm at 1.9 V allows at most 0.29 pF at D, while the core alone
+  holds 0.23 pF of wiring at D after the redraw of M2, before M2's junction. So the
+  specification's power window and the thick-oxide cascode that carries the current exclude
+  zero-voltage switching. What the window allows is recovered instead: a coil returns MID's
+  charge, M2 is drawn for less charge at D, and the load network is retuned within the
+  window (Loss budget).
 
 ====================== ================================== ====================================
 Item                   First cut at 110 ohm, corrected    Final
