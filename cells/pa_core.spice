@@ -157,14 +157,15 @@ xwn2 boost_stack vc4_off VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29
 * Thick oxide, because in power-down the whole filtered supply stands across it. 320 um
 * at 0.5 um: about 55 ohm of the 145 ohm top.
 xsw2 vc2_top top_n vddf vddf sky130_fd_pr__pfet_g5v0d10v5 w=320 l=0.5 nf=32 ad=46.4 as=49.3 pd=329.28 ps=349.86
-* top 85 ohm and bottom 8 k: 0.982 of the filtered supply, 5.5 ns with 36 pF. The top is
+* top 85 ohm and bottom 8 k: 0.982 of the filtered supply, 4.4 ns with 30.5 pF. The top is
 * 0.52 um long because the kit draws the body 0.16 um shorter than l, and it must keep 0.35 um.
 xr2t vc2_top VC2 VSS sky130_fd_pr__res_high_po w=5.73 l=0.52
 xr2b VC2 vc2_foot VSS sky130_fd_pr__res_high_po w=0.69 l=15.9
 * open at the low codes, so that the replica alone sets VC2. Thick oxide, because vc2_foot
 * then rises to VC2.
 xsb2 vc2_foot code11 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* 28 units, 36 pF: the Cgd of M2 leaves under 45 mV of ripple amplitude, low MIM corner included
+* 24 units, 30.5 pF. The 28 units first drawn left VC2 too slow after a kick at ss 105 C,
+* where MID follows it through M2 and lost its first swing to the MID network.
 xc2_1 VC2 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 xc2_2 VC2 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 xc2_3 VC2 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
@@ -189,10 +190,6 @@ xc2_21 VC2 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 xc2_22 VC2 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 xc2_23 VC2 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 xc2_24 VC2 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-xc2_25 VC2 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-xc2_26 VC2 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-xc2_27 VC2 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-xc2_28 VC2 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 * 210 ohm in series with the pull-down: VC2 falls with about 10 ns
 xr2p VC2 vc2_pull VSS sky130_fd_pr__res_high_po w=5.73 l=2.4
 * On PD the pull-down waits for vc4_off, which rises a few ns after the biases fall. On

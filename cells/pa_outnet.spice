@@ -14,7 +14,7 @@ xc0 nx nm sky130_fd_pr__cap_mim_m3_1 w=85 l=85
 * The second harmonic is trapped at RFOUT, behind the series network, and not at nm. A trap at
 * nm leaves only Lx from the drain to ground at 2 f0, which cost 0.6 dB at ss 105 C and 1.7 V.
 xcm nm VSS sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5 ; 0.49 pF
-xlm nm RFOUT coil l=2.2n ; 2.5 nH at the carrier with xctank
+xlm nm RFOUT coil l=2.3n ; 2.6 nH at the carrier with xctank
 xctank nm RFOUT sky130_fd_pr__cap_mim_m3_1 w=10.4 l=10.4 ; 0.22 pF, opens the series arm at 3 f0
 xctrap RFOUT ntrap sky130_fd_pr__cap_mim_m3_1 w=10.4 l=10.4 ; 0.22 pF, 0.29 pF of shunt at the carrier
 xltrap ntrap VSS coil l=4.75n ; shorts RFOUT at 2 f0 with xctrap

@@ -214,7 +214,7 @@ set capacitors {
     xcb  4  25   4 VB3         VSS next
     xcsh 4  20   2 g3_shunt    g3_return next
     xc4  3  25   3 VC4         VSS next
-    xc2  28 25   6 VC2         VSS right
+    xc2  24 25   6 VC2         VSS right
 }
 
 # Channel tracks from the bottom up. pdb and pdn lie side by side. A quiet track separates
