@@ -321,7 +321,8 @@ The figures above are for a matched load. Into a 10:1 mismatch the current grows
 ran the worst rugged point of each IP again with the currents at the core's pins saved
 (exploration decks made from the rugged run folders, not committed, at ff, -40 C, 1.9 V,
 2.44 GHz, the last 10 cycles of 300 ns, merged extraction of the redrawn core with the MID
-networks). The worst point is the phase with the highest DC power: 270 degrees
+networks, cells of commit ceb24ec, before the VC2 bank went from 28 to 24 units and the
+match coil from 2.2 to 2.3 nH). The worst point is the phase with the highest DC power: 270 degrees
 single-ended (103 mW) and 225 degrees differential (215 mW for both cores). The D pin
 current is found by KCL on every element at D outside the core, and the MID pin current
 on the MID network.

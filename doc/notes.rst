@@ -875,6 +875,18 @@ Failures met on the way:
   capacitance across the drains, which cost up to 0.6 points of PAE. Fix: 8 nH with 147 fF.
   diff_h2 read -42.7 dBc and the worst of 8 mismatch samples -42.3 dBc (signoff sim of
   diff_pdc at tt).
+- ring_ratio read 0.120 at ss_hot in the clean-clone CI of ceb24ec (limit 0.1), on MID after
+  the kick on VC2. Cause: MID follows VC2 through M2, and VC2 settles with about 8 ns at
+  ss 105 C, so 20 ns after the kick VC2 itself kept 0.096 of its first swing. MID's first
+  swing is smaller than VC2's (12.2 against 18.4 mV), more so with the MID network at MID,
+  while its tail follows VC2 in full, so MID read 0.120 with the network and 0.101 without it
+  (signoff sim of ring at ss_hot). Fix: the VC2 bank has 24 MIM units instead of 28, drawn
+  and extracted, and ring_ratio read 0.085 at ss_hot, still on MID.
+- pout_high read 13.93 dBm at ss_cold and 1.9 V in the same CI, 0.07 dB inside its 14 dBm.
+  Cause: with less drain capacitance the load network was tuned for the most PAE, and the
+  slow cold corner at the high supply keeps the most of it. Fix: a 2.3 nH match coil in
+  place of 2.2 nH takes about 0.13 dB off at every corner (13.80 dBm at ss_cold and 1.9 V in
+  the exploration deck) for 0.3 points of PAE at tt.
 - The loss budget counted the MID coil's loss in the switch pair, because the pair was
   measured as the power into the core's D pin. Fix: the power out of the MID pin is taken
   off, and the MID coil has its own line.
