@@ -12,10 +12,15 @@ SOURCES = {"configured": "x", "extracted": "x", "schematic": "s"}
 
 
 def rows_of(config):
+    # the configuration's included limits first, then its own rows
+    own = tomllib.loads((ROOT / config).read_text())
+    included = own.get("include", [])
+    if isinstance(included, str):
+        included = [included]
     rows = []
-    for path in (ROOT / "signoff" / "pa.limits.toml", ROOT / config):
-        rows += tomllib.loads(path.read_text()).get("spec", [])
-    return rows
+    for path in included:
+        rows += tomllib.loads((ROOT / path).read_text()).get("spec", [])
+    return rows + own.get("spec", [])
 
 
 def limit_text(row):
@@ -86,6 +91,7 @@ def main(values_path, config="signoff/pa.toml"):
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 2:
-        raise SystemExit("usage: results_table.py build/signoff/pa/spec/values.csv")
-    main(sys.argv[1])
+    if len(sys.argv) not in (2, 3):
+        raise SystemExit("usage: results_table.py build/signoff/NAME/spec/values.csv "
+                         "[signoff/NAME.toml]")
+    main(*sys.argv[1:])

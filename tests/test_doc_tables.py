@@ -77,6 +77,15 @@ def test_read_values_refuses_bad_files(case, message):
         results_table.read_values(CASES / case, results_table.SOURCES)
 
 
+def test_results_table_takes_the_rows_of_its_configuration():
+    single = [row["name"] for row in results_table.rows_of("signoff/pa.toml")]
+    differential = [row["name"] for row in results_table.rows_of("signoff/pa_diff.toml")]
+    assert "carrier_tt" in single and "pae_tt" in single
+    assert single.index("carrier_tt") < single.index("pae_tt")
+    assert "diff_carrier_tt" in differential
+    assert "carrier_tt" not in differential and "pae_tt" not in differential
+
+
 def test_scripts_fail_from_the_command_line(tmp_path):
     shutil.copy(CASES / "values_garbled.csv", tmp_path / "values.csv")
     for script in ("results_table.py", "datasheet_table.py"):
