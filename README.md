@@ -20,11 +20,11 @@ that MID would otherwise dump into the switch each cycle. Every coil is a lumped
 Q = 10 outside the core, and every resistor and capacitor is the PDK's (res_high_po,
 cap_mim_m3_1).
 
-The stage switches hard. The drain is still at about 2.7 V (tt, single-ended) when the
+The stage switches hard. The drain is still at about 2.5 V (tt, single-ended) when the
 switch turns on, because zero-voltage switching with the cascode's drain capacitance would
 need a load that delivers far more than the 14 dBm that the specification's spread allows
-(datasheet, Changes from the 0.13 um original). PAE at full power is 41.5 % single-ended and
-40.7 % differential at tt.
+(datasheet, Changes from the 0.13 um original). PAE at full power is 41.2 % single-ended and
+40.7 % differential at tt (CI run of 031620d, extracted core).
 
 ### Single-ended IP
 
@@ -237,175 +237,213 @@ the drive returned at the board.
 
 ## Results and sign-off
 
-All figures below come from one `make test` of commit 0646d0a on a clean clone (CI, 24 min
-20 s of wall time on 8 cores, with the machine to itself: 1094 s in the spec check of
-signoff/pa.toml and 336 s in its planted faults, with pytest and signoff/pa_core.toml beside
-them).
+All figures below come from one `make test` of commit 031620d on a clean clone, the CI run
+with an empty HOME: 1219 s (20 min 19 s) of wall time on 8 cores, with the machine to
+itself. The three configurations ran side by side with pytest: signoff/pa.toml took 954 s in
+its spec check and 243 s in its four planted faults, signoff/pa_diff.toml 916 s and 219 s,
+and signoff/pa_core.toml 228 s in its spec check. pytest passed 387 tests, every
+configuration ended SIGNOFF PASS, signoff/pending was empty, and the run closed with
+391 passed and 0 failed.
+
 Rows named model_ are figures of the behavioural model, whose parameters come from block
 runs on the extracted core, so their x names that netlist and not a transistor run. Every
 measured row was simulated on the extracted core (x): signoff's extraction of the drawn
 pa_core with each device's identical fingers merged into one instance with m = mult = N,
 which the run's values.csv lists as the configured netlist, with the coils and the
-passives of pa_top from the schematic. The table was printed by doc/results_table.py from
-that run's build/signoff/pa/spec/values.csv. Where a row has mismatch samples, the worst of
-its eight samples is shown. Rows with mode1 and mode0 are taken at that code; the others at
+passives outside the core from the schematic. The tables were printed by
+doc/results_table.py from that run's build/signoff/pa/spec/values.csv and
+build/signoff/pa_diff/spec/values.csv. Where a row has mismatch samples, the worst of its
+eight samples is shown. Rows with mode1 and mode0 are taken at that code; the others at
 code 11, full power. The verdicts are signoff's own.
+
+### Single-ended IP, signoff/pa.toml
 
 | Row | Limit | Unit | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 |---|---|---|---|---|---|---|---|
-| carrier_tt | >= 10 | dBm | 12.75 x |  |  |  |  |
-| carrier | >= 10 | dBm | 12.75 x | 11.01 x | 12.37 x | 12.75 x | 13.83 x |
-| pout_1v7 (vdd=1.7) | >= 10 | dBm | 11.95 x | 10.77 x | 12.29 x | 11.22 x | 12.57 x |
-| pae (vdd=1.7) | >= 25 | % | 35.86 x | 32.02 x | 37.06 x | 33.01 x | 38.18 x |
-| pae (vdd=1.9) | >= 25 | % | 36.07 x | 33.66 x | 36.78 x | 34.18 x | 37.94 x |
-| pout_low (vdd=1.7) | >= 10 (stretch) | dBm | 11.95 x | 10.77 x | 12.29 x | 11.22 x | 12.57 x |
-| pout_low (vdd=1.9) | >= 10 (stretch) | dBm | 13.28 x | 12.39 x | 13.58 x | 12.65 x | 13.79 x |
-| pout_high (vdd=1.7) | <= 14 (stretch) | dBm | 12.08 x | 11.07 x | 12.41 x | 11.3 x | 12.62 x |
-| pout_high (vdd=1.9) | <= 14 (stretch) | dBm | 13.41 x | 12.63 x | 13.71 x | 12.75 x | 13.84 x |
-| harmonics | <= -30 (stretch) | dBc | -37.33 x |  |  |  |  |
-| pdc | <= 90 | mW | 48.6 x |  |  |  |  |
-| stress_lv | <= 1.95 | V |  |  |  | 1.843 x |  |
-| stress_hv_ds | <= 10.5 | V |  |  |  | 2.767 x |  |
-| stress_hv_g | <= 5.5 | V |  |  |  | 2.027 x |  |
-| stab_k | >= 1 |  | 2.806 x | 4.383 x | 2.905 x | 3.021 x | 2.173 x |
-| stab_b1 | >= 0 |  | 0.0803 x | 0.07815 x | 0.07784 x | 0.08363 x | 0.08335 x |
-| model_pout | <= 1 | dB | 0.3407 x |  |  |  |  |
-| ring_ratio | <= 0.1 |  | 0.05895 x | 0.0948 x | 0.08 x | 0.03574 x | 0.02627 x |
-| idle_ma | <= 8 | mA | 3.068 x |  |  |  |  |
-| stab_k_mismatch | >= 1 |  |  |  |  |  | 1.945 x |
-| pd_current | <= 10 | uA | 5.838 x | 4.905 x | 5.165 x | 7.401 x | 7.123 x |
-| model_pout_1v7 | >= 10 | dBm | 12.39 x | 11.29 x | 12.55 x | 11.94 x | 12.93 x |
-| model_pae | >= 25 | % | 39.27 x | 35 x | 40.07 x | 37.29 x | 41.88 x |
-| mode_step_10 | >= -4.5 and <= -1.5 | dB | -2.83 x |  |  |  |  |
-| mode_step_01 | >= -7.5 and <= -4.5 | dB | -5.821 x |  |  |  |  |
-| mode_step_00 | >= -13.5 and <= -10.5 | dB | -12.24 x |  |  |  |  |
-| mode_gap | >= 1.5 | dB | 2.83 x | 2.528 x | 3.414 x | 1.758 x | 3.022 x |
-| mode_pout_00 | >= -6 and <= 3 | dBm | 0.5138 x | -0.8665 x | -2.379 x | 1.605 x | 1.471 x |
-| mode_pdc_00 | <= 15 | mW | 14.41 x |  |  |  |  |
-| mode_pae_10 | >= 20 | % | 25.01 x |  |  |  |  |
+| carrier_tt | >= 10 | dBm | 12.79 x |  |  |  |  |
+| carrier | >= 10 | dBm | 12.79 x | 10.94 x | 12.4 x | 12.7 x | 13.66 x |
+| pout_1v7 (vdd=1.7) | >= 10 | dBm | 11.97 x | 10.66 x | 12.29 x | 11.26 x | 12.46 x |
+| pae (vdd=1.7) | >= 25 | % | 40.22 x | 35.15 x | 41.28 x | 35.28 x | 40.19 x |
+| pae (vdd=1.9) | >= 25 | % | 41.34 x | 38.37 x | 41.83 x | 37.69 x | 41.51 x |
+| pout_low (vdd=1.7) | >= 10 (stretch) | dBm | 11.97 x | 10.66 x | 12.29 x | 11.26 x | 12.46 x |
+| pout_low (vdd=1.9) | >= 10 (stretch) | dBm | 13.31 x | 12.35 x | 13.63 x | 12.66 x | 13.66 x |
+| pout_high (vdd=1.7) | <= 14 (stretch) | dBm | 12.14 x | 11.11 x | 12.47 x | 11.3 x | 12.49 x |
+| pout_high (vdd=1.9) | <= 14 (stretch) | dBm | 13.47 x | 12.73 x | 13.8 x | 12.72 x | 13.69 x |
+| harmonics | <= -30 (stretch) | dBc | -32.1 x |  |  |  |  |
+| pdc | <= 90 | mW | 44.05 x |  |  |  |  |
+| stress_lv | <= 1.95 | V |  |  |  | 1.836 x |  |
+| stress_hv_ds | <= 10.5 | V |  |  |  | 3.015 x |  |
+| stress_hv_g | <= 5.5 | V |  |  |  | 2.285 x |  |
+| stab_k | >= 1 |  | 3.698 x | 4.805 x | 3.615 x | 4.078 x | 2.354 x |
+| stab_b1 | >= 0 |  | 0.09912 x | 0.09641 x | 0.09595 x | 0.1033 x | 0.1028 x |
+| model_pout | <= 1 | dB | 0.301 x |  |  |  |  |
+| ring_ratio | <= 0.1 |  | 0.05271 x | 0.08541 x | 0.07543 x | 0.02991 x | 0.02101 x |
+| idle_ma | <= 8 | mA | 3.069 x |  |  |  |  |
+| stab_k_mismatch | >= 1 |  |  |  |  |  | 1.877 x |
+| g1_offset | >= -2 and <= 2 | mV | 0.09918 x | -0.08929 x | 0.01136 x | 0.4091 x | 0.3079 x |
+| v_on_sheet |  (stretch) | V | 2.526 x | 2.064 x | 2.406 x | 2.275 x | 2.371 x |
+| pd_current | <= 10 | uA | 5.814 x | 4.87 x | 5.153 x | 7.353 x | 7.109 x |
+| model_pout_1v7 | >= 10 | dBm | 12.34 x | 11.05 x | 12.49 x | 11.78 x | 12.79 x |
+| model_pae | >= 25 | % | 41.2 x | 35.94 x | 42.27 x | 35.28 x | 39.72 x |
+| mode_step_10 | >= -4.5 and <= -1.5 | dB | -3.596 x |  |  |  |  |
+| mode_step_01 | >= -7.5 and <= -4.5 | dB | -6.454 x |  |  |  |  |
+| mode_step_00 | >= -13.5 and <= -10.5 | dB | -12.57 x |  |  |  |  |
+| mode_gap | >= 1.5 | dB | 2.858 x | 2.457 x | 3.249 x | 2.358 x | 3.023 x |
+| mode_pout_00 | >= -6 and <= 3 | dBm | 0.2276 x | -1.285 x | -1.316 x | 0.1836 x | 1.009 x |
+| mode_pdc_00 | <= 15 | mW | 13.77 x |  |  |  |  |
+| mode_pae_10 | >= 20 | % | 22.64 x |  |  |  |  |
+| pae_tt | >= 40 | % | 41.18 x |  |  |  |  |
 | mode_vc2_step | <= 1.001 |  |  |  |  | 1 x |  |
-| mode_stab_k (mode0=0 mode1=0) | >= 1 |  |  |  |  |  | 9.372 x |
-| mode_stab_k (mode0=0 mode1=1) | >= 1 |  |  |  |  |  | 4.54 x |
-| mode_stab_k (mode0=1 mode1=0) | >= 1 |  |  |  |  |  | 5.379 x |
-| mode_stab_k (mode0=1 mode1=1) | >= 1 |  |  |  |  |  | 2.173 x |
-| mode_stab_b1 (mode0=0 mode1=0) | >= 0 |  |  |  |  |  | 0.08289 x |
-| mode_stab_b1 (mode0=0 mode1=1) | >= 0 |  |  |  |  |  | 0.08369 x |
-| mode_stab_b1 (mode0=1 mode1=0) | >= 0 |  |  |  |  |  | 0.08384 x |
-| mode_stab_b1 (mode0=1 mode1=1) | >= 0 |  |  |  |  |  | 0.08335 x |
-| mode_ring_00 (mode0=0 mode1=0) | <= 0.1 |  | 0.2569 x | 0.3751 x | 0.2987 x | 0.2338 x | 0.1427 x |
-| mode_pout_11_sheet |  (stretch) | dBm | 12.75 x | 11.01 x | 12.37 x | 12.75 x | 13.83 x |
-| mode_pdc_11_sheet |  (stretch) | mW | 48.77 x | 35.61 x | 43.38 x | 51.43 x | 59.69 x |
-| mode_pae_11_sheet |  (stretch) | % | 36.61 x | 32.66 x | 37.48 x | 34.7 x | 38.78 x |
-| mode_pout_10_sheet |  (stretch) | dBm | 9.923 x | 8.264 x | 7.405 x | 10.99 x | 10.81 x |
-| mode_pdc_10_sheet |  (stretch) | mW | 35.28 x | 27.74 x | 26.76 x | 40.23 x | 40.41 x |
-| mode_pae_10_sheet |  (stretch) | % | 25.01 x | 20.57 x | 16.82 x | 28.77 x | 27.32 x |
-| mode_pout_01_sheet |  (stretch) | dBm | 6.932 x | 5.736 x | 3.991 x | 8.726 x | 7.721 x |
-| mode_pdc_01_sheet |  (stretch) | mW | 27.12 x | 22.26 x | 19.97 x | 32.46 x | 30.68 x |
-| mode_pae_01_sheet |  (stretch) | % | 14.51 x | 12.34 x | 7.546 x | 19.89 x | 16.03 x |
-| mode_pdc_00_sheet |  (stretch) | mW | 14.41 x | 11.95 x | 11.37 x | 15.92 x | 16.34 x |
-| mode_pae_00_sheet |  (stretch) | % | 0.8717 x | -1.514 x | -3.711 x | 2.808 x | 2.467 x |
+| mode_stab_k (mode0=0 mode1=0) | >= 1 |  |  |  |  |  | 11.28 x |
+| mode_stab_k (mode0=0 mode1=1) | >= 1 |  |  |  |  |  | 6.878 x |
+| mode_stab_k (mode0=1 mode1=0) | >= 1 |  |  |  |  |  | 7.481 x |
+| mode_stab_k (mode0=1 mode1=1) | >= 1 |  |  |  |  |  | 2.354 x |
+| mode_stab_b1 (mode0=0 mode1=0) | >= 0 |  |  |  |  |  | 0.1017 x |
+| mode_stab_b1 (mode0=0 mode1=1) | >= 0 |  |  |  |  |  | 0.103 x |
+| mode_stab_b1 (mode0=1 mode1=0) | >= 0 |  |  |  |  |  | 0.1032 x |
+| mode_stab_b1 (mode0=1 mode1=1) | >= 0 |  |  |  |  |  | 0.1028 x |
+| mode_ring_00 (mode0=0 mode1=0) | <= 0.1 |  | 0.02803 x | 0.05413 x | 0.04027 x | 0.01649 x | 0.006492 x |
+| mode_pout_11_sheet |  (stretch) | dBm | 12.79 x | 10.94 x | 12.4 x | 12.7 x | 13.66 x |
+| mode_pdc_11_sheet |  (stretch) | mW | 43.77 x | 31.8 x | 39.49 x | 45.89 x | 52.77 x |
+| mode_pae_11_sheet |  (stretch) | % | 41.18 x | 35.87 x | 41.51 x | 38.42 x | 42.15 x |
+| mode_pout_10_sheet |  (stretch) | dBm | 9.197 x | 7.573 x | 6.789 x | 10.34 x | 9.893 x |
+| mode_pdc_10_sheet |  (stretch) | mW | 32.29 x | 24.74 x | 24.83 x | 38.26 x | 38.76 x |
+| mode_pae_10_sheet |  (stretch) | % | 22.64 x | 19.07 x | 15.2 x | 25.68 x | 22.59 x |
+| mode_pout_01_sheet |  (stretch) | dBm | 6.339 x | 5.116 x | 3.54 x | 7.939 x | 6.87 x |
+| mode_pdc_01_sheet |  (stretch) | mW | 25.05 x | 19.93 x | 18.85 x | 30.3 x | 29.39 x |
+| mode_pae_01_sheet |  (stretch) | % | 13.19 x | 11.28 x | 6.682 x | 17.23 x | 13.15 x |
+| mode_pdc_00_sheet |  (stretch) | mW | 13.77 x | 11.02 x | 11.86 x | 14.21 x | 16.18 x |
+| mode_pae_00_sheet |  (stretch) | % | 0.3907 x | -2.324 x | -2.205 x | 0.304 x | 1.615 x |
 | model_pout_code_11_sheet |  (stretch) | dBm | 13.07 x |  |  |  |  |
-| model_pdc_code_11_sheet |  (stretch) | mW | 47.29 x |  |  |  |  |
-| model_pout_code_10_sheet |  (stretch) | dBm | 10.13 x |  |  |  |  |
-| model_pdc_code_10_sheet |  (stretch) | mW | 35.26 x |  |  |  |  |
-| model_pout_code_01_sheet |  (stretch) | dBm | 7.422 x |  |  |  |  |
-| model_pdc_code_01_sheet |  (stretch) | mW | 27.3 x |  |  |  |  |
-| model_pout_code_00_sheet |  (stretch) | dBm | 1.38 x |  |  |  |  |
-| model_pdc_code_00_sheet |  (stretch) | mW | 14.74 x |  |  |  |  |
-| rugged_lv (phase=0) | <= 1.95 | V |  |  |  | 1.842 x | 1.836 x |
-| rugged_lv (phase=135) | <= 1.95 | V |  |  |  | 1.842 x | 1.836 x |
-| rugged_lv (phase=180) | <= 1.95 | V |  |  |  | 1.842 x | 1.836 x |
-| rugged_lv (phase=225) | <= 1.95 | V |  |  |  | 1.842 x | 1.836 x |
-| rugged_lv (phase=270) | <= 1.95 | V |  |  |  | 1.842 x | 1.836 x |
-| rugged_lv (phase=315) | <= 1.95 | V |  |  |  | 1.842 x | 1.836 x |
-| rugged_lv (phase=45) | <= 1.95 | V |  |  |  | 1.842 x | 1.836 x |
-| rugged_lv (phase=90) | <= 1.95 | V |  |  |  | 1.842 x | 1.836 x |
-| rugged_hv_ds (phase=0) | <= 10.5 | V |  |  |  | 3.908 x | 4.61 x |
-| rugged_hv_ds (phase=135) | <= 10.5 | V |  |  |  | 2.99 x | 3.26 x |
-| rugged_hv_ds (phase=180) | <= 10.5 | V |  |  |  | 3.296 x | 3.699 x |
-| rugged_hv_ds (phase=225) | <= 10.5 | V |  |  |  | 3.298 x | 4.001 x |
-| rugged_hv_ds (phase=270) | <= 10.5 | V |  |  |  | 2.291 x | 2.873 x |
-| rugged_hv_ds (phase=315) | <= 10.5 | V |  |  |  | 3.234 x | 4.063 x |
-| rugged_hv_ds (phase=45) | <= 10.5 | V |  |  |  | 3.888 x | 4.202 x |
-| rugged_hv_ds (phase=90) | <= 10.5 | V |  |  |  | 3.034 x | 3.247 x |
-| rugged_hv_g (phase=0) | <= 5.5 | V |  |  |  | 2.826 x | 3.483 x |
-| rugged_hv_g (phase=135) | <= 5.5 | V |  |  |  | 2.23 x | 2.389 x |
-| rugged_hv_g (phase=180) | <= 5.5 | V |  |  |  | 2.514 x | 2.845 x |
-| rugged_hv_g (phase=225) | <= 5.5 | V |  |  |  | 2.463 x | 3.13 x |
-| rugged_hv_g (phase=270) | <= 5.5 | V |  |  |  | 1.933 x | 1.962 x |
-| rugged_hv_g (phase=315) | <= 5.5 | V |  |  |  | 2.057 x | 2.842 x |
-| rugged_hv_g (phase=45) | <= 5.5 | V |  |  |  | 2.916 x | 3.17 x |
-| rugged_hv_g (phase=90) | <= 5.5 | V |  |  |  | 2.359 x | 2.494 x |
-| rugged_pload (phase=0) |  (stretch) | dBm |  |  |  | 7.285 x | 8.557 x |
-| rugged_pload (phase=135) |  (stretch) | dBm |  |  |  | 5.691 x | 6.171 x |
-| rugged_pload (phase=180) |  (stretch) | dBm |  |  |  | 7.475 x | 8.142 x |
-| rugged_pload (phase=225) |  (stretch) | dBm |  |  |  | 9.667 x | 11.38 x |
-| rugged_pload (phase=270) |  (stretch) | dBm |  |  |  | 10.12 x | 13.07 x |
-| rugged_pload (phase=315) |  (stretch) | dBm |  |  |  | 9.353 x | 11.42 x |
-| rugged_pload (phase=45) |  (stretch) | dBm |  |  |  | 6.115 x | 6.831 x |
-| rugged_pload (phase=90) |  (stretch) | dBm |  |  |  | 5.669 x | 6.17 x |
-| rugged_pdc (phase=0) |  (stretch) | mW |  |  |  | 60.49 x | 71.08 x |
-| rugged_pdc (phase=135) |  (stretch) | mW |  |  |  | 29.34 x | 33.71 x |
-| rugged_pdc (phase=180) |  (stretch) | mW |  |  |  | 34.79 x | 36.18 x |
-| rugged_pdc (phase=225) |  (stretch) | mW |  |  |  | 62.83 x | 66.88 x |
-| rugged_pdc (phase=270) |  (stretch) | mW |  |  |  | 84.08 x | 115.9 x |
-| rugged_pdc (phase=315) |  (stretch) | mW |  |  |  | 78.11 x | 100.4 x |
-| rugged_pdc (phase=45) |  (stretch) | mW |  |  |  | 48.32 x | 52.41 x |
-| rugged_pdc (phase=90) |  (stretch) | mW |  |  |  | 36.68 x | 40.1 x |
-| model_code_error | <= 1 | dB | 0.8659 x |  |  |  |  |
+| model_pdc_code_11_sheet |  (stretch) | mW | 45.28 x |  |  |  |  |
+| model_pout_code_10_sheet |  (stretch) | dBm | 9.611 x |  |  |  |  |
+| model_pdc_code_10_sheet |  (stretch) | mW | 33.8 x |  |  |  |  |
+| model_pout_code_01_sheet |  (stretch) | dBm | 6.893 x |  |  |  |  |
+| model_pdc_code_01_sheet |  (stretch) | mW | 26.31 x |  |  |  |  |
+| model_pout_code_00_sheet |  (stretch) | dBm | 1.024 x |  |  |  |  |
+| model_pdc_code_00_sheet |  (stretch) | mW | 14.55 x |  |  |  |  |
+| rugged_lv (phase=0) | <= 1.95 | V |  |  |  | 1.836 x | 1.832 x |
+| rugged_lv (phase=135) | <= 1.95 | V |  |  |  | 1.836 x | 1.832 x |
+| rugged_lv (phase=180) | <= 1.95 | V |  |  |  | 1.836 x | 1.832 x |
+| rugged_lv (phase=225) | <= 1.95 | V |  |  |  | 1.836 x | 1.832 x |
+| rugged_lv (phase=270) | <= 1.95 | V |  |  |  | 1.836 x | 1.832 x |
+| rugged_lv (phase=315) | <= 1.95 | V |  |  |  | 1.836 x | 1.832 x |
+| rugged_lv (phase=45) | <= 1.95 | V |  |  |  | 1.836 x | 1.832 x |
+| rugged_lv (phase=90) | <= 1.95 | V |  |  |  | 1.836 x | 1.832 x |
+| rugged_hv_ds (phase=0) | <= 10.5 | V |  |  |  | 4.122 x | 4.623 x |
+| rugged_hv_ds (phase=135) | <= 10.5 | V |  |  |  | 3.233 x | 3.426 x |
+| rugged_hv_ds (phase=180) | <= 10.5 | V |  |  |  | 3.894 x | 4.258 x |
+| rugged_hv_ds (phase=225) | <= 10.5 | V |  |  |  | 4.388 x | 5.337 x |
+| rugged_hv_ds (phase=270) | <= 10.5 | V |  |  |  | 3.241 x | 4.523 x |
+| rugged_hv_ds (phase=315) | <= 10.5 | V |  |  |  | 2.278 x | 2.973 x |
+| rugged_hv_ds (phase=45) | <= 10.5 | V |  |  |  | 3.964 x | 4.462 x |
+| rugged_hv_ds (phase=90) | <= 10.5 | V |  |  |  | 3.316 x | 3.832 x |
+| rugged_hv_g (phase=0) | <= 5.5 | V |  |  |  | 3.394 x | 3.871 x |
+| rugged_hv_g (phase=135) | <= 5.5 | V |  |  |  | 2.6 x | 2.682 x |
+| rugged_hv_g (phase=180) | <= 5.5 | V |  |  |  | 3.198 x | 3.487 x |
+| rugged_hv_g (phase=225) | <= 5.5 | V |  |  |  | 3.643 x | 4.536 x |
+| rugged_hv_g (phase=270) | <= 5.5 | V |  |  |  | 2.419 x | 3.646 x |
+| rugged_hv_g (phase=315) | <= 5.5 | V |  |  |  | 1.931 x | 2.059 x |
+| rugged_hv_g (phase=45) | <= 5.5 | V |  |  |  | 3.373 x | 3.737 x |
+| rugged_hv_g (phase=90) | <= 5.5 | V |  |  |  | 2.656 x | 3.048 x |
+| rugged_pload (phase=0) |  (stretch) | dBm |  |  |  | 8.58 x | 9.367 x |
+| rugged_pload (phase=135) |  (stretch) | dBm |  |  |  | 5.496 x | 5.957 x |
+| rugged_pload (phase=180) |  (stretch) | dBm |  |  |  | 6.529 x | 7.163 x |
+| rugged_pload (phase=225) |  (stretch) | dBm |  |  |  | 8.378 x | 9.684 x |
+| rugged_pload (phase=270) |  (stretch) | dBm |  |  |  | 9.454 x | 12.19 x |
+| rugged_pload (phase=315) |  (stretch) | dBm |  |  |  | 9.815 x | 12.34 x |
+| rugged_pload (phase=45) |  (stretch) | dBm |  |  |  | 6.599 x | 6.98 x |
+| rugged_pload (phase=90) |  (stretch) | dBm |  |  |  | 5.47 x | 5.898 x |
+| rugged_pdc (phase=0) |  (stretch) | mW |  |  |  | 51.23 x | 55.19 x |
+| rugged_pdc (phase=135) |  (stretch) | mW |  |  |  | 25.4 x | 27.72 x |
+| rugged_pdc (phase=180) |  (stretch) | mW |  |  |  | 33.81 x | 34.47 x |
+| rugged_pdc (phase=225) |  (stretch) | mW |  |  |  | 54.06 x | 56.57 x |
+| rugged_pdc (phase=270) |  (stretch) | mW |  |  |  | 75.56 x | 100.3 x |
+| rugged_pdc (phase=315) |  (stretch) | mW |  |  |  | 70.72 x | 93.62 x |
+| rugged_pdc (phase=45) |  (stretch) | mW |  |  |  | 31.6 x | 34.67 x |
+| rugged_pdc (phase=90) |  (stretch) | mW |  |  |  | 23.27 x | 27.23 x |
+| model_code_error | <= 1 | dB | 0.7966 x |  |  |  |  |
 
-The goal pout_spread_db (highest less lowest Pout) came to 3.07 dB against 4 dB in the same
-run. The same run also printed these figures, which no row judges:
+The goal pout_spread_db (highest less lowest Pout) came to 3.14 dB against 4 dB. The four
+planted faults were caught: the inverted cascode pull-down by carrier_tt, M1 drawn at
+L 0.5 um by model_pout_1v7, the MODE swap by mode_step_10, and the MID coil's MIM shorted
+by pdc. The same run also printed these figures, which no row judges:
 
 | Figure | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 |---|---|---|---|---|---|
-| wake_ns, PD release to within 1 dB of the final Pout (func) | 60.2 | 84.4 | 86.1 | 45.1 | 43.4 |
-| pdc_mw at 2.44 GHz after wake-up (func) | 48.8 | 35.6 | 43.4 | 51.4 | 59.7 |
-| drain_peak_v over both band edges and PD edges (stress) | | | | 3.53 | |
+| wake_ns, PD release to within 1 dB of the final Pout (func) | 59.4 | 83.2 | 85.7 | 44.3 | 43.0 |
+| pdc_mw at 2.44 GHz after wake-up (func) | 43.8 | 31.8 | 39.5 | 45.9 | 52.8 |
+| drain_peak_v over both band edges and PD edges (stress) | | | | 3.91 | |
 
 The spread of each power code over the corners, as the CI prints it
 (doc/datasheet_table.py --modes, same run; the whole table is in the datasheet):
 
 | Code | Lowest (dBm) | Highest (dBm) | Spread (dB) |
 |---|---|---|---|
-| 11 | 11.01 ss_hot | 13.83 ff_cold | 2.81 |
-| 10 | 7.405 ss_cold | 10.99 ff_hot | 3.59 |
-| 01 | 3.991 ss_cold | 8.726 ff_hot | 4.73 |
-| 00 | -2.379 ss_cold | 1.605 ff_hot | 3.98 |
+| 11 | 10.94 ss_hot | 13.66 ff_cold | 2.73 |
+| 10 | 6.789 ss_cold | 10.34 ff_hot | 3.56 |
+| 01 | 3.54 ss_cold | 7.939 ff_hot | 4.4 |
+| 00 | -1.316 ss_cold | 1.009 ff_cold | 2.32 |
 
-The thinnest margins are the own row ring_ratio at ss_hot (0.0948 against 0.1), mode_gap at
-ff_hot (1.76 dB against 1.5 dB), mode_pdc_00 (14.41 mW against 15 mW), stress_lv at ff_hot
-(1.84 V against 1.95 V, on the mode decoder as the supply comes up) and pout_1v7 at ss_hot
-(0.77 dB). The crossings of the ranges and the runs with IBIAS open are recorded in
-doc/notes.rst; they ran on the extraction of an earlier core, merged with nf, and were not run
-again on this one. The open-MODE runs are recorded there too, on this core.
+### Differential IP, signoff/pa_diff.toml
 
-The stage does not reach the ideal class-E drain peak of 3.56 VDD. The drain peaks at 3.39 V at
-tt and 1.8 V, 1.88 VDD (datasheet, budget bench at tt, extracted core, make datasheet-runs),
-because the cascode's output capacitance near 0 V is several times the 406 fF that the
-equations allow at 110 ohm, so the load was lowered to about 70 ohm (see doc/notes.rst).
+| Row | Limit | Unit | tt | ss_hot | ss_cold | ff_hot | ff_cold |
+|---|---|---|---|---|---|---|---|
+| diff_carrier_tt | >= 13 | dBm | 15.96 x |  |  |  |  |
+| diff_pout_1v7 (vdd=1.7) | >= 12 | dBm | 15.07 x | 13.36 x |  |  |  |
+| diff_pae (vdd=1.7) | >= 25 | % | 39.26 x | 32.62 x |  |  |  |
+| diff_pae_tt | >= 40 | % | 40.67 x |  |  |  |  |
+| diff_pdc | <= 120 | mW | 91.99 x |  |  |  |  |
+| diff_h2 | <= -40 | dBc | -42.63 x |  |  |  |  |
+| diff_h2_mismatch | <= -30 | dBc | -41.72 x |  |  |  |  |
+| diff_harmonics | <= -30 | dBc | -41.59 x |  |  |  |  |
+| diff_harmonics_unbalanced | <= -30 | dBc | -33.28 x |  |  |  |  |
+| diff_mid_dc_sheet |  (stretch) | mA | 0.5998 x |  |  |  |  |
+| diff_g1_offset | >= -2 and <= 2 | mV | 0.048 x | -0.05051 x | 0.02183 x | 0.07593 x | 0.1089 x |
+| diff_v_on_sheet |  (stretch) | V | 1.919 x | 1.981 x | 2.182 x | 1.411 x | 1.467 x |
+| diff_stress_lv | <= 1.95 | V |  |  |  | 1.836 x |  |
+| diff_stress_hv_ds | <= 10.5 | V |  |  |  | 3.377 x |  |
+| diff_stress_hv_g | <= 5.5 | V |  |  |  | 2.794 x |  |
+| diff_stab_dm_k | >= 1 |  | 10.77 x | 16.99 x | 12.94 x | 9.191 x | 5.274 x |
+| diff_stab_dm_b1 | >= 0 |  | 0.1439 x | 0.1253 x | 0.1234 x | 0.1575 x | 0.1574 x |
+| diff_stab_cm_k | >= 1 |  | 16.68 x | 12.99 x | 13.29 x | 26.36 x | 25.61 x |
+| diff_stab_cm_b1 | >= 0 |  | 0.1435 x | 0.1247 x | 0.1228 x | 0.1568 x | 0.156 x |
+| diff_ring | <= 0.1 |  | 0.02918 x | 0.07003 x | 0.05672 x | 0.01405 x | 0.009475 x |
+| diff_mode_step_00 | >= -13.5 and <= -10.5 | dB | -13.26 x |  |  |  |  |
+| diff_model_pout | <= 1 | dB | 0.6503 x |  |  |  |  |
+
+The planted fault, half B's primary winding reversed, was caught by diff_carrier_tt.
+
+### Drawn core, signoff/pa_core.toml
+
+DRC (the KLayout deck and Magic), LVS, the extraction, the LEF and the own row
+output_idle_ma passed, and the planted fault with the MID strap left out failed LVS. The
+core is 1167 x 382 um (area figure 4.466e5 um2).
+
+### Margins
+
+The thinnest margins are pout_high at ss_cold and 1.9 V (13.80 dBm against 14 dBm, a
+stretch row that the spread goal reads), diff_mode_step_00 (-13.26 dB against -13.5 dB),
+diff_pae_tt (40.67 % against 40 %), pout_1v7 at ss_hot (0.66 dB), pae_tt (41.18 % against
+40 %), the harmonics stretch row (-32.1 dBc against -30 dBc) and ring_ratio at ss_hot
+(0.085 against 0.1, on MID after the kick on VC2). The crossings of the ranges, the runs with
+IBIAS open and the open-MODE runs are recorded in doc/notes.rst; they ran on the
+extractions of earlier cores and were not run again on this one.
+
+The stage does not reach the ideal class-E drain peak of 3.56 VDD, and it switches hard: the
+drain is at 2.53 V at tt (v_on_sheet) when the switch gate rises through the threshold of one
+M1 finger, and at 1.92 V in the differential IP. Zero-voltage switching would need a load
+that the specification's power window excludes (datasheet, Changes from the 0.13 um
+original).
 
 ### What is not met
 
-- mode_ring_00: at code 00, VC2 settles after a kick through the replica's transconductance
-  alone, and 20 ns later 0.14 (ff_cold) to 0.38 (ss_hot) of the kick is left against 0.1.
-  A replica three times as wide meets it on the schematic (0.057 at ss_hot) but takes
-  mode_pdc_00 to about 15.5 mW against 15 mW; the three sizes are recorded in the design
-  notes (Ringing at code 00). It stands in signoff/pending, so signoff/pa.toml ends SIGNOFF
-  OPEN.
+Nothing. signoff/pending is empty.
 
-The CI run of 0646d0a passed: pytest 268 passed, signoff/pa.toml ended SIGNOFF OPEN with
-mode_ring_00 the only open item of spec (31 of 32 passed), the goal and the three planted
-faults caught (the MODE-swap fault by mode_step_10: code 10 lay 5.82 dB below code 11
-instead of about 3), signoff/pa_core.toml ended
-SIGNOFF PASS, and the run printed signoff/pending and closed with 271 passed and 0 failed.
-`signoff run signoff/pa_core.toml --release`, run on the working tree of commit 45b9dc5,
-ended SIGNOFF PASS: lock, pex, lvs, drc, spec (2 of 2) and faults (1 of 1). `signoff run signoff/pa.toml --release` was not run: a
-release allows nothing open, and signoff/pending holds mode_ring_00, so it stops the
-release. Not checked: signoff's drc notes that it runs no antenna rules, and
-runs density rules only on a finished tile, which pa_core is not (the coils and most MIMs
-lie outside it).
+RELEASE_RUNS
+Not checked: signoff's drc notes that it runs no antenna rules, and runs density rules only
+on a finished tile, which pa_core is not (the coils and most MIMs lie outside it).
 The datasheet is doc/datasheet.rst.
 
     bash .ci/run
-    signoff run signoff/pa.toml --release && signoff run signoff/pa_core.toml --release
+    signoff run signoff/pa.toml --release && signoff run signoff/pa_core.toml --release && signoff run signoff/pa_diff.toml --release
