@@ -104,7 +104,7 @@ datasheet-runs: extracted
 		echo "$$bench at tt, extracted pa_core, $(DATASHEET)/$$bench/spec/$$bench/tt:"; \
 		grep -E '^[a-z0-9_]+ = ' $(DATASHEET)/$$bench/spec/$$bench/tt/post.log; \
 	done
-	$(PYTHON) extra/datasheet_area.py cells/pa_top.spice cells/pa_outnet.spice --core-um $(CORE_UM) \
+	$(PYTHON) extra/datasheet_area.py cells/pa_top.spice cells/pa_outnet.spice cells/pa_midnet.spice --core-um $(CORE_UM) \
 		> $(DATASHEET)/area.txt
 	echo "area, from the netlists and the drawn core:"; cat $(DATASHEET)/area.txt
 	$(PYTHON) doc/datasheet_plots.py waveforms $(DATASHEET_WAVES) doc/datasheet_waveforms.png \

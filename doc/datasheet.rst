@@ -53,34 +53,31 @@ IBIAS  input     50 uA into the pin                reference of the driver mirro
 Electrical characteristics
 --------------------------
 
-Printed by doc/datasheet_table.py from build/signoff/pa/spec/values.csv of the CI run of commit 0646d0a (make test on a clean clone).
-
-That run took 24 min 20 s of wall time on 8 cores, with the machine to itself (README,
-Results and sign-off).
+Printed by doc/datasheet_table.py from build/signoff/pa/spec/values.csv of the CI run of commit 031620d (make test on a clean clone).
 
 ====================================================  =========  =========  =========  =====  ====================
 Parameter                                             Min        Typ        Max        Unit   Source
 ====================================================  =========  =========  =========  =====  ====================
-Pout, VDD 1.7 V, 2.405 to 2.48 GHz                    10.77      11.95      12.57      dBm    extracted core
-Pout, VDD 1.9 V, lowest over the band                 12.39      13.28      13.79      dBm    extracted core
-Pout, VDD 1.9 V, highest over the band                12.63      13.41      13.84      dBm    extracted core
-PAE, VDD 1.7 V                                        32.02      35.86      38.18      %      extracted core
-PAE, VDD 1.9 V                                        33.66      36.07      37.94      %      extracted core
-Pout at 2.44 GHz after PD release, corner supply      11.01      12.75      13.83      dBm    extracted core
-Second and third harmonics                            -37.33     -37.33     -37.33     dBc    extracted core
-DC power, 1.8 V, 2.44 GHz (8 samples)                 47.96      48.33      48.6       mW     extracted core
-Supply current without drive (8 samples)              2.797      2.961      3.068      mA     extracted core
-Supply current in power-down                          4.905      5.838      7.401      uA     extracted core
-Rollett K, 1 to 10 GHz, quiescent                     2.173      2.806      4.383             extracted core
-B1, 1 to 10 GHz, quiescent                            0.07784    0.0803     0.08363           extracted core
-Rollett K at ff_cold (8 samples)                      1.945                 2.367             extracted core
-Largest voltage on a 1.8 V device, ff_hot             1.843                 1.843      V      extracted core
-Largest drain to source on a 5 V device, ff_hot       2.767                 2.767      V      extracted core
-Largest gate voltage on a 5 V device, ff_hot          2.027                 2.027      V      extracted core
-Ringing left 20 ns after a kick                       0.02627    0.05895    0.0948            extracted core
-Model Pout, VDD 1.7 V, over the band                  11.29      12.39      12.93      dBm    model
-Model PAE                                             35         39.27      41.88      %      model
-Model Pout against the extracted netlist, tt          0.3407     0.3407     0.3407     dB     model
+Pout, VDD 1.7 V, 2.405 to 2.48 GHz                    10.66      11.97      12.46      dBm    extracted core
+Pout, VDD 1.9 V, lowest over the band                 12.35      13.31      13.66      dBm    extracted core
+Pout, VDD 1.9 V, highest over the band                12.72      13.47      13.8       dBm    extracted core
+PAE, VDD 1.7 V                                        35.15      40.22      41.28      %      extracted core
+PAE, VDD 1.9 V                                        37.69      41.34      41.83      %      extracted core
+Pout at 2.44 GHz after PD release, corner supply      10.94      12.79      13.66      dBm    extracted core
+Second and third harmonics                            -32.1      -32.1      -32.1      dBc    extracted core
+DC power, 1.8 V, 2.44 GHz (8 samples)                 43.6       43.76      44.05      mW     extracted core
+Supply current without drive (8 samples)              2.917      2.972      3.069      mA     extracted core
+Supply current in power-down                          4.87       5.814      7.353      uA     extracted core
+Rollett K, 1 to 10 GHz, quiescent                     2.354      3.698      4.805             extracted core
+B1, 1 to 10 GHz, quiescent                            0.09595    0.09912    0.1033            extracted core
+Rollett K at ff_cold (8 samples)                      1.877                 2.599             extracted core
+Largest voltage on a 1.8 V device, ff_hot             1.836                 1.836      V      extracted core
+Largest drain to source on a 5 V device, ff_hot       3.015                 3.015      V      extracted core
+Largest gate voltage on a 5 V device, ff_hot          2.285                 2.285      V      extracted core
+Ringing left 20 ns after a kick                       0.02101    0.05271    0.08541           extracted core
+Model Pout, VDD 1.7 V, over the band                  11.05      12.34      12.79      dBm    model
+Model PAE                                             35.28      41.2       42.27      %      model
+Model Pout against the extracted netlist, tt          0.301      0.301      0.301      dB     model
 ====================================================  =========  =========  =========  =====  ====================
 
 Power modes
@@ -96,31 +93,31 @@ the start and PD released at 20 ns (level bench, benches/level_bench.py running
 benches/level.sp), at 2.44 GHz and the corner's supply (1.8 V at tt, 1.7 V at ss, 1.9 V at
 ff).
 
-Printed by doc/datasheet_table.py --modes from build/signoff/pa/spec/values.csv of the CI run of commit 0646d0a (make test on a clean clone). Every figure is from the extracted core, at 2.44 GHz and the corner's supply.
+Printed by doc/datasheet_table.py --modes from build/signoff/pa/spec/values.csv of the CI run of commit 031620d (make test on a clean clone). Every figure is from the extracted core, at 2.44 GHz and the corner's supply.
 
 ====  ========  ==========  ==========  ==========
 Code  Corner    Pout (dBm)  PDC (mW)    PAE (%)
 ====  ========  ==========  ==========  ==========
-11    tt        12.75       48.77       36.61
-11    ss_hot    11.01       35.61       32.66
-11    ss_cold   12.37       43.38       37.48
-11    ff_hot    12.75       51.43       34.7
-11    ff_cold   13.83       59.69       38.78
-10    tt        9.923       35.28       25.01
-10    ss_hot    8.264       27.74       20.57
-10    ss_cold   7.405       26.76       16.82
-10    ff_hot    10.99       40.23       28.77
-10    ff_cold   10.81       40.41       27.32
-01    tt        6.932       27.12       14.51
-01    ss_hot    5.736       22.26       12.34
-01    ss_cold   3.991       19.97       7.546
-01    ff_hot    8.726       32.46       19.89
-01    ff_cold   7.721       30.68       16.03
-00    tt        0.5138      14.41       0.8717
-00    ss_hot    -0.8665     11.95       -1.514
-00    ss_cold   -2.379      11.37       -3.711
-00    ff_hot    1.605       15.92       2.808
-00    ff_cold   1.471       16.34       2.467
+11    tt        12.79       43.77       41.18
+11    ss_hot    10.94       31.8        35.87
+11    ss_cold   12.4        39.49       41.51
+11    ff_hot    12.7        45.89       38.42
+11    ff_cold   13.66       52.77       42.15
+10    tt        9.197       32.29       22.64
+10    ss_hot    7.573       24.74       19.07
+10    ss_cold   6.789       24.83       15.2
+10    ff_hot    10.34       38.26       25.68
+10    ff_cold   9.893       38.76       22.59
+01    tt        6.339       25.05       13.19
+01    ss_hot    5.116       19.93       11.28
+01    ss_cold   3.54        18.85       6.682
+01    ff_hot    7.939       30.3        17.23
+01    ff_cold   6.87        29.39       13.15
+00    tt        0.2276      13.77       0.3907
+00    ss_hot    -1.285      11.02       -2.324
+00    ss_cold   -1.316      11.86       -2.205
+00    ff_hot    0.1836      14.21       0.304
+00    ff_cold   1.009       16.18       1.615
 ====  ========  ==========  ==========  ==========
 
 Spread of Pout over the corners
@@ -128,10 +125,10 @@ Spread of Pout over the corners
 ====  ================  ================  ==========
 Code  Lowest (dBm)      Highest (dBm)     Spread (dB)
 ====  ================  ================  ==========
-11    11.01 ss_hot      13.83 ff_cold     2.81
-10    7.405 ss_cold     10.99 ff_hot      3.59
-01    3.991 ss_cold     8.726 ff_hot      4.73
-00    -2.379 ss_cold    1.605 ff_hot      3.98
+11    10.94 ss_hot      13.66 ff_cold     2.73
+10    6.789 ss_cold     10.34 ff_hot      3.56
+01    3.54 ss_cold      7.939 ff_hot      4.4
+00    -1.316 ss_cold    1.009 ff_cold     2.32
 ====  ================  ================  ==========
 
 The codes lie about 3, 6 and 12 dB below code 11 at tt. Over the corners the steps spread,
@@ -143,9 +140,9 @@ back with about 33 ns, and the code current follows it. Pout at code 00 moves by
 0.05 dB between windows 30 ns apart from about 250 ns after release on, and still by about
 0.02 dB per 30 ns at 400 ns (ngspice on the level deck, tt and ss_cold, extracted core).
 PAE at code 00 is near zero or below it, because PAE counts the 1 mW of drive against an
-output of about 1 mW. At code 00 VC2 is held by the replica alone, and after a kick it keeps
-0.14 (ff_cold) to 0.38 (ss_hot) of the kick 20 ns later, against 0.1 in the row mode_ring_00,
-which is not met (README, What is not met).
+output of about 1 mW. At code 00 VC2 is held by the replica and a sense of one M2 finger,
+and after a kick it keeps 0.006 (ff_cold) to 0.054 (ss_hot) of the kick 20 ns later, against
+0.1 in the row mode_ring_00 (same CI run).
 
 The model follows the codes within 0.87 dB at tt, where the row model_code_error judges it
 (CI run of 22ebefe), and within 0.41 dB at ss_hot, 0.69 dB at ss_cold, 0.97 dB at ff_hot
@@ -163,68 +160,22 @@ releases it again at 150 ns. The voltages are the largest over the whole run, bo
 included, and the powers are taken over the last 10 carrier cycles. The rows rugged_lv,
 rugged_hv_ds and rugged_hv_g hold the voltages to 1.95, 10.5 and 5.5 V at every phase.
 
-Printed by doc/datasheet_table.py --rugged from build/signoff/pa/spec/values.csv of the CI run of commit 0646d0a (make test on a clean clone). Every figure is from the extracted core.
+Printed by doc/datasheet_table.py --rugged from build/signoff/pa/spec/values.csv of the CI run of commit 031620d (make test on a clean clone). Every figure is from the extracted core.
 
 =====  ========  ========  ========  ========  ============  ================  ========
 Phase  Load power (dBm)    DC power (mW)       Largest voltage, worse corner (V)
 -----  ------------------  ------------------  ----------------------------------------
 deg    ff_hot    ff_cold   ff_hot    ff_cold   1.8 V device  5 V drain-source  5 V gate
 =====  ========  ========  ========  ========  ============  ================  ========
-0      7.285     8.557     60.49     71.08     1.842         4.61              3.483
-45     6.115     6.831     48.32     52.41     1.842         4.202             3.17
-90     5.669     6.17      36.68     40.1      1.842         3.247             2.494
-135    5.691     6.171     29.34     33.71     1.842         3.26              2.389
-180    7.475     8.142     34.79     36.18     1.842         3.699             2.845
-225    9.667     11.38     62.83     66.88     1.842         4.001             3.13
-270    10.12     13.07     84.08     115.9     1.842         2.873             1.962
-315    9.353     11.42     78.11     100.4     1.842         4.063             2.842
+0      8.58      9.367     51.23     55.19     1.836         4.623             3.871
+45     6.599     6.98      31.6      34.67     1.836         4.462             3.737
+90     5.47      5.898     23.27     27.23     1.836         3.832             3.048
+135    5.496     5.957     25.4      27.72     1.836         3.426             2.682
+180    6.529     7.163     33.81     34.47     1.836         4.258             3.487
+225    8.378     9.684     54.06     56.57     1.836         5.337             4.536
+270    9.454     12.19     75.56     100.3     1.836         4.523             3.646
+315    9.815     12.34     70.72     93.62     1.836         2.973             2.059
 =====  ========  ========  ========  ========  ============  ================  ========
-
-The cascode takes the mismatch. M2 sees at most 4.61 V from drain to source, at ff_cold into
-500 ohm. The largest voltage on a 1.8 V device is 1.84 V, drain to body on a PMOS of the mode
-decoder (xc0p1) 0.3 ns into the run, as the supply comes up, the same at every phase. The
-capacitive loads draw the most DC power, up to 115.9 mW at ff_cold and 270 degrees
-(9.9 - j49 ohm).
-
-Plots
------
-
-.. figure:: datasheet_band.png
-
-   Pout and PAE at 1.7 V against frequency at each corner. Lines are the model with the
-   parameters of that corner, points are the extracted core (pout bench).
-
-.. figure:: datasheet_sweeps.png
-
-   Pout and PAE at 2.44 GHz against supply (27 C) and temperature (1.8 V), typical
-   transistors. Lines are the model with the parameters of tt, points are the extracted core
-   (pout bench at 1.7 and 1.9 V, and the band bench of extra/datasheet.toml at -40, 27 and
-   105 C).
-
-.. figure:: datasheet_modes.png
-
-   Pout and DC power at 2.44 GHz against the code at each corner. Lines are the model with
-   the parameters of that corner, points are the extracted core (level bench).
-
-.. figure:: datasheet_waveforms.png
-
-   Drain, MID and switch gate at tt, 1.8 V and 2.44 GHz over three cycles (budget bench of
-   extra/datasheet.toml, extracted core).
-
-.. figure:: pa_core_layout.png
-
-   The drawn core, 1167 x 382 um (layout/pa_core.tcl).
-
-Loss budget
------------
-
-The budget comes from one transient of pa_top at tt, 1.8 V and 2.44 GHz, settled, on the
-extracted core (``make datasheet-runs``, budget bench of extra/datasheet.toml). The switch
-pair is measured as the power into the core's D pin, split by the switch gate against the
-threshold of one M1 finger (0.708 V). The coil losses are each coil's current through its
-series resistance.
-
-=============================================== ========
 Item                                            mW
 =============================================== ========
 DC power from the supply                        48.31
@@ -264,12 +215,12 @@ voltage and current at RFIN, same run).
 Area
 ----
 
-The drawn core is 1146 x 378 um, 0.433 mm2. The MIMs outside the core (23 units in pa_top and
-pa_outnet) take 0.174 mm2 with 2 um around each plate. The six coils, drawn as square
-top-metal spirals for Q = 10 sized by the modified Wheeler formula with 30 um of clearance
-(outer sides 132 to 243 um), take about 0.346 mm2. The whole IP is about 0.95 mm2 before
-pads and routing (extra/datasheet_area.py in make datasheet-runs, an estimate from the
-netlists).
+The drawn core is 1167 x 382 um, 0.446 mm2. The MIMs outside the core (27 units in pa_top,
+pa_outnet and pa_midnet) take 0.182 mm2 with 2 um around each plate. The seven coils, drawn
+as square top-metal spirals for Q = 10 sized by the modified Wheeler formula with 30 um of
+clearance (outer sides 132 to 197 um), take about 0.374 mm2. The whole single-ended IP is
+about 1.00 mm2 before pads and routing (extra/datasheet_area.py in make datasheet-runs, an
+estimate from the netlists).
 
 Changes from the 0.13 um original
 ---------------------------------
