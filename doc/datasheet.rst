@@ -54,6 +54,8 @@ Electrical characteristics
 --------------------------
 
 Printed by doc/datasheet_table.py from build/signoff/pa/spec/values.csv of the CI run of commit 031620d (make test on a clean clone).
+That run took 20 min 19 s of wall time on 8 cores, with the machine to itself (README,
+Results and sign-off).
 
 ====================================================  =========  =========  =========  =====  ====================
 Parameter                                             Min        Typ        Max        Unit   Source
@@ -176,6 +178,54 @@ deg    ff_hot    ff_cold   ff_hot    ff_cold   1.8 V device  5 V drain-source  5
 270    9.454     12.19     75.56     100.3     1.836         4.523             3.646
 315    9.815     12.34     70.72     93.62     1.836         2.973             2.059
 =====  ========  ========  ========  ========  ============  ================  ========
+
+The cascode takes the mismatch. M2 sees at most 5.34 V from drain to source and its gate
+4.54 V against another terminal, at ff_cold and 225 degrees, against 10.5 and 5.5 V. The
+MID coil lets MID swing further than before, so the gate figure rose from 3.48 V in the CI
+run of 0646d0a. The largest voltage on a 1.8 V device is 1.84 V, drain to body on a PMOS of
+the mode decoder (xc0p1) 0.3 ns into the run, as the supply comes up, the same at every
+phase. The capacitive loads draw the most DC power, up to 100.3 mW at ff_cold and
+270 degrees.
+
+Plots
+-----
+
+.. figure:: datasheet_band.png
+
+   Pout and PAE at 1.7 V against frequency at each corner. Lines are the model with the
+   parameters of that corner, points are the extracted core (pout bench).
+
+.. figure:: datasheet_sweeps.png
+
+   Pout and PAE at 2.44 GHz against supply (27 C) and temperature (1.8 V), typical
+   transistors. Lines are the model with the parameters of tt, points are the extracted core
+   (pout bench at 1.7 and 1.9 V, and the band bench of extra/datasheet.toml at -40, 27 and
+   105 C).
+
+.. figure:: datasheet_modes.png
+
+   Pout and DC power at 2.44 GHz against the code at each corner. Lines are the model with
+   the parameters of that corner, points are the extracted core (level bench).
+
+.. figure:: datasheet_waveforms.png
+
+   Drain, MID and switch gate at tt, 1.8 V and 2.44 GHz over three cycles (budget bench of
+   extra/datasheet.toml, extracted core).
+
+.. figure:: pa_core_layout.png
+
+   The drawn core, 1167 x 382 um (layout/pa_core.tcl).
+
+Loss budget
+-----------
+
+The budget comes from one transient of pa_top at tt, 1.8 V and 2.44 GHz, settled, on the
+extracted core (``make datasheet-runs``, budget bench of extra/datasheet.toml). The switch
+pair is measured as the power into the core's D pin, split by the switch gate against the
+threshold of one M1 finger (0.708 V). The coil losses are each coil's current through its
+series resistance.
+
+=============================================== ========
 Item                                            mW
 =============================================== ========
 DC power from the supply                        48.31
