@@ -219,40 +219,30 @@ Plots
 Loss budget
 -----------
 
-The budget comes from one transient of pa_top at tt, 1.8 V and 2.44 GHz, settled, on the
-extracted core (``make datasheet-runs``, budget bench of extra/datasheet.toml). The switch
-pair is measured as the power into the core's D pin, split by the switch gate against the
-threshold of one M1 finger (0.708 V). The coil losses are each coil's current through its
-series resistance.
+Each budget comes from one transient at tt, 1.8 V and 2.44 GHz, settled, on the extracted
+core: pa_top from the budget bench of extra/datasheet.toml (``make datasheet-runs``), and
+pa_diff_top from the diff_budget bench of extra/diff_corners.toml (``make diff-corners``). The
+switch pair is measured as the power into the core's D pin less the power out of its MID
+pin, split by the switch gate against the threshold of one M1 finger (0.708 V). In the
+differential IP each half is measured against its own core ground and the two are summed.
+The coil losses are each coil's current through its series resistance. The column before
+the MID coil is the budget bench of the CI run of 0646d0a, on the first drawn M2.
 
-=============================================== ========
-Item                                            mW
-=============================================== ========
-DC power from the supply                        48.31
-Output power at the carrier                     18.74
-Switch pair, gate above threshold (conduction)  1.37
-Switch pair, gate below threshold (switching)   13.62
-Feed coil Lf                                    6.27
-Series coil Lx                                  0.89
-Match coil Lm                                   1.61
-Driver coil Ld                                  0.89
-Driver, rest of its branch                      3.13
-Bias and reference                              0.69
-Drain-to-gate feedback                          0.72
-Supply damping and bond resistors               0.23
-Not assigned (MIM loss, trap, harmonics)        0.14
-=============================================== ========
+DIFF_BUDGET_TABLE
 
-PAE is 36.7 % as the run measures it, with 0.96 mW delivered into RFIN. The switching loss
-dominates. The drain is at 2.95 V when the switch turns on, and the charge on the drain and
-MID capacitance is dumped into M1. Half C V^2 f gives 9.3 mW with the capacitance above the
-drain peak (0.88 pF) and 14.9 mW with the effective capacitance over the whole off interval
-(1.40 pF, which holds the turn-off tail of the channel current). Conduction itself costs
-only 1.4 mW, so a larger M1 would not help.
+PAE is 41.2 % single-ended as the run measures it, with 0.95 mW delivered into RFIN, against
+36.7 % before the MID coil and the redrawn M2. The switching loss fell from 13.6 to 7.9 mW:
+the MID coil returns MID's charge (0.37 mW lost in the coil), and the redrawn M2 puts less
+charge on the drain. The drain is still at 2.50 V when the switch turns on. Half C V^2 f
+gives 6.3 mW with the capacitance above the drain peak (0.83 pF) and 7.9 mW with the
+effective capacitance over the whole off interval (1.03 pF), against 9.3 and 14.9 mW before.
+Conduction costs 1.6 mW. The feed coil Lf is now the largest loss after the switch pair, and
+it keeps its share at any load, so a higher PAE needs a feed of higher Q rather than more
+tuning.
 
-The model's own split differs. Its PDC at tt and 2.44 GHz is 47.3 mW against 48.3 mW on
-transistors, because the quasi-static tables of M1 and M2 carry no charge in their channels
-and so miss part of the switching loss (model bench at tt, CI run of 22ebefe).
+The model's own split differs. Its PDC at tt and 2.44 GHz is 45.3 mW against 43.8 mW on
+transistors (model and func benches, CI run of 031620d), because its quasi-static tables of
+M1 and M2 carry no charge in their channels and its block runs take VSS as ideal ground.
 
 Input match
 -----------
@@ -284,8 +274,8 @@ spiral coils of Q about 10 and an S11 of -21.8 dB (its section 6.2.5).
   oxide breakdown (its section 4.2). Here the switch is a thin-oxide nfet_01v8 and the
   common-gate device a thick-oxide nfet_g5v0d10v5, which takes the swing, because
   the 1.8 V device must hold no more than 1.95 V across any pair of its terminals at 1.9 V,
-  fast and hot. The stress bench reads 1.81 V on the worst 1.8 V device and 2.44 V drain to
-  source on M2 (extracted core, signoff sim at ff_hot).
+  fast and hot. The stress bench reads 1.84 V on the worst 1.8 V device and 3.02 V drain to
+  source on M2 (extracted core, ff_hot, CI run of 031620d).
 - Driver. The original switches the stage with a class-B driver on its own 1.2 V supply with
   a 400 mV bias (its section 5.3). Here a tuned cascode of nfet_01v8 under g5v0d10v5 runs
   from the one supply of the IP, because its drain rides about 1 V above VDD. Its 5.1 nH tank
@@ -299,11 +289,12 @@ spiral coils of Q about 10 and an S11 of -21.8 dB (its section 6.2.5).
 - Hard switching in place of zero-voltage class E. The table below sets the first cut,
   corrected, against the final values. The first cut follows the class-E equations at 110 ohm
   with phi = -32.48 degrees. With the widths that the current needs, the drain capacitance is
-  1.4 pF effective (0.88 pF with the switch fully off) against the 0.63 pF that 0.685 /
-  (omega R) allows at the 71 ohm series load the final drain sees. Zero-voltage switching with
-  1.40 pF would need 32 ohm, which gives 52 mW by 0.5768 VDD^2 / R at 1.7 V (choke feed) or
-  123 mW by 1.365 VDD^2 / R (finite feed), beyond the 90 mW limit on DC power (budget bench,
-  extracted core). The drain peaks at 3.39 V at tt and 1.8 V, 1.88 VDD, not 3.56 VDD.
+  1.03 pF effective (0.83 pF with the switch fully off) against the 0.64 pF that 0.685 /
+  (omega R) allows at the 69 ohm series load the final drain sees. Zero-voltage switching with
+  1.03 pF would need 43 ohm, which gives 39 mW by 0.5768 VDD^2 / R at 1.7 V (choke feed) or
+  91 mW by 1.365 VDD^2 / R (finite feed), beyond the 90 mW limit on DC power (budget bench,
+  extracted core, make datasheet-runs on commit 031620d). The drain peaks at 3.82 V at tt and
+  1.8 V, 2.1 VDD, not 3.56 VDD.
 - Why zero-voltage switching is out of reach. Tuning MID at the carrier does not bring it
   either. Over the quarter cycle before turn-on the drain sits near 2.9 V and MID near 1 V,
   so M2 is at or below threshold and MID's capacitance is not on the drain then. The charge
@@ -321,15 +312,15 @@ spiral coils of Q about 10 and an S11 of -21.8 dB (its section 6.2.5).
 ====================== ================================== ====================================
 Item                   First cut at 110 ohm, corrected    Final
 ====================== ================================== ====================================
-Drain load             110 ohm (L-match 3.57 nH, 650 fF)  about 70 ohm series load (L-match
-                                                          0.67 pF, 2.13 nH with a 3 f0 tank)
+Drain load             110 ohm (L-match 3.57 nH, 650 fF)  about 69 ohm series load (L-match
+                                                          0.49 pF, 2.3 nH with a 3 f0 tank)
 M1, M2                 360 um, 812 um (M2 at most 218 um  750 um, 1600 um
                        within 109 fF)
 Feed                   36 nH RF choke, 0.49 V of drop     Lf 4.4 nH finite feed
-Shunt capacitance      109 fF (choke), 406 fF (finite     0.85 to 1.43 pF, from the devices
+Shunt capacitance      109 fF (choke), 406 fF (finite     0.83 to 1.03 pF, from the devices
                        feed)
-Drain waveform         class E, peak 3.56 VDD             hard-switched, 0.13 to 3.39 V at tt
-Pout at ss_hot, 1.7 V  about 6 dBm (estimate)             10.77 dBm (extracted, CI 22ebefe)
+Drain waveform         class E, peak 3.56 VDD             hard-switched, 0.10 to 3.82 V at tt
+Pout at ss_hot, 1.7 V  about 6 dBm (estimate)             10.66 dBm (extracted, CI 031620d)
 ====================== ================================== ====================================
 
 The first-cut column is the plan's RFC class-E sizing with the corrections that the design
