@@ -332,29 +332,27 @@ Model
 
 model/pa_model.sv gives Pout, PAE, DC power and harmonics against VDD, temperature and
 frequency, and follows PD with the measured wake-up. Its parameters come from block runs at
-each corner (README, Model). In the CI run of commit 22ebefe it compares with the extracted
-core as below. At tt the comparison is at the corner's 1.8 V and 2.405, 2.44 and 2.48 GHz
-(model_pout, 0.34 dB against the limit of 1 dB). The other columns compare the model's own
-row at 1.7 V with pout_1v7 and pae on transistors.
+each corner (README, Model). The MID network enters it through its response at each harmonic
+from an AC run of that network alone. In the CI run of commit 031620d it compares with the
+extracted core as below. At tt the comparison is at the corner's 1.8 V and 2.405, 2.44 and
+2.48 GHz (model_pout, 0.30 dB against the limit of 1 dB). The other columns compare the
+model's own rows at 1.7 V with pout_1v7 and pae on transistors.
 
 =========  ===================  ======================  ================  ==================
 Corner     Pout 1.7 V, model    Pout 1.7 V, extracted   PAE, model        PAE, extracted
 =========  ===================  ======================  ================  ==================
-tt         12.39 dBm            11.95 dBm               39.3 %            35.9 %
-ss_hot     11.29 dBm            10.77 dBm               35.0 %            32.0 %
-ss_cold    12.55 dBm            12.29 dBm               40.1 %            37.1 %
-ff_hot     11.94 dBm            11.22 dBm               37.3 %            33.0 %
-ff_cold    12.93 dBm            12.57 dBm               41.9 %            38.2 %
+tt         12.34 dBm            11.97 dBm               41.2 %            40.2 %
+ss_hot     11.05 dBm            10.66 dBm               35.9 %            35.1 %
+ss_cold    12.49 dBm            12.29 dBm               42.3 %            41.3 %
+ff_hot     11.78 dBm            11.26 dBm               35.3 %            35.3 %
+ff_cold    12.79 dBm            12.46 dBm               39.7 %            40.2 %
 =========  ===================  ======================  ================  ==================
 
-The model reads 0.3 to 0.7 dB high and its PAE 3 to 4 points high. Its tables of M1 and M2
+The model reads 0.2 to 0.5 dB high and its PAE up to 1 point high. Its tables of M1 and M2
 are quasi-static, so the charge in M2's channel and the turn-off tail of M1 are missing from
-the switching loss, and the model draws about 1.5 mW less DC power than the transistors at tt
-(47.29 against 48.77 mW at 2.44 GHz, model and func benches of the same run). At
-ff_hot and ff_cold the 1.7 V figures are extrapolated from block runs at 1.9 V (the switch-gate
-waveform and the bias currents), which adds to the error at ff_hot. The die ground bond of
-the benches (0.2 nH) is not in the model. The planted fault with M1 drawn at L 0.5 um takes
-the model's Pout at 1.7 V to -7.3 dBm at ss_hot, against -7.4 dBm on transistors (signoff sim
-of a faulted copy, model and pout benches, before the harmonic filter went in). In the CI run
-of 22ebefe the fault takes the model's Pout at 1.7 V to -7.41 dBm at ss_hot, and all five
-corners miss the row.
+the switching loss, and its block runs take VSS as ideal ground, while die VSS swings about
+80 mV on the 0.2 nH ground bond of the benches. At ff_hot and ff_cold the 1.7 V figures are
+extrapolated from block runs at 1.9 V (the switch-gate waveform and the bias currents). The
+planted fault with M1 drawn at L 0.5 um takes the model's Pout at 1.7 V to -6.1 to 5.3 dBm
+over the corners (-6.1 dBm at ss_hot), so model_pout_1v7 fails at all five (faults check of
+the same CI run).
