@@ -262,6 +262,52 @@ clearance (outer sides 132 to 197 um), take about 0.374 mm2. The whole single-en
 about 1.00 mm2 before pads and routing (extra/datasheet_area.py in make datasheet-runs, an
 estimate from the netlists).
 
+Differential version
+--------------------
+
+pa_diff_top places the drawn core twice, in antiphase, on either side of an integrated
+transformer balun, and delivers at least 13 dBm at tt into a single-ended 50 ohm port from
+0 dBm available on each of two inputs (100 ohm differential). PD, MODE1, MODE0, IBIAS
+(100 uA, shared by both mirrors), VDD and VSS are joined. Each half keeps the input match,
+driver tank and drain-to-gate feedback of the single-ended IP. The centre tap feeds both
+drains, a trap across the drains shorts their differential 2 f0, a series trap from RFOUT to
+the cold end shorts 3 f0, and one coil from MIDA to MIDB returns the charge of the MID nodes'
+differential swing.
+
+::
+
+   RFINP ─ Cin ─ Lin ─┬─ pa_core A ── DA ──┬──────── Lp1 ═╗      ┌── RFOUT ─┬─ 3 f0 trap ─┐
+                      Cp                   ├ 2 f0 trap    ║   Ls ═╣         1.4 pF         │
+   VDD ─ 0.2 nH ─┬─ CT (2.7 pF to VSS) ────┤ (8 nH,       ║      │         │              │
+                9 pF                       │  147 fF)     ║      └── RFGND ─┴──────────────┘
+   RFINN ─ Cin ─ Lin ─┬─ pa_core B ── DB ──┴──────── Lp2 ═╝          (own bond to the board)
+                      Cp
+   MIDA ─ Lmid 4.4 nH ─ MIDB
+
+The balun (cells/balun.spice) is a one-turn primary split at its far side by the centre tap
+and a one-turn secondary stacked under it. Every winding has a series resistance for Q = 10
+at 2.44 GHz, held constant over frequency as in the coil model.
+
+=========================== ==================================================
+Element                     Value
+=========================== ==================================================
+Primary halves (PA to CT,   1.9 nH each, coupled at k12 = -0.1 (one turn; two
+CT to PB)                   interleaved turns would couple at about +0.3)
+Secondary (RFOUT to RFGND)  1.4 nH, 0.75 to the whole primary, so 0.50 to each
+                            half
+Interwinding capacitance    150 fF, as 75 fF from PA to RFOUT and 75 fF from PB
+                            to RFGND, the ends that lie side by side
+Secondary tuning            1.4 pF from RFOUT to RFGND
+Centre tap                  0.2 nH feed from VDD, 2.7 pF to VSS, 9 pF at the
+                            feed's supply end
+=========================== ==================================================
+
+RFGND is the secondary's cold end, bonded on its own to the board's ground and never joined
+to VSS on the die. The design assumes 1 nH and 0.1 ohm for that bond, as the benches do. The
+two drive sources are returned to die VSS, as an on-chip pre-driver would drive them.
+
+DIFF_RESULTS
+
 Changes from the 0.13 um original
 ---------------------------------
 
