@@ -228,7 +228,60 @@ differential IP each half is measured against its own core ground and the two ar
 The coil losses are each coil's current through its series resistance. The column before
 the MID coil is the budget bench of the CI run of 0646d0a, on the first drawn M2.
 
-DIFF_BUDGET_TABLE
+Single-ended IP (mW):
+
+=============================================== ============ ==========
+Item                                            CI 0646d0a   031620d
+=============================================== ============ ==========
+DC power from the supply                        48.31        43.75
+Output power at the carrier                     18.74        19.02
+Harmonics in the load                           in the last  0.02
+                                                line
+Switch pair, gate above threshold (conduction)  1.37         1.62
+Switch pair, gate below threshold (switching)   13.62        7.90
+Feed coil Lf                                    6.27         5.75
+Series coil Lx                                  0.89         1.09
+Match coil Lm                                   1.61         1.97
+MID coil                                        none         0.37
+Driver coil Ld                                  0.89         0.94
+Driver, rest of its branch                      3.13         3.04
+Bias and reference                              0.69         0.74
+Drain-to-gate feedback                          0.72         0.83
+Supply damping and bond resistors               0.23         0.23
+Not assigned (MIM loss, trap)                   0.14         0.24
+PAE (Pin as delivered into RFIN)                36.7 %       41.2 %
+=============================================== ============ ==========
+
+Differential IP, commit 031620d (mW):
+
+=============================================== ==========
+Item                                            mW
+=============================================== ==========
+DC power from the supply                        91.97
+Output power at the carrier                     39.41
+Harmonics in the load                           0.02
+Switch pairs, gate above threshold              12.08
+Switch pairs, gate below threshold              7.80
+Balun primary, both halves                      13.80
+Balun secondary                                 3.84
+Tap feed coil                                   0.71
+2 f0 trap coil across the drains                0.90
+3 f0 trap coil                                  0.23
+MID coil from MIDA to MIDB                      0.72
+Driver coils, both halves                       1.92
+Drivers, rest of their branches                 5.70
+Bias and reference                              1.47
+Drain-to-gate feedback, both halves             1.86
+Damping, bonds and the VSS strap between cores  0.93
+Not assigned                                    0.58
+PAE (Pin 2 mW)                                  40.7 %
+=============================================== ==========
+
+In the differential IP the drains turn on at 1.80 V (half A) and 1.92 V (half B), lower than
+single-ended, so the switching loss of both halves together (7.8 mW) is no more than that of
+the single core. The switch pairs lose more while on (12.1 mW), because each half carries
+more current into the balun's lower load. The primary is the largest loss, as Lf is
+single-ended.
 
 PAE is 41.2 % single-ended as the run measures it, with 0.95 mW delivered into RFIN, against
 36.7 % before the MID coil and the redrawn M2. The switching loss fell from 13.6 to 7.9 mW:
