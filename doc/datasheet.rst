@@ -279,8 +279,8 @@ PAE (Pin 2 mW)                                  40.7 %
 
 In the differential IP the drains turn on at 1.80 V (half A) and 1.92 V (half B), lower than
 single-ended, so the switching loss of both halves together (7.8 mW) is no more than that of
-the single core. The switch pairs lose more while on (12.1 mW), because each half carries
-more current into the balun's lower load. The primary is the largest loss, as Lf is
+the single core. The switch pairs lose more while on, 6.0 mW a half against 1.6 mW
+single-ended, which we have not traced yet. The primary is the largest loss, as Lf is
 single-ended.
 
 PAE is 41.2 % single-ended as the run measures it, with 0.95 mW delivered into RFIN, against
