@@ -359,7 +359,83 @@ RFGND is the secondary's cold end, bonded on its own to the board's ground and n
 to VSS on the die. The design assumes 1 nH and 0.1 ohm for that bond, as the benches do. The
 two drive sources are returned to die VSS, as an on-chip pre-driver would drive them.
 
-DIFF_RESULTS
+In the CI run of commit 031620d (signoff/pa_diff.toml, extracted core, README, Results and
+sign-off) the differential IP gave, at tt, 1.8 V and 2.44 GHz: 15.96 dBm after PD release
+and 40.7 % PAE (Pin 2 mW), 92.0 mW of DC power, H2 at -42.6 dBc and H3 at -41.6 dBc, H2 at
+-41.7 dBc in the worst of 8 mismatch samples of both cores, code 00 13.26 dB below code 11,
+and the model within 0.65 dB of the transistors. With RFINN 1 dB weaker and 10 degrees late
+the larger of H2 and H3 was -33.3 dBc, and the coil from MIDA to MIDB carried 0.60 mA of DC.
+At ss_hot and 1.7 V it gave 13.36 to 15.07 dBm over the band with at least 32.6 % PAE
+(rows diff_pout_1v7 and diff_pae, tt and ss_hot).
+
+The corners below come from ``make diff-corners`` (extra/diff_corners.toml, extracted core,
+run on the cells of commit 031620d, outside CI). That configuration judges the figures of
+the sign-off rows at the corners that signoff/pa_diff.toml leaves out, and it ended SIGNOFF
+FAIL on the misses listed after the tables. Pout and PAE are the least over the band at
+1.7 V, Pout 1.9 V is the highest over the band, and harmonics the larger of H2 and H3 over
+the band at 1.7 V. PDC and H2 are at 2.44 GHz and the corner's supply.
+
+=========  ==========  ==========  =========  =========  ==========  =========
+Corner     Pout 1.7 V  Pout 1.9 V  PAE 1.7 V  PDC (mW)   H2 (dBc)    H2, H3
+           (dBm)       highest     (%)                               1.7 V (dBc)
+=========  ==========  ==========  =========  =========  ==========  =========
+tt         15.07       16.68       39.3       92.0       -42.6       -38.2
+ss_hot     13.36       15.72       32.6       64.0       -37.5       -28.4
+ss_cold    15.37       17.02       40.3       82.0       -40.7       -25.9
+ff_hot     14.34       16.01       34.0       100.0      -31.5       -30.3
+ff_cold    15.85       17.20       41.3       115.8      -30.6       -29.6
+=========  ==========  ==========  =========  =========  ==========  =========
+
+Ruggedness at 10:1, as for the single-ended IP (rugged bench of the differential IP, both PD
+edges, 2.44 GHz, VDD 1.9 V). The voltages are the worse of ff_hot and ff_cold and of the two
+halves.
+
+=====  ========  ========  ========  ========  ============  ================  ========
+Phase  Load power (dBm)    DC power (mW)       Largest voltage, worse corner (V)
+-----  ------------------  ------------------  ----------------------------------------
+deg    ff_hot    ff_cold   ff_hot    ff_cold   1.8 V device  5 V drain-source  5 V gate
+=====  ========  ========  ========  ========  ============  ================  ========
+0      9.31      9.95      51.3      60.3      1.836         3.951             3.044
+45     8.67      9.22      53.8      58.0      1.836         4.542             3.822
+90     9.01      9.65      68.7      69.4      1.836         5.313             4.555
+135    10.21     11.24     98.0      97.8      1.836         5.821             4.985
+180    11.64     13.90     139.3     161.6     1.836         5.673             4.789
+225    12.50     15.68     150.3     216.4     1.836         4.022             3.227
+270    12.99     14.87     123.2     157.9     1.836         3.958             2.819
+315    11.08     12.02     74.3      88.8      1.836         3.798             2.953
+=====  ========  ========  ========  ========  ============  ================  ========
+
+Every voltage stays within the kit's limits, the 5 V gate with the least margin (4.98 V
+against 5.5 V at ff_cold and 135 degrees). The DC power reaches 216 mW at ff_cold and
+225 degrees, the current that the layout notes check the straps against.
+
+Recorded comparisons and sensitivities (same run):
+
+- Drive returned at the board instead of die VSS: 15.96 dBm and H2 -40.2 dBc at tt,
+  13.77 dBm and H2 -35.8 dBc at ss_hot.
+- Balun with its primary halves coupled at +0.3 (two interleaved turns) instead of -0.1:
+  13.90 dBm and 35.4 % least over the band at 1.7 V at tt, 12.36 dBm and 28.5 % at ss_hot.
+  The one-turn primary is kept.
+- RFGND bond of 0.2 nH and 0.05 ohm instead of 1 nH and 0.1 ohm: H2 rose to -36.6 dBc at tt,
+  and to -29.1 dBc with the unbalanced drive. The design assumes the 1 nH bond of the
+  benches, and a lower bond needs the 2 f0 trap retuned.
+- Drive imbalance, RFINN weaker and later than the antiphase of RFINP, at tt: H2 is set by
+  the phase error and hardly by the amplitude. It reads -42.6 to -45.0 dBc in phase,
+  -38.9 to -40.9 dBc at 5 degrees, -33.3 to -33.9 dBc at 10 degrees and -26.7 to
+  -27.0 dBc at 20 degrees, for 0 to 2 dB of amplitude error. H2 holds the -40 dBc of
+  diff_h2 up to 2 dB of amplitude error and about 4 degrees of phase error. The row
+  imbalance_h2 of make diff-corners, which asks for -40 dBc up to 10 degrees, is missed.
+- Misses of this run against the sign-off limits, all at corners or conditions where no
+  row of the specification applies: the larger of H2 and H3 over the band (at most -30 dBc
+  at tt) reads -25.9 to -30.3 dBc at ss_hot, ss_cold, ff_hot and ff_cold, H2 at 2.44 GHz
+  (at most -40 dBc at tt) reads -30.6 to -37.5 dBc at ss_hot, ff_hot and ff_cold, and the
+  board-returned drive, the short RFGND bond and the imbalance read as above.
+
+.. figure:: datasheet_variants.png
+
+   Pout and PAE over the band of both variants at tt and ss_hot, extracted core
+   (single-ended pout bench of the CI run of 031620d, differential diff_pout bench of
+   make diff-corners).
 
 Changes from the 0.13 um original
 ---------------------------------
