@@ -421,8 +421,8 @@ Recorded comparisons and sensitivities (same run):
   benches, and a lower bond needs the 2 f0 trap retuned.
 - Drive imbalance, RFINN weaker and later than the antiphase of RFINP, at tt: H2 is set by
   the phase error and hardly by the amplitude. It reads -42.6 to -45.0 dBc in phase,
-  -38.9 to -40.9 dBc at 5 degrees, -33.3 to -33.9 dBc at 10 degrees and -26.7 to
-  -27.0 dBc at 20 degrees, for 0 to 2 dB of amplitude error. H2 holds the -40 dBc of
+  -39.0 to -40.9 dBc at 5 degrees, -33.3 to -33.9 dBc at 10 degrees and -26.7 to
+  -26.9 dBc at 20 degrees, for 0 to 2 dB of amplitude error. H2 holds the -40 dBc of
   diff_h2 up to 2 dB of amplitude error and about 4 degrees of phase error. The row
   imbalance_h2 of make diff-corners, which asks for -40 dBc up to 10 degrees, is missed.
 - Misses of this run against the sign-off limits, all at corners or conditions where no
