@@ -440,7 +440,11 @@ original).
 
 Nothing. signoff/pending is empty.
 
-RELEASE_RUNS
+`signoff run --release` on each configuration, run on the working tree of commit be191f7
+(the cells, layout and benches of 031620d), ended SIGNOFF PASS three times:
+signoff/pa_core.toml (lock, lef, pex, lvs, drc, spec 2 of 2, faults 1 of 1),
+signoff/pa.toml (lock, spec 34 of 34, goals, faults 4 of 4) and signoff/pa_diff.toml (lock,
+spec 20 of 20, faults 1 of 1).
 Not checked: signoff's drc notes that it runs no antenna rules, and runs density rules only
 on a finished tile, which pa_core is not (the coils and most MIMs lie outside it).
 The datasheet is doc/datasheet.rst.
