@@ -300,10 +300,10 @@ M1 and M2 carry no charge in their channels and its block runs take VSS as ideal
 Input match
 -----------
 
-The return loss at RFIN is 12.5 to 13.0 dB over the band at the quiescent point (s11 bench of
-extra/datasheet.toml, sp analysis, extracted core, make datasheet-runs). Under drive at 2.44 GHz the input
-impedance is 47.8 - j20.4 ohm, 13.7 dB of return loss (budget bench, fundamental of the
-voltage and current at RFIN, same run).
+The return loss at RFIN is 12.6 to 13.5 dB over the band at the quiescent point (s11 bench of
+extra/datasheet.toml, sp analysis, extracted core, make datasheet-runs on commit 031620d).
+Under drive at 2.44 GHz the input impedance is 46.9 - j20.4 ohm, 13.6 dB of return loss
+(budget bench, fundamental of the voltage and current at RFIN, same run).
 
 Area
 ----
