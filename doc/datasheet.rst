@@ -146,9 +146,10 @@ output of about 1 mW. At code 00 VC2 is held by the replica and a sense of one M
 and after a kick it keeps 0.006 (ff_cold) to 0.054 (ss_hot) of the kick 20 ns later, against
 0.1 in the row mode_ring_00 (same CI run).
 
-The model follows the codes within 0.87 dB at tt, where the row model_code_error judges it
-(CI run of 22ebefe), and within 0.41 dB at ss_hot, 0.69 dB at ss_cold, 0.97 dB at ff_hot
-and 1.32 dB at ff_cold, where nothing judges it (bench model_codes of make datasheet-runs).
+The model follows the codes within 0.80 dB at tt, where the row model_code_error judges it
+(CI run of 031620d), and within 0.63 dB at ss_hot, 0.63 dB at ss_cold, 1.02 dB at ff_hot
+and 1.05 dB at ff_cold, where nothing judges it (bench model_codes of make datasheet-runs on
+the same commit).
 It reads high at every code, most at code 00.
 
 Ruggedness
