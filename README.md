@@ -72,7 +72,8 @@ CT, 1.9 nH a half with the halves coupled at -0.1, and a one-turn secondary of 1
 under it, coupled 0.75 to the whole primary, with 150 fF between the windings. Its cold end
 RFGND is a port of its own, bonded to the board's ground and never joined to VSS on the die.
 The design assumes 1 nH and 0.1 ohm for that bond. With 0.2 nH and 0.05 ohm the second
-harmonic rises by several dB (datasheet, Differential version).
+harmonic rose from -42.6 to -36.6 dBc at tt (make diff-corners, datasheet, Differential
+version).
 
 ## Layout
 
