@@ -345,8 +345,9 @@ at 2.44 GHz, held constant over frequency as in the coil model.
 =========================== ==================================================
 Element                     Value
 =========================== ==================================================
-Primary halves (PA to CT,   1.9 nH each, coupled at k12 = -0.1 (one turn; two
-CT to PB)                   interleaved turns would couple at about +0.3)
+Primary halves              1.9 nH each (PA to CT, CT to PB), coupled at
+                            k12 = -0.1 (one turn). Two interleaved turns would
+                            couple at about +0.3.
 Secondary (RFOUT to RFGND)  1.4 nH, 0.75 to the whole primary, so 0.50 to each
                             half
 Interwinding capacitance    150 fF, as 75 fF from PA to RFOUT and 75 fF from PB
