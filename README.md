@@ -439,7 +439,12 @@ original).
 
 ### What is not met
 
-Nothing. signoff/pending is empty.
+Nothing that a row of the specification or an own row of CI judges. signoff/pending is
+empty. Outside CI, `make diff-corners` on the same circuits ended SIGNOFF FAIL on its
+recorded rows at conditions that no sign-off row covers. H2 of the differential IP was
+-30.6 to -37.5 dBc at ss_hot, ff_hot and ff_cold against the -40 dBc that diff_h2 asks at
+tt. With the 0.2 nH RFGND bond H2 was -36.6 dBc. H2 stays within -40 dBc only up to about
+4 degrees of drive phase error. The datasheet lists them (Differential version).
 
 `signoff run --release` on each configuration, run on the working tree of commit be191f7
 (the cells, layout and benches of 031620d), ended SIGNOFF PASS three times:
