@@ -33,8 +33,8 @@ FULL = (1.8, 27.0, 2.44e9, "11")
 @pytest.fixture(scope="module")
 def testbench(tmp_path_factory):
     binary = tmp_path_factory.mktemp("build") / "pa_model_diff_tb.vvp"
-    subprocess.run(["iverilog", "-g2012", "-o", str(binary), str(ROOT / "model" / "pa_model.sv"),
-                    str(ROOT / "tests" / "pa_model_diff_tb.sv")], check=True)
+    subprocess.run(["iverilog", "-g2012", "-I", str(ROOT / "tests"), "-o", str(binary),
+                    str(ROOT / "model" / "pa_model.sv"), str(ROOT / "tests" / "pa_model_diff_tb.sv")], check=True)
     return binary
 
 

@@ -52,8 +52,8 @@ MID_CASES = {"model_mid_cap.params": with_mid_network(more_mid_capacitance(BASE,
 @pytest.fixture(scope="module")
 def testbench(tmp_path_factory):
     binary = tmp_path_factory.mktemp("build") / "pa_model_tb.vvp"
-    subprocess.run(["iverilog", "-g2012", "-o", str(binary), str(ROOT / "model" / "pa_model.sv"),
-                    str(ROOT / "tests" / "pa_model_tb.sv")], check=True)
+    subprocess.run(["iverilog", "-g2012", "-I", str(ROOT / "tests"), "-o", str(binary),
+                    str(ROOT / "model" / "pa_model.sv"), str(ROOT / "tests" / "pa_model_tb.sv")], check=True)
     return binary
 
 
