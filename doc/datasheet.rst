@@ -55,7 +55,9 @@ Electrical characteristics
 
 Printed by doc/datasheet_table.py from build/signoff/pa/spec/values.csv of the CI run of commit 031620d (make test on a clean clone).
 That run took 20 min 19 s of wall time on 8 cores, with the machine to itself (README,
-Results and sign-off).
+Results and sign-off). Every transient of this datasheet ran with reltol 1e-4 and a 5 ps
+largest step, as every configuration sets (design notes, Step dependence of the extracted
+core).
 
 ====================================================  =========  =========  =========  =====  ====================
 Parameter                                             Min        Typ        Max        Unit   Source
@@ -221,8 +223,9 @@ Loss budget
 -----------
 
 Each budget comes from one transient at tt, 1.8 V and 2.44 GHz, settled, on the extracted
-core: pa_top from the budget bench of extra/datasheet.toml (``make datasheet-runs``), and
-pa_diff_top from the diff_budget bench of extra/diff_corners.toml (``make diff-corners``). The
+core, both on the cells of commit 031620d with reltol 1e-4 and a 5 ps largest step: pa_top
+from the budget bench of extra/datasheet.toml (``make datasheet-runs``), and pa_diff_top
+from the diff_budget bench of extra/diff_corners.toml (``make diff-corners``). The
 switch pair is measured as the power into the core's D pin less the power out of its MID
 pin, split by the switch gate against the threshold of one M1 finger (0.708 V). In the
 differential IP each half is measured against its own core ground and the two are summed.

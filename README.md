@@ -24,7 +24,8 @@ The stage switches hard. The drain is still at about 2.5 V (tt, single-ended) wh
 switch turns on, because zero-voltage switching with the cascode's drain capacitance would
 need a load that delivers far more than the 14 dBm that the specification's spread allows
 (datasheet, Changes from the 0.13 um original). PAE at full power is 41.2 % single-ended and
-40.7 % differential at tt (CI run of 031620d, extracted core).
+40.7 % differential at tt (CI run of 031620d, extracted core, reltol 1e-4 and a 5 ps largest
+step).
 
 ### Single-ended IP
 
@@ -255,7 +256,9 @@ passives outside the core from the schematic. The tables were printed by
 doc/results_table.py from that run's build/signoff/pa/spec/values.csv and
 build/signoff/pa_diff/spec/values.csv. Where a row has mismatch samples, the worst of its
 eight samples is shown. Rows with mode1 and mode0 are taken at that code; the others at
-code 11, full power. The verdicts are signoff's own.
+code 11, full power. Every configuration runs ngspice with KLU, reltol 1e-4 and a 5 ps
+largest step in its transient decks (design notes, Step dependence of the extracted core).
+The verdicts are signoff's own.
 
 ### Single-ended IP, signoff/pa.toml
 
