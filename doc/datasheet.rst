@@ -229,13 +229,14 @@ from the diff_budget bench of extra/diff_corners.toml (``make diff-corners``). T
 switch pair is measured as the power into the core's D pin less the power out of its MID
 pin, split by the switch gate against the threshold of one M1 finger (0.708 V). In the
 differential IP each half is measured against its own core ground and the two are summed.
-The coil losses are each coil's current through its series resistance. The column before
-the MID coil is the budget bench of the CI run of 0646d0a, on the first drawn M2.
+The coil losses are each coil's current through its series resistance. The column headed
+before is the budget that this datasheet gave before the MID coil and the redraw of M2 (the
+same bench in make datasheet-runs, on the first drawn M2, with the reltol of that time).
 
 Single-ended IP (mW):
 
 =============================================== ============ ==========
-Item                                            CI 0646d0a   031620d
+Item                                            before       031620d
 =============================================== ============ ==========
 DC power from the supply                        48.31        43.75
 Output power at the carrier                     18.74        19.02
