@@ -68,9 +68,9 @@ Pout, VDD 1.9 V, highest over the band                12.72      13.47      13.8
 PAE, VDD 1.7 V                                        35.15      40.22      41.28      %      extracted core
 PAE, VDD 1.9 V                                        37.69      41.34      41.83      %      extracted core
 Pout at 2.44 GHz after PD release, corner supply      10.94      12.79      13.66      dBm    extracted core
-Second and third harmonics                            -32.1      -32.1      -32.1      dBc    extracted core
-DC power, 1.8 V, 2.44 GHz (8 samples)                 43.6       43.76      44.05      mW     extracted core
-Supply current without drive (8 samples)              2.917      2.972      3.069      mA     extracted core
+Second and third harmonics, tt, 2.405 to 2.48 GHz     -32.1      -32.1      -32.1      dBc    extracted core
+DC power, tt, 1.8 V, 2.44 GHz (8 samples)             43.6       43.76      44.05      mW     extracted core
+Supply current without drive, tt (8 samples)          2.917      2.972      3.069      mA     extracted core
 Supply current in power-down                          4.87       5.814      7.353      uA     extracted core
 Rollett K, 1 to 10 GHz, quiescent                     2.354      3.698      4.805             extracted core
 B1, 1 to 10 GHz, quiescent                            0.09595    0.09912    0.1033            extracted core
@@ -83,6 +83,8 @@ Model Pout, VDD 1.7 V, over the band                  11.05      12.34      12.7
 Model PAE                                             35.28      41.2       42.27      %      model
 Model Pout against the extracted netlist, tt          0.301      0.301      0.301      dB     model
 ====================================================  =========  =========  =========  =====  ====================
+
+The harmonics are judged at tt only. At ss_cold, ff_hot and ff_cold they exceed -30 dBc.
 
 Power modes
 -----------
