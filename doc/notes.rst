@@ -221,6 +221,18 @@ generator draws the body 0.16 um shorter than l, because each contact overlaps t
 length by 0.08 um. The extraction still gave l 0.5 and the KLayout deck passed it. Fix: xr2t
 is 0.52 um long in the schematic and the layout, about 1 ohm more on its 85 ohm.
 
+Thick-oxide marker too close to the pair's tap ring (diff/tap.23)
+-----------------------------------------------------------------
+
+A check of the space from the thick-oxide marker (75/20) to the diffusion and tap that it
+does not mark, 0.175 um, found one place in pa_core, at (1136.01, 54.322) um: the marker
+around M2's top row lay 0.125 um from the thin-oxide tap ring around the pair. signoff's drc
+passed the layout. Cause: the ring's top side was placed 1.5 um above the gate bars, and the
+marker that Magic writes reaches 0.185 um beyond M2's guard ring, up to the ring. Fix: the
+inner edge of the ring's top side stands 0.5 um above the box of M2's rows, 0.495 um from
+the marker. A KLayout script of the same space, run by hand on the GDS that Magic writes from
+build/layout and not part of CI, finds no place under 0.18 um in the cell.
+
 Core bench oscillated
 ---------------------
 

@@ -666,6 +666,7 @@ proc switch_pair {bx} {
     # only. Local interconnect carries the rest of the stripe, about 0.08 ohm more at D and at
     # MID, which the C-only extraction does not show.
     set m2_right 0
+    set m2_top -1e9
     for {set r 0} {$r < $m2_rows} {incr r} {
         set y [expr {$base + $r * $m2_pitch}]
         lassign [place sky130_fd_pr__nfet_g5v0d10v5 xm2_$r $m2_x $y w $m2_finger l 0.5 \
@@ -673,6 +674,7 @@ proc switch_pair {bx} {
             viadrn -$m2_stripe_cover viasrc +$m2_stripe_cover] x0 y0 x1 y1
         lappend m2_centres [expr {($x0 + $x1) / 2.0}] [expr {($y0 + $y1) / 2.0}]
         set m2_right $x1
+        set m2_top [expr {max($m2_top, $y1)}]
     }
     set spine2_x0 [expr {$m2_right + 0.6}]
     set spine2_x1 [expr {$spine2_x0 + 1.0}]
@@ -706,8 +708,13 @@ proc switch_pair {bx} {
     rect m3 {*}$mid_strap
     rect m3 {*}$d_strap
 
-    # Tap ring, tied to the VSS strap along its bottom side
-    tap_ring [expr {$bx - 2.0}] 0 [expr {$d_x1 + 2.0}] [expr {$gate_high + 1.5}]
+    # Tap ring, tied to the VSS strap along its bottom side. The ring is thin-oxide tap.
+    # The thick-oxide marker that Magic writes around M2 reaches 0.185 um past M2's guard
+    # ring, and the kit's rules keep that marker 0.18 um from thin diffusion and tap, so the
+    # inner edge of the ring's top side stands 0.5 um above the box of M2's rows (guard
+    # ring included).
+    set ring_top [expr {max($gate_high + 1.5, $m2_top + 0.5 + 0.6)}]
+    tap_ring [expr {$bx - 2.0}] 0 [expr {$d_x1 + 2.0}] $ring_top
     for {set x [expr {$vss_x0 + 1.0}]} {$x < $vss_x1 - 0.5} {set x [expr {$x + 2.0}]} {
         ring_tie $x 0.3
     }
