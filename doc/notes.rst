@@ -225,13 +225,14 @@ Thick-oxide marker too close to the pair's tap ring (diff/tap.23)
 -----------------------------------------------------------------
 
 A check of the space from the thick-oxide marker (75/20) to the diffusion and tap that it
-does not mark, 0.175 um, found one place in pa_core, at (1136.01, 54.322) um: the marker
-around M2's top row lay 0.125 um from the thin-oxide tap ring around the pair. signoff's drc
-passed the layout. Cause: the ring's top side was placed 1.5 um above the gate bars, and the
-marker that Magic writes reaches 0.185 um beyond M2's guard ring, up to the ring. Fix: the
-inner edge of the ring's top side stands 0.5 um above the box of M2's rows, 0.495 um from
-the marker. A KLayout script of the same space, run by hand on the GDS that Magic writes from
-build/layout and not part of CI, finds no place under 0.18 um in the cell.
+does not mark, 0.175 um, found one place in pa_core as drawn at commit 114461c, at
+(1136.01, 54.322) um: the marker around M2's top row lay 0.125 um from the thin-oxide tap
+ring around the pair. signoff's drc passed that layout. Cause: the ring's top side was
+placed 1.5 um above the gate bars, and the marker that Magic writes reaches 0.185 um beyond
+M2's guard ring, up to the ring. Fix: the inner edge of the ring's top side stands 0.5 um
+above the box of M2's rows, 0.495 um from the marker. The spaces were measured by a KLayout
+script, run by hand and not part of CI, on the GDS that Magic writes from build/layout at
+114461c and at f542684. At f542684 it finds no place under 0.18 um in the cell.
 
 Core bench oscillated
 ---------------------

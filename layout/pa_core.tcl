@@ -712,7 +712,7 @@ proc switch_pair {bx} {
     # The thick-oxide marker that Magic writes around M2 reaches 0.185 um past M2's guard
     # ring, and the kit's rules keep that marker 0.18 um from thin diffusion and tap, so the
     # inner edge of the ring's top side stands 0.5 um above the box of M2's rows (guard
-    # ring included).
+    # ring included). 0.6 um is the width of a side of the ring (tap_ring).
     set ring_top [expr {max($gate_high + 1.5, $m2_top + 0.5 + 0.6)}]
     tap_ring [expr {$bx - 2.0}] 0 [expr {$d_x1 + 2.0}] $ring_top
     for {set x [expr {$vss_x0 + 1.0}]} {$x < $vss_x1 - 0.5} {set x [expr {$x + 2.0}]} {
